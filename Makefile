@@ -1,0 +1,114 @@
+# Mutrim build
+#
+#   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell
+#   make build                    every cell of cells/*.mag into build/ only
+#   make lib                      make build, then each LEF copied to lib/lef
+#   make test                     the project's own tests
+#   make signoff                  signoff run signoff/mutrim.toml, whole
+#   make ci                       every stage that CI runs, timed
+
+SHELL := bash
+.SHELLFLAGS := -o pipefail -ec
+.DELETE_ON_ERROR:
+MAKEFLAGS += --no-print-directory
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
+CI_TOOLS := magic ngspice netgen klayout signoff tclsh
+SIGNOFF_RUN = signoff run signoff/mutrim.toml
+
+.PHONY: layout build lib test signoff ci FORCE
+
+# Build one cell
+#
+# Magic exits 0 even after a Tcl error, so the outcome is read from the
+# status file that tcl/layout.tcl writes, and a missing file is a failure.
+layout:
+	@if [ -z "$(CELL)" ]; then echo "make layout: name the cell, as in make layout CELL=mu_exor2_1" >&2; exit 1; fi
+	@if [ ! -f cells/$(CELL).mag ]; then echo "no cell $(CELL): cells/$(CELL).mag is missing" >&2; exit 1; fi
+	@if [ ! -f cells/$(CELL).spice ]; then echo "no cell $(CELL): cells/$(CELL).spice is missing" >&2; exit 1; fi
+	@if [ ! -f "$(MAGIC_RC)" ]; then echo "make layout: no Magic rc file for sky130A at $(MAGIC_RC) (is PDK_ROOT set?)" >&2; exit 1; fi
+	@tclsh tcl/schematic.tcl $(CELL)
+	@mkdir -p build/log
+	@rm -f build/log/$(CELL).layout.status
+	@MUTRIM_CELL=$(CELL) $(MAGIC) tcl/layout.tcl </dev/null >build/log/$(CELL).layout.log 2>&1
+	@status=build/log/$(CELL).layout.status; \
+	if [ ! -s $$status ]; then \
+	    echo "layout $(CELL): Magic stopped before tcl/layout.tcl finished; its output is in build/log/$(CELL).layout.log" >&2; \
+	    exit 1; \
+	fi; \
+	cat $$status; \
+	if [ "$$(tail -n 1 $$status)" != "layout $(CELL): ok" ]; then \
+	    echo "layout $(CELL): failed; Magic's output is in build/log/$(CELL).layout.log" >&2; \
+	    exit 1; \
+	fi
+
+# Build the library LEFs
+lib: $(CELLS:%=lib/lef/%.lef)
+	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
+	@echo "lib: $(words $(CELLS)) cells: $(CELLS)"
+
+lib/lef/%.lef: FORCE
+	@$(MAKE) layout CELL=$*
+	@mkdir -p lib/lef
+	@cp build/lef/$*.lef $@
+	@echo "lib $*: wrote $@"
+
+FORCE:
+
+# Run the project's own tests
+test:
+	@tclsh tests/all.tcl
+
+# Run the whole sign-off
+#
+# make turns any failing status into its own 2; make ci runs the command
+# itself so that its summary shows signoff's own exit status.
+signoff:
+	$(SIGNOFF_RUN)
+
+# Run the timed CI stages
+#
+# The stages run in one shell so that the summary can list them all; the
+# first failing stage stops the run and is named.
+ci:
+	@names=(); seconds=(); results=(); \
+	summary() { \
+	    echo; echo "CI stages"; \
+	    printf '%-10s %8s  %s\n' stage seconds result; \
+	    for i in "$${!names[@]}"; do printf '%-10s %8s  %s\n' "$${names[$$i]}" "$${seconds[$$i]}" "$${results[$$i]}"; done; \
+	}; \
+	stage() { \
+	    local name=$$1; shift; \
+	    echo; echo "=== stage $$name: $$*"; \
+	    local start=$$(date +%s%N) status=0; \
+	    "$$@" || status=$$?; \
+	    local elapsed=$$(( ($$(date +%s%N) - start + 500000000) / 1000000000 )); \
+	    echo "stage $$name: $$elapsed s"; \
+	    names+=("$$name"); seconds+=("$$elapsed"); \
+	    if [ $$status -ne 0 ]; then \
+	        results+=("failed (exit $$status)"); summary; \
+	        echo "make ci: stage $$name failed" >&2; exit $$status; \
+	    fi; \
+	    results+=(passed); \
+	}; \
+	tools() { \
+	    local tool missing=0; \
+	    for tool in $(CI_TOOLS); do \
+	        if command -v $$tool >/dev/null; then echo "tool $$tool: $$(command -v $$tool)"; \
+	        else echo "tool $$tool: missing" >&2; missing=1; fi; \
+	    done; \
+	    if [ -f "$(MAGIC_RC)" ]; then echo "kit sky130A: $(MAGIC_RC)"; \
+	    else echo "kit sky130A: missing, no $(MAGIC_RC) (is PDK_ROOT set?)" >&2; missing=1; fi; \
+	    return $$missing; \
+	}; \
+	pending() { echo "Open items (signoff/pending)"; cat signoff/pending; }; \
+	stage tools tools; \
+	stage build $(MAKE) build; \
+	stage test $(MAKE) test; \
+	stage bench tclsh benches/schematic/run.tcl; \
+	pending; \
+	stage signoff $(SIGNOFF_RUN); \
+	stage pending pending; \
+	summary

@@ -1,0 +1,257 @@
+Design review table
+===================
+
+Mutrim sizes pass-transistor and GDI standard cells for two-phase micropipelines on SKY130 and
+builds them into a library that abuts sky130_fd_sc_hd. Its plan is "Mutrim architecture". In
+"Design review of the Mutrim plan" three reviewers each hunted one kind of failure: R1 in ordinary
+operation, R2 at limits, errors and mode changes, R3 against the budgets. A second review of the
+plan then raised six cases about the C-element and fifo4's bundling margin.
+
+This table is the project's record of each finding and of what covers it. Look up a finding to
+see what the plan now says, what covers it and whether that cover exists yet. Each issue that lands
+a cover updates its row.
+
+Reading the table
+-----------------
+
+Table 1 keeps the design review's rows, paired ids included. Table 2 has a row for each case.
+
+- **Severity**: high is wrong silicon or a false pass, medium is a failing run or an overrun, low
+  is anything else. No finding here is low.
+- **Fix**: what the plan now states, with its section of "Mutrim architecture".
+- **Covered by**: the test, check or run that covers the finding, or the kind of issue that will
+  build it.
+- **Status**: open means nothing in the project covers the finding yet. Open (partly covered)
+  means this issue covers the part named in the cell and the rest is open.
+
+The failing cases and their figures come from the reviews. For a row marked open, and for cases 2
+to 6 of table 2, no cover has been built or simulated yet.
+
+What this issue builds
+----------------------
+
+- ``make layout CELL=...`` in the repository skeleton. It writes the sized layout and schematic of
+  one cell in seconds and is the build that the layout faults will use (R3-5).
+- mu_c2_1 and mu_exor2_1, drawn and passing signoff's drc, abutment, lvs, pex, lef and original
+  checks. The abutment check places each cell in every flip, beside the other, beside the kit's
+  tap cell and beside kit cells (part of R2-5).
+- A schematic bench at the five locked corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
+  sf_025C_1v80 and fs_025C_1v80.
+- ``make ci``, which prints each stage's time (part of R3-2).
+
+Everything else in the tables is future work, named by the kind of issue that will cover it.
+
+Table 1: the plan review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 26 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1-1, R2-2
+     - Master clear sets both inputs of each stage C-element equal. mu_c2b_1 copies only while
+       they differ, so it keeps its power-up value and Icarus shows X on rout and ain after clr.
+     - high
+     - While clr is high, kit gates hold each C-element in its own copy condition: A = B = 0 for
+       mu_c2_*, A = B = C = 0 for mu_c3_1, and A = 0, B = 1 for mu_c2b_1 (section 6).
+     - The fifo4 issue: a test that starts every C-element at X in Verilog and at both power-up
+       states in SPICE, and checks that every stage output is 0 before clr falls.
+     - open
+   * - R1-2, R2-3
+     - The two-transistor select cannot reach the old GDI rows (VOL at most 0.45 V, VOH at least
+       0.85 V) or the kit's 20 % and 80 % slew thresholds. VOL drifts for hundreds of ns, so a
+       bench that waits long passes a cell that the logic check fails.
+     - high
+     - The locked rows state the swing per corner, 6 ns after each input event, with an inv_1
+       input and 2 fF load. mu_gdimux2_1 has its own Liberty library with thresholds inside its
+       swing (sections 1 and 7).
+     - The issue that builds mu_gdimux2_1: the GDI swing bench, judged by the spec rows
+       gdimux_vol_* and gdimux_voh_*.
+     - open. The rows are in the specification, but the bench that measures them is not built.
+   * - R1-3
+     - The kit's dlxtp_1, measured beside mu_cplat_1, holds a special_nfet_01v8 at W = 0.36 um
+       that the light deck cannot load, so every candidate fails.
+     - medium
+     - Kit cells are measured once per run with the kit's whole CORNER_mm section. Mutrim builds a
+       run-time model of the special devices from the kit's five corner files (section 4.2).
+     - The sizing issue: a test that holds an inverter on the run-time model equal to each
+       corner's own file, and the kit cell measured beside mu_cplat_1 when that cell is sized.
+     - open
+   * - R1-4, R2-4
+     - Energy as VPWR's energy minus C·V² is negative for mu_gdimux2_1 and blind to wider pass
+       devices. An infeasible start leaves the score's normaliser undefined.
+     - medium
+     - Energy is what every source delivers, the bench's input drivers and the load included. An
+       infeasible start, or a worst figure at or below zero, stops the run and names the corner
+       and sample (section 4.3).
+     - The sizing issue: tests with zero and negative normalisers. The issue that builds
+       mu_gdimux2_1: a hand check of its energy, about C·V·ΔV a rise.
+     - open
+   * - R1-5
+     - The handshake test runs the kit's delay cells at 0 ps. With -gspecify it fails a design
+       whose margin passes. Without it, capture and data race in one Icarus time step.
+     - high
+     - OpenSTA writes an SDF from the routed SPEF and the tt and ss Liberty. Icarus runs with
+       -gspecify and $sdf_annotate (section 6).
+     - The fifo4 issue: the handshake test at tt and ss delays.
+     - open
+   * - R2-1
+     - ``reset``, needed for each mismatch sample, drops the temperature and supply, so ss and ff
+       run at 27 °C and 1.8 V with no error. A misspelt parameter is skipped and ngspice exits 0.
+     - high
+     - Temperature and supply are parameters changed only by alterparam. A wrong printed corner,
+       an "Error" line or "alterparam skipped" fails the evaluation (section 4.2).
+     - The sizing issue: tests in which a garbled corner copy and a dropped temperature both fail.
+     - open
+   * - R2-5
+     - A stretch that leaves the lone cell clean can still break abutment. A pdiff 0.085 um from
+       the row edge comes 0.17 um from its flipped neighbour's, under difftap.3's 0.27 um, and
+       signoff finds it only after the sizing run.
+     - medium
+     - The in-loop DRC checks the candidate beside itself in every flip, flipped in the row above,
+       beside the kit's tap cell and beside one kit cell (section 4.1).
+     - Signoff's abutment check. The sizing issue: the in-loop frame, and a test that rejects a
+       stretch one grid unit past the edge bound.
+     - open (partly covered): mu_c2_1 and mu_exor2_1 as drawn pass signoff's abutment check. The
+       sizing run's in-loop frame does not exist yet.
+   * - R3-1
+     - The margin row at 32 samples and five corners is 160 transistor-level runs of about 1,000
+       devices. A fill-and-drain bench takes 1.5 to 2.3 h on 2 cores.
+     - medium
+     - A short bench of at most 10 ns at ss_100C_1v60, with KLU. The locked row runs 8 samples a
+       corner, and ``mutrim margin fifo4`` runs the mc32 set (section 6).
+     - The margin issue: the bench's measured time. Cases 2 and 3 of table 2 change the bench.
+     - open
+   * - R3-2
+     - Liberty at five corners, re-scored sizes, signoff's arcs and the drawn checks add up to 50
+       to 94 min on 2 cores, above the 60 min limit.
+     - medium
+     - The limit is 60 min on 2 cores. Characterisation is one session a cell. CI re-scores
+       sizes only in a short sizing run. Each issue measures its stages (sections 5 and 8).
+     - ``make ci`` stage times. The views issue: one session a cell. The sizing issue: the short
+       sizing run.
+     - open (partly covered): ``make ci`` prints each stage's time. The costliest stages are not
+       built yet.
+   * - R3-3
+     - Committing the output of ``make corners`` would make CI characterise and judge 19 corners,
+       53 to 144 min.
+     - medium
+     - ``make corners`` writes into build/corners and ends with its own configuration. CI keeps
+       the five locked corners (section 7).
+     - The views issue: a ``make corners`` run at its review.
+     - open
+   * - R3-4
+     - A mu_cplat_1 candidate takes 100 to 130 s, 160 transients of a 26-device latch, so 400
+       evaluations on 8 cores take 1.4 to 1.8 h, more than an issue.
+     - medium
+     - Exact pruning stops a candidate once its partial maxima give a score no better, leaving
+       path and result unchanged. A double-height cell is sized in its own issue (sections 4.4
+       and 8).
+     - The sizing issue: pruned and unpruned searches give the same widths on a small case.
+     - open
+   * - R3-5
+     - The layout faults have only ``make lib`` as their build, 14 to 38 min each.
+     - medium
+     - ``make layout CELL=...`` is their build, and signoff logic catches them (sections 3 and 7).
+     - ``make layout CELL=...``, built by this issue. The fault entries come with the issues that
+       build mu_cplat_1 and mu_c2b_1.
+     - open (partly covered): ``make layout CELL=...`` writes the sized layout and schematic of
+       one cell in seconds. The fault entries do not exist yet.
+
+Table 2: cases from the second review
+-------------------------------------
+
+Case 1 is fixed in the design of mu_c2_1. Cases 2 to 6 are not built yet, because fifo4 and its
+margin bench do not exist, and no margin has been measured. The rule of each is carried into the
+margin bench's description and stands as a row of the pending list (signoff/pending) under the
+project's own key until the margin issue lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 26 22
+
+   * - case
+     - where
+     - failing case
+     - status
+     - covered by
+   * - 1
+     - Mutrim architecture, section 1 (mu_c2_1, mu_c2b_1, mu_c3_1) and section 4.3 (the sizing
+       figures)
+     - In a stalled stage, a C-element that copies A while A = B keeps its pass gate on as A
+       changes. A slow edge reaches the storage node before the gate closes and, at a skewed
+       corner, can flip the output and overwrite a word not yet read.
+     - fixed in the design: mu_c2_1 is a pass-gate select, steered by its state, between
+       NAND(A, B) and NOR(A, B). The selected input equals the stored value whenever the element
+       must hold, so no input edge reaches the storage node unless both inputs agree.
+     - mu_c2_1: the schematic bench's slow-edge hold vectors at the five corners (reported with
+       the schematic bench), where Y moved 0.1 mV at most. The bench's study run of the plan's
+       first form showed the case in another shape: that form held under 1.5 ns edges but lost
+       its state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before
+       the enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
+       the issue that builds them.
+   * - 2
+     - Mutrim architecture, section 6 (Bundling margin)
+     - Presetting alternate stages full starts the bench in a state that is not stable. The
+       internal transfers then have no launching event, and their data have settled before the
+       margin is measured.
+     - not built yet
+     - The margin issue. Rule: start from the cleared pipeline, send words in from rin and din,
+       and fail a run whose launching edge or data transition is missing.
+   * - 3
+     - Mutrim architecture, section 6 (Bundling margin), locked row bundling_margin
+     - Two-phase signalling alternates control edges and latch halves. A bench that fires each
+       stage once measures one of the two phases and can pass a stage whose other edge fails.
+     - not built yet
+     - The margin issue. Rule: fire every stage on both control edges, with rising and falling
+       data and both changes of the select, and report the least margin.
+   * - 4
+     - Mutrim architecture, section 6 (Bundling margin, the data delay)
+     - Settling "within 10 % of its final level" counts a bit that never switches as settled, so
+       a stuck bit passes.
+     - not built yet
+     - The margin issue. Rule: settle within 10 % of the expected rail, and compare every
+       captured word with the word sent.
+   * - 5
+     - Mutrim architecture, section 6 (Bundling margin)
+     - The margin leaves out the output channel, where dout must settle before rout arrives.
+     - not built yet
+     - The margin issue. Rule: include rout's arrival minus the last dout bit's settling, with
+       the pipeline empty and full, and add a matched delay to rout as needed.
+   * - 6
+     - Mutrim architecture, section 6 (Bundling margin)
+     - Nothing checks that a stage's old data stay until the next stage has captured them.
+     - not built yet
+     - The margin issue. Rule: drive stage k's pass control from stage k+1's Cd, taken after its
+       capture pins, and add the hold margin to the least margin in every corner and sample.
+
+Table 3: found while building
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 10 30
+
+   * - finding
+     - case
+     - status
+     - covered by
+   * - standard-Vt pfets in an hd row
+     - The plan puts pass pfets in pfet_01v8. The hd row carries hvtp from 1.25 to 2.72 um across
+       every cell, and a hole in it for standard-Vt devices left hvtp edges closer than 0.38 um
+       (hvtp.2) with a flipped row above, in signoff's abutment check of mu_c2_1.
+     - fixed
+     - Every pfet is pfet_01v8_hvt and hvtp covers the whole cell; signoff abutment passes.
+   * - slow state-controlled select in mu_c2_1
+     - The stored node X controls mu_c2_1's transmission gates, so X falls through a device whose
+       gate is its own drain. At start widths Y rises 873 ps after the second input at
+       tt_025C_1v80 and 2540 ps at ss_100C_1v60 (schematic bench).
+     - open
+     - The pending row known:mu_c2_1_delay. An input-selected form, as the second review
+       suggests, or a separate inverter for the gate controls, before sizing.
