@@ -44,6 +44,15 @@ layout:
 	    exit 1; \
 	fi
 
+# Build every cell into build/ only
+#
+# CI builds this way, so that signoff's rebuilt check compares the committed
+# lib/ with what was just built rather than with a fresh copy of it.
+build:
+	@if [ -z "$(CELLS)" ]; then echo "make build: cells/ holds no .mag" >&2; exit 1; fi
+	@for cell in $(CELLS); do $(MAKE) layout CELL=$$cell; done
+	@echo "build: $(words $(CELLS)) cells: $(CELLS)"
+
 # Build the library LEFs
 lib: $(CELLS:%=lib/lef/%.lef)
 	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
