@@ -253,5 +253,7 @@ Table 3: found while building
        gate is its own drain. At start widths Y rises 873 ps after the second input at
        tt_025C_1v80 and 2540 ps at ss_100C_1v60 (schematic bench).
      - open
-     - The pending row known:mu_c2_1_delay. An input-selected form, as the second review
-       suggests, or a separate inverter for the gate controls, before sizing.
+     - The pending row known:mu_c2_1_delay. The schematic bench's form study runs two undrawn
+       forms at the same widths: a fourth inverter driving the select gives 278 ps (tt) and
+       478 ps (ss) at worst, and the input-selected form of the second review 196 ps and
+       312 ps. A new layout of the input-selected form is needed before sizing.

@@ -16,6 +16,10 @@ set command_line [join [concat tclsh benches/schematic/run.tcl $argv]]
 # Levels, holds and dips must stay within this fraction of the supply from their rail.
 set rail_fraction 0.1
 
+# Set the event spacing of the decks
+# A deck that spaced its events otherwise would stretch the delay limit with them.
+set event_step_ps 6000.0
+
 # Name the runs
 # A study run is measured and reported, but only its bench figures (supply, temperature,
 # step) and the presence of its dips are checked.
@@ -23,6 +27,8 @@ set runs {
     mu_c2_1    {deck mu_c2_1.sp    netlist cells/mu_c2_1.spice              subckt mu_c2_1    figures c2  study 0}
     mu_exor2_1 {deck mu_exor2_1.sp netlist cells/mu_exor2_1.spice           subckt mu_exor2_1 figures xor study 0}
     plan_c2    {deck mu_c2_1.sp    netlist benches/schematic/plan_c2.spice  subckt plan_c2    figures c2  study 1}
+    c2_state_inverter {deck mu_c2_1.sp netlist benches/schematic/c2_state_inverter.spice subckt c2_state_inverter figures c2 study 1}
+    c2_input_select   {deck mu_c2_1.sp netlist benches/schematic/c2_input_select.spice   subckt c2_input_select   figures c2 study 1}
 }
 set ports {A B VGND VNB VPB VPWR Y}
 
@@ -76,11 +82,11 @@ set study_rules {supply temperature step dip}
 set rule_text {
     supply      "the corner's supply, within 1 mV"
     temperature "the corner's temperature, within 0.001 C"
-    step        "a number above 0"
+    step        "the event spacing, 6000 ps, within 0.5 ps"
     delay       "above 0 and below step_ps"
-    high        "at least 90 % of the supply"
-    low         "at most 10 % of the supply"
-    dip         "at most 10 % of the supply"
+    high        "within 10 % of the supply from vdd"
+    low         "within 10 % of the supply from 0 V"
+    dip         "within 10 % of the supply from 0 V"
 }
 
 # Stop with an error
@@ -245,10 +251,10 @@ proc passes {rule value corner} {
     switch -- $rule {
         supply      {return [expr {abs($value - $vdd) <= 0.001}]}
         temperature {return [expr {abs($value - [dict get $corner temp]) <= 0.001}]}
-        step        {return [expr {$value > 0}]}
-        high        {return [expr {$value >= (1 - $rail_fraction) * $vdd}]}
-        low         {return [expr {$value <= $rail_fraction * $vdd}]}
-        dip         {return [expr {$value <= $rail_fraction * $vdd}]}
+        step        {return [expr {abs($value - $::event_step_ps) <= 0.5}]}
+        high        {return [expr {abs($value - $vdd) <= $rail_fraction * $vdd}]}
+        low         {return [expr {abs($value) <= $rail_fraction * $vdd}]}
+        dip         {return [expr {abs($value) <= $rail_fraction * $vdd}]}
     }
     error "unknown rule $rule"
 }
@@ -311,6 +317,12 @@ proc judge_run {job status} {
         }
     }
     return [dict create values $values verdicts $verdicts failures $failures]
+}
+
+# Stop here when sourced
+# tests/bench.test sources this file for its tables and checks, and runs no deck.
+if {[info script] ne $::argv0} {
+    return
 }
 
 # Read the options
@@ -523,6 +535,30 @@ proc study_summary {run} {
     return [join $text " "]
 }
 
+# Summarise a form of the study
+proc form_summary {run} {
+    set slowest [extreme $run *_delay_*_ps max]
+    set fastest [extreme $run *_delay_*_ps min]
+    set text {}
+    if {$slowest ne "" && $fastest ne ""} {
+        lappend text [format "Its arc delays run from %.1f ps (%s, %s) to %.1f ps (%s, %s)." \
+            {*}$fastest {*}$slowest]
+    } else {
+        lappend text "The form gave no delay figures."
+    }
+    set misses [study_misses $run]
+    if {[llength $misses] == 0} {
+        lappend text "It meets every condition of mu_c2_1's own checks."
+    } else {
+        lappend text "Judged by mu_c2_1's own conditions, it misses these figures:\n\n[join $misses \n]\n"
+    }
+    set errors [failures_of $run]
+    if {[llength $errors] > 0} {
+        lappend text "The study itself did not run cleanly:\n\n[join $errors \n]\n"
+    }
+    return [join $text " "]
+}
+
 # Write the report
 set failed 0
 foreach job $all_jobs {
@@ -601,7 +637,29 @@ that one run. ngspice.log there holds its output.
 
 [study_summary plan_c2]
 
-[table plan_c2]"
+[table plan_c2]
+
+## Study: faster forms of the C-element
+
+mu_c2_1's select is driven by its stored node X, so X falls and rises through a device
+whose gate is its own drain. Two forms at the same start widths drive the select otherwise.
+c2_state_inverter keeps mu_c2_1's state select but drives it from a fourth inverter
+(benches/schematic/c2_state_inverter.spice). c2_input_select selects NOR(A, Y) and NAND(A, Y)
+by the input B, as the second review of the plan suggests
+(benches/schematic/c2_input_select.spice). Neither form is drawn. Their figures are not pass
+conditions.
+
+### c2_state_inverter
+
+[form_summary c2_state_inverter]
+
+[table c2_state_inverter]
+
+### c2_input_select
+
+[form_summary c2_input_select]
+
+[table c2_input_select]"
 close $handle
 file rename -force $report.new $report
 

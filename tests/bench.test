@@ -1,0 +1,384 @@
+# Schematic bench tests
+#
+# The schematic bench's checks must pass a figure just inside each limit and fail one just
+# past it, and fail a log with a missing, garbled or erroring figure, naming it. Its decks,
+# run the way the bench runs them, must measure on fake cells the delays, levels, holds and
+# dips that the fakes are built to have.
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set bench_cases [file join $cases bench]
+
+# Stop the runner with an error
+proc runner_exit {{status 0}} {
+    error "run.tcl stopped with exit status $status"
+}
+
+# Load the runner
+# run.tcl gets an interpreter of its own, because its proc passes would replace the helpers'
+# passes. Its exit becomes an error, so that a stop fails a test instead of ending this file.
+set bench [interp create]
+$bench eval [list set argv {}]
+$bench eval [list set argv0 [info script]]
+interp hide $bench exit
+interp alias $bench exit {} runner_exit
+$bench eval [list source [file join $project_root benches schematic run.tcl]]
+
+# Read the locked corners
+set corners [dict create]
+foreach corner [$bench eval [list read_corners [file join $project_root signoff mutrim.limits.toml]]] {
+    dict set corners [dict get $corner name] $corner
+}
+
+# Read the passing log
+# ngspice's output of the mu_c2_1 deck at ss_100C_1v60 holds every kind of figure. The limit
+# cases use that corner (1.6 V, 100 C), so a check that took tt's 1.8 V or 25 C would show.
+set c2_log [read_text $bench_cases mu_c2_1.ss_100C_1v60.out]
+
+# Judge a log as run.tcl does
+proc judge {run corner_name text {status 0}} {
+    global bench corners
+    set job [list $run [dict get $corners $corner_name]]
+    $bench eval [list set ::output($job) $text]
+    return [$bench eval [list judge_run $job $status]]
+}
+
+# Set a figure in a log
+# Every line that gives the figure is changed, the measure's and the print's, because the
+# runner keeps the last.
+proc set_figure {text name value} {
+    set pattern [string map [list NAME $name] {^([ \t]*NAME[ \t]*=[ \t]*)[^ \t\n]+[ \t]*$}]
+    if {[regsub -all -line $pattern $text "\\1$value" text] == 0} {
+        error "the log has no figure $name"
+    }
+    return $text
+}
+
+# Remove a figure from a log
+proc drop_figure {text name} {
+    set pattern [string map [list NAME $name] {^[ \t]*NAME[ \t]*=.*\n}]
+    if {[regsub -all -line $pattern $text "" text] == 0} {
+        error "the log has no figure $name"
+    }
+    return $text
+}
+
+# Judge the passing log with one figure changed
+# Returns, for each value, the figure's verdict and every failure of the run.
+proc verdicts {figure values} {
+    global c2_log
+    set outcomes {}
+    foreach value $values {
+        set result [judge mu_c2_1 ss_100C_1v60 [set_figure $c2_log $figure $value]]
+        lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
+    }
+    return $outcomes
+}
+
+check bench-log-passes "the unedited mu_c2_1 log passes at ss_100C_1v60, and its supply and temperature fail at tt_025C_1v80" -body {
+    set at_ss [judge mu_c2_1 ss_100C_1v60 $c2_log]
+    set at_tt [judge mu_c2_1 tt_025C_1v80 $c2_log]
+    list [dict get $at_ss failures] [dict get $at_tt verdicts vdd_v] [dict get $at_tt verdicts temp_c]
+} -result {{} fail fail}
+
+check bench-limit-high "a level that must be high passes at 1.441 V and fails at 1.439 V (90 % of 1.6 V is 1.44 V)" -body {
+    verdicts c2_level_b_rise_y_rise_v {1.441 1.439}
+} -result {pass {} fail {{c2_level_b_rise_y_rise_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check bench-limit-low "a level that must be low passes at 0.159 V and fails at 0.161 V (10 % of 1.6 V is 0.16 V)" -body {
+    verdicts c2_level_b_fall_y_fall_v {0.159 0.161}
+} -result {pass {} fail {{c2_level_b_fall_y_fall_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-limit-hold-low "a hold at 0 passes at 0.159 V and fails at 0.161 V" -body {
+    verdicts c2_hold_a_rise_v {0.159 0.161}
+} -result {pass {} fail {{c2_hold_a_rise_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-limit-hold-high "a hold at 1 passes at 1.441 V and fails at 1.439 V" -body {
+    verdicts c2_hold_a_fall_v {1.441 1.439}
+} -result {pass {} fail {{c2_hold_a_fall_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check bench-limit-dip-rise "a hold excursion towards 1 passes at 0.159 V and fails at 0.161 V" -body {
+    verdicts c2_hold_dip_a_rise_v {0.159 0.161}
+} -result {pass {} fail {{c2_hold_dip_a_rise_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-limit-dip-fall "a hold excursion towards 0 passes at 0.159 V and fails at 0.161 V" -body {
+    verdicts c2_hold_dip_b_fall_v {0.159 0.161}
+} -result {pass {} fail {{c2_hold_dip_b_fall_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-limit-delay-zero "a delay passes at 0.1 ps and fails at 0 and -0.1 ps" -body {
+    verdicts c2_delay_b_rise_y_rise_ps {0.1 0 -0.1}
+} -result {pass {} fail {{c2_delay_b_rise_y_rise_ps = 0, needs above 0 and below step_ps}} fail {{c2_delay_b_rise_y_rise_ps = -0.1, needs above 0 and below step_ps}}}
+
+check bench-limit-delay-step "a delay passes at 5999.9 ps and fails at the step, 6000 ps" -body {
+    verdicts c2_delay_a_fall_y_fall_ps {5999.9 6000}
+} -result {pass {} fail {{c2_delay_a_fall_y_fall_ps = 6000, needs above 0 and below step_ps}}}
+
+check bench-limit-supply "a supply passes 0.9 mV from 1.6 V and fails 1.1 mV from it, on either side" -body {
+    verdicts vdd_v {1.6009 1.6011 1.5991 1.5989}
+} -result {pass {} fail {{vdd_v = 1.6011, needs the corner's supply, within 1 mV}} pass {} fail {{vdd_v = 1.5989, needs the corner's supply, within 1 mV}}}
+
+check bench-limit-temperature "a temperature passes 0.0009 C from 100 C and fails 0.0011 C from it, on either side" -body {
+    verdicts temp_c {100.0009 100.0011 99.9991 99.9989}
+} -result {pass {} fail {{temp_c = 100.0011, needs the corner's temperature, within 0.001 C}} pass {} fail {{temp_c = 99.9989, needs the corner's temperature, within 0.001 C}}}
+
+check bench-limit-step "a step passes 0.4 ps from 6000 ps and fails 0.6 ps from it, on either side" -body {
+    verdicts step_ps {6000.4 6000.6 5999.6 5999.4}
+} -result {pass {} fail {{step_ps = 6000.6, needs the event spacing, 6000 ps, within 0.5 ps}} pass {} fail {{step_ps = 5999.4, needs the event spacing, 6000 ps, within 0.5 ps}}}
+
+check bench-limit-step-stretched "a deck that claims a 60 ns step cannot pass a 7 ns delay" -body {
+    set log [set_figure [set_figure $c2_log step_ps 60000] c2_delay_a_fall_y_fall_ps 7000]
+    set result [judge mu_c2_1 ss_100C_1v60 $log]
+    list [dict get $result verdicts step_ps] [dict get $result verdicts c2_delay_a_fall_y_fall_ps]
+} -result {fail pass}
+
+check bench-limit-high-over "a level that must be high passes at 1.759 V and fails at 1.761 V (110 % of 1.6 V is 1.76 V)" -body {
+    verdicts c2_level_b_rise_y_rise_v {1.759 1.761}
+} -result {pass {} fail {{c2_level_b_rise_y_rise_v = 1.761, needs within 10 % of the supply from vdd}}}
+
+check bench-limit-low-under "a level that must be low passes at -0.159 V and fails at -0.161 V" -body {
+    verdicts c2_level_b_fall_y_fall_v {-0.159 -0.161}
+} -result {pass {} fail {{c2_level_b_fall_y_fall_v = -0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-log-missing "a log without c2_hold_b_fall_v fails naming it" -body {
+    set result [judge mu_c2_1 ss_100C_1v60 [drop_figure $c2_log c2_hold_b_fall_v]]
+    list [dict get $result verdicts c2_hold_b_fall_v] [dict get $result failures]
+} -result {missing {{c2_hold_b_fall_v is missing}}}
+
+check bench-log-nan "a delay given as nan fails naming it" -body {
+    dict get [judge mu_c2_1 ss_100C_1v60 [set_figure $c2_log c2_delay_a_rise_y_rise_ps nan]] failures
+} -result {{c2_delay_a_rise_y_rise_ps is not a number: 'nan'}}
+
+check bench-log-failed "a level given as failed fails naming it" -body {
+    dict get [judge mu_c2_1 ss_100C_1v60 [set_figure $c2_log c2_level_a_fall_y_fall_v failed]] failures
+} -result {{c2_level_a_fall_y_fall_v is not a number: 'failed'}}
+
+check bench-log-blank "a dip with no value after its = fails naming it" -body {
+    dict get [judge mu_c2_1 ss_100C_1v60 [set_figure $c2_log c2_hold_dip_b_rise_v ""]] failures
+} -result {{c2_hold_dip_b_rise_v is not a number: ''}}
+
+check bench-log-error "a log whose figures all pass but which holds an Error line fails quoting the line" -body {
+    set text [string map [list "ngspice-45 done" \
+        "Error: measure  d6  trig(TARG) : out of interval\nngspice-45 done"] $c2_log]
+    dict get [judge mu_c2_1 ss_100C_1v60 $text] failures
+} -result {{ngspice printed: Error: measure  d6  trig(TARG) : out of interval}}
+
+check bench-log-status "a whole log from an ngspice that exited with an error fails" -body {
+    dict get [judge mu_c2_1 ss_100C_1v60 $c2_log 1] failures
+} -result {{ngspice exited with an error}}
+
+check bench-log-empty "an empty log fails naming each of the 19 figures as missing" -body {
+    set failures [dict get [judge mu_c2_1 ss_100C_1v60 ""] failures]
+    list [llength $failures] [llength [lsearch -all -glob $failures "* is missing"]]
+} -result {19 19}
+
+check bench-study "a study run does not count a level past its limit, but counts a missing dip" -body {
+    set past [judge plan_c2 ss_100C_1v60 [set_figure $c2_log c2_level_a_rise_y_rise_v 0.5]]
+    set dropped [judge plan_c2 ss_100C_1v60 [drop_figure $c2_log c2_hold_dip_a_fall_v]]
+    list [dict get $past verdicts c2_level_a_rise_y_rise_v] [dict get $past failures] \
+        [dict get $dropped failures]
+} -result {fail {} {{c2_hold_dip_a_fall_v is missing}}}
+
+# Run the fake cells
+# The runs go through run.tcl's own check_ports, prepare, start and collect, all three at
+# once at tt_025C_1v80, under a temporary root, so that the real build/bench is left alone.
+# ngspice and the models are found as run.tcl finds them.
+proc run_fakes {} {
+    global bench bench_cases corners env
+    set ngspice [lindex [auto_execok ngspice] 0]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk_lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $pdk_lib]} {
+        error "cannot read \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+    }
+    set folder [exec mktemp -d]
+    set here [pwd]
+    try {
+        $bench eval [list set root $folder]
+        $bench eval [list set ngspice $ngspice]
+        $bench eval [list set pdk_lib $pdk_lib]
+        set jobs {}
+        foreach {run deck figures} {
+            delay_xor mu_exor2_1.sp xor
+            delay_c2  mu_c2_1.sp    c2
+            stuck_low mu_exor2_1.sp xor
+        } {
+            set netlist [file join $bench_cases $run.spice]
+            $bench eval [list dict set runs $run \
+                [list deck $deck netlist $netlist subckt $run figures $figures study 0]]
+            $bench eval [list check_ports $netlist $run]
+            lappend jobs [list $run [dict get $corners tt_025C_1v80]]
+        }
+        $bench eval [list set total [llength $jobs]]
+        $bench eval {
+            set queue {}
+            set running 0
+            set finished 0
+            set done 0
+        }
+        puts "bench: running [join [lmap job $jobs {lindex $job 0}] {, }] at tt_025C_1v80"
+        foreach job $jobs {
+            $bench eval [list start $job]
+        }
+        $bench eval {vwait done}
+        set results [dict create]
+        foreach job $jobs {
+            dict set results [lindex $job 0] [$bench eval [list set results($job)]]
+        }
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+    return $results
+}
+
+# Give a fake cell's result
+# The fakes run once, at the first call; a run that could not finish fails every caller.
+proc fake_result {run} {
+    global fake_outcome
+    if {![info exists fake_outcome]} {
+        set fake_outcome [list [catch {run_fakes} value] $value]
+    }
+    lassign $fake_outcome failed value
+    if {$failed} {
+        error "the fake cells did not run: $value"
+    }
+    return [dict get $value $run]
+}
+
+# Compare figures with their known values
+# Prints each figure as measured, and returns those that are missing, not a number, or
+# further than the tolerance from their known value.
+proc misses {result known tolerance unit} {
+    global bench
+    set values [dict get $result values]
+    set misses {}
+    dict for {name expected} $known {
+        set value missing
+        if {[dict exists $values $name]} {
+            set value [dict get $values $name]
+        }
+        puts "    $name = $value $unit, known $expected $unit"
+        if {![$bench eval [list is_number $value]] || abs($value - $expected) > $tolerance} {
+            lappend misses "$name = $value, known $expected"
+        }
+    }
+    return $misses
+}
+
+# Know the XOR's delays
+# delay_xor.spice delays A's rise by 300 ps, A's fall by 200 ps, B's rise by 700 ps, B's fall
+# by 500 ps, and Y's fall by 50 ps more. Each figure must come from the input and input edge
+# its name gives, to Y's edge of its name: the moving input's delay plus Y's. A figure timed
+# from the other input, or from the other edge of the input or of Y, gives another row of
+# this table (at least 50 ps away) or lands on another event (about 6 ns away).
+set xor_delays {
+    xor_delay_a_rise_y_rise_ps 300
+    xor_delay_b_rise_y_fall_ps 750
+    xor_delay_a_fall_y_rise_ps 200
+    xor_delay_b_fall_y_fall_ps 550
+    xor_delay_b_rise_y_rise_ps 700
+    xor_delay_a_rise_y_fall_ps 350
+    xor_delay_b_fall_y_rise_ps 500
+    xor_delay_a_fall_y_fall_ps 250
+}
+
+# Know the XOR's levels
+# Y is exactly at a rail 3 ns after each event: 1.8 V after Y rose, 0 after it fell.
+set xor_levels {
+    xor_level_a_rise_y_rise_v 1.8
+    xor_level_b_rise_y_fall_v 0
+    xor_level_a_fall_y_rise_v 1.8
+    xor_level_b_fall_y_fall_v 0
+    xor_level_b_rise_y_rise_v 1.8
+    xor_level_a_rise_y_fall_v 0
+    xor_level_b_fall_y_rise_v 1.8
+    xor_level_a_fall_y_fall_v 0
+}
+
+# Know the C-element's delays
+# delay_c2.spice has the same edge delays as delay_xor.spice. Each figure must come from the
+# second input to move, the one its name gives, to Y's edge: B's rise at 7 ns, B's fall at
+# 19 ns, A's rise at 31 ns, A's fall at 43 ns. Timed from the first input to move, a figure
+# would be 6 ns longer.
+set c2_delays {
+    c2_delay_b_rise_y_rise_ps 700
+    c2_delay_b_fall_y_fall_ps 550
+    c2_delay_a_rise_y_rise_ps 300
+    c2_delay_a_fall_y_fall_ps 250
+}
+
+# Know the C-element's levels and holds
+set c2_levels {
+    c2_level_b_rise_y_rise_v 1.8
+    c2_level_b_fall_y_fall_v 0
+    c2_level_a_rise_y_rise_v 1.8
+    c2_level_a_fall_y_fall_v 0
+    c2_hold_a_rise_v         0
+    c2_hold_a_fall_v         1.8
+    c2_hold_b_rise_v         0
+    c2_hold_b_fall_v         1.8
+}
+
+# Know the C-element's dips
+# While one input moves alone, delay_c2.spice moves Y towards the other rail by a bump whose
+# peak is a fixed fraction of the supply: 0.05 for A rising, 0.03 for B rising, 0.04 for A
+# falling and 0.02 for B falling, so 90, 54, 72 and 36 mV. A falling dip must be measured
+# down from the supply; measured from 0 it would read about 1.7 V. Y's 50 ps fall delay
+# trims a downward bump by 0.04 % (29 uV at most), inside the 0.1 mV tolerance.
+set c2_dips {
+    c2_hold_dip_a_rise_v 0.090
+    c2_hold_dip_b_rise_v 0.054
+    c2_hold_dip_a_fall_v 0.072
+    c2_hold_dip_b_fall_v 0.036
+}
+
+check bench-known-pass "the bench passes delay_xor and delay_c2 at tt_025C_1v80" -body {
+    list [dict get [fake_result delay_xor] failures] [dict get [fake_result delay_c2] failures]
+} -result {{} {}}
+
+check bench-known-xor-delays "the mu_exor2_1 deck measures each of delay_xor's eight delays within 2 ps" -body {
+    misses [fake_result delay_xor] $xor_delays 2 ps
+} -result {}
+
+check bench-known-xor-levels "the mu_exor2_1 deck measures delay_xor's levels at their rails within 1 mV" -body {
+    misses [fake_result delay_xor] $xor_levels 0.001 V
+} -result {}
+
+check bench-known-c2-delays "the mu_c2_1 deck measures each of delay_c2's four delays within 2 ps" -body {
+    misses [fake_result delay_c2] $c2_delays 2 ps
+} -result {}
+
+check bench-known-c2-levels "the mu_c2_1 deck measures delay_c2's levels and holds at their rails within 1 mV" -body {
+    misses [fake_result delay_c2] $c2_levels 0.001 V
+} -result {}
+
+check bench-known-c2-dips "the mu_c2_1 deck measures delay_c2's four dips within 0.1 mV" -body {
+    misses [fake_result delay_c2] $c2_dips 0.0001 V
+} -result {}
+
+check bench-known-stuck "the bench fails a cell whose Y never moves: every delay missing, an Error line, every high level failing" -body {
+    set result [fake_result stuck_low]
+    set failures [dict get $result failures]
+    set missing 0
+    foreach name [dict keys $xor_delays] {
+        if {"$name is missing" in $failures} {
+            incr missing
+        }
+    }
+    set errors [llength [lsearch -all -glob $failures "ngspice printed: Error: measure*"]]
+    set highs {}
+    foreach name [dict keys $xor_levels] {
+        if {[dict get $xor_levels $name] > 0} {
+            lappend highs [dict get $result verdicts $name]
+        }
+    }
+    list $missing [expr {$errors > 0}] $highs
+} -result {8 1 {fail fail fail fail}}
+
+interp delete $bench
+tcltest::cleanupTests

@@ -34,11 +34,11 @@ dips, or if its supply or temperature is wrong.
 
 | item | value |
 |---|---|
-| date | 2026-12-20 19:25 UTC |
+| date | 2026-12-20 19:35 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
 | command | `tclsh benches/schematic/run.tcl` |
-| runs | 15, 8 at once, each in build/bench/RUN/CORNER |
-| wall time | 22 s |
+| runs | 25, 8 at once, each in build/bench/RUN/CORNER |
+| wall time | 41 s |
 | result | Every check passes. |
 
 You repeat the whole bench with the command above. Each run folder holds its deck, its
@@ -53,23 +53,23 @@ mu_c2_1 passes every check at every corner. Its arc delays run from 276.5 ps (c2
 |---|---|---|---|---|---|---|
 | vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
-| step_ps | a number above 0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
+| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
 | c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 872.8 | 2540.1 | 442.3 | 886.5 | 795.3 |
 | c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 552.4 | 1605.8 | 284.9 | 430.0 | 622.7 |
 | c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 870.8 | 2535.6 | 441.4 | 885.3 | 791.8 |
 | c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 539.5 | 1585.8 | 276.5 | 413.4 | 612.6 |
-| c2_level_b_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.535 | 1.950 | 1.800 | 1.800 |
-| c2_level_b_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_level_a_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.538 | 1.950 | 1.800 | 1.800 |
-| c2_level_a_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_rise_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_fall_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_b_rise_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_b_fall_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_dip_a_rise_v | at most 10 % of the supply | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| c2_hold_dip_b_rise_v | at most 10 % of the supply | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
-| c2_hold_dip_a_fall_v | at most 10 % of the supply | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
-| c2_hold_dip_b_fall_v | at most 10 % of the supply | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.535 | 1.950 | 1.800 | 1.800 |
+| c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.538 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
+| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
+| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
 ## mu_exor2_1
 
@@ -79,7 +79,7 @@ mu_exor2_1 passes every check at every corner. Its arc delays run from 50.0 ps (
 |---|---|---|---|---|---|---|
 | vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
-| step_ps | a number above 0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
+| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
 | xor_delay_a_rise_y_rise_ps | above 0 and below step_ps | 136.9 | 216.2 | 99.4 | 166.0 | 119.9 |
 | xor_delay_b_rise_y_fall_ps | above 0 and below step_ps | 79.6 | 127.3 | 55.4 | 69.8 | 87.1 |
 | xor_delay_a_fall_y_rise_ps | above 0 and below step_ps | 145.1 | 223.8 | 110.3 | 175.8 | 125.6 |
@@ -88,14 +88,14 @@ mu_exor2_1 passes every check at every corner. Its arc delays run from 50.0 ps (
 | xor_delay_a_rise_y_fall_ps | above 0 and below step_ps | 78.8 | 136.5 | 50.0 | 65.2 | 92.9 |
 | xor_delay_b_fall_y_rise_ps | above 0 and below step_ps | 135.2 | 209.2 | 102.7 | 167.6 | 113.7 |
 | xor_delay_a_fall_y_fall_ps | above 0 and below step_ps | 181.1 | 299.2 | 128.8 | 203.8 | 168.9 |
-| xor_level_a_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| xor_level_b_rise_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| xor_level_a_fall_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| xor_level_b_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| xor_level_b_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| xor_level_a_rise_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| xor_level_b_fall_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| xor_level_a_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| xor_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| xor_level_b_rise_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| xor_level_a_fall_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| xor_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| xor_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| xor_level_a_rise_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| xor_level_b_fall_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| xor_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 
 ## Study: the plan's first form of the C-element
 
@@ -117,20 +117,82 @@ Under the slow edges, the plan's form moved Y by at most 0.0077 V (c2_hold_dip_a
 |---|---|---|---|---|---|---|
 | vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
-| step_ps | a number above 0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
+| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
 | c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 676.9 | 1339.2 | 439.5 | 705.4 | 543.5 |
 | c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | -5640.9 (fails) | -5244.0 (fails) | -5769.7 (fails) | -5605.9 (fails) | -5656.0 (fails) |
 | c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 646.4 | 1294.0 | 415.5 | 662.3 | 519.8 |
 | c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 392.7 | 670.9 | 270.2 | 438.1 | 363.7 |
-| c2_level_b_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_level_b_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_level_a_rise_y_rise_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_level_a_fall_y_fall_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_rise_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_fall_v | at least 90 % of the supply | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) |
-| c2_hold_b_rise_v | at most 10 % of the supply | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_b_fall_v | at least 90 % of the supply | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_dip_a_rise_v | at most 10 % of the supply | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0002 |
-| c2_hold_dip_b_rise_v | at most 10 % of the supply | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
-| c2_hold_dip_a_fall_v | at most 10 % of the supply | 0.0025 | 0.0015 | 0.0045 | 0.0077 | 0.0002 |
-| c2_hold_dip_b_fall_v | at most 10 % of the supply | 0.0004 | 0.0003 | 0.0005 | 0.0003 | 0.0005 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_fall_v | within 10 % of the supply from vdd | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) | 0.000 (fails) |
+| c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0002 |
+| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
+| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0025 | 0.0015 | 0.0045 | 0.0077 | 0.0002 |
+| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0004 | 0.0003 | 0.0005 | 0.0003 | 0.0005 |
+
+## Study: faster forms of the C-element
+
+mu_c2_1's select is driven by its stored node X, so X falls and rises through a device
+whose gate is its own drain. Two forms at the same start widths drive the select otherwise.
+c2_state_inverter keeps mu_c2_1's state select but drives it from a fourth inverter
+(benches/schematic/c2_state_inverter.spice). c2_input_select selects NOR(A, Y) and NAND(A, Y)
+by the input B, as the second review of the plan suggests
+(benches/schematic/c2_input_select.spice). Neither form is drawn. Their figures are not pass
+conditions.
+
+### c2_state_inverter
+
+Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 477.7 ps (c2_delay_b_fall_y_fall_ps, ss_100C_1v60). It meets every condition of mu_c2_1's own checks.
+
+| figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
+|---|---|---|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
+| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
+| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 221.2 | 365.7 | 158.1 | 256.2 | 203.8 |
+| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 277.8 | 477.7 | 189.7 | 311.7 | 262.7 |
+| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 219.4 | 360.4 | 157.4 | 255.1 | 200.6 |
+| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 264.8 | 457.5 | 181.2 | 295.2 | 252.4 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
+| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
+| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+
+### c2_input_select
+
+Its arc delays run from 107.2 ps (c2_delay_b_fall_y_fall_ps, ff_n40C_1v95) to 311.6 ps (c2_delay_a_rise_y_rise_ps, ss_100C_1v60). It meets every condition of mu_c2_1's own checks.
+
+| figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
+|---|---|---|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
+| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
+| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 183.5 | 290.9 | 134.8 | 224.6 | 158.3 |
+| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 151.1 | 251.3 | 107.2 | 154.7 | 150.6 |
+| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 195.8 | 311.6 | 143.3 | 234.8 | 173.1 |
+| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 176.0 | 292.3 | 123.6 | 182.2 | 173.6 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0002 |
+| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0010 | 0.0010 | 0.0008 | 0.0009 | 0.0011 |
+| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0002 | 0.0003 | 0.0002 | 0.0002 | 0.0002 |
+| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0008 | 0.0009 | 0.0007 | 0.0008 | 0.0009 |
