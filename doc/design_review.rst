@@ -22,16 +22,17 @@ Table 1 keeps the design review's rows, paired ids included. Table 2 has a row f
 - **Covered by**: the test, check or run that covers the finding, or the kind of issue that will
   build it.
 - **Status**: open means nothing in the project covers the finding yet. Open (partly covered)
-  means this issue covers the part named in the cell and the rest is open.
+  means the part named in the cell is built and the rest is open.
 
 The failing cases and their figures come from the reviews. For a row marked open, and for cases 2
 to 6 of table 2, no cover has been built or simulated yet.
 
-What this issue builds
-----------------------
+What is built so far
+--------------------
 
-- ``make layout CELL=...`` in the repository skeleton. It writes the sized layout and schematic of
-  one cell in seconds and is the build that the layout faults will use (R3-5).
+- ``make layout CELL=...`` in the repository skeleton. It writes one cell's schematic, layout and
+  LEF in about a second and is the build that the layout faults will use (R3-5). Until the
+  stretch code exists it refuses a sizes file that changes any width.
 - mu_c2_1 and mu_exor2_1, drawn and passing signoff's drc, abutment, lvs, pex, lef and original
   checks. The abutment check places each cell in every flip, beside the other, beside the kit's
   tap cell and beside kit cells (part of R2-5).
@@ -159,7 +160,7 @@ Table 1: the plan review
      - The layout faults have only ``make lib`` as their build, 14 to 38 min each.
      - medium
      - ``make layout CELL=...`` is their build, and signoff logic catches them (sections 3 and 7).
-     - ``make layout CELL=...``, built by this issue. The fault entries come with the issues that
+     - ``make layout CELL=...``, built with the first two cells. The fault entries come with the issues that
        build mu_cplat_1 and mu_c2b_1.
      - open (partly covered): ``make layout CELL=...`` writes the sized layout and schematic of
        one cell in seconds. The fault entries do not exist yet.

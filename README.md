@@ -102,6 +102,15 @@ rlabel on Magic's `comment` layer, so it makes no geometry, no net and no pin.
 names a device. The stretch itself comes with the sizing step. Until then `make layout` refuses a
 sizes file that changes any width.
 
+### Known weaknesses
+
+| cell | weakness | pending row |
+|---|---|---|
+| mu_c2_1 | the stored node drives the select, so X moves through a device whose gate is its own drain: Y rises 873 ps after the second input at tt_025C_1v80 and 2540 ps at ss_100C_1v60 at start widths. The input-selected form runs 196 ps and 312 ps at worst at the same widths, but is not drawn yet | known:mu_c2_1_delay |
+| both | the li1 pins A and B of mu_c2_1 and Y of mu_exor2_1 are single pads; router access is untested until fifo4 is routed | known:narrow_pins |
+
+The figures come from the schematic bench and its form study in reports/schematic_bench.md.
+
 ## Sources and the build
 
 | path | contents |
