@@ -504,6 +504,23 @@ proc summary {run} {
     return [join $text " "]
 }
 
+# Judge a study run by the cell's conditions
+# Returns the sentences that say whether it meets them and whether it ran cleanly.
+proc study_verdict {run meets misses_lead} {
+    set text {}
+    set misses [study_misses $run]
+    if {[llength $misses] == 0} {
+        lappend text "$meets meets every condition of the cell's own checks."
+    } else {
+        lappend text "$misses_lead misses these figures:\n\n[join $misses \n]\n"
+    }
+    set errors [failures_of $run]
+    if {[llength $errors] > 0} {
+        lappend text "The study itself did not run cleanly:\n\n[join $errors \n]\n"
+    }
+    return $text
+}
+
 # Summarise the study run
 proc study_summary {run} {
     global rail_fraction corners results
@@ -522,16 +539,7 @@ proc study_summary {run} {
         lappend text [format "Under the slow edges, the plan's form moved Y by at most %.4f V (%s, %s), %s 10 %% of the supply there." \
             $value $name $corner_name $state]
     }
-    set misses [study_misses $run]
-    if {[llength $misses] == 0} {
-        lappend text "With 50 ps edges it meets every condition of the cell's own checks."
-    } else {
-        lappend text "With 50 ps edges, judged by the cell's own conditions, it misses these figures:\n\n[join $misses \n]\n"
-    }
-    set errors [failures_of $run]
-    if {[llength $errors] > 0} {
-        lappend text "The study itself did not run cleanly:\n\n[join $errors \n]\n"
-    }
+    lappend text {*}[study_verdict $run "With 50 ps edges it" "With 50 ps edges, judged by the cell's own conditions, it"]
     return [join $text " "]
 }
 
@@ -546,16 +554,7 @@ proc form_summary {run} {
     } else {
         lappend text "The form gave no delay figures."
     }
-    set misses [study_misses $run]
-    if {[llength $misses] == 0} {
-        lappend text "It meets every condition of mu_c2_1's own checks."
-    } else {
-        lappend text "Judged by mu_c2_1's own conditions, it misses these figures:\n\n[join $misses \n]\n"
-    }
-    set errors [failures_of $run]
-    if {[llength $errors] > 0} {
-        lappend text "The study itself did not run cleanly:\n\n[join $errors \n]\n"
-    }
+    lappend text {*}[study_verdict $run "It" "Judged by mu_c2_1's own conditions, it"]
     return [join $text " "]
 }
 

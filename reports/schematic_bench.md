@@ -34,11 +34,11 @@ dips, or if its supply or temperature is wrong.
 
 | item | value |
 |---|---|
-| date | 2026-12-20 19:35 UTC |
+| date | 2026-12-20 19:37 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
 | command | `tclsh benches/schematic/run.tcl` |
 | runs | 25, 8 at once, each in build/bench/RUN/CORNER |
-| wall time | 41 s |
+| wall time | 37 s |
 | result | Every check passes. |
 
 You repeat the whole bench with the command above. Each run folder holds its deck, its
@@ -147,7 +147,7 @@ conditions.
 
 ### c2_state_inverter
 
-Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 477.7 ps (c2_delay_b_fall_y_fall_ps, ss_100C_1v60). It meets every condition of mu_c2_1's own checks.
+Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 477.7 ps (c2_delay_b_fall_y_fall_ps, ss_100C_1v60). It meets every condition of the cell's own checks.
 
 | figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 47
 
 ### c2_input_select
 
-Its arc delays run from 107.2 ps (c2_delay_b_fall_y_fall_ps, ff_n40C_1v95) to 311.6 ps (c2_delay_a_rise_y_rise_ps, ss_100C_1v60). It meets every condition of mu_c2_1's own checks.
+Its arc delays run from 107.2 ps (c2_delay_b_fall_y_fall_ps, ff_n40C_1v95) to 311.6 ps (c2_delay_a_rise_y_rise_ps, ss_100C_1v60). It meets every condition of the cell's own checks.
 
 | figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|
