@@ -39,8 +39,9 @@ time of each:
 The project's sign-off is the command `signoff`, which the project needs and does not contain.
 `make signoff` runs it whole on what was just built. Only a last line of `SIGNOFF PASS` is signed
 off. While signoff/pending holds rows the verdict is at best `SIGNOFF OPEN`, and no release is cut.
-signoff/mutrim.limits.toml is the specification's part and is locked. You refresh it only from the
-locked copy, with `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
+signoff/mutrim.limits.toml is the specification's part and is locked: you never edit it. It is
+refreshed only from the specification's locked copy, and `signoff lock` (and every `signoff run`)
+compares the two.
 
 ## Cells
 
