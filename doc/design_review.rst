@@ -188,9 +188,10 @@ project's own key until the margin issue lands.
      - In a stalled stage, a C-element that copies A while A = B keeps its pass gate on as A
        changes. A slow edge reaches the storage node before the gate closes and, at a skewed
        corner, can flip the output and overwrite a word not yet read.
-     - fixed in the design: mu_c2_1 is a pass-gate select, steered by its state, between
-       NAND(A, B) and NOR(A, B). The selected input equals the stored value whenever the element
-       must hold, so no input edge reaches the storage node unless both inputs agree.
+     - fixed in the design: mu_c2_1 is drawn in the suggested form. Input B selects NOR(A, Y)
+       or NAND(A, Y) through transmission gates. The selected input equals the stored value
+       whenever the element must hold, so no input edge reaches the storage node unless both
+       inputs agree.
      - mu_c2_1: the schematic bench's slow-edge hold vectors at the five corners (reported with
        the schematic bench), where Y moved 0.1 mV at most. The bench's study run of the plan's
        first form showed the case in another shape: that form held under 1.5 ns edges but lost
@@ -250,11 +251,10 @@ Table 3: found while building
      - fixed
      - Every pfet is pfet_01v8_hvt and hvtp covers the whole cell; signoff abutment passes.
    * - slow state-controlled select in mu_c2_1
-     - The stored node X controls mu_c2_1's transmission gates, so X falls through a device whose
-       gate is its own drain. At start widths Y rises 873 ps after the second input at
-       tt_025C_1v80 and 2540 ps at ss_100C_1v60 (schematic bench).
-     - open
-     - The pending row known:mu_c2_1_delay. The schematic bench's form study runs two undrawn
-       forms at the same widths: a fourth inverter driving the select gives 278 ps (tt) and
-       478 ps (ss) at worst, and the input-selected form of the second review 196 ps and
-       312 ps. A new layout of the input-selected form is needed before sizing.
+     - The first drawing of mu_c2_1 drove its transmission gates from the stored node X, so X
+       fell and rose through a device whose gate is its own drain. At start widths Y rose
+       873 ps after the second input at tt_025C_1v80 and 2540 ps at ss_100C_1v60.
+     - fixed
+     - mu_c2_1 is redrawn in the input-selected form, 13 sites wide. At the same start widths
+       its worst arc is 199 ps at tt_025C_1v80 and 318 ps at ss_100C_1v60. The schematic
+       bench reports both, the first drawing as its study c2_state_select.

@@ -27,8 +27,7 @@ set runs {
     mu_c2_1    {deck mu_c2_1.sp    netlist cells/mu_c2_1.spice              subckt mu_c2_1    figures c2  study 0}
     mu_exor2_1 {deck mu_exor2_1.sp netlist cells/mu_exor2_1.spice           subckt mu_exor2_1 figures xor study 0}
     plan_c2    {deck mu_c2_1.sp    netlist benches/schematic/plan_c2.spice  subckt plan_c2    figures c2  study 1}
-    c2_state_inverter {deck mu_c2_1.sp netlist benches/schematic/c2_state_inverter.spice subckt c2_state_inverter figures c2 study 1}
-    c2_input_select   {deck mu_c2_1.sp netlist benches/schematic/c2_input_select.spice   subckt c2_input_select   figures c2 study 1}
+    c2_state_select {deck mu_c2_1.sp netlist benches/schematic/c2_state_select.spice subckt c2_state_select figures c2 study 1}
 }
 set ports {A B VGND VNB VPB VPWR Y}
 
@@ -638,27 +637,18 @@ that one run. ngspice.log there holds its output.
 
 [table plan_c2]
 
-## Study: faster forms of the C-element
+## Study: the first drawing of mu_c2_1
 
-mu_c2_1's select is driven by its stored node X, so X falls and rises through a device
-whose gate is its own drain. Two forms at the same start widths drive the select otherwise.
-c2_state_inverter keeps mu_c2_1's state select but drives it from a fourth inverter
-(benches/schematic/c2_state_inverter.spice). c2_input_select selects NOR(A, Y) and NAND(A, Y)
-by the input B, as the second review of the plan suggests
-(benches/schematic/c2_input_select.spice). Neither form is drawn. Their figures are not pass
+The first drawing of mu_c2_1 selected NAND(A, B) or NOR(A, B) by its state, with the
+transmission gates driven by Y and by the stored node X itself
+(benches/schematic/c2_state_select.spice). X then falls and rises through a device whose gate
+is its own drain. mu_c2_1 is now drawn in the input-selected form above, at the same start
+widths. This study keeps the first form's figures for comparison. They are not pass
 conditions.
 
-### c2_state_inverter
+[form_summary c2_state_select]
 
-[form_summary c2_state_inverter]
-
-[table c2_state_inverter]
-
-### c2_input_select
-
-[form_summary c2_input_select]
-
-[table c2_input_select]"
+[table c2_state_select]"
 close $handle
 file rename -force $report.new $report
 

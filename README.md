@@ -47,7 +47,7 @@ compares the two.
 
 | cell | function | size (um) | devices |
 |---|---|---|---|
-| mu_c2_1 | two-input Muller C-element: Y copies A and B when they agree and holds while they differ | 5.06 x 2.72 (11 sites) | 14 |
+| mu_c2_1 | two-input Muller C-element: Y copies A and B when they agree and holds while they differ | 5.98 x 2.72 (13 sites) | 16 |
 | mu_exor2_1 | event XOR: Y = A ^ B, so an event on either input is an event on Y | 3.68 x 2.72 (8 sites) | 8 |
 
 Both cells have the same pins, in the kit's order:
@@ -62,12 +62,14 @@ Both cells have the same pins, in the kit's order:
 | VPWR | power | met1 rail |
 | Y | output | li1 |
 
-**mu_c2_1** drives its storage node X through one of two transmission gates. The state itself
-selects the gate: while Y = 0 the gate passes NAND(A, B), and while Y = 1 it passes NOR(A, B). The
-output inverter gives Y = !X. Whenever the element must hold, the selected input already equals X,
-so no input edge reaches X unless both inputs agree. This form replaces the plan's first form,
-which copied A onto X while A = B. That form loses its state when A falls alone with a fast edge
-(the schematic bench's study run shows it at every corner).
+**mu_c2_1** drives its storage node X through one of two transmission gates, selected by the
+input B: while B = 1 the gate passes NOR(A, Y), and while B = 0 it passes NAND(A, Y). The output
+inverter gives Y = !X, and a fourth inverter makes BN = !B for the gates. Whenever the element
+must hold, the selected input already equals X, so no input edge reaches X unless both inputs
+agree. This is the form that the second review of the plan suggests. It replaces the plan's first
+form, which copied A onto X while A = B and lost its state when A fell alone with a fast edge, and
+a first drawing selected by the state itself, which was four to eight times slower. The schematic
+bench keeps both as studies.
 
 **mu_exor2_1** passes X = A ? B : !B through a transmission gate (on while A = 1) and a pair whose
 sources are A and !A (on while A = 0), and restores it with an output inverter.
@@ -107,10 +109,7 @@ sizes file that changes any width.
 
 | cell | weakness | pending row |
 |---|---|---|
-| mu_c2_1 | the stored node drives the select, so X moves through a device whose gate is its own drain: Y rises 873 ps after the second input at tt_025C_1v80 and 2540 ps at ss_100C_1v60 at start widths. The input-selected form runs 196 ps and 312 ps at worst at the same widths, but is not drawn yet | known:mu_c2_1_delay |
 | both | the li1 pins A and B of mu_c2_1 and Y of mu_exor2_1 are single pads; router access is untested until fifo4 is routed | known:narrow_pins |
-
-The figures come from the schematic bench and its form study in reports/schematic_bench.md.
 
 ## Sources and the build
 

@@ -34,11 +34,11 @@ dips, or if its supply or temperature is wrong.
 
 | item | value |
 |---|---|
-| date | 2026-12-20 19:37 UTC |
+| date | 2026-12-20 19:42 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
 | command | `tclsh benches/schematic/run.tcl` |
-| runs | 25, 8 at once, each in build/bench/RUN/CORNER |
-| wall time | 37 s |
+| runs | 20, 8 at once, each in build/bench/RUN/CORNER |
+| wall time | 28 s |
 | result | Every check passes. |
 
 You repeat the whole bench with the command above. Each run folder holds its deck, its
@@ -47,29 +47,29 @@ that one run. ngspice.log there holds its output.
 
 ## mu_c2_1
 
-mu_c2_1 passes every check at every corner. Its arc delays run from 276.5 ps (c2_delay_a_fall_y_fall_ps, ff_n40C_1v95) to 2540.1 ps (c2_delay_b_rise_y_rise_ps, ss_100C_1v60).
+mu_c2_1 passes every check at every corner. Its arc delays run from 106.0 ps (c2_delay_b_fall_y_fall_ps, ff_n40C_1v95) to 317.7 ps (c2_delay_a_fall_y_fall_ps, ss_100C_1v60).
 
 | figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|
 | vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
 | step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
-| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 872.8 | 2540.1 | 442.3 | 886.5 | 795.3 |
-| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 552.4 | 1605.8 | 284.9 | 430.0 | 622.7 |
-| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 870.8 | 2535.6 | 441.4 | 885.3 | 791.8 |
-| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 539.5 | 1585.8 | 276.5 | 413.4 | 612.6 |
-| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.535 | 1.950 | 1.800 | 1.800 |
+| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 177.7 | 282.8 | 130.1 | 217.9 | 153.8 |
+| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 149.5 | 249.1 | 106.0 | 153.1 | 148.9 |
+| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 198.8 | 317.1 | 145.2 | 237.7 | 177.5 |
+| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 192.8 | 317.7 | 136.0 | 204.5 | 186.0 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.538 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
-| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
-| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0002 |
+| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0014 | 0.0014 | 0.0011 | 0.0012 | 0.0015 |
+| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0011 | 0.0013 | 0.0010 | 0.0011 | 0.0012 |
 
 ## mu_exor2_1
 
@@ -135,32 +135,29 @@ Under the slow edges, the plan's form moved Y by at most 0.0077 V (c2_hold_dip_a
 | c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0025 | 0.0015 | 0.0045 | 0.0077 | 0.0002 |
 | c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0004 | 0.0003 | 0.0005 | 0.0003 | 0.0005 |
 
-## Study: faster forms of the C-element
+## Study: the first drawing of mu_c2_1
 
-mu_c2_1's select is driven by its stored node X, so X falls and rises through a device
-whose gate is its own drain. Two forms at the same start widths drive the select otherwise.
-c2_state_inverter keeps mu_c2_1's state select but drives it from a fourth inverter
-(benches/schematic/c2_state_inverter.spice). c2_input_select selects NOR(A, Y) and NAND(A, Y)
-by the input B, as the second review of the plan suggests
-(benches/schematic/c2_input_select.spice). Neither form is drawn. Their figures are not pass
+The first drawing of mu_c2_1 selected NAND(A, B) or NOR(A, B) by its state, with the
+transmission gates driven by Y and by the stored node X itself
+(benches/schematic/c2_state_select.spice). X then falls and rises through a device whose gate
+is its own drain. mu_c2_1 is now drawn in the input-selected form above, at the same start
+widths. This study keeps the first form's figures for comparison. They are not pass
 conditions.
 
-### c2_state_inverter
-
-Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 477.7 ps (c2_delay_b_fall_y_fall_ps, ss_100C_1v60). It meets every condition of the cell's own checks.
+Its arc delays run from 276.5 ps (c2_delay_a_fall_y_fall_ps, ff_n40C_1v95) to 2540.1 ps (c2_delay_b_rise_y_rise_ps, ss_100C_1v60). It meets every condition of the cell's own checks.
 
 | figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|
 | vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
 | temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
 | step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
-| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 221.2 | 365.7 | 158.1 | 256.2 | 203.8 |
-| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 277.8 | 477.7 | 189.7 | 311.7 | 262.7 |
-| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 219.4 | 360.4 | 157.4 | 255.1 | 200.6 |
-| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 264.8 | 457.5 | 181.2 | 295.2 | 252.4 |
-| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 872.8 | 2540.1 | 442.3 | 886.5 | 795.3 |
+| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 552.4 | 1605.8 | 284.9 | 430.0 | 622.7 |
+| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 870.8 | 2535.6 | 441.4 | 885.3 | 791.8 |
+| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 539.5 | 1585.8 | 276.5 | 413.4 | 612.6 |
+| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.535 | 1.950 | 1.800 | 1.800 |
 | c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
+| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.538 | 1.950 | 1.800 | 1.800 |
 | c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
@@ -170,29 +167,3 @@ Its arc delays run from 157.4 ps (c2_delay_a_rise_y_rise_ps, ff_n40C_1v95) to 47
 | c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
 | c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
 | c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-
-### c2_input_select
-
-Its arc delays run from 107.2 ps (c2_delay_b_fall_y_fall_ps, ff_n40C_1v95) to 311.6 ps (c2_delay_a_rise_y_rise_ps, ss_100C_1v60). It meets every condition of the cell's own checks.
-
-| figure | pass if | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
-|---|---|---|---|---|---|---|
-| vdd_v | the corner's supply, within 1 mV | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| temp_c | the corner's temperature, within 0.001 C | 25.000 | 100.000 | -40.000 | 25.000 | 25.000 |
-| step_ps | the event spacing, 6000 ps, within 0.5 ps | 6000.0 | 6000.0 | 6000.0 | 6000.0 | 6000.0 |
-| c2_delay_b_rise_y_rise_ps | above 0 and below step_ps | 183.5 | 290.9 | 134.8 | 224.6 | 158.3 |
-| c2_delay_b_fall_y_fall_ps | above 0 and below step_ps | 151.1 | 251.3 | 107.2 | 154.7 | 150.6 |
-| c2_delay_a_rise_y_rise_ps | above 0 and below step_ps | 195.8 | 311.6 | 143.3 | 234.8 | 173.1 |
-| c2_delay_a_fall_y_fall_ps | above 0 and below step_ps | 176.0 | 292.3 | 123.6 | 182.2 | 173.6 |
-| c2_level_b_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_level_b_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_level_a_rise_y_rise_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_level_a_fall_y_fall_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_a_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_b_rise_v | within 10 % of the supply from 0 V | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| c2_hold_b_fall_v | within 10 % of the supply from vdd | 1.800 | 1.600 | 1.950 | 1.800 | 1.800 |
-| c2_hold_dip_a_rise_v | within 10 % of the supply from 0 V | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0002 |
-| c2_hold_dip_b_rise_v | within 10 % of the supply from 0 V | 0.0010 | 0.0010 | 0.0008 | 0.0009 | 0.0011 |
-| c2_hold_dip_a_fall_v | within 10 % of the supply from 0 V | 0.0002 | 0.0003 | 0.0002 | 0.0002 | 0.0002 |
-| c2_hold_dip_b_fall_v | within 10 % of the supply from 0 V | 0.0008 | 0.0009 | 0.0007 | 0.0008 | 0.0009 |
