@@ -1,5 +1,6 @@
 # Mutrim build
 #
+#   make setup                    installs the Debian packages the build and tests need, if missing
 #   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell
 #   make build                    every cell of cells/*.mag into build/ only
 #   make lib                      make build, then each LEF copied to lib/lef
@@ -18,7 +19,26 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 CI_TOOLS := magic ngspice netgen klayout signoff tclsh
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
 
-.PHONY: layout build lib test signoff ci FORCE
+.PHONY: setup layout build lib test signoff ci FORCE
+
+# Install missing Debian packages
+#
+# tcltest ships with Tcl itself (Debian's tcl), not with tcllib. Magic, ngspice,
+# Netgen, KLayout, signoff and the kit come with the machine; make ci's tools
+# stage fails naming any that is missing.
+setup:
+	@missing=(); \
+	command -v tclsh >/dev/null || missing+=(tcl); \
+	if [ $${#missing[@]} -gt 0 ]; then \
+	    echo "setup: installing Debian packages: $${missing[*]}"; \
+	    apt-get update; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y "$${missing[@]}"; \
+	else \
+	    echo "setup: Debian packages present: make, tcl"; \
+	fi; \
+	if ! echo 'package require tcltest' | tclsh >/dev/null 2>&1; then \
+	    echo "setup: tclsh cannot load tcltest, which the tests need" >&2; exit 1; \
+	fi
 
 # Build one cell
 #
@@ -54,7 +74,7 @@ build:
 	@echo "build: $(words $(CELLS)) cells: $(CELLS)"
 
 # Build the library LEFs
-lib: $(CELLS:%=lib/lef/%.lef)
+lib: setup $(CELLS:%=lib/lef/%.lef)
 	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
 	@echo "lib: $(words $(CELLS)) cells: $(CELLS)"
 
@@ -113,6 +133,7 @@ ci:
 	    return $$missing; \
 	}; \
 	pending() { echo "Open items (signoff/pending)"; cat signoff/pending; }; \
+	stage setup $(MAKE) setup; \
 	stage tools tools; \
 	stage build $(MAKE) build; \
 	stage test $(MAKE) test; \

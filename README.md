@@ -13,20 +13,21 @@ not built yet. signoff/pending lists everything that is still open.
 
 ## The two commands
 
-You need a machine of the `chip` kind: Magic 8.3, ngspice 45, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT` and the sign-off command `signoff` come with it.
+You need a machine where Magic 8.3, ngspice 45, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT` and the sign-off command `signoff` are installed.
 
 | command | what it does |
 |---|---|
 | `make lib` | the main job: builds every cell in cells/ into build/ and copies each LEF to lib/lef |
-| `bash .ci/run` | the tests: installs what is missing, then runs `make ci` |
+| `make ci` | the tests: every stage below, each timed, ending with a whole signoff run |
 
-`.ci/run` installs the Debian packages `make` and `tcl` when they are missing and checks that
-`tcltest` loads. The project installs no Python package. `make ci` runs these stages and prints the
-time of each:
+Both start with `make setup`, which installs the Debian package `tcl` when tclsh is missing and
+checks that `tcltest` loads. The project installs no Python package. CI runs `bash .ci/run`, which
+installs `make` when it is missing and then runs `make ci`. `make ci` runs these stages:
 
 | stage | what it runs |
 |---|---|
+| setup | `make setup` |
 | tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh and the kit's Magic rc file are there |
 | build | `make build`: every cell into build/ only, so that signoff compares lib/ with a fresh build |
 | test | `make test`: the project's own tcltest cases |
