@@ -193,7 +193,7 @@ project's own key until the margin issue lands.
        whenever the element must hold, so no input edge reaches the storage node unless both
        inputs agree.
      - mu_c2_1: the schematic bench's slow-edge hold vectors at the five corners (reported with
-       the schematic bench), where Y moved 0.1 mV at most. The bench's study run of the plan's
+       the schematic bench), where Y moved 1.5 mV at most. The bench's study run of the plan's
        first form showed the case in another shape: that form held under 1.5 ns edges but lost
        its state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before
        the enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
