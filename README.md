@@ -110,7 +110,7 @@ sizes file that changes any width.
 
 | cell | weakness | pending row |
 |---|---|---|
-| both | the li1 pins A and B of mu_c2_1 and Y of mu_exor2_1 are single pads; router access is untested until fifo4 is routed | known:narrow_pins |
+| mu_c2_1 | the li1 pins A and B are single poly-contact pads of 0.17 by 0.33 um; router access is untested until fifo4 is routed | known:narrow_pins |
 
 ## Sources and the build
 
