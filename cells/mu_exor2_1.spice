@@ -7,9 +7,9 @@
 XMNA AN A VGND VNB sky130_fd_pr__nfet_01v8 w={w_MNA} l=0.15
 XMPA AN A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPA} l=0.15
 XMNT X A B VNB sky130_fd_pr__nfet_01v8 w={w_MNT} l=0.15
-XMPT X AN B VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPT} l=0.15
+XMPT X AN B VPB sky130_fd_pr__pfet_01v8 w={w_MPT} l=0.15
 XMNB X B A VNB sky130_fd_pr__nfet_01v8 w={w_MNB} l=0.15
-XMPB X B AN VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPB} l=0.15
+XMPB X B AN VPB sky130_fd_pr__pfet_01v8 w={w_MPB} l=0.15
 XMNO Y X VGND VNB sky130_fd_pr__nfet_01v8 w={w_MNO} l=0.15
 XMPO Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPO} l=0.15
 .ends

@@ -13,6 +13,7 @@
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder cell.tcl]
 source [file join $script_folder handles.tcl]
+source [file join $script_folder hints.tcl]
 
 # Refuse widths needing a stretch
 #
@@ -51,6 +52,9 @@ proc build {cell} {
         return -code error -errorcode {MUTRIM INPUT} \
             "$path: Magic loaded cell '[cellname list self]', not $cell"
     }
+
+    # Check the mask hints as loaded
+    lappend report "layout $cell: [mutrim::hints::check $path]"
 
     # Check handles against the schematic
     set handles [mutrim::handles::collect $path]
