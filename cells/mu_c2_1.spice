@@ -18,9 +18,9 @@ XMNRY NR Y VGND VNB sky130_fd_pr__nfet_01v8 w={w_MNRY} l=0.15
 XMPRY NR Y P1 VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPRY} l=0.15
 XMPRA P1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPRA} l=0.15
 XMNT0 X BN ND VNB sky130_fd_pr__nfet_01v8 w={w_MNT0} l=0.15
-XMPT0 X B ND VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPT0} l=0.15
+XMPT0 X B ND VPB sky130_fd_pr__pfet_01v8 w={w_MPT0} l=0.15
 XMNT1 X B NR VNB sky130_fd_pr__nfet_01v8 w={w_MNT1} l=0.15
-XMPT1 X BN NR VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPT1} l=0.15
+XMPT1 X BN NR VPB sky130_fd_pr__pfet_01v8 w={w_MPT1} l=0.15
 XMNO Y X VGND VNB sky130_fd_pr__nfet_01v8 w={w_MNO} l=0.15
 XMPO Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={w_MPO} l=0.15
 XMNI BN B VGND VNB sky130_fd_pr__nfet_01v8 w={w_MNI} l=0.15
