@@ -15,7 +15,7 @@ rect 825 47 855 131
 rect 921 47 951 131
 rect 1017 47 1047 131
 rect 1125 47 1155 131
-<< scpfet >>
+<< scpmos >>
 rect 321 318 351 402
 rect 437 318 467 402
 << scpmoshvt >>

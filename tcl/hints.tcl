@@ -143,3 +143,81 @@ proc mutrim::hints::check {path} {
     }
     return "mask hints read in full, rectangles per layer: [join $counts {, }]"
 }
+
+# Read the pfet gates of a .mag file
+#
+# Returns a dict: unit (the file's unit in um, from its magscale), standard
+# and high (lists of gate rectangles x1 y1 x2 y2 of standard-Vt and high-Vt
+# pfets in standard cells, under any of Magic's names for them).
+proc mutrim::hints::read_gates {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set unit 0.01
+    set kind ""
+    set gates [dict create standard {} high {}]
+    foreach text $lines {
+        if {[regexp {^magscale\s+([0-9]+)\s+([0-9]+)\s*$} $text -> up down]} {
+            set unit [expr {0.01 * $up / $down}]
+        } elseif {[regexp {^<< (\S+) >>$} $text -> layer]} {
+            switch -- $layer {
+                scpmos - scptransistor - scpfet {set kind standard}
+                scpmoshvt - scpfethvt {set kind high}
+                default {set kind ""}
+            }
+        } elseif {$kind ne "" && [regexp {^rect\s+(-?[0-9]+)\s+(-?[0-9]+)\s+(-?[0-9]+)\s+(-?[0-9]+)\s*$} $text -> x1 y1 x2 y2]} {
+            dict lappend gates $kind [list $x1 $y1 $x2 $y2]
+        }
+    }
+    dict set gates unit $unit
+    return $gates
+}
+
+# Measure the gap between two rectangles
+proc mutrim::hints::gap {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {sqrt($dx * $dx + $dy * $dy)}]
+}
+
+# Check standard-Vt gates against hvtp
+#
+# Magic's hvtp.4 rule compares device types and never sees the hvtp mask
+# hint, and it compares pfethvt, not the standard cells' scpfethvt, with a
+# standard-Vt gate. This check keeps every standard-Vt gate 0.18 um from
+# the hint's rectangles (hvtp.4) and 0.36 um from every high-Vt gate, whose
+# generated hvtp reaches 0.18 um past it. Returns a report line.
+proc mutrim::hints::check_gates {path} {
+    set gates [read_gates $path]
+    set unit [dict get $gates unit]
+    set hvtp {}
+    set file [read_file $path]
+    if {[dict exists $file hints MASKHINTS_HVTP]} {
+        set hvtp [rectangles [lindex [dict get $file hints MASKHINTS_HVTP] 1]]
+    }
+
+    set problems {}
+    foreach gate [dict get $gates standard] {
+        lassign $gate x1 y1
+        set place [format "(%.3f, %.3f) um" [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+        foreach rectangle $hvtp {
+            set distance [expr {[gap $gate $rectangle] * $unit}]
+            if {$distance < 0.18 - 1e-9} {
+                lappend problems [format "the standard-Vt gate at %s lies %.3f um from the hvtp hint, under the 0.18 um of hvtp.4" $place $distance]
+            }
+        }
+        foreach other [dict get $gates high] {
+            set distance [expr {[gap $gate $other] * $unit}]
+            if {$distance < 0.36 - 1e-9} {
+                lappend problems [format "the standard-Vt gate at %s lies %.3f um from a high-Vt gate, under the 0.36 um that hvtp.4 needs past its generated hvtp" $place $distance]
+            }
+        }
+    }
+    if {[llength $problems] > 0} {
+        return -code error -errorcode {MUTRIM INPUT} "$path: [join $problems {; }]"
+    }
+    return "[llength [dict get $gates standard]] standard-Vt and [llength [dict get $gates high]] high-Vt pfet gates keep hvtp.4"
+}

@@ -3,7 +3,8 @@
 # Runs inside Magic in batch mode, from the project root, with the cell
 # named by the environment variable MUTRIM_CELL (the Makefile's layout
 # target sets it). Loads cells/CELL.mag, checks its stretch handles against
-# cells/CELL.spice, saves build/mag/CELL.mag and writes build/lef/CELL.lef.
+# cells/CELL.spice, saves build/mag/CELL.mag, writes build/lef/CELL.lef and
+# checks the cell in Mutrim's DRC frame, whose files go to build/frame/CELL.
 #
 # Magic exits 0 even when a script fails, so the outcome is written to
 # build/log/CELL.layout.status: the report lines, then a last line
@@ -14,6 +15,7 @@ set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder cell.tcl]
 source [file join $script_folder handles.tcl]
 source [file join $script_folder hints.tcl]
+source [file join $script_folder frame.tcl]
 
 # Refuse widths needing a stretch
 #
@@ -35,6 +37,24 @@ proc check_start_widths {schematic sizes} {
     }
 }
 
+# Check a .mag file is whole
+#
+# Magic loads a cut file up to the cut and reports the format error only in
+# its log, so the build checks the first and last lines itself.
+proc check_complete {path} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} {
+        return -code error -errorcode {MUTRIM INPUT} \
+            "$path: the first line is '[lindex $lines 0]', not 'magic', so this is no Magic layout"
+    }
+    if {[string trim [lindex $lines end]] ne "<< end >>"} {
+        return -code error -errorcode {MUTRIM INPUT} \
+            "$path: the file does not end with '<< end >>', so it is cut short"
+    }
+}
+
 # Build one cell's layout
 proc build {cell} {
     global report
@@ -47,6 +67,7 @@ proc build {cell} {
     if {![file isfile $path]} {
         return -code error -errorcode {MUTRIM INPUT} "$path: no such file"
     }
+    check_complete $path
     load $path
     if {[cellname list self] ne $cell} {
         return -code error -errorcode {MUTRIM INPUT} \
@@ -55,6 +76,7 @@ proc build {cell} {
 
     # Check the mask hints as loaded
     lappend report "layout $cell: [mutrim::hints::check $path]"
+    lappend report "layout $cell: [mutrim::hints::check_gates $path]"
 
     # Check handles against the schematic
     set handles [mutrim::handles::collect $path]
@@ -93,6 +115,9 @@ proc build {cell} {
         }
     }
     lappend report "layout $cell: wrote $mag and $lef"
+
+    # Check the cell in the DRC frame
+    mutrim::frame::run $cell build/frame/$cell report
 }
 
 # Run and record the outcome

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< scpmos >>
+rect 100 300 130 384
+<< scpmoshvt >>
+rect 300 413 330 497
+<< properties >>
+string MASKHINTS_HVTP 0 250 400 544
+<< end >>
