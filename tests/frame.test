@@ -18,8 +18,10 @@ set frame_cases [file join $cases frame]
 #
 # Each case is mu_exor2_1 as redrawn with one change. hole_top drops the
 # 0.38 um strip of hvtp over its hole, so the hole reaches the top edge.
-# hole_narrow and hole_least narrow the hole to 0.375 and 0.38 um, which
-# puts hvtp over its standard-Vt pfets. pdiff_edge widens the output pfet's
+# hole_narrow and hole_least cut a second notch, 0.375 and 0.38 um wide and
+# 0.5 um tall, up into hvtp from its lower edge at x = 2.5 um, where no gate
+# is near, because a hole over a standard-Vt pfet needs 0.51 um and the gate
+# check refuses hvtp nearer to a standard-Vt gate than 0.18 um. pdiff_edge widens the output pfet's
 # diffusion to 0.13 um from the right edge.
 proc use_layout {folder case} {
     file copy -force [file join $::frame_cases mu_exor2_1.$case.mag] \
@@ -131,7 +133,7 @@ check frame-hole-narrow "an hvtp hole 0.375 um wide fails hvtp.2 in the cell its
     use_layout $folder hole_narrow
 } -body {
     fails_with $folder {
-        {frame mu_exor2_1: hvtp.2 (min. hvtp spacing 0.38um) in the cell itself, so in every frame, at (1.513, 1.795) um, by KLayout}
+        {frame mu_exor2_1: hvtp.2 (min. hvtp spacing 0.38um) in the cell itself, so in every frame, at (2.688, 1.500) um, by KLayout}
         {layout mu_exor2_1: error: frame mu_exor2_1: 37 placements, 1 error (Magic 0, KLayout 1)}
     } {*}$build
 } -cleanup {

@@ -11,7 +11,7 @@ rect 93 47 123 131
 rect 249 47 279 131
 rect 457 47 487 131
 rect 577 47 607 131
-<< scpfet >>
+<< scpmos >>
 rect 93 318 123 402
 rect 249 318 279 402
 << scpmoshvt >>
@@ -139,7 +139,7 @@ rlabel comment s 532 413 669 414 0 h.MPO.s
 << properties >>
 string MASKHINTS_NSDM 0 -38 736 203
 string MASKHINTS_PSDM 0 271 736 582
-string MASKHINTS_HVTP 0 250 264 544 340 250 736 544 264 468 340 544
+string MASKHINTS_HVTP 340 250 500 544 576 250 736 544 500 350 576 544 0 468 340 544
 string FIXED_BBOX 0 0 736 544
 string LEFclass CORE
 string LEFsite unithd

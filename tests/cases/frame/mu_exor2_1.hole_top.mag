@@ -11,7 +11,7 @@ rect 93 47 123 131
 rect 249 47 279 131
 rect 457 47 487 131
 rect 577 47 607 131
-<< scpfet >>
+<< scpmos >>
 rect 93 318 123 402
 rect 249 318 279 402
 << scpmoshvt >>
