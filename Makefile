@@ -1,12 +1,13 @@
 # Mutrim build
 #
 #   make setup                    installs the Debian packages the build and tests need, if missing
-#   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell
+#   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell, checked in the DRC frame
 #   make build                    every cell of cells/*.mag into build/ only
 #   make lib                      make build, then each LEF copied to lib/lef
+#   make extract                  after make build: build/extracted, the netlists the benches run on
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
-#   make ci                       every stage that CI runs, timed
+#   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -ec
@@ -18,8 +19,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 CI_TOOLS := magic ngspice netgen klayout signoff tclsh
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
+# make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
+BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: setup layout build lib test signoff ci FORCE
+.PHONY: setup layout build lib extract test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -44,6 +47,8 @@ setup:
 #
 # Magic exits 0 even after a Tcl error, so the outcome is read from the
 # status file that tcl/layout.tcl writes, and a missing file is a failure.
+# The build ends with Mutrim's DRC frame, which runs KLayout beside Magic
+# and keeps its files in build/frame/CELL.
 layout:
 	@if [ -z "$(CELL)" ]; then echo "make layout: name the cell, as in make layout CELL=mu_exor2_1" >&2; exit 1; fi
 	@if [ ! -f cells/$(CELL).mag ]; then echo "no cell $(CELL): cells/$(CELL).mag is missing" >&2; exit 1; fi
@@ -85,6 +90,13 @@ lib/lef/%.lef: FORCE
 	@echo "lib $*: wrote $@"
 
 FORCE:
+
+# Extract every built cell
+#
+# signoff writes build/extracted/CELL.spice from build/mag, flat, with the
+# schematic's ports. The cell bench and the long-hold check run on these.
+extract:
+	signoff extract signoff/mutrim.toml
 
 # Run the project's own tests
 test:
@@ -136,8 +148,10 @@ ci:
 	stage setup $(MAKE) setup; \
 	stage tools tools; \
 	stage build $(MAKE) build; \
+	stage extract $(MAKE) extract; \
 	stage test $(MAKE) test; \
-	stage bench tclsh benches/schematic/run.tcl; \
+	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
+	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \
 	pending; \
 	stage signoff $(SIGNOFF_RUN); \
 	stage pending pending; \

@@ -1,9 +1,11 @@
-# Schematic bench tests
+# Cell bench tests
 #
-# The schematic bench's checks must pass a figure just inside each limit and fail one just
-# past it, and fail a log with a missing, garbled or erroring figure, naming it. Its decks,
-# run the way the bench runs them, must measure on fake cells the delays, levels, holds and
-# dips that the fakes are built to have.
+# The cell bench's checks must pass a figure just inside each limit and fail one just past
+# it, and fail a log with a missing, garbled or erroring figure, naming it. Its decks, run
+# the way the bench runs them, must measure on fake cells the delays, levels, holds and dips
+# that the fakes are built to have. A missing or stale extracted netlist must stop it, and
+# its options must run another folder of extracted netlists at a subset of corners, with
+# every schematic figure labelled as one.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -15,18 +17,18 @@ proc runner_exit {{status 0}} {
 }
 
 # Load the runner
-# run.tcl gets an interpreter of its own, because its proc passes would replace the helpers'
-# passes. Its exit becomes an error, so that a stop fails a test instead of ending this file.
+# run.tcl gets an interpreter of its own, so that its procs and globals stay apart from the
+# helpers'. Its exit becomes an error, so that a stop fails a test instead of ending this file.
 set bench [interp create]
 $bench eval [list set argv {}]
 $bench eval [list set argv0 [info script]]
 interp hide $bench exit
 interp alias $bench exit {} runner_exit
-$bench eval [list source [file join $project_root benches schematic run.tcl]]
+$bench eval [list source [file join $project_root benches cells run.tcl]]
 
 # Read the locked corners
 set corners [dict create]
-foreach corner [$bench eval [list read_corners [file join $project_root signoff mutrim.limits.toml]]] {
+foreach corner [$bench eval [list mutrim::spice::read_corners [file join $project_root signoff mutrim.limits.toml]]] {
     dict set corners [dict get $corner name] $corner
 }
 
@@ -36,11 +38,12 @@ foreach corner [$bench eval [list read_corners [file join $project_root signoff 
 set c2_log [read_text $bench_cases mu_c2_1.ss_100C_1v60.out]
 
 # Judge a log as run.tcl does
+# A cell's log is judged as its extracted run, a study's as its schematic run.
 proc judge {run corner_name text {status 0}} {
     global bench corners
-    set job [list $run [dict get $corners $corner_name]]
-    $bench eval [list set ::output($job) $text]
-    return [$bench eval [list judge_run $job $status]]
+    set netlist [expr {$run in {plan_c2 c2_state_select} ? "schematic" : "extracted"}]
+    set job [list $run $netlist [dict get $corners $corner_name]]
+    return [$bench eval [list judge_run $job $status $text]]
 }
 
 # Set a figure in a log
@@ -179,28 +182,15 @@ check bench-study "a study run does not count a level past its limit, but counts
 } -result {fail {} {{c2_hold_dip_a_fall_v is missing}}}
 
 # Run the fake cells
-# The runs go through run.tcl's own check_ports, prepare, start and collect, all three at
-# once at tt_025C_1v80, under a temporary root, so that the real build/bench is left alone.
-# ngspice and the models are found as run.tcl finds them.
+# The runs go through run.tcl's own check_netlist, prepare and run_all, all three at once at
+# tt_025C_1v80, in a temporary folder, so that the real build/bench is left alone. ngspice
+# and the models are found as run.tcl finds them.
 proc run_fakes {} {
-    global bench bench_cases corners env
-    set ngspice [lindex [auto_execok ngspice] 0]
-    if {$ngspice eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set pdk_lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $pdk_lib]} {
-        error "cannot read \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-    }
+    global bench bench_cases corners
     set folder [exec mktemp -d]
-    set here [pwd]
     try {
-        $bench eval [list set root $folder]
-        $bench eval [list set ngspice $ngspice]
-        $bench eval [list set pdk_lib $pdk_lib]
+        $bench eval {set tools [mutrim::spice::tools]}
+        $bench eval [list set runs_dir $folder]
         set jobs {}
         foreach {run deck figures} {
             delay_xor mu_exor2_1.sp xor
@@ -209,28 +199,17 @@ proc run_fakes {} {
         } {
             set netlist [file join $bench_cases $run.spice]
             $bench eval [list dict set runs $run \
-                [list deck $deck netlist $netlist subckt $run figures $figures study 0]]
-            $bench eval [list check_ports $netlist $run]
-            lappend jobs [list $run [dict get $corners tt_025C_1v80]]
-        }
-        $bench eval [list set total [llength $jobs]]
-        $bench eval {
-            set queue {}
-            set running 0
-            set finished 0
-            set done 0
+                [list deck $deck figures $figures kind cell netlist $netlist]]
+            $bench eval [list check_netlist $run schematic]
+            lappend jobs [list $run schematic [dict get $corners tt_025C_1v80]]
         }
         puts "bench: running [join [lmap job $jobs {lindex $job 0}] {, }] at tt_025C_1v80"
-        foreach job $jobs {
-            $bench eval [list start $job]
-        }
-        $bench eval {vwait done}
+        $bench eval [list run_all $jobs 3]
         set results [dict create]
         foreach job $jobs {
             dict set results [lindex $job 0] [$bench eval [list set results($job)]]
         }
     } finally {
-        cd $here
         file delete -force $folder
     }
     return $results
@@ -263,7 +242,7 @@ proc misses {result known tolerance unit} {
             set value [dict get $values $name]
         }
         puts "    $name = $value $unit, known $expected $unit"
-        if {![$bench eval [list is_number $value]] || abs($value - $expected) > $tolerance} {
+        if {![$bench eval [list mutrim::spice::is_number $value]] || abs($value - $expected) > $tolerance} {
             lappend misses "$name = $value, known $expected"
         }
     }
@@ -379,6 +358,136 @@ check bench-known-stuck "the bench fails a cell whose Y never moves: every delay
     }
     list $missing [expr {$errors > 0}] $highs
 } -result {8 1 {fail fail fail fail}}
+
+check bench-delay-range "the fastest and slowest delays are picked whichever order a run lists them in" -body {
+    $bench eval {
+        set corner {name tt_025C_1v80 process tt vdd 1.80 temp 25}
+        set results([list first extracted $corner]) {values {c2_delay_a_ps 320 c2_delay_b_ps 250 vdd_v 1.8}}
+        set results([list second schematic $corner]) {values {c2_delay_a_ps 150 c2_delay_b_ps 199 vdd_v 1.8}}
+        list [delay_range [list [list first extracted $corner]]] \
+            [delay_range [list [list second schematic $corner]]]
+    }
+} -result {{{250 c2_delay_b_ps tt_025C_1v80} {320 c2_delay_a_ps tt_025C_1v80}} {{150 c2_delay_a_ps {tt_025C_1v80 schematic}} {199 c2_delay_b_ps {tt_025C_1v80 schematic}}}}
+
+check bench-slowest-table "each corner's slowest arc stands beside the schematic's, with their ratio" -body {
+    $bench eval {
+        set corners [list $corner]
+        set results([list mu_c2_1 extracted $corner]) {values {c2_delay_a_ps 320 c2_delay_b_ps 250}}
+        set results([list mu_c2_1 schematic $corner]) {values {c2_delay_a_ps 150 c2_delay_b_ps 199}}
+        lindex [split [slowest_table mu_c2_1] \n] end
+    }
+} -result {| tt_025C_1v80 | c2_delay_a_ps | 320.0 | c2_delay_b_ps | 199.0 | 1.61 |}
+
+check bench-labels "a cell's columns pair each corner with its schematic, and a study's are all schematic" -body {
+    $bench eval {
+        set corners [list $corner {name ss_100C_1v60 process ss vdd 1.60 temp 100}]
+        list [lmap job [columns mu_c2_1] {label [lindex $job 1] [lindex $job 2]}] \
+            [lmap job [columns plan_c2] {label [lindex $job 1] [lindex $job 2]}]
+    }
+} -result {{tt_025C_1v80 {tt_025C_1v80 schematic} ss_100C_1v60 {ss_100C_1v60 schematic}} {{tt_025C_1v80 schematic} {ss_100C_1v60 schematic}}}
+
+# Copy the project for the bench
+# The copy holds the benches, the locked corners and both cells' schematics as built.
+proc bench_copy {} {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+    foreach cell {mu_c2_1 mu_exor2_1} {
+        lassign [run_in $folder tclsh tcl/schematic.tcl $cell] status output
+        if {$status != 0} {
+            error "cannot build the schematic of $cell: $output"
+        }
+    }
+    return $folder
+}
+
+# Write a fake extracted netlist
+# Only its ports are read before the bench stops.
+proc fake_extracted {folder cell} {
+    file mkdir [file join $folder build extracted]
+    write_text $folder build/extracted/$cell.spice \
+        "* Fake extracted netlist\n.subckt $cell A B VGND VNB VPB VPWR Y\n.ends\n"
+}
+
+check bench-missing-extracted-folder "a project without build/extracted fails naming it and make extract" -setup {
+    set folder [bench_copy]
+} -body {
+    fails_with $folder {{build/extracted is missing} {make extract}} tclsh benches/cells/run.tcl -jobs 1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check bench-missing-extracted "a missing extracted netlist fails naming the file and make extract" -setup {
+    set folder [bench_copy]
+    fake_extracted $folder mu_exor2_1
+} -body {
+    fails_with $folder {{build/extracted/mu_c2_1.spice is missing: `make extract` writes it}} \
+        tclsh benches/cells/run.tcl -jobs 1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check bench-stale-extracted "an extracted netlist older than its built layout fails naming both" -setup {
+    set folder [bench_copy]
+    fake_extracted $folder mu_c2_1
+    fake_extracted $folder mu_exor2_1
+    file mkdir [file join $folder build mag]
+    write_text $folder build/mag/mu_c2_1.mag "magic\n"
+    file mtime [file join $folder build extracted mu_c2_1.spice] [expr {[clock seconds] - 60}]
+} -body {
+    fails_with $folder {{build/extracted/mu_c2_1.spice is older than build/mag/mu_c2_1.mag: run `make extract`}} \
+        tclsh benches/cells/run.tcl -jobs 1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check bench-unknown-corner "an unknown corner fails naming it" -setup {
+    set folder [bench_copy]
+} -body {
+    fails_with $folder {{no locked corner tt_027C_1v80}} \
+        tclsh benches/cells/run.tcl -corners tt_025C_1v80,tt_027C_1v80
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+# Read a report's row
+# Returns the cells of the first row of the section's table whose first cell is the name.
+proc report_row {text section name} {
+    set start [string first "## $section\n" $text]
+    if {$start < 0} {
+        error "the report has no section $section"
+    }
+    foreach line [split [string range $text $start end] \n] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 0] eq $name} {
+            return $cells
+        }
+    }
+    error "section $section has no row $name"
+}
+
+check bench-options "-extracted, -corners, -report and -runs run another folder's netlists at one corner, each schematic column labelled" -setup {
+    set folder [bench_copy]
+    file mkdir [file join $folder other]
+    foreach {fake cell} {delay_c2 mu_c2_1 delay_xor mu_exor2_1} {
+        write_text $folder other/$cell.spice \
+            [string map [list $fake $cell] [read_text $bench_cases $fake.spice]]
+    }
+} -body {
+    puts "bench: running the bench on fakes as extracted netlists at tt_025C_1v80"
+    lassign [run_in $folder tclsh benches/cells/run.tcl -jobs 4 -extracted other \
+        -corners tt_025C_1v80 -report out/report.md -runs out/runs] status output
+    if {$status != 0} {
+        error "the bench failed:\n$output"
+    }
+    set text [read_text $folder out/report.md]
+    set header [report_row $text mu_c2_1 figure]
+    set delay [report_row $text mu_c2_1 c2_delay_b_rise_y_rise_ps]
+    set study [report_row $text "Study: the plan's first form of the C-element" figure]
+    list $header [expr {abs([lindex $delay 2] - 700) <= 2}] [expr {[lindex $delay 3] < 600}] $study \
+        [file exists [file join $folder reports cell_bench.md]] \
+        [file exists [file join $folder out runs mu_c2_1 extracted tt_025C_1v80 ngspice.log]]
+} -cleanup {
+    file delete -force $folder
+} -result {{figure {pass if} tt_025C_1v80 {tt_025C_1v80 schematic}} 1 1 {figure {pass if} {tt_025C_1v80 schematic}} 0 1}
 
 interp delete $bench
 tcltest::cleanupTests

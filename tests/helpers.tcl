@@ -16,10 +16,13 @@ proc check {name description args} {
 }
 
 # Copy the build inputs
-proc project_copy {} {
+# More files or folders of the project, such as benches, may be named; each keeps its path.
+proc project_copy {args} {
     set folder [exec mktemp -d]
-    foreach item {Makefile tcl cells} {
-        file copy [file join $::project_root $item] $folder
+    foreach item [concat {Makefile tcl cells} $args] {
+        set target [file join $folder [file dirname $item]]
+        file mkdir $target
+        file copy [file join $::project_root $item] $target
     }
     file mkdir [file join $folder sizes]
     return $folder

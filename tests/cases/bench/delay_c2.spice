@@ -1,6 +1,6 @@
 * Fake C-element with known delays and dips
 *
-* A test case for the schematic bench's mu_c2_1 deck, with the cells' ports. Y is an exact
+* A test case for the cell bench's mu_c2_1 deck, with the cells' ports. Y is an exact
 * function of the inputs and its own past. The inputs are delayed per edge as in
 * delay_xor.spice, and on levels scaled to 1
 *

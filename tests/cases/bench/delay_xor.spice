@@ -1,6 +1,6 @@
 * Fake event XOR with known delays
 *
-* A test case for the schematic bench's mu_exor2_1 deck, with the cells' ports. Y is an
+* A test case for the cell bench's mu_exor2_1 deck, with the cells' ports. Y is an
 * exact function of the inputs: each input is delayed by a lossless line per edge, the XOR
 * is taken on the analog levels, and Y's falling edges are delayed once more. Every ramp
 * keeps its shape, so each 50 % crossing of Y lies a known time after the input's.

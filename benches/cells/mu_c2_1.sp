@@ -1,7 +1,7 @@
-* mu_c2_1 schematic bench: switching, holds and slow-edge holds
-* One deck serves every corner. The runner writes bench.inc beside it with the kit's model
-* section, .param vdd, .temp and the subcircuit dut (the cell, or the plan's first form of
-* the C-element for the hold study). Ports of dut: A B VGND VNB VPB VPWR Y.
+* mu_c2_1 cell bench: switching, holds and slow-edge holds
+* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
+* kit's model section, .param vdd, .temp and the subcircuit dut (the cell as extracted or as
+* its schematic, or a study form of the C-element). Ports of dut: A B VGND VNB VPB VPWR Y.
 *
 * Events are 6 ns apart, the logic check's step (Mutrim architecture, section 1), and start
 * at 1 ns. Normal edges ramp over 50 ps from 20 to 80 %, slow edges over 1.5 ns.

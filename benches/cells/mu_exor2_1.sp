@@ -1,6 +1,7 @@
-* mu_exor2_1 schematic bench: Y changes on every input event
-* One deck serves every corner. The runner writes bench.inc beside it with the kit's model
-* section, .param vdd, .temp and the subcircuit dut, the cell.
+* mu_exor2_1 cell bench: Y changes on every input event
+* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
+* kit's model section, .param vdd, .temp and the subcircuit dut, the cell as extracted or as
+* its schematic.
 * Ports of dut: A B VGND VNB VPB VPWR Y.
 *
 * Events are 6 ns apart, the logic check's step (Mutrim architecture, section 1), and start

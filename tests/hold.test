@@ -1,0 +1,235 @@
+# Long-hold check tests
+#
+# The long-hold check must pass a node just inside 10 % of the supply from its rail and fail
+# one just past it, on both sides of both rails, naming the node, and fail a log with a
+# missing, garbled or erroring figure. Its table of hold states must follow from the cell's
+# logic. On the schematic it must pass the clean mu_c2_1 and fail the copy without XMPNY,
+# naming ND. A missing extracted netlist must stop it.
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set hold_cases [file join $cases hold]
+set fault [file join $project_root tests faults c2_no_mpny.patch]
+
+# Stop the runner with an error
+proc runner_exit {{status 0}} {
+    error "run.tcl stopped with exit status $status"
+}
+
+# Load the runner
+# run.tcl gets an interpreter of its own, so that its procs and globals stay apart from the
+# helpers'. Its exit becomes an error, so that a stop fails a test instead of ending this file.
+set hold [interp create]
+$hold eval [list set argv {}]
+$hold eval [list set argv0 [info script]]
+interp hide $hold exit
+interp alias $hold exit {} runner_exit
+$hold eval [list source [file join $project_root benches hold run.tcl]]
+
+# Read the locked corners
+set corners [dict create]
+foreach corner [$hold eval [list mutrim::spice::read_corners [file join $project_root signoff mutrim.limits.toml]]] {
+    dict set corners [dict get $corner name] $corner
+}
+
+# Read the passing log
+# The extracted mu_c2_1 in the hold A = 1, B = 0, Y = 0 at ss_100C_1v60 (1.6 V, 100 C): X
+# and ND at vdd, NR and Y at 0 V, so both rails are judged at once.
+set hold_log [read_text $hold_cases mu_c2_1.a1b0y0.ss_100C_1v60.out]
+
+# Judge a log as run.tcl does
+proc judge {corner_name text {status 0}} {
+    global hold corners
+    set job [list mu_c2_1 a1b0y0 [dict get $corners $corner_name]]
+    return [$hold eval [list judge_run $job $status $text]]
+}
+
+# Set a figure in a log
+# Every whole line that gives the figure is changed; a measure's line that ends in at= is
+# no figure line and stays.
+proc set_figure {text name value} {
+    set pattern [string map [list NAME $name] {^([ \t]*NAME[ \t]*=[ \t]*)[^ \t\n]+[ \t]*$}]
+    if {[regsub -all -line $pattern $text "\\1$value" text] == 0} {
+        error "the log has no figure $name"
+    }
+    return $text
+}
+
+# Remove a figure from a log
+proc drop_figure {text name} {
+    set pattern [string map [list NAME $name] {^[ \t]*NAME[ \t]*=[^\n]*\n}]
+    if {[regsub -all -line $pattern $text "" text] == 0} {
+        error "the log has no figure $name"
+    }
+    return $text
+}
+
+# Judge the passing log with one figure changed
+# Returns, for each value, the figure's verdict and every failure of the run.
+proc verdicts {figure values} {
+    global hold_log
+    set outcomes {}
+    foreach value $values {
+        set result [judge ss_100C_1v60 [set_figure $hold_log $figure $value]]
+        lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
+    }
+    return $outcomes
+}
+
+check hold-log-passes "the unedited log passes at ss_100C_1v60, and its supply and temperature fail at sf_025C_1v80" -body {
+    set at_ss [judge ss_100C_1v60 $hold_log]
+    set at_sf [judge sf_025C_1v80 $hold_log]
+    list [dict get $at_ss failures] [dict get $at_sf verdicts vdd_v] [dict get $at_sf verdicts temp_c]
+} -result {{} fail fail}
+
+check hold-limit-high-under "a node at vdd passes at 1.441 V and fails at 1.439 V, naming X (90 % of 1.6 V is 1.44 V)" -body {
+    verdicts x_min_v {1.441 1.439}
+} -result {pass {} fail {{X leaves its rail (vdd) in the hold A = 1, B = 0, Y = 0: x_min_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check hold-limit-high-over "a node at vdd passes at 1.759 V and fails at 1.761 V, naming ND (110 % of 1.6 V is 1.76 V)" -body {
+    verdicts nd_max_v {1.759 1.761}
+} -result {pass {} fail {{ND leaves its rail (vdd) in the hold A = 1, B = 0, Y = 0: nd_max_v = 1.761, needs within 10 % of the supply from vdd}}}
+
+check hold-limit-low-over "a node at 0 V passes at 0.159 V and fails at 0.161 V, naming NR" -body {
+    verdicts nr_max_v {0.159 0.161}
+} -result {pass {} fail {{NR leaves its rail (0 V) in the hold A = 1, B = 0, Y = 0: nr_max_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check hold-limit-low-under "a node at 0 V passes at -0.159 V and fails at -0.161 V, naming Y" -body {
+    verdicts y_min_v {-0.159 -0.161}
+} -result {pass {} fail {{Y leaves its rail (0 V) in the hold A = 1, B = 0, Y = 0: y_min_v = -0.161, needs within 10 % of the supply from 0 V}}}
+
+check hold-limit-length "a hold passes 0.0009 us from 1000 us and fails 0.0011 us from it, on either side" -body {
+    verdicts hold_us {1000.0009 1000.0011 999.9991 999.9989}
+} -result {pass {} fail {{hold_us = 1000.0011, needs the hold, 1000 us, within 0.001 us}} pass {} fail {{hold_us = 999.9989, needs the hold, 1000 us, within 0.001 us}}}
+
+check hold-log-missing "a log without nd_min_v fails naming it" -body {
+    dict get [judge ss_100C_1v60 [drop_figure $hold_log nd_min_v]] failures
+} -result {{nd_min_v is missing}}
+
+check hold-log-garbled "a node figure given as nan, and one with no value, fail naming them" -body {
+    set text [set_figure [set_figure $hold_log x_max_v nan] nr_min_v ""]
+    dict get [judge ss_100C_1v60 $text] failures
+} -result {{x_max_v is not a number: 'nan'} {nr_min_v is not a number: ''}}
+
+check hold-log-error "a log whose figures all pass but which holds an Error line fails quoting the line" -body {
+    set text [string map [list "ngspice-45 done" "Error: no such vector xdut.nd\nngspice-45 done"] $hold_log]
+    dict get [judge ss_100C_1v60 $text] failures
+} -result {{ngspice printed: Error: no such vector xdut.nd}}
+
+check hold-log-status "a whole log from an ngspice that exited with an error fails" -body {
+    dict get [judge ss_100C_1v60 $hold_log 1] failures
+} -result {{ngspice exited with an error}}
+
+check hold-log-empty "an empty log fails naming each of the 11 figures as missing" -body {
+    set failures [dict get [judge ss_100C_1v60 ""] failures]
+    list [llength $failures] [llength [lsearch -all -glob $failures "* is missing"]]
+} -result {11 11}
+
+check hold-states "the four hold states are those with A != B at both Y, and their rails follow from Y = !X, ND = NAND(A, Y), NR = NOR(A, Y)" -body {
+    set wrong {}
+    set seen {}
+    dict for {state spec} [$hold eval {dict get $cells mu_c2_1 states}] {
+        set a [dict get $spec a]
+        set b [dict get $spec b]
+        set y [dict get $spec y_set]
+        lappend seen [list $a $b $y]
+        set expected [dict create X [expr {!$y}] ND [expr {!($a && $y)}] NR [expr {!($a || $y)}] Y $y]
+        if {$a == $b || [dict get $spec rails] ne $expected} {
+            lappend wrong $state
+        }
+    }
+    list [lsort $seen] $wrong
+} -result {{{0 1 0} {0 1 1} {1 0 0} {1 0 1}} {}}
+
+check hold-worst "the worst excursion is picked whichever order the runs give it, from vdd for a high rail and from 0 V for a low one" -body {
+    $hold eval {
+        set one {name ss_100C_1v60 process ss vdd 1.60 temp 100}
+        set two {name ss_again process ss vdd 1.60 temp 100}
+        set jobs [list [list mu_c2_1 a1b0y0 $one] [list mu_c2_1 a1b0y0 $two]]
+        set outcome {}
+        foreach {first second} {
+            {x_min_v 1.59 x_max_v 1.60 nr_min_v -0.01 nr_max_v 0.02}
+            {x_min_v 1.50 x_max_v 1.60 nr_min_v -0.03 nr_max_v 0.01}
+            {x_min_v 1.50 x_max_v 1.60 nr_min_v -0.03 nr_max_v 0.01}
+            {x_min_v 1.59 x_max_v 1.60 nr_min_v -0.01 nr_max_v 0.02}
+        } {
+            set results([lindex $jobs 0]) [dict create values $first]
+            set results([lindex $jobs 1]) [dict create values $second]
+            foreach node {X NR} {
+                lassign [worst_excursion $jobs $node] value name job
+                lappend outcome $node [format %.3f $value] $name [dict get [lindex $job 2] name]
+            }
+        }
+
+        # X is at vdd in a1b0y0 and at 0 V in a1b0y1
+        set jobs [list [list mu_c2_1 a1b0y0 $one] [list mu_c2_1 a1b0y1 $one]]
+        set results([lindex $jobs 0]) {values {x_min_v 1.58 x_max_v 1.60}}
+        set results([lindex $jobs 1]) {values {x_min_v 0.00 x_max_v 0.05}}
+        lassign [worst_excursion $jobs X] value name job
+        lappend outcome X [format %.3f $value] $name [lindex $job 1]
+    }
+} -result {X 0.100 x_min_v ss_again NR 0.030 nr_min_v ss_again X 0.100 x_min_v ss_100C_1v60 NR 0.030 nr_min_v ss_100C_1v60 X 0.050 x_max_v a1b0y1}
+
+check hold-missing-extracted "a missing extracted netlist fails naming the file and make extract" -setup {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+} -body {
+    fails_with $folder {{build/extracted/mu_c2_1.spice is missing: `make extract` writes it}} \
+        tclsh benches/hold/run.tcl -jobs 1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check hold-unlisted-cell "a cell in neither the table of hold states nor the stateless list fails naming it" -setup {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+    file copy [file join $folder cells mu_exor2_1.spice] [file join $folder cells mu_exor3_1.spice]
+} -body {
+    fails_with $folder {{cell mu_exor3_1 is neither in the table of hold states nor in the list of cells that hold no state}} \
+        tclsh benches/hold/run.tcl -netlist schematic -jobs 1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+# Copy the project for a schematic hold
+# The copy holds the benches, the locked corners and mu_c2_1's schematic, with the planted
+# fault applied first when asked.
+proc hold_copy {{patch ""}} {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+    if {$patch ne ""} {
+        lassign [run_in $folder patch -p1 -i $patch] status output
+        if {$status != 0} {
+            error "the patch did not apply: $output"
+        }
+    }
+    lassign [run_in $folder tclsh tcl/schematic.tcl mu_c2_1] status output
+    if {$status != 0} {
+        error "cannot build the schematic of mu_c2_1: $output"
+    }
+    return $folder
+}
+
+check hold-schematic-clean "the clean schematic of mu_c2_1 holds every state at both corners" -setup {
+    set folder [hold_copy]
+} -body {
+    puts "hold: running the long holds of the clean schematic, 8 runs"
+    passes $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4
+} -cleanup {
+    file delete -force $folder
+} -result "passed"
+
+check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B = 0, Y = 0, naming ND, at both corners" -setup {
+    set folder [hold_copy $fault]
+} -body {
+    puts "hold: running the long holds of the schematic without XMPNY, 8 runs"
+    lassign [run_in $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4] status output
+    set named {}
+    foreach corner {ss_100C_1v60 sf_025C_1v80} {
+        set line "- mu_c2_1, a1b0y0, $corner schematic: ND leaves its rail (vdd) in the hold A = 1, B = 0, Y = 0: nd_min_v = "
+        lappend named [expr {[string first $line [read_text $folder reports/long_hold_schematic.md]] >= 0}]
+    }
+    list $status [expr {[string first "ND leaves its rail" $output] >= 0}] $named
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 {1 1}}
+
+interp delete $hold
+tcltest::cleanupTests
