@@ -29,6 +29,6 @@ here by hand from the two reports that the commands below write.
 The arcs that end with Y falling pull X up through a pass pfet, so they gain most from the
 standard-Vt device: mu_exor2_1's slowest arc drops by 12 % at tt_025C_1v80 and 17 % at
 ss_100C_1v60, and mu_c2_1's "B falls" arc by 12 % and 18 %. The arcs with Y rising pull X down
-through the pass nfets and move by 1 % at most. mu_c2_1's slowest arc, "A falls", waits for ND
+through the pass nfets and move by 1.3 % at most. mu_c2_1's slowest arc, "A falls", waits for ND
 to rise through the high-Vt pull-up MPNA before the pass gate carries it to X, and drops by 2 %
 and 5 %.
