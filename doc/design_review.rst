@@ -5,7 +5,8 @@ Mutrim sizes pass-transistor and GDI standard cells for two-phase micropipelines
 builds them into a library that abuts sky130_fd_sc_hd. Its plan is "Mutrim architecture". In
 "Design review of the Mutrim plan" three reviewers each hunted one kind of failure: R1 in ordinary
 operation, R2 at limits, errors and mode changes, R3 against the budgets. A second review of the
-plan then raised six cases about the C-element and fifo4's bundling margin.
+plan then raised six cases about the C-element and fifo4's bundling margin. A review of the first
+two cells (R5) followed once mu_c2_1 and mu_exor2_1 were drawn.
 
 This table is the project's record of each finding and of what covers it. Look up a finding to
 see what the plan now says, what covers it and whether that cover exists yet. Each issue that lands
@@ -14,7 +15,9 @@ a cover updates its row.
 Reading the table
 -----------------
 
-Table 1 keeps the design review's rows, paired ids included. Table 2 has a row for each case.
+Table 1 keeps the design review's rows, paired ids included. Table 2 has a row for each case of
+the second review. Table 3 lists what was found while building, and table 4 the review of the first
+two cells.
 
 - **Severity**: high is wrong silicon or a false pass, medium is a failing run or an overrun, low
   is anything else. No finding here is low.
@@ -33,11 +36,15 @@ What is built so far
 - ``make layout CELL=...`` in the repository skeleton. It writes one cell's schematic, layout and
   LEF in about a second and is the build that the layout faults will use (R3-5). Until the
   stretch code exists it refuses a sizes file that changes any width.
-- mu_c2_1 and mu_exor2_1, drawn and passing signoff's drc, abutment, lvs, pex, lef and original
-  checks. The abutment check places each cell in every flip, beside the other, beside the kit's
-  tap cell and beside kit cells (part of R2-5).
-- A schematic bench at the five locked corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
-  sf_025C_1v80 and fs_025C_1v80.
+- mu_c2_1 and mu_exor2_1, drawn with standard-Vt pass pfets in a hole in hvtp and passing
+  signoff's drc, abutment, lvs, pex, lef and original checks. The abutment check places each cell
+  in every flip, beside the other, beside the kit's tap cell and beside kit cells (part of R2-5).
+- Mutrim's DRC frame, which ``make layout`` runs on every cell: the cell beside itself in every
+  flip, beside the kit's tap and inv_1, and under and over flipped rows of its copies at every site
+  offset, checked by Magic's full DRC and the kit's KLayout deck (R2-5, R5-5).
+- A cell bench at the five locked corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
+  sf_025C_1v80 and fs_025C_1v80) on the extracted netlists, with the schematics beside them and
+  labelled, and a long-hold check at ss_100C_1v60 and sf_025C_1v80 (R5-3, R5-4).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -117,10 +124,12 @@ Table 1: the plan review
      - medium
      - The in-loop DRC checks the candidate beside itself in every flip, flipped in the row above,
        beside the kit's tap cell and beside one kit cell (section 4.1).
-     - Signoff's abutment check. The sizing issue: the in-loop frame, and a test that rejects a
-       stretch one grid unit past the edge bound.
-     - open (partly covered): mu_c2_1 and mu_exor2_1 as drawn pass signoff's abutment check. The
-       sizing run's in-loop frame does not exist yet.
+     - Signoff's abutment check. Mutrim's DRC frame, which ``make layout`` runs on every cell
+       (tests in the frame test file). The sizing issue: a test that rejects a stretch one grid
+       unit past the edge bound.
+     - open (partly covered): both cells pass signoff's abutment check and Mutrim's frame at every
+       site offset. A frame test fails a diffusion 0.13 um from the cell's edge beside a mirrored
+       copy. The stretch and its test come with the sizing issue.
    * - R3-1
      - The margin row at 32 samples and five corners is 160 transistor-level runs of about 1,000
        devices. A fill-and-drain bench takes 1.5 to 2.3 h on 2 cores.
@@ -192,8 +201,9 @@ project's own key until the margin issue lands.
        or NAND(A, Y) through transmission gates. The selected input equals the stored value
        whenever the element must hold, so no input edge reaches the storage node unless both
        inputs agree.
-     - mu_c2_1: the schematic bench's slow-edge hold vectors at the five corners (reported with
-       the schematic bench), where Y moved 1.5 mV at most. The bench's study run of the plan's
+     - mu_c2_1: the cell bench's slow-edge hold vectors at the five corners, where Y moved
+       2.3 mV at most as extracted (1.5 mV as a schematic figure), in the cell bench run of
+       2026-12-20 21:25 UTC. The bench's study run of the plan's
        first form showed the case in another shape: that form held under 1.5 ns edges but lost
        its state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before
        the enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
@@ -248,13 +258,119 @@ Table 3: found while building
      - The plan puts pass pfets in pfet_01v8. The hd row carries hvtp from 1.25 to 2.72 um across
        every cell, and a hole in it for standard-Vt devices left hvtp edges closer than 0.38 um
        (hvtp.2) with a flipped row above, in signoff's abutment check of mu_c2_1.
-     - fixed
-     - Every pfet is pfet_01v8_hvt and hvtp covers the whole cell; signoff abutment passes.
+     - superseded by R5-1
+     - The first fix made every pfet pfet_01v8_hvt, against the specification. The cells are now
+       redrawn with their pass pfets in a hole under a strip of hvtp along the top edge (table 4).
    * - slow state-controlled select in mu_c2_1
      - The first drawing of mu_c2_1 drove its transmission gates from the stored node X, so X
        fell and rose through a device whose gate is its own drain. At start widths Y rose
-       873 ps after the second input at tt_025C_1v80 and 2540 ps at ss_100C_1v60.
+       873 ps after the second input at tt_025C_1v80 and 2540 ps at ss_100C_1v60 (schematic
+       figures).
      - fixed
-     - mu_c2_1 is redrawn in the input-selected form, 13 sites wide. At the same start widths
-       its worst arc is 199 ps at tt_025C_1v80 and 318 ps at ss_100C_1v60. The schematic
-       bench reports both, the first drawing as its study c2_state_select.
+     - mu_c2_1 is redrawn in the input-selected form. At the same start widths its worst arc is
+       199 ps at tt_025C_1v80 and 318 ps at ss_100C_1v60 as schematic figures, and 315.0 ps and
+       532.3 ps extracted, in the cell bench run of 2026-12-20 21:25 UTC. The cell bench keeps the
+       first drawing as its schematic study c2_state_select.
+   * - Magic's mask-hint message
+     - Loading either cell, Magic printed "Mask-hint property number of values is not divisible
+       by four. Truncated." Magic 8.3.629 prints it once for every complete rectangle of a
+       ``string MASKHINTS_`` property, the opposite of its text, and drops a trailing partial
+       rectangle without a message of its own. The kit's tapvpwrvgnd_1 draws it too. The
+       ``dimension`` keyword silences it, but Magic then crashes in ``gds write``.
+     - mended in the build
+     - ``make layout`` reads each hint line itself, fails on a partial rectangle or a value that is
+       not an integer, and checks that the region Magic holds is the file's (tests hints-partial,
+       hints-garbled and hints-report). The message stays, because it is Magic's.
+   * - hvtp over a standard-Vt gate goes unseen
+     - Magic's hvtp.4 rule compares device types and never sees the hvtp mask hint, and the kit's
+       KLayout deck has only hvtp.1 and hvtp.2. A hint over a pfet_01v8 gate passed both.
+     - mended in the build
+     - ``make layout`` keeps every standard-Vt gate 0.18 um from the hint and 0.36 um from every
+       high-Vt gate (the hints test file: cases at and 0.005 um inside each limit).
+   * - mu_c2_1 grows to 14 sites
+     - Lowering the standard-Vt transmission gates left no channel track for B's pad and X's
+       route to the output inverter at 13 sites.
+     - accepted
+     - B now reaches the gates of MNT1 and MPT0 over a poly strip from the B inverter's gate, and
+       the nfet row splits between MNT0 and MNNY. The cell grows from 16.266 to 17.517 um2
+       (signoff lvs figure mu_c2_1.area_um2).
+
+Table 4: review of the first two cells
+--------------------------------------
+
+One reviewer worked cases on the extracted netlists with kit drivers and loads, a second tried the
+user guide's hvtp claim, and a bench outside the project compared both cells with their kit
+neighbours. The figures in the failing cases are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 29 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R5-1
+     - Every pfet was made high-Vt, against the specification's pfet_01v8 in the pass networks.
+       A hole in hvtp that reaches the top edge fails at some site offsets of the flipped row
+       above, but one opened downward under a 0.38 um strip of hvtp does not. mu_exor2_1's
+       slowest arc, A falls with B = 0, took 309 ps at tt against 191 ps for xor2_1.
+     - high
+     - Pass pfets are pfet_01v8 in a hole under a 0.38 um strip of hvtp along the top edge, with
+       their gates at or below 2.16 um (section 2).
+     - Redrawn cells: mu_c2_1's MPT0 and MPT1 and mu_exor2_1's MPT and MPB. signoff's drc,
+       abutment, lvs, pex, lef and original pass, and the extracted netlists name
+       sky130_fd_pr__pfet_01v8 for these four and pfet_01v8_hvt for the rest. Mutrim's frame
+       passes both cells at every offset. reports/redraw_arcs.md gives each arc before and after:
+       the XOR's slowest arc falls from 332.6 to 291.8 ps at tt_025C_1v80 and from 584.0 to
+       483.2 ps at ss_100C_1v60 on the project's bench.
+     - fixed. The lowered devices can widen by 0.105 um at most (pending row
+       known:std_vt_width).
+   * - R5-2
+     - mu_exor2_1's A drives MNB's source, so its capacitance is 2.7 fF with B = 0 and 4.8 fF with
+       B = 1, and a held B bumps by 95 to 300 mV. mu_c2_1 spends 4.9 fJ on an input edge that
+       leaves Y unchanged.
+     - medium
+     - Pin capacitance of a diffusion input from its worst-state charge, hidden power on input
+       pins and the held-input disturbance in the datasheet (section 5).
+     - The views issue.
+     - open (pending row review:R5-2)
+   * - R5-3
+     - A copy of mu_c2_1 without XMPNY leaves ND floating in the hold A = 1, B = 0 and passed
+       every figure of the schematic bench, because each hold was sampled once, 3 ns after its
+       event, on Y alone. At ss X decays to 0.81 V after 1 ms and Y flips after 1.43 ms.
+     - high
+     - Every state-holding cell holds each state for 1 ms at ss_100C_1v60 and sf_025C_1v80, with
+       every storage node within 10 % of its rail; the copy without XMPNY is a planted case that
+       must fail (section 1).
+     - The long-hold check, CI stage hold, on the extracted netlists. In the run of 2026-12-20
+       21:27 UTC the worst node is ND, 15.2 mV from its rail at ss_100C_1v60. The fault entry
+       c2_no_mpny fails the check on the schematic, naming ND at 0.832 V at ss_100C_1v60 and
+       0.872 V at sf_025C_1v80 (schematic figures), in signoff's faults check and in the hold
+       test file.
+     - covered
+   * - R5-4
+     - The schematic has no diffusion geometry, so its delays are 1.6 to 1.95 times shorter than
+       the extracted netlist's (mu_c2_1's worst arc 199 against 320 ps at tt).
+     - medium
+     - Benches run on the netlist that ``signoff extract`` writes, and schematic figures are
+       labelled as such wherever they appear (section 1).
+     - ``make extract`` and CI stage extract. The cell bench runs each cell on its extracted
+       netlist and its schematic side by side, the schematic columns labelled. In the run of
+       2026-12-20 21:25 UTC the slowest arcs are, extracted against schematic, 315.0 against
+       198.4 ps for mu_c2_1 and 291.8 against 166.3 ps for mu_exor2_1 at tt_025C_1v80. The
+       ratio runs from 1.41 to 1.85 over the five corners.
+     - covered
+   * - R5-5
+     - signoff's abutment check places the flipped row above at one offset, so a cell whose hvtp
+       hole reaches the row boundary passes it and fails at other offsets.
+     - medium
+     - Mutrim's own frame places the flipped row above at every site offset; a 'tool:' row
+       records why it stands in (section 4.1, step 2).
+     - ``make layout`` runs the frame on every cell, with the flipped rows above and below at
+       every offset. Its tests fail a trial mu_exor2_1 whose hole reaches the top edge at named
+       offsets (3, 4, 5 and 7 of the flipped row above, 0, 2, 3 and 7 of the flipped and
+       mirrored one) and a notch 0.375 um wide, and pass one 0.38 um wide.
+     - covered by an own check (pending row known:abutment_offsets)

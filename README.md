@@ -7,9 +7,10 @@ circuits come from "Micropipelines" (Sutherland, Turing Award lecture, 1989). Th
 architecture" and its review "Design review of the Mutrim plan".
 
 This first step of the library holds two drawn cells, their schematics, Verilog models and LEF
-views, a schematic bench at the five locked corners, and the build that every later step extends.
-Sizing (`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are
-not built yet. signoff/pending lists everything that is still open.
+views, a cell bench at the five locked corners and a long-hold check, both on the netlists that
+`signoff extract` writes, Mutrim's DRC frame, and the build that every later step extends. Sizing
+(`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are not
+built yet. signoff/pending lists everything that is still open.
 
 ## The two commands
 
@@ -29,9 +30,11 @@ installs `make` when it is missing and then runs `make ci`. `make ci` runs these
 |---|---|
 | setup | `make setup` |
 | tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh and the kit's Magic rc file are there |
-| build | `make build`: every cell into build/ only, so that signoff compares lib/ with a fresh build |
+| build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
+| extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
 | test | `make test`: the project's own tcltest cases |
-| bench | `tclsh benches/schematic/run.tcl`: the schematic bench at the five locked corners |
+| bench | `tclsh benches/cells/run.tcl`: the cell bench at the five locked corners, on the extracted netlists and the schematics |
+| hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
 | signoff | `signoff run signoff/mutrim.toml`, whole |
 | pending | prints signoff/pending |
 
@@ -48,7 +51,7 @@ compares the two.
 
 | cell | function | size (um) | devices |
 |---|---|---|---|
-| mu_c2_1 | two-input Muller C-element: Y copies A and B when they agree and holds while they differ | 5.98 x 2.72 (13 sites) | 16 |
+| mu_c2_1 | two-input Muller C-element: Y copies A and B when they agree and holds while they differ | 6.44 x 2.72 (14 sites) | 16 |
 | mu_exor2_1 | event XOR: Y = A ^ B, so an event on either input is an event on Y | 3.68 x 2.72 (8 sites) | 8 |
 
 Both cells have the same pins, in the kit's order:
@@ -69,11 +72,36 @@ inverter gives Y = !X, and a fourth inverter makes BN = !B for the gates. Whenev
 must hold, the selected input already equals X, so no input edge reaches X unless both inputs
 agree. This is the form that the second review of the plan suggests. It replaces the plan's first
 form, which copied A onto X while A = B and lost its state when A fell alone with a fast edge, and
-a first drawing selected by the state itself, which was four to eight times slower. The schematic
-bench keeps both as studies.
+a first drawing selected by the state itself, which was four to eight times slower. The cell
+bench keeps both as schematic studies.
+
+The select reaches the two transmission gates over a poly strip. B's pin pad sits on the gate
+of the B inverter, and that gate's poly runs 1.29 um along the channel to the gate of MNT1 and
+MPT0, under the BN and NR wiring. BN reaches MNT0 and MPT1 through a pad above their
+standard-Vt diffusion.
 
 **mu_exor2_1** passes X = A ? B : !B through a transmission gate (on while A = 1) and a pair whose
-sources are A and !A (on while A = 0), and restores it with an output inverter.
+sources are A and !A (on while A = 0), and restores it with an output inverter. AN reaches the
+gate of MPT through a pad above its standard-Vt diffusion.
+
+### Devices
+
+The pass devices carry the signal and are standard-Vt for drive. The rest are static CMOS gates
+between the rails, where an off pfet leaks from VPWR, so their pfets are high-Vt.
+
+| cell | pfet | model | job | why this model |
+|---|---|---|---|---|
+| mu_c2_1 | MPT0, MPT1 | pfet_01v8 | transmission gates onto the storage node X | pass device: it drives X, and its leakage flows only between signal nodes |
+| mu_c2_1 | MPI | pfet_01v8_hvt | inverter BN = !B | static gate on VPWR |
+| mu_c2_1 | MPNA, MPNY | pfet_01v8_hvt | pull-ups of ND = NAND(A, Y) | ND holds X's level in a hold with B = 0 |
+| mu_c2_1 | MPRY, MPRA | pfet_01v8_hvt | pull-up stack of NR = NOR(A, Y) | NR holds X's level in a hold with B = 1 |
+| mu_c2_1 | MPO | pfet_01v8_hvt | output inverter Y = !X | static gate on VPWR, and it holds Y |
+| mu_exor2_1 | MPT, MPB | pfet_01v8 | pass B and !A onto X | pass devices, as above |
+| mu_exor2_1 | MPA | pfet_01v8_hvt | inverter AN = !A | static gate on VPWR |
+| mu_exor2_1 | MPO | pfet_01v8_hvt | output inverter Y = !X | static gate on VPWR |
+
+Every nfet is nfet_01v8, L = 0.15 um. The netlists that `signoff extract` writes name the same
+models.
 
 ### Template
 
@@ -82,13 +110,27 @@ sources are A and !A (on while A = 0), and restores it with an output inverter.
 | row | 2.72 um on the 0.46 um site unithd, no taps: place the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 beside the cells |
 | rails | met1, 0.48 um wide, centred on the top and bottom edges, with li1 rails beneath |
 | n-well | -0.19 to 2.91 um in y, 0.19 um past each side, as in the kit |
-| implants | nsdm -0.19 to 1.015 um, psdm 1.355 to 2.91 um and hvtp 1.25 to 2.72 um across the whole cell, drawn as Magic mask hints |
-| devices | nfet_01v8 and pfet_01v8_hvt, L = 0.15 um, start widths 0.42 um |
+| implants | nsdm -0.19 to 1.015 um and psdm 1.355 to 2.91 um across the whole cell, hvtp 1.25 to 2.72 um with a hole over the standard-Vt pfets, drawn as Magic mask hints |
+| devices | nfet_01v8, pfet_01v8 (pass pfets) and pfet_01v8_hvt (the rest), L = 0.15 um, start widths 0.42 um |
 | pins | li1 |
 
-Every pfet is pfet_01v8_hvt, the plan's pass pfets included. The hd row carries hvtp across every
-cell. A standard-Vt pfet needs a hole in it, and such a hole leaves hvtp edges closer than 0.38 um
-(hvtp.2) wherever a flipped row sits above. This was seen in signoff's abutment check of mu_c2_1.
+The hd row carries hvtp from 1.25 um to the top edge across every cell, so a standard-Vt pfet
+sits in a hole in hvtp. The hole opens downward through hvtp's lower edge and stays under a strip
+of hvtp 0.38 um tall along the whole top edge (2.34 to 2.72 um), so no hvtp edge of the hole meets
+the row boundary. A hole that reached the top edge would face the flipped row above, which can sit
+at any site offset, and fails hvtp.1 or hvtp.2 at some offsets. The standard-Vt diffusion
+therefore lies lower than the high-Vt one:
+
+| item | mu_exor2_1 | mu_c2_1 |
+|---|---|---|
+| hole in hvtp (x, um) | 0 to 1.70, open at the left edge | 1.20 to 2.80 |
+| standard-Vt diffusion (y, um) | 1.59 to 2.01 | 1.59 to 2.01 |
+| high-Vt pfet diffusion (y, um) | 2.065 to 2.485 | 2.065 to 2.485 |
+
+A standard-Vt gate keeps 0.18 um from hvtp (hvtp.4), so it ends at or below 2.16 um. A poly
+contact keeps 0.235 um from p-diffusion (licon.9 with psdm.5a). In mu_exor2_1 the pad of B's gate
+lies below the standard-Vt diffusion, which puts the diffusion's lower edge at 1.59 um. mu_c2_1
+uses the same heights.
 
 ### Stretch handles
 
@@ -100,7 +142,7 @@ rlabel on Magic's `comment` layer, so it makes no geometry, no net and no pin.
 | name | `h.DEVICE.DIR`, where DEVICE is the schematic's device name without its leading X (`h.MNO.n`) |
 | box | the 0.005 um strip at the device's inner diffusion edge, which faces the middle of the cell, from the centre of one neighbouring contact to the other (to the diffusion's end where it has no contact) |
 | direction | `n` for an nfet, whose edge moves up, and `s` for a pfet, whose edge moves down. A positive change widens the device |
-| layers moved | diffusion and the transistor channel only (ndiff, pdiff, scnmos, scpmoshvt). Contacts, li1, poly and metal stay put, so a stretch never moves a contact off its diffusion or into a rail |
+| layers moved | diffusion and the transistor channel only (ndiff, pdiff, scnmos, scpmos, scpmoshvt). Contacts, li1, poly and metal stay put, so a stretch never moves a contact off its diffusion or into a rail |
 
 `make layout` checks that every device of the schematic has exactly one handle and every handle
 names a device. The stretch itself comes with the sizing step. Until then `make layout` refuses a
@@ -111,6 +153,17 @@ sizes file that changes any width.
 | cell | weakness | pending row |
 |---|---|---|
 | mu_c2_1 | the li1 pins A and B are single poly-contact pads of 0.17 by 0.33 um; router access is untested until fifo4 is routed | known:narrow_pins |
+| mu_c2_1 | MPT0 and MPT1 can widen by 0.105 um at most, to 0.525 um: their lower edge can move from 1.59 um down to 1.485 um, where the n-well's 0.18 um enclosure ends | known:std_vt_width |
+| mu_exor2_1 | MPT can widen by 0.105 um at most, like mu_c2_1's. MPB cannot widen, because B's poly pad lies 0.235 um below its diffusion | known:std_vt_width |
+
+Weaknesses of the checks themselves:
+
+| check | weakness |
+|---|---|
+| DRC frame | the rows above and below hold only the cell's own copies, and the kit cells stand beside it in N only |
+| DRC frame | KLayout runs with no time-out, so a hung KLayout hangs the build |
+| benches | ngspice runs have no step or time limit, so a hung run hangs the bench (pending row plan:test:ngspice_crash) |
+| benches | an extracted netlist counts as stale only against build/mag/CELL.mag, so an edited cells/CELL.mag that is not built yet goes unseen |
 
 ## Sources and the build
 
@@ -123,16 +176,129 @@ sizes file that changes any width.
 | build/cells/CELL.spice | the schematic with the widths substituted, by tcl/schematic.tcl |
 | build/mag/CELL.mag, build/lef/CELL.lef | the layout as built and its LEF, by tcl/layout.tcl inside Magic |
 | lib/lef/CELL.lef | committed LEF, a copy of build/lef made by `make lib` |
-| benches/schematic/ | the schematic bench; reports/schematic_bench.md is its last run |
+| build/extracted/CELL.spice | the netlist that `make extract` extracts from build/mag/CELL.mag; the benches run on it |
+| build/frame/CELL/ | the DRC frame of the last build: its GDS, errors and KLayout report |
+| tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share |
+| tcl/frame.tcl, tcl/hints.tcl | the DRC frame, and the checks of mask hints and standard-Vt gates |
+| benches/cells/ | the cell bench; reports/cell_bench.md is its last run |
+| benches/hold/ | the long-hold check; reports/long_hold.md is its last run, and reports/long_hold_schematic.md its last run on the schematics |
+| reports/redraw_arcs.md | the arcs before and after the standard-Vt redraw |
 | doc/design_review.rst | the project's review table |
 
-`make layout CELL=mu_c2_1` builds one cell in about a second. A missing cell, a sizes line naming
-a device the schematic lacks, a width off the 0.005 um grid or below the kit's least, and a garbled
-line each fail with a message naming the file and line.
+`make layout CELL=mu_c2_1` builds one cell in about 10 s, most of it the DRC frame below. A
+missing cell, a sizes line naming a device the schematic lacks, a width off the 0.005 um grid or
+below the kit's least, and a garbled line each fail with a message naming the file and line. So do
+a .mag that does not start with `magic` or end with `<< end >>`, and a standard-Vt gate nearer
+than 0.18 um to the hvtp hint or 0.36 um to a high-Vt gate. Magic's own hvtp.4 rule compares
+device types only and never sees the hint, so the build checks that itself.
 
-## Schematic bench
+### DRC frame
 
-`tclsh benches/schematic/run.tcl` drives each schematic at its start widths at the five locked
-corners and checks that mu_c2_1 switches only when both inputs have moved, holds while they
-differ (also under 1.5 ns input edges), and that mu_exor2_1 switches on every input event.
-reports/schematic_bench.md holds the figures of its last run, with the date and the command.
+`make layout` ends by checking the built cell in Mutrim's DRC frame (tcl/frame.tcl), the check
+that `mutrim size` will run on every candidate ("Mutrim architecture", section 4.1, step 2). The
+frame places the cell in rows of the hd template and fails the build on any error from Magic's
+full DRC or from the kit's KLayout deck. No rule is waived.
+
+| placement | what stands beside the cell |
+|---|---|
+| beside itself | a copy in N\|N, N\|FN and FN\|N |
+| beside the kit | sky130_fd_sc_hd__tapvpwrvgnd_1 on one side and sky130_fd_sc_hd__inv_1 on the other, both ways round |
+| row above | a row of its copies, flipped (FS) and flipped and mirrored (S), sharing VPWR, at every site offset 0 to n-1 of an n-site cell |
+| row below | the same, sharing VGND |
+
+Every row ends in a tap, so that Magic's latch-up rules LU.2 and LU.3 find one within 15 um. An
+n-site cell takes 4n + 5 placements: 37 for mu_exor2_1 and 61 for mu_c2_1.
+
+| check | how it runs |
+|---|---|
+| Magic | drc(full) on a flat copy of all placements |
+| KLayout | sky130A_mr.drc with FEOL, BEOL and off-grid checks, one thread, on the GDS that Magic writes |
+
+You need the KLayout deck for hvtp.1 and hvtp.2, which Magic's rules lack, and for the implants,
+which the cells draw as mask hints. Magic writes the frame's GDS without its hierarchical fill
+shapes, because those bridge implant gaps between neighbours and would hide the errors that a
+placed row shows.
+
+Each error names its rule, its placement and its place in the cell's own um, from the cell's
+origin:
+
+    frame mu_exor2_1: hvtp.2 (min. hvtp spacing 0.38um) at offset 3 sites, row above flipped (FS), at (1.540, 2.720) um, by KLayout
+
+An error that KLayout finds within the cell is named "in the cell itself, so in every frame", and
+one outside every placement is named unmapped. Every error counts. The build report lists the
+first 40, and build/frame/CELL holds all of them in CELL__frame.errors, with the frame's GDS, the
+KLayout report and its log. A missing kit cell, tool or report, a report cut short or missing a
+group of the deck, and a cell that is not one row high and a whole number of sites wide each fail
+the build. The frame takes about 8 s for mu_exor2_1 and 10 s for mu_c2_1, mostly KLayout, which
+runs beside Magic's DRC.
+
+The frame stands in for signoff's abutment check at the offsets that check leaves out: signoff
+places the flipped row above at one offset. A trial mu_exor2_1 whose hole reaches the top edge
+(tests/cases/frame) fails the frame at offsets 3, 4, 5 and 7 of the flipped row above and 0, 2, 3
+and 7 of the flipped and mirrored one, and passes at the others. signoff/pending keeps this as a
+'tool:' row.
+
+### Magic's mask-hint message
+
+Loading a cell, Magic 8.3.629 prints "Mask-hint property number of values is not divisible by
+four. Truncated." once for every complete rectangle of a mask hint, and drops a trailing partial
+rectangle without a message of its own. The kit's sky130_fd_sc_hd__tapvpwrvgnd_1 draws the same
+message, so the text says nothing about a cell. `make layout` therefore reads each `MASKHINTS_`
+line of cells/CELL.mag itself. It fails on a value that is not an integer or a count that is not
+a multiple of four, and checks that the region Magic holds after loading is the file's region. Its
+report gives the rectangles per layer, for example `NSDM 1, PSDM 1, HVTP 3`.
+
+Magic reads a hint written with the keyword `dimension` instead of `string` without the message,
+but then crashes in `gds write`, so the cells keep `string`.
+
+## Cell bench
+
+You run the cell bench after `make build` and `make extract` with `tclsh benches/cells/run.tcl`.
+It drives each cell at its start widths at the five locked corners, with 50 ps input edges (20 to
+80 %), events 6 ns apart and 5 fF on Y. It checks that mu_c2_1 switches only when both inputs have
+moved and holds while they differ, also under 1.5 ns input edges, and that mu_exor2_1 switches on
+every input event. Each cell runs on two netlists, and both must pass every check:
+
+| netlist | file | report column |
+|---|---|---|
+| extracted | build/extracted/CELL.spice, from `make extract` | the corner, as tt_025C_1v80. The cell is judged by these figures |
+| schematic | build/cells/CELL.spice, from `make build` | the corner and "schematic", as tt_025C_1v80 schematic |
+
+The schematic has no diffusion geometry, so its delays are shorter. In the run of 2026-12-20
+21:25 UTC (reports/cell_bench.md), mu_c2_1's slowest arc at tt_025C_1v80 is 315.0 ps extracted
+against 198.4 ps on the schematic. The studies plan_c2 and c2_state_select exist only as
+schematics. A missing extracted netlist, or one older than build/mag/CELL.mag, stops the bench
+with a message that names it and `make extract`.
+
+| option | default | effect |
+|---|---|---|
+| -extracted DIR | build/extracted | reads CELL.spice from DIR, with no age check |
+| -corners LIST | all five | runs the named locked corners, comma-separated |
+| -report PATH | reports/cell_bench.md | writes the report to PATH |
+| -runs DIR | build/bench | puts the run folders in DIR |
+| -jobs N | one per processor | runs N ngspice runs at once |
+
+To compare two drawings, run the bench on the older drawing's extracted netlists with
+`-extracted`, `-report` and `-runs`, and again on the new ones. reports/redraw_arcs.md was made
+that way and names both runs. `make ci JOBS=N` passes `-jobs N` to both benches.
+
+## Long holds
+
+`tclsh benches/hold/run.tcl` holds each hold state of every state-holding cell for 1 ms at
+ss_100C_1v60 and sf_025C_1v80 on the extracted netlists. Every storage node and Y must stay within
+10 % of the supply from its rail, from 3 ns after the input edge to the end. mu_c2_1 has four hold
+states, those with A and B unequal at either Y, and its storage nodes are X, ND and NR.
+mu_exor2_1 holds no state. Eight runs take about 20 s, 4 at once.
+
+| run of 2026-12-20 21:27 UTC (reports/long_hold.md) | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|
+| worst distance of X from its rail | 3.4 mV | 1.3 mV |
+| worst distance of ND from its rail | 15.2 mV | 9.4 mV |
+| worst distance of NR from its rail | 8.1 mV | 1.1 mV |
+| worst distance of Y from its rail | 0.7 mV | 0.4 mV |
+
+`-netlist schematic` runs the same check on the schematics and writes
+reports/long_hold_schematic.md, where every figure is labelled as a schematic figure. The planted
+fault c2_no_mpny (tests/faults/c2_no_mpny.patch, a [[fault]] entry of signoff/mutrim.toml) deletes
+XMPNY so that ND floats in the hold A = 1, B = 0, Y = 0. The check on that schematic then fails
+naming ND, which sinks to 0.832 V at ss_100C_1v60 (a schematic figure).
