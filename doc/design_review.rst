@@ -203,10 +203,10 @@ project's own key until the margin issue lands.
        inputs agree.
      - mu_c2_1: the cell bench's slow-edge hold vectors at the five corners, where Y moved
        2.3 mV at most as extracted (1.5 mV as a schematic figure), in the cell bench run of
-       2026-12-20 21:25 UTC. The bench's study run of the plan's
-       first form showed the case in another shape: that form held under 1.5 ns edges but lost
-       its state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before
-       the enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
+       2026-12-20 21:25 UTC. The bench's schematic study of the plan's first form showed the
+       case in another shape: as a schematic, that form held under 1.5 ns edges but lost its
+       state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before the
+       enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
        the issue that builds them.
    * - 2
      - Mutrim architecture, section 6 (Bundling margin)

@@ -72,8 +72,8 @@ inverter gives Y = !X, and a fourth inverter makes BN = !B for the gates. Whenev
 must hold, the selected input already equals X, so no input edge reaches X unless both inputs
 agree. This is the form that the second review of the plan suggests. It replaces the plan's first
 form, which copied A onto X while A = B and lost its state when A fell alone with a fast edge, and
-a first drawing selected by the state itself, which was four to eight times slower. The cell
-bench keeps both as schematic studies.
+a first drawing selected by the state itself, which was four to eight times slower. Both figures
+come from the cell bench's schematic studies of those forms.
 
 The select reaches the two transmission gates over a poly strip. B's pin pad sits on the gate
 of the B inverter, and that gate's poly runs 1.29 um along the channel to the gate of MNT1 and
