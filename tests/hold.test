@@ -231,5 +231,28 @@ check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B 
     file delete -force $folder
 } -result {1 1 {1 1}}
 
+check hold-known-levels "the hold deck measures a stand-in's known levels and ramp within 1 mV, least and greatest the right way round" -setup {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+    file mkdir [file join $folder known]
+    file copy [file join $hold_cases known_levels.spice] [file join $folder known mu_c2_1.spice]
+} -body {
+    puts "hold: running the hold deck on a stand-in with known levels, 1 run"
+    run_in $folder tclsh benches/hold/run.tcl -extracted known -corners ss_100C_1v60 \
+        -report known/report.md -runs known/runs -jobs 1
+    set log [read_text $folder known/runs/mu_c2_1/a1b0y0/ss_100C_1v60/ngspice.log]
+    set values [dict get [$hold eval [list mutrim::spice::read_log $log 0]] values]
+    set expected {x_min_v 0.400 x_max_v 0.400 nd_min_v 0.800 nd_max_v 1.120
+        nr_min_v 0.160 nr_max_v 0.160 y_min_v 1.200 y_max_v 1.200}
+    set misses {}
+    dict for {name value} $expected {
+        if {![dict exists $values $name] || abs([dict get $values $name] - $value) > 0.001} {
+            lappend misses "$name: [expr {[dict exists $values $name] ? [dict get $values $name] : {missing}}], not $value"
+        }
+    }
+    set misses
+} -cleanup {
+    file delete -force $folder
+} -result {}
+
 interp delete $hold
 tcltest::cleanupTests
