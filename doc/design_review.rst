@@ -203,7 +203,7 @@ project's own key until the margin issue lands.
        inputs agree.
      - mu_c2_1: the cell bench's slow-edge hold vectors at the five corners, where Y moved
        2.3 mV at most as extracted (1.5 mV as a schematic figure), in the cell bench run of
-       2026-12-20 21:25 UTC. The bench's schematic study of the plan's first form showed the
+       2026-12-20 21:44 UTC. The bench's schematic study of the plan's first form showed the
        case in another shape: as a schematic, that form held under 1.5 ns edges but lost its
        state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before the
        enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
@@ -269,7 +269,7 @@ Table 3: found while building
      - fixed
      - mu_c2_1 is redrawn in the input-selected form. At the same start widths its worst arc is
        199 ps at tt_025C_1v80 and 318 ps at ss_100C_1v60 as schematic figures, and 315.0 ps and
-       532.3 ps extracted, in the cell bench run of 2026-12-20 21:25 UTC. The cell bench keeps the
+       532.3 ps extracted, in the cell bench run of 2026-12-20 21:44 UTC. The cell bench keeps the
        first drawing as its schematic study c2_state_select.
    * - Magic's mask-hint message
      - Loading either cell, Magic printed "Mask-hint property number of values is not divisible
@@ -346,9 +346,10 @@ neighbours. The figures in the failing cases are the review's.
        every storage node within 10 % of its rail; the copy without XMPNY is a planted case that
        must fail (section 1).
      - The long-hold check, CI stage hold, on the extracted netlists. In the run of 2026-12-20
-       21:27 UTC the worst node is ND, 15.2 mV from its rail at ss_100C_1v60. The fault entry
-       c2_no_mpny fails the check on the schematic, naming ND at 0.832 V at ss_100C_1v60 and
-       0.872 V at sf_025C_1v80 (schematic figures), in signoff's faults check and in the hold
+       21:45 UTC the worst node is ND, 15.2 mV from its rail at ss_100C_1v60. The fault entry
+       c2_no_mpny fails the check on the schematic, naming ND at 0.825 V at ss_100C_1v60 and
+       0.872 V at sf_025C_1v80 (schematic figures, run of 2026-12-20 21:45 UTC on a patched
+       copy), in signoff's faults check and in the hold
        test file.
      - covered
    * - R5-4
@@ -359,7 +360,7 @@ neighbours. The figures in the failing cases are the review's.
        labelled as such wherever they appear (section 1).
      - ``make extract`` and CI stage extract. The cell bench runs each cell on its extracted
        netlist and its schematic side by side, the schematic columns labelled. In the run of
-       2026-12-20 21:25 UTC the slowest arcs are, extracted against schematic, 315.0 against
+       2026-12-20 21:44 UTC the slowest arcs are, extracted against schematic, 315.0 against
        198.4 ps for mu_c2_1 and 291.8 against 166.3 ps for mu_exor2_1 at tt_025C_1v80. The
        ratio runs from 1.41 to 1.85 over the five corners.
      - covered

@@ -362,32 +362,88 @@ proc mutrim::spice::show {value {digits 3}} {
     return $text
 }
 
+# Show a path from the project root
+proc mutrim::spice::shown {root path} {
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Read a bench's options
+#
+# Takes the command's words, the usage line and the options the bench takes
+# with their defaults, as a dict such as {-jobs 0 -report PATH}. Returns the
+# dict with the values given. -jobs must be a whole number of at least 1, and
+# a default of 0 stands for one run a processor. -extracted, -report and
+# -runs become absolute paths and -corners a list. A word the bench does not
+# take, or an option without its value, fails with the usage line.
+proc mutrim::spice::read_options {words usage options} {
+    if {[llength $words] % 2} {
+        fail $usage
+    }
+    foreach {option value} $words {
+        if {![dict exists $options $option]} {
+            fail $usage
+        }
+        switch -- $option {
+            -jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail "-jobs needs a whole number of at least 1, not '$value'"
+                }
+            }
+            -extracted - -report - -runs {
+                set value [file normalize $value]
+            }
+            -corners {
+                set value [split $value ,]
+            }
+        }
+        dict set options $option $value
+    }
+
+    # Count the processors
+    if {[dict exists $options -jobs] && [dict get $options -jobs] == 0} {
+        if {[catch {exec nproc} count]} {
+            set count 1
+        }
+        dict set options -jobs $count
+    }
+    return $options
+}
+
+# Mark a failing figure in a table
+proc mutrim::spice::marked {result name text} {
+    if {[dict get $result verdicts $name] eq "fail"} {
+        append text " (fails)"
+    }
+    return $text
+}
+
 # Pick the greatest of scored items
 # Each item is a list whose first element is its score; the first of equal scores wins.
 # Returns the empty list when no item has a numeric score.
 proc mutrim::spice::greatest {items} {
-    set best {}
-    foreach item $items {
-        set score [lindex $item 0]
-        if {![is_number $score]} {
-            continue
-        }
-        if {$best eq "" || $score > [lindex $best 0]} {
-            set best $item
-        }
-    }
-    return $best
+    return [pick $items >]
 }
 
 # Pick the least of scored items
 proc mutrim::spice::least {items} {
+    return [pick $items <]
+}
+
+# Pick the item whose score beats every other
+#
+# beats is the comparison, > or <, that a better score passes.
+proc mutrim::spice::pick {items beats} {
     set best {}
     foreach item $items {
         set score [lindex $item 0]
         if {![is_number $score]} {
             continue
         }
-        if {$best eq "" || $score < [lindex $best 0]} {
+        if {$best eq "" || [::tcl::mathop::$beats $score [lindex $best 0]]} {
             set best $item
         }
     }

@@ -99,16 +99,6 @@ proc stop {message} {
     exit 1
 }
 
-# Show a path from the project root
-proc shown {path} {
-    global root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # Label a netlist's column
 # Every schematic figure is labelled as one; the extracted figures carry the corner alone.
 proc label {netlist corner} {
@@ -137,17 +127,17 @@ proc check_netlist {run netlist} {
     set path [netlist_of $run $netlist]
     if {![file exists $path]} {
         if {$netlist eq "extracted"} {
-            stop "[shown $path] is missing: `make extract` writes it (after `make build`)"
+            stop "[mutrim::spice::shown $::root $path] is missing: `make extract` writes it (after `make build`)"
         }
         if {![dict exists [dict get $runs $run] netlist]} {
-            stop "[shown $path] is missing: `tclsh tcl/schematic.tcl $run` writes it"
+            stop "[mutrim::spice::shown $::root $path] is missing: `tclsh tcl/schematic.tcl $run` writes it"
         }
-        stop "[shown $path] is missing"
+        stop "[mutrim::spice::shown $::root $path] is missing"
     }
     if {$netlist eq "extracted" && $extracted_dir eq $default_extracted_dir} {
         set layout [file join $root build mag $run.mag]
         if {[file exists $layout] && [file mtime $layout] > [file mtime $path]} {
-            stop "[shown $path] is older than [shown $layout]: run `make extract`"
+            stop "[mutrim::spice::shown $::root $path] is older than [mutrim::spice::shown $::root $layout]: run `make extract`"
         }
     }
     if {[catch {mutrim::spice::check_ports $path $run $ports} message]} {
@@ -261,7 +251,7 @@ proc columns {run} {
 # Date a run's netlist
 proc netlist_date {run netlist} {
     set path [netlist_of $run $netlist]
-    return "[shown $path] of [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    return "[mutrim::spice::shown $::root $path] of [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 }
 
 # Tabulate one run
@@ -282,11 +272,7 @@ proc table {run} {
         foreach job [columns $run] {
             set result $results($job)
             set value [expr {[dict exists $result values $name] ? [dict get $result values $name] : ""}]
-            set cell [show $name $value]
-            if {[dict get $result verdicts $name] eq "fail"} {
-                append cell " (fails)"
-            }
-            append row " $cell |"
+            append row " [mutrim::spice::marked $result $name [show $name $value]] |"
         }
         lappend lines $row
     }
@@ -466,29 +452,17 @@ if {[info script] ne $::argv0} {
 
 # Read the options
 set usage "usage: tclsh benches/cells/run.tcl ?-jobs N? ?-extracted DIR? ?-corners NAME,NAME? ?-report PATH? ?-runs DIR?"
-if {[llength $argv] % 2} {
-    stop $usage
+if {[catch {
+    mutrim::spice::read_options $argv $usage [dict create -jobs $job_count \
+        -extracted $extracted_dir -corners $corner_list -report $report_path -runs $runs_dir]
+} options]} {
+    stop $options
 }
-foreach {option value} $argv {
-    switch -- $option {
-        -jobs {
-            if {![string is integer -strict $value] || $value < 1} {
-                stop "-jobs needs a whole number of at least 1, not '$value'"
-            }
-            set job_count $value
-        }
-        -extracted {set extracted_dir [file normalize $value]}
-        -corners   {set corner_list [split $value ,]}
-        -report    {set report_path [file normalize $value]}
-        -runs      {set runs_dir [file normalize $value]}
-        default    {stop $usage}
-    }
-}
-if {$job_count == 0} {
-    if {[catch {exec nproc} job_count]} {
-        set job_count 1
-    }
-}
+set job_count [dict get $options -jobs]
+set extracted_dir [dict get $options -extracted]
+set corner_list [dict get $options -corners]
+set report_path [dict get $options -report]
+set runs_dir [dict get $options -runs]
 
 # Find ngspice and the models
 if {[catch {mutrim::spice::tools} tools]} {
@@ -507,7 +481,7 @@ if {[catch {
 
 # Check the decks and netlists
 if {![file isdirectory $extracted_dir]} {
-    stop "[shown $extracted_dir] is missing: `make extract` writes build/extracted (after `make build`)"
+    stop "[mutrim::spice::shown $::root $extracted_dir] is missing: `make extract` writes build/extracted (after `make build`)"
 }
 foreach {run spec} $runs {
     set deck [file join $bench_dir [dict get $spec deck]]
@@ -529,8 +503,8 @@ foreach {run spec} $runs {
     }
 }
 set job_count [expr {min($job_count, [llength $all_jobs])}]
-puts "cell bench: [llength $all_jobs] runs of [dict get $tools version], $job_count at once, in [shown $runs_dir]"
-puts "cell bench: extracted netlists from [shown $extracted_dir], schematics from build/cells"
+puts "cell bench: [llength $all_jobs] runs of [dict get $tools version], $job_count at once, in [mutrim::spice::shown $::root $runs_dir]"
+puts "cell bench: extracted netlists from [mutrim::spice::shown $::root $extracted_dir], schematics from build/cells"
 set begin [clock milliseconds]
 if {[catch {run_all $all_jobs $job_count} message]} {
     stop $message
@@ -565,7 +539,7 @@ Each cell runs on two netlists, and both must pass every check:
 
 | netlist | source | column |
 |---|---|---|
-| extracted | [shown $extracted_dir]/CELL.spice, written by `make extract` (`signoff extract`) from the layout | the corner's name. These are the cell's figures |
+| extracted | [mutrim::spice::shown $::root $extracted_dir]/CELL.spice, written by `make extract` (`signoff extract`) from the layout | the corner's name. These are the cell's figures |
 | schematic | build/cells/CELL.spice, written by tcl/schematic.tcl. It has no diffusion geometry and no wiring | the corner's name and `schematic`. These are schematic figures |
 
 Corners: [join $corner_names {, }].
@@ -596,7 +570,7 @@ is wrong.
 | command | `$command_line` |
 | extracted netlists | [join [lmap cell $cell_runs {netlist_date $cell extracted}] {, }] |
 | schematics | [join [lmap cell $cell_runs {netlist_date $cell schematic}] {, }] |
-| runs | [llength $all_jobs], $job_count at once, each in [shown $runs_dir]/RUN/NETLIST/CORNER |
+| runs | [llength $all_jobs], $job_count at once, each in [mutrim::spice::shown $::root $runs_dir]/RUN/NETLIST/CORNER |
 | wall time | [format %.0f $elapsed] s |
 | result | $verdict |
 
@@ -645,5 +619,5 @@ close $handle
 file rename -force $report_path.new $report_path
 
 puts [format "cell bench: %s in %.0f s, report in %s" \
-    [expr {$failed ? "FAILED" : "passed"}] $elapsed [shown $report_path]]
+    [expr {$failed ? "FAILED" : "passed"}] $elapsed [mutrim::spice::shown $::root $report_path]]
 exit $failed

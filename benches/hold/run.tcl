@@ -68,16 +68,6 @@ proc stop {message} {
     exit 1
 }
 
-# Show a path from the project root
-proc shown {path} {
-    global root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # Label a corner's column
 # Every schematic figure is labelled as one.
 proc label {corner} {
@@ -184,17 +174,17 @@ proc check_netlist {cell} {
     if {$netlist eq "extracted"} {
         set path [file join $extracted_dir $cell.spice]
         if {![file exists $path]} {
-            stop "[shown $path] is missing: `make extract` writes it (after `make build`)"
+            stop "[mutrim::spice::shown $::root $path] is missing: `make extract` writes it (after `make build`)"
         }
         set layout [file join $root build mag $cell.mag]
         if {$extracted_dir eq $default_extracted_dir && [file exists $layout]
                 && [file mtime $layout] > [file mtime $path]} {
-            stop "[shown $path] is older than [shown $layout]: run `make extract`"
+            stop "[mutrim::spice::shown $::root $path] is older than [mutrim::spice::shown $::root $layout]: run `make extract`"
         }
     } else {
         set path [file join $root build cells $cell.spice]
         if {![file exists $path]} {
-            stop "[shown $path] is missing: `tclsh tcl/schematic.tcl $cell` writes it"
+            stop "[mutrim::spice::shown $::root $path] is missing: `tclsh tcl/schematic.tcl $cell` writes it"
         }
     }
     if {[catch {mutrim::spice::check_ports $path $cell $ports} message]} {
@@ -248,7 +238,7 @@ proc finished {job status text seconds} {
 proc netlist_date {cell} {
     global netlist_path
     set path $netlist_path($cell)
-    return "[shown $path] of [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    return "[mutrim::spice::shown $::root $path] of [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 }
 
 # Tabulate the worst excursions
@@ -305,11 +295,7 @@ proc state_table {cell state} {
             set result $results([list $cell $state $corner])
             set value [expr {[dict exists $result values $name] ? [dict get $result values $name] : ""}]
             set digits [expr {$name eq "hold_us" ? 3 : 4}]
-            set cell_text [mutrim::spice::show $value $digits]
-            if {[dict get $result verdicts $name] eq "fail"} {
-                append cell_text " (fails)"
-            }
-            append row " $cell_text |"
+            append row " [mutrim::spice::marked $result $name [mutrim::spice::show $value $digits]] |"
         }
         lappend lines $row
     }
@@ -353,35 +339,21 @@ if {[info script] ne $::argv0} {
 
 # Read the options
 set usage "usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-extracted DIR? ?-corners NAME,NAME? ?-report PATH? ?-runs DIR? ?-jobs N?"
-if {[llength $argv] % 2} {
-    stop $usage
+if {[catch {
+    mutrim::spice::read_options $argv $usage [dict create -netlist $netlist -jobs $job_count \
+        -extracted $extracted_dir -corners $corner_list -report $report_path -runs $runs_dir]
+} options]} {
+    stop $options
 }
-foreach {option value} $argv {
-    switch -- $option {
-        -netlist {
-            if {$value ni {extracted schematic}} {
-                stop "-netlist is extracted or schematic, not '$value'"
-            }
-            set netlist $value
-        }
-        -jobs {
-            if {![string is integer -strict $value] || $value < 1} {
-                stop "-jobs needs a whole number of at least 1, not '$value'"
-            }
-            set job_count $value
-        }
-        -extracted {set extracted_dir [file normalize $value]}
-        -corners   {set corner_list [split $value ,]}
-        -report    {set report_path [file normalize $value]}
-        -runs      {set runs_dir [file normalize $value]}
-        default    {stop $usage}
-    }
+set netlist [dict get $options -netlist]
+if {$netlist ni {extracted schematic}} {
+    stop "-netlist is extracted or schematic, not '$netlist'"
 }
-if {$job_count == 0} {
-    if {[catch {exec nproc} job_count]} {
-        set job_count 1
-    }
-}
+set job_count [dict get $options -jobs]
+set extracted_dir [dict get $options -extracted]
+set corner_list [dict get $options -corners]
+set report_path [dict get $options -report]
+set runs_dir [dict get $options -runs]
 if {$report_path eq ""} {
     set report_name [expr {$netlist eq "extracted" ? "long_hold.md" : "long_hold_schematic.md"}]
     set report_path [file join $root reports $report_name]
@@ -432,8 +404,8 @@ foreach {cell spec} $cells {
 set total [llength $all_jobs]
 set finished_count 0
 set job_count [expr {min($job_count, $total)}]
-puts "long hold: $total runs of [dict get $tools version], $job_count at once, in [shown $runs_dir]"
-puts "long hold: $netlist netlists from [expr {$netlist eq "extracted" ? [shown $extracted_dir] : "build/cells"}]"
+puts "long hold: $total runs of [dict get $tools version], $job_count at once, in [mutrim::spice::shown $::root $runs_dir]"
+puts "long hold: $netlist netlists from [expr {$netlist eq "extracted" ? [mutrim::spice::shown $::root $extracted_dir] : "build/cells"}]"
 set begin [clock milliseconds]
 if {[catch {
     set prepared [lmap job $all_jobs {prepare $job}]
@@ -456,7 +428,7 @@ set slowest_seconds $seconds_of($slowest_job)
 set corner_names [lmap corner $corners {label $corner}]
 if {$netlist eq "extracted"} {
     set title "# Long holds of the state-holding cells"
-    set source "[shown $extracted_dir]/CELL.spice, the netlists that `make extract` (`signoff extract`) writes from the layouts"
+    set source "[mutrim::spice::shown $::root $extracted_dir]/CELL.spice, the netlists that `make extract` (`signoff extract`) writes from the layouts"
 } else {
     set title "# Long holds of the state-holding cells, on the schematics"
     set source "build/cells/CELL.spice, the schematics that tcl/schematic.tcl writes. Every figure in this report is a schematic figure, and the cells are judged by the extracted run instead"
@@ -506,7 +478,7 @@ there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's 
 | command | `$command_line` |
 | netlists | [join [lmap cell [dict keys $cells] {netlist_date $cell}] {, }] |
 | corners | [join $corner_names {, }] |
-| runs | $total, $job_count at once, each in [shown $runs_dir]/CELL/STATE/CORNER |
+| runs | $total, $job_count at once, each in [mutrim::spice::shown $::root $runs_dir]/CELL/STATE/CORNER |
 | wall time | [format %.0f $elapsed] s, the longest run [format %.1f $slowest_seconds] s |
 | result | $verdict |
 
@@ -532,5 +504,5 @@ close $handle
 file rename -force $report_path.new $report_path
 
 puts [format "long hold: %s in %.0f s, report in %s" \
-    [expr {$failed ? "FAILED" : "passed"}] $elapsed [shown $report_path]]
+    [expr {$failed ? "FAILED" : "passed"}] $elapsed [mutrim::spice::shown $::root $report_path]]
 exit $failed

@@ -265,7 +265,7 @@ every input event. Each cell runs on two netlists, and both must pass every chec
 | schematic | build/cells/CELL.spice, from `make build` | the corner and "schematic", as tt_025C_1v80 schematic |
 
 The schematic has no diffusion geometry, so its delays are shorter. In the run of 2026-12-20
-21:25 UTC (reports/cell_bench.md), mu_c2_1's slowest arc at tt_025C_1v80 is 315.0 ps extracted
+21:44 UTC (reports/cell_bench.md), mu_c2_1's slowest arc at tt_025C_1v80 is 315.0 ps extracted
 against 198.4 ps on the schematic. The studies plan_c2 and c2_state_select exist only as
 schematics. A missing extracted netlist, or one older than build/mag/CELL.mag, stops the bench
 with a message that names it and `make extract`.
@@ -290,7 +290,7 @@ ss_100C_1v60 and sf_025C_1v80 on the extracted netlists. Every storage node and 
 states, those with A and B unequal at either Y, and its storage nodes are X, ND and NR.
 mu_exor2_1 holds no state. Eight runs take about 20 s, 4 at once.
 
-| run of 2026-12-20 21:27 UTC (reports/long_hold.md) | ss_100C_1v60 | sf_025C_1v80 |
+| run of 2026-12-20 21:45 UTC (reports/long_hold.md) | ss_100C_1v60 | sf_025C_1v80 |
 |---|---|---|
 | worst distance of X from its rail | 3.4 mV | 1.3 mV |
 | worst distance of ND from its rail | 15.2 mV | 9.4 mV |
@@ -301,4 +301,6 @@ mu_exor2_1 holds no state. Eight runs take about 20 s, 4 at once.
 reports/long_hold_schematic.md, where every figure is labelled as a schematic figure. The planted
 fault c2_no_mpny (tests/faults/c2_no_mpny.patch, a [[fault]] entry of signoff/mutrim.toml) deletes
 XMPNY so that ND floats in the hold A = 1, B = 0, Y = 0. The check on that schematic then fails
-naming ND, which sinks to 0.832 V at ss_100C_1v60 (a schematic figure).
+naming ND, which sinks to 0.825 V at ss_100C_1v60 and 0.872 V at sf_025C_1v80 (schematic
+figures, from the run of 2026-12-20 21:45 UTC of `tclsh benches/hold/run.tcl -netlist schematic`
+on a copy with the patch applied).

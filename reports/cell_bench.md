@@ -40,13 +40,13 @@ is wrong.
 
 | item | value |
 |---|---|
-| date | 2026-12-20 21:25 UTC |
+| date | 2026-12-20 21:44 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/cells/run.tcl -jobs 4` |
-| extracted netlists | build/extracted/mu_c2_1.spice of 2026-12-20 21:20 UTC, build/extracted/mu_exor2_1.spice of 2026-12-20 21:20 UTC |
-| schematics | build/cells/mu_c2_1.spice of 2026-12-20 21:24 UTC, build/cells/mu_exor2_1.spice of 2026-12-20 21:24 UTC |
-| runs | 30, 4 at once, each in build/bench/RUN/NETLIST/CORNER |
-| wall time | 90 s |
+| command | `tclsh benches/cells/run.tcl -jobs 6` |
+| extracted netlists | build/extracted/mu_c2_1.spice of 2026-12-20 21:44 UTC, build/extracted/mu_exor2_1.spice of 2026-12-20 21:44 UTC |
+| schematics | build/cells/mu_c2_1.spice of 2026-12-20 21:43 UTC, build/cells/mu_exor2_1.spice of 2026-12-20 21:43 UTC |
+| runs | 30, 6 at once, each in build/bench/RUN/NETLIST/CORNER |
+| wall time | 47 s |
 | result | Every check passes. |
 
 You repeat the whole bench with the command above. Each run folder holds its deck, its

@@ -39,13 +39,13 @@ there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's 
 
 | item | value |
 |---|---|
-| date | 2026-12-20 21:17 UTC |
+| date | 2026-12-20 21:45 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 4` |
-| netlists | build/cells/mu_c2_1.spice of 2026-12-20 21:16 UTC |
+| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 6` |
+| netlists | build/cells/mu_c2_1.spice of 2026-12-20 21:43 UTC |
 | corners | ss_100C_1v60 schematic, sf_025C_1v80 schematic |
-| runs | 8, 4 at once, each in build/hold/schematic/CELL/STATE/CORNER |
-| wall time | 21 s, the longest run 11.1 s |
+| runs | 8, 6 at once, each in build/hold/schematic/CELL/STATE/CORNER |
+| wall time | 17 s, the longest run 8.9 s |
 | result | Every check passes. |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
