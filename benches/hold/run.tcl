@@ -51,6 +51,7 @@ set cells {
 # Every cell of cells/ must be in one of the two tables.
 set stateless {
     mu_exor2_1 "every node is driven from A, B or the rails in every input state"
+    mu_gdimux2_1 "Y is connected to A through MPA while S = 0 and to B through MNB while S = 1, so no node keeps a level of its own"
 }
 
 # Set the defaults
