@@ -1,0 +1,140 @@
+* mu_c2b_1 cell bench: switching, holds and slow-edge holds
+* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
+* kit's model section, .param vdd, .temp and the subcircuit dut (the cell as extracted or as
+* its schematic). Ports of dut: A B VGND VNB VPB VPWR Y.
+*
+* The events are those of the mu_c2_1 deck with B inverted: B starts high, and each of its
+* rises there is a fall here. Y = C(A, !B) copies A when A differs from B and holds while
+* A = B, so the same Y results and every hold state comes once with a fast edge and once
+* with a slow one. Events are 6 ns apart, the logic check's step (Mutrim architecture,
+* section 1), and start at 1 ns. Normal edges ramp over 50 ps from 20 to 80 %, slow edges
+* over 1.5 ns.
+*
+*  event  time   input    Y          figure
+*  1      1 ns   A rise   holds 0    c2b_hold_a_rise_v
+*  2      7 ns   B fall   rises      c2b_delay_b_fall_y_rise_ps, c2b_level_b_fall_y_rise_v
+*  3      13 ns  A fall   holds 1    c2b_hold_a_fall_v
+*  4      19 ns  B rise   falls      c2b_delay_b_rise_y_fall_ps, c2b_level_b_rise_y_fall_v
+*  5      25 ns  B fall   holds 0    c2b_hold_b_fall_v
+*  6      31 ns  A rise   rises      c2b_delay_a_rise_y_rise_ps, c2b_level_a_rise_y_rise_v
+*  7      37 ns  B rise   holds 1    c2b_hold_b_rise_v
+*  8      43 ns  A fall   falls      c2b_delay_a_fall_y_fall_ps, c2b_level_a_fall_y_fall_v
+*  9      49 ns  A rise   holds 0    c2b_hold_dip_a_rise_v (slow edge)
+*  10     55 ns  A fall   stays 0
+*  11     61 ns  B fall   holds 0    c2b_hold_dip_b_fall_v (slow edge)
+*  12     67 ns  B rise   stays 0
+*  13     73 ns  A rise   holds 0
+*  14     79 ns  B fall   rises
+*  15     85 ns  A fall   holds 1    c2b_hold_dip_a_fall_v (slow edge)
+*  16     91 ns  A rise   stays 1
+*  17     97 ns  B rise   holds 1    c2b_hold_dip_b_rise_v (slow edge)
+*
+* A level is Y 3 ns after its event. A dip is the farthest Y moves towards the other rail
+* between a slow edge's start and the next event. A delay runs from the input's 50 % crossing
+* to Y's. Crossings are counted from time zero, so a Y edge that came early makes the delay
+* negative or longer than a step.
+
+.include bench.inc
+
+* Set the full ramp times
+* A linear ramp spends 60 % of its time between 20 and 80 %.
+.param tfast={50p/0.6}
+.param tslow={1.5n/0.6}
+
+* Drive the supply and the inputs
+* A = 0 and B = 1 at the start copy A, so Y starts at 0.
+VPWR vpwr 0 {vdd}
+VA a 0 PWL(0 0
++ 1n 0 {1n+tfast} {vdd}
++ 13n {vdd} {13n+tfast} 0
++ 31n 0 {31n+tfast} {vdd}
++ 43n {vdd} {43n+tfast} 0
++ 49n 0 {49n+tslow} {vdd}
++ 55n {vdd} {55n+tfast} 0
++ 73n 0 {73n+tfast} {vdd}
++ 85n {vdd} {85n+tslow} 0
++ 91n 0 {91n+tfast} {vdd})
+VB b 0 PWL(0 {vdd}
++ 7n {vdd} {7n+tfast} 0
++ 19n 0 {19n+tfast} {vdd}
++ 25n {vdd} {25n+tfast} 0
++ 37n 0 {37n+tfast} {vdd}
++ 61n {vdd} {61n+tslow} 0
++ 67n 0 {67n+tfast} {vdd}
++ 79n {vdd} {79n+tfast} 0
++ 97n 0 {97n+tslow} {vdd})
+
+* Place the cell and its load
+XDUT a b 0 0 vpwr vpwr y dut
+CLOAD y 0 5f
+
+* Sense the simulated temperature
+BTEMP tsense 0 V=temper
+
+* Limit the time step to 10 ps
+.tran 1p 103n 0 10p
+
+.control
+run
+
+* Report the corner as simulated
+meas tran vdd_v find v(vpwr) at=0.5n
+meas tran temp_c find v(tsense) at=0.5n
+let step_ps = 6000
+let half = vdd_v/2
+print vdd_v
+print temp_c
+print step_ps
+
+* Time the switching arcs
+* B starts high, so its first fall is at 7 ns and its first rise at 19 ns.
+meas tran d2 trig v(b) val=$&half fall=1 targ v(y) val=$&half rise=1
+meas tran d4 trig v(b) val=$&half rise=1 targ v(y) val=$&half fall=1
+meas tran d6 trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=2
+meas tran d8 trig v(a) val=$&half fall=2 targ v(y) val=$&half fall=2
+let c2b_delay_b_fall_y_rise_ps = d2*1e12
+let c2b_delay_b_rise_y_fall_ps = d4*1e12
+let c2b_delay_a_rise_y_rise_ps = d6*1e12
+let c2b_delay_a_fall_y_fall_ps = d8*1e12
+print c2b_delay_b_fall_y_rise_ps
+print c2b_delay_b_rise_y_fall_ps
+print c2b_delay_a_rise_y_rise_ps
+print c2b_delay_a_fall_y_fall_ps
+
+* Sample the levels after switching
+meas tran c2b_level_b_fall_y_rise_v find v(y) at=10n
+meas tran c2b_level_b_rise_y_fall_v find v(y) at=22n
+meas tran c2b_level_a_rise_y_rise_v find v(y) at=34n
+meas tran c2b_level_a_fall_y_fall_v find v(y) at=46n
+print c2b_level_b_fall_y_rise_v
+print c2b_level_b_rise_y_fall_v
+print c2b_level_a_rise_y_rise_v
+print c2b_level_a_fall_y_fall_v
+
+* Sample the holds mid-step
+meas tran c2b_hold_a_rise_v find v(y) at=4n
+meas tran c2b_hold_a_fall_v find v(y) at=16n
+meas tran c2b_hold_b_fall_v find v(y) at=28n
+meas tran c2b_hold_b_rise_v find v(y) at=40n
+print c2b_hold_a_rise_v
+print c2b_hold_a_fall_v
+print c2b_hold_b_fall_v
+print c2b_hold_b_rise_v
+
+* Find the slow-edge dips
+meas tran ymax9 max v(y) from=49n to=55n
+meas tran ymax11 max v(y) from=61n to=67n
+meas tran ymin15 min v(y) from=85n to=91n
+meas tran ymin17 min v(y) from=97n to=103n
+let c2b_hold_dip_a_rise_v = ymax9
+let c2b_hold_dip_b_fall_v = ymax11
+let c2b_hold_dip_a_fall_v = vdd_v - ymin15
+let c2b_hold_dip_b_rise_v = vdd_v - ymin17
+print c2b_hold_dip_a_rise_v
+print c2b_hold_dip_b_fall_v
+print c2b_hold_dip_a_fall_v
+print c2b_hold_dip_b_rise_v
+quit
+.endc
+
+.end
