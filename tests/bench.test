@@ -37,6 +37,10 @@ foreach corner [$bench eval [list mutrim::spice::read_corners [file join $projec
 # cases use that corner (1.6 V, 100 C), so a check that took tt's 1.8 V or 25 C would show.
 set c2_log [read_text $bench_cases mu_c2_1.ss_100C_1v60.out]
 
+# Read mu_c2b_1's passing log
+# The extracted mu_c2b_1 through its own deck at ss_100C_1v60.
+set c2b_log [read_text $bench_cases mu_c2b_1.ss_100C_1v60.out]
+
 # Judge a log as run.tcl does
 # A cell's log is judged as its extracted run, a study's as its schematic run.
 proc judge {run corner_name text {status 0}} {
@@ -73,6 +77,17 @@ proc verdicts {figure values} {
     set outcomes {}
     foreach value $values {
         set result [judge mu_c2_1 ss_100C_1v60 [set_figure $c2_log $figure $value]]
+        lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
+    }
+    return $outcomes
+}
+
+# Judge mu_c2b_1's passing log with one figure changed
+proc c2b_verdicts {figure values} {
+    global c2b_log
+    set outcomes {}
+    foreach value $values {
+        set result [judge mu_c2b_1 ss_100C_1v60 [set_figure $c2b_log $figure $value]]
         lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
     }
     return $outcomes
@@ -181,8 +196,52 @@ check bench-study "a study run does not count a level past its limit, but counts
         [dict get $dropped failures]
 } -result {fail {} {{c2_hold_dip_a_fall_v is missing}}}
 
+check bench-c2b-log-passes "the unedited mu_c2b_1 log passes at ss_100C_1v60, and its supply and temperature fail at tt_025C_1v80" -body {
+    set at_ss [judge mu_c2b_1 ss_100C_1v60 $c2b_log]
+    set at_tt [judge mu_c2b_1 tt_025C_1v80 $c2b_log]
+    list [dict get $at_ss failures] [dict get $at_tt verdicts vdd_v] [dict get $at_tt verdicts temp_c]
+} -result {{} fail fail}
+
+check bench-c2b-limit-level-high "mu_c2b_1's level after B falls must be high: it passes at 1.441 V and fails at 1.439 V" -body {
+    c2b_verdicts c2b_level_b_fall_y_rise_v {1.441 1.439}
+} -result {pass {} fail {{c2b_level_b_fall_y_rise_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check bench-c2b-limit-level-low "mu_c2b_1's level after B rises must be low: it passes at 0.159 V and fails at 0.161 V" -body {
+    c2b_verdicts c2b_level_b_rise_y_fall_v {0.159 0.161}
+} -result {pass {} fail {{c2b_level_b_rise_y_fall_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-c2b-limit-hold-high "mu_c2b_1's hold after B rises with Y at 1 passes at 1.441 V and fails at 1.439 V" -body {
+    c2b_verdicts c2b_hold_b_rise_v {1.441 1.439}
+} -result {pass {} fail {{c2b_hold_b_rise_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check bench-c2b-limit-hold-low "mu_c2b_1's hold after B falls with Y at 0 passes at 0.159 V and fails at 0.161 V" -body {
+    c2b_verdicts c2b_hold_b_fall_v {0.159 0.161}
+} -result {pass {} fail {{c2b_hold_b_fall_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-c2b-limit-dip "mu_c2b_1's slow-edge excursion while B rises passes at 0.159 V and fails at 0.161 V" -body {
+    c2b_verdicts c2b_hold_dip_b_rise_v {0.159 0.161}
+} -result {pass {} fail {{c2b_hold_dip_b_rise_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check bench-c2b-limit-delay "mu_c2b_1's delay from B's fall passes at 0.1 and 5999.9 ps and fails at 0 and 6000 ps" -body {
+    c2b_verdicts c2b_delay_b_fall_y_rise_ps {0.1 0 5999.9 6000}
+} -result {pass {} fail {{c2b_delay_b_fall_y_rise_ps = 0, needs above 0 and below step_ps}} pass {} fail {{c2b_delay_b_fall_y_rise_ps = 6000, needs above 0 and below step_ps}}}
+
+check bench-c2b-log-missing "a mu_c2b_1 log without c2b_hold_a_fall_v fails naming it" -body {
+    dict get [judge mu_c2b_1 ss_100C_1v60 [drop_figure $c2b_log c2b_hold_a_fall_v]] failures
+} -result {{c2b_hold_a_fall_v is missing}}
+
+check bench-c2b-log-garbled "a mu_c2b_1 delay given as nan and a dip with no value fail naming them" -body {
+    set text [set_figure [set_figure $c2b_log c2b_delay_b_rise_y_fall_ps nan] c2b_hold_dip_a_fall_v ""]
+    dict get [judge mu_c2b_1 ss_100C_1v60 $text] failures
+} -result {{c2b_delay_b_rise_y_fall_ps is not a number: 'nan'} {c2b_hold_dip_a_fall_v is not a number: ''}}
+
+check bench-c2b-log-empty "an empty mu_c2b_1 log fails naming each of the 19 figures as missing" -body {
+    set failures [dict get [judge mu_c2b_1 ss_100C_1v60 ""] failures]
+    list [llength $failures] [llength [lsearch -all -glob $failures "* is missing"]]
+} -result {19 19}
+
 # Run the fake cells
-# The runs go through run.tcl's own check_netlist, prepare and run_all, all three at once at
+# The runs go through run.tcl's own check_netlist, prepare and run_all, two at once at
 # tt_025C_1v80, in a temporary folder, so that the real build/bench is left alone. ngspice
 # and the models are found as run.tcl finds them.
 proc run_fakes {} {
@@ -195,6 +254,7 @@ proc run_fakes {} {
         foreach {run deck figures} {
             delay_xor mu_exor2_1.sp xor
             delay_c2  mu_c2_1.sp    c2
+            delay_c2b mu_c2b_1.sp   c2b
             stuck_low mu_exor2_1.sp xor
         } {
             set netlist [file join $bench_cases $run.spice]
@@ -204,7 +264,7 @@ proc run_fakes {} {
             lappend jobs [list $run schematic [dict get $corners tt_025C_1v80]]
         }
         puts "bench: running [join [lmap job $jobs {lindex $job 0}] {, }] at tt_025C_1v80"
-        $bench eval [list run_all $jobs 3]
+        $bench eval [list run_all $jobs 2]
         set results [dict create]
         foreach job $jobs {
             dict set results [lindex $job 0] [$bench eval [list set results($job)]]
@@ -316,9 +376,39 @@ set c2_dips {
     c2_hold_dip_b_fall_v 0.036
 }
 
-check bench-known-pass "the bench passes delay_xor and delay_c2 at tt_025C_1v80" -body {
-    list [dict get [fake_result delay_xor] failures] [dict get [fake_result delay_c2] failures]
-} -result {{} {}}
+# Know the bubbled C-element's figures
+# delay_c2b.spice is delay_c2.spice with B inverted after its delays, so B's fall reaches Y's
+# rise after 500 ps and B's rise reaches Y's fall after 700 + 50 ps. Timed from B's other edge
+# or to Y's other edge, a figure would land on another event, about 6 ns away. Its bumps are
+# delay_c2's, with B's rise and fall exchanged: 54 mV while B falls with Y at 0 and 36 mV while
+# B rises with Y at 1.
+set c2b_delays {
+    c2b_delay_b_fall_y_rise_ps 500
+    c2b_delay_b_rise_y_fall_ps 750
+    c2b_delay_a_rise_y_rise_ps 300
+    c2b_delay_a_fall_y_fall_ps 250
+}
+set c2b_levels {
+    c2b_level_b_fall_y_rise_v 1.8
+    c2b_level_b_rise_y_fall_v 0
+    c2b_level_a_rise_y_rise_v 1.8
+    c2b_level_a_fall_y_fall_v 0
+    c2b_hold_a_rise_v         0
+    c2b_hold_a_fall_v         1.8
+    c2b_hold_b_fall_v         0
+    c2b_hold_b_rise_v         1.8
+}
+set c2b_dips {
+    c2b_hold_dip_a_rise_v 0.090
+    c2b_hold_dip_b_fall_v 0.054
+    c2b_hold_dip_a_fall_v 0.072
+    c2b_hold_dip_b_rise_v 0.036
+}
+
+check bench-known-pass "the bench passes delay_xor, delay_c2 and delay_c2b at tt_025C_1v80" -body {
+    list [dict get [fake_result delay_xor] failures] [dict get [fake_result delay_c2] failures] \
+        [dict get [fake_result delay_c2b] failures]
+} -result {{} {} {}}
 
 check bench-known-xor-delays "the mu_exor2_1 deck measures each of delay_xor's eight delays within 2 ps" -body {
     misses [fake_result delay_xor] $xor_delays 2 ps
@@ -338,6 +428,18 @@ check bench-known-c2-levels "the mu_c2_1 deck measures delay_c2's levels and hol
 
 check bench-known-c2-dips "the mu_c2_1 deck measures delay_c2's four dips within 0.1 mV" -body {
     misses [fake_result delay_c2] $c2_dips 0.0001 V
+} -result {}
+
+check bench-known-c2b-delays "the mu_c2b_1 deck measures each of delay_c2b's four delays within 2 ps, B's from its own edge" -body {
+    misses [fake_result delay_c2b] $c2b_delays 2 ps
+} -result {}
+
+check bench-known-c2b-levels "the mu_c2b_1 deck measures delay_c2b's levels and holds at their rails within 1 mV" -body {
+    misses [fake_result delay_c2b] $c2b_levels 0.001 V
+} -result {}
+
+check bench-known-c2b-dips "the mu_c2b_1 deck measures delay_c2b's four dips within 0.1 mV" -body {
+    misses [fake_result delay_c2b] $c2b_dips 0.0001 V
 } -result {}
 
 check bench-known-stuck "the bench fails a cell whose Y never moves: every delay missing, an Error line, every high level failing" -body {
@@ -387,10 +489,10 @@ check bench-labels "a cell's columns pair each corner with its schematic, and a 
 } -result {{tt_025C_1v80 {tt_025C_1v80 schematic} ss_100C_1v60 {ss_100C_1v60 schematic}} {{tt_025C_1v80 schematic} {ss_100C_1v60 schematic}}}
 
 # Copy the project for the bench
-# The copy holds the benches, the locked corners and both cells' schematics as built.
+# The copy holds the benches, the locked corners and every cell's schematic as built.
 proc bench_copy {} {
     set folder [project_copy benches signoff/mutrim.limits.toml]
-    foreach cell {mu_c2_1 mu_exor2_1} {
+    foreach cell {mu_c2_1 mu_c2b_1 mu_exor2_1} {
         lassign [run_in $folder tclsh tcl/schematic.tcl $cell] status output
         if {$status != 0} {
             error "cannot build the schematic of $cell: $output"
@@ -467,7 +569,7 @@ proc report_row {text section name} {
 check bench-options "-extracted, -corners, -report and -runs run another folder's netlists at one corner, each schematic column labelled" -setup {
     set folder [bench_copy]
     file mkdir [file join $folder other]
-    foreach {fake cell} {delay_c2 mu_c2_1 delay_xor mu_exor2_1} {
+    foreach {fake cell} {delay_c2 mu_c2_1 delay_c2b mu_c2b_1 delay_xor mu_exor2_1} {
         write_text $folder other/$cell.spice \
             [string map [list $fake $cell] [read_text $bench_cases $fake.spice]]
     }

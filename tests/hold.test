@@ -2,9 +2,10 @@
 #
 # The long-hold check must pass a node just inside 10 % of the supply from its rail and fail
 # one just past it, on both sides of both rails, naming the node, and fail a log with a
-# missing, garbled or erroring figure. Its table of hold states must follow from the cell's
-# logic. On the schematic it must pass the clean mu_c2_1 and fail the copy without XMPNY,
-# naming ND. A missing extracted netlist must stop it.
+# missing, garbled or erroring figure, for mu_c2_1 and mu_c2b_1. Each cell's table of hold
+# states must follow from its logic, and its deck must measure a stand-in's known levels or
+# inputs. On the schematics it must pass the clean cells and fail the copy of mu_c2_1 without
+# XMPNY, naming ND. A missing extracted netlist must stop it.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -37,10 +38,22 @@ foreach corner [$hold eval [list mutrim::spice::read_corners [file join $project
 # and ND at vdd, NR and Y at 0 V, so both rails are judged at once.
 set hold_log [read_text $hold_cases mu_c2_1.a1b0y0.ss_100C_1v60.out]
 
+# Read mu_c2b_1's passing log
+# The extracted mu_c2b_1 in the hold A = 1, B = 1, Y = 0 at ss_100C_1v60: X and ND at vdd,
+# NR and Y at 0 V.
+set c2b_hold_log [read_text $hold_cases mu_c2b_1.a1b1y0.ss_100C_1v60.out]
+
 # Judge a log as run.tcl does
 proc judge {corner_name text {status 0}} {
     global hold corners
     set job [list mu_c2_1 a1b0y0 [dict get $corners $corner_name]]
+    return [$hold eval [list judge_run $job $status $text]]
+}
+
+# Judge a mu_c2b_1 log as run.tcl does
+proc judge_c2b {corner_name text {status 0}} {
+    global hold corners
+    set job [list mu_c2b_1 a1b1y0 [dict get $corners $corner_name]]
     return [$hold eval [list judge_run $job $status $text]]
 }
 
@@ -71,6 +84,17 @@ proc verdicts {figure values} {
     set outcomes {}
     foreach value $values {
         set result [judge ss_100C_1v60 [set_figure $hold_log $figure $value]]
+        lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
+    }
+    return $outcomes
+}
+
+# Judge mu_c2b_1's passing log with one figure changed
+proc c2b_verdicts {figure values} {
+    global c2b_hold_log
+    set outcomes {}
+    foreach value $values {
+        set result [judge_c2b ss_100C_1v60 [set_figure $c2b_hold_log $figure $value]]
         lappend outcomes [dict get $result verdicts $figure] [dict get $result failures]
     }
     return $outcomes
@@ -141,6 +165,54 @@ check hold-states "the four hold states are those with A != B at both Y, and the
     list [lsort $seen] $wrong
 } -result {{{0 1 0} {0 1 1} {1 0 0} {1 0 1}} {}}
 
+check hold-c2b-log-passes "the unedited mu_c2b_1 log passes at ss_100C_1v60, and its supply and temperature fail at sf_025C_1v80" -body {
+    set at_ss [judge_c2b ss_100C_1v60 $c2b_hold_log]
+    set at_sf [judge_c2b sf_025C_1v80 $c2b_hold_log]
+    list [dict get $at_ss failures] [dict get $at_sf verdicts vdd_v] [dict get $at_sf verdicts temp_c]
+} -result {{} fail fail}
+
+check hold-c2b-limit-high "a node of mu_c2b_1 at vdd passes at 1.441 V and fails at 1.439 V, naming ND and the hold A = 1, B = 1" -body {
+    c2b_verdicts nd_min_v {1.441 1.439}
+} -result {pass {} fail {{ND leaves its rail (vdd) in the hold A = 1, B = 1, Y = 0: nd_min_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check hold-c2b-limit-high-over "a node of mu_c2b_1 at vdd passes at 1.759 V and fails at 1.761 V, naming X" -body {
+    c2b_verdicts x_max_v {1.759 1.761}
+} -result {pass {} fail {{X leaves its rail (vdd) in the hold A = 1, B = 1, Y = 0: x_max_v = 1.761, needs within 10 % of the supply from vdd}}}
+
+check hold-c2b-limit-low "a node of mu_c2b_1 at 0 V passes at 0.159 V and fails at 0.161 V, naming NR" -body {
+    c2b_verdicts nr_max_v {0.159 0.161}
+} -result {pass {} fail {{NR leaves its rail (0 V) in the hold A = 1, B = 1, Y = 0: nr_max_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check hold-c2b-limit-low-under "a node of mu_c2b_1 at 0 V passes at -0.159 V and fails at -0.161 V, naming Y" -body {
+    c2b_verdicts y_min_v {-0.159 -0.161}
+} -result {pass {} fail {{Y leaves its rail (0 V) in the hold A = 1, B = 1, Y = 0: y_min_v = -0.161, needs within 10 % of the supply from 0 V}}}
+
+check hold-c2b-log-missing "a mu_c2b_1 log without x_min_v fails naming it" -body {
+    dict get [judge_c2b ss_100C_1v60 [drop_figure $c2b_hold_log x_min_v]] failures
+} -result {{x_min_v is missing}}
+
+check hold-c2b-log-garbled "a mu_c2b_1 node figure given as nan, and one with no value, fail naming them" -body {
+    set text [set_figure [set_figure $c2b_hold_log nd_max_v nan] y_max_v ""]
+    dict get [judge_c2b ss_100C_1v60 $text] failures
+} -result {{nd_max_v is not a number: 'nan'} {y_max_v is not a number: ''}}
+
+check hold-c2b-states "mu_c2b_1's four hold states are those with A = B at both Y, each one input's move from its copy state A = Y, B = !Y, and their rails follow from Y = !X, ND = NAND(A, Y), NR = NOR(A, Y)" -body {
+    set wrong {}
+    set seen {}
+    dict for {state spec} [$hold eval {dict get $cells mu_c2b_1 states}] {
+        set a [dict get $spec a]
+        set b [dict get $spec b]
+        set y [dict get $spec y_set]
+        lappend seen [list $a $b $y]
+        set moved [expr {($a != $y) + ($b != !$y)}]
+        set expected [dict create X [expr {!$y}] ND [expr {!($a && $y)}] NR [expr {!($a || $y)}] Y $y]
+        if {$a != $b || $moved != 1 || [dict get $spec rails] ne $expected} {
+            lappend wrong $state
+        }
+    }
+    list [lsort $seen] $wrong
+} -result {{{0 0 0} {0 0 1} {1 1 0} {1 1 1}} {}}
+
 check hold-worst "the worst excursion is picked whichever order the runs give it, from vdd for a high rail and from 0 V for a low one" -body {
     $hold eval {
         set one {name ss_100C_1v60 process ss vdd 1.60 temp 100}
@@ -190,8 +262,8 @@ check hold-unlisted-cell "a cell in neither the table of hold states nor the sta
 } -result "failed as expected"
 
 # Copy the project for a schematic hold
-# The copy holds the benches, the locked corners and mu_c2_1's schematic, with the planted
-# fault applied first when asked.
+# The copy holds the benches, the locked corners and the schematics of the state-holding
+# cells, with the planted fault applied first when asked.
 proc hold_copy {{patch ""}} {
     set folder [project_copy benches signoff/mutrim.limits.toml]
     if {$patch ne ""} {
@@ -200,17 +272,19 @@ proc hold_copy {{patch ""}} {
             error "the patch did not apply: $output"
         }
     }
-    lassign [run_in $folder tclsh tcl/schematic.tcl mu_c2_1] status output
-    if {$status != 0} {
-        error "cannot build the schematic of mu_c2_1: $output"
+    foreach cell {mu_c2_1 mu_c2b_1} {
+        lassign [run_in $folder tclsh tcl/schematic.tcl $cell] status output
+        if {$status != 0} {
+            error "cannot build the schematic of $cell: $output"
+        }
     }
     return $folder
 }
 
-check hold-schematic-clean "the clean schematic of mu_c2_1 holds every state at both corners" -setup {
+check hold-schematic-clean "the clean schematics of mu_c2_1 and mu_c2b_1 hold every state at both corners" -setup {
     set folder [hold_copy]
 } -body {
-    puts "hold: running the long holds of the clean schematic, 8 runs"
+    puts "hold: running the long holds of the clean schematics, 16 runs"
     passes $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4
 } -cleanup {
     file delete -force $folder
@@ -219,7 +293,7 @@ check hold-schematic-clean "the clean schematic of mu_c2_1 holds every state at 
 check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B = 0, Y = 0, naming ND, at both corners" -setup {
     set folder [hold_copy $fault]
 } -body {
-    puts "hold: running the long holds of the schematic without XMPNY, 8 runs"
+    puts "hold: running the long holds of the schematics with mu_c2_1 without XMPNY, 16 runs"
     lassign [run_in $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4] status output
     set named {}
     foreach corner {ss_100C_1v60 sf_025C_1v80} {
@@ -231,27 +305,78 @@ check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B 
     file delete -force $folder
 } -result {1 1 {1 1}}
 
-check hold-known-levels "the hold deck measures a stand-in's known levels and ramp within 1 mV, least and greatest the right way round" -setup {
+# Run the hold decks on stand-ins
+# The stand-ins of mu_c2_1 and mu_c2b_1 run once, every state at ss_100C_1v60, in a copy of the
+# project. Their levels are no rails, so the runner fails, and only the logs are read. Returns
+# a dict of CELL/STATE -> the figures of that run's log, empty where the log is missing.
+proc run_known {} {
+    global hold hold_cases
     set folder [project_copy benches signoff/mutrim.limits.toml]
-    file mkdir [file join $folder known]
-    file copy [file join $hold_cases known_levels.spice] [file join $folder known mu_c2_1.spice]
-} -body {
-    puts "hold: running the hold deck on a stand-in with known levels, 1 run"
-    run_in $folder tclsh benches/hold/run.tcl -extracted known -corners ss_100C_1v60 \
-        -report known/report.md -runs known/runs -jobs 1
-    set log [read_text $folder known/runs/mu_c2_1/a1b0y0/ss_100C_1v60/ngspice.log]
-    set values [dict get [$hold eval [list mutrim::spice::read_log $log 0]] values]
-    set expected {x_min_v 0.400 x_max_v 0.400 nd_min_v 0.800 nd_max_v 1.120
-        nr_min_v 0.160 nr_max_v 0.160 y_min_v 1.200 y_max_v 1.200}
+    try {
+        file mkdir [file join $folder known]
+        file copy [file join $hold_cases known_levels.spice] [file join $folder known mu_c2_1.spice]
+        file copy [file join $hold_cases known_inputs.spice] [file join $folder known mu_c2b_1.spice]
+        puts "hold: running the hold decks on stand-ins with known levels and inputs, 8 runs"
+        run_in $folder tclsh benches/hold/run.tcl -extracted known -corners ss_100C_1v60 \
+            -report known/report.md -runs known/runs -jobs 2
+        set values [dict create]
+        foreach {cell states} {mu_c2_1 {a1b0y0} mu_c2b_1 {a0b0y0 a1b1y0 a0b0y1 a1b1y1}} {
+            foreach state $states {
+                set path known/runs/$cell/$state/ss_100C_1v60/ngspice.log
+                set log [expr {[file exists [file join $folder $path]] ? [read_text $folder $path] : ""}]
+                dict set values $cell/$state [dict get [$hold eval [list mutrim::spice::read_log $log 0]] values]
+            }
+        }
+    } finally {
+        file delete -force $folder
+    }
+    return $values
+}
+
+# Give a stand-in run's figures
+# The stand-ins run once, at the first call; a run that could not finish fails every caller.
+proc known_values {run} {
+    global known_outcome
+    if {![info exists known_outcome]} {
+        set known_outcome [list [catch {run_known} value] $value]
+    }
+    lassign $known_outcome failed value
+    if {$failed} {
+        error "the stand-ins did not run: $value"
+    }
+    return [dict get $value $run]
+}
+
+# Compare figures with their known values
+# Returns those that are missing, not a number or further than 1 mV from their known value.
+proc known_misses {values expected} {
     set misses {}
     dict for {name value} $expected {
-        if {![dict exists $values $name] || abs([dict get $values $name] - $value) > 0.001} {
-            lappend misses "$name: [expr {[dict exists $values $name] ? [dict get $values $name] : {missing}}], not $value"
+        set found [expr {[dict exists $values $name] ? [dict get $values $name] : "missing"}]
+        if {![string is double -strict $found] || abs($found - $value) > 0.001} {
+            lappend misses "$name: $found, not $value"
+        }
+    }
+    return $misses
+}
+
+check hold-known-levels "the hold deck measures a stand-in's known levels and ramp within 1 mV, least and greatest the right way round" -body {
+    known_misses [known_values mu_c2_1/a1b0y0] {x_min_v 0.400 x_max_v 0.400 nd_min_v 0.800
+        nd_max_v 1.120 nr_min_v 0.160 nr_max_v 0.160 y_min_v 1.200 y_max_v 1.200}
+} -result {}
+
+check hold-known-c2b-inputs "mu_c2b_1's hold deck sets A = Y and B = !Y first and then holds the state's inputs, on a stand-in that shows them within 1 mV" -body {
+    set misses {}
+    foreach {state a b y} {a0b0y0 0 0 0 a1b1y0 1 1 0 a0b0y1 0 0 1 a1b1y1 1 1 1} {
+        set expected {}
+        foreach {node level} [list x $a nd $b nr $y y [expr {1 - $y}]] {
+            lappend expected ${node}_min_v [expr {1.6 * $level}] ${node}_max_v [expr {1.6 * $level}]
+        }
+        foreach miss [known_misses [known_values mu_c2b_1/$state] $expected] {
+            lappend misses "$state $miss"
         }
     }
     set misses
-} -cleanup {
-    file delete -force $folder
 } -result {}
 
 interp delete $hold
