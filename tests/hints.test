@@ -49,6 +49,10 @@ check hints-cells-keep-rule "both cells keep their standard-Vt gates clear of hv
     set lines
 } -result {{2 standard-Vt and 6 high-Vt pfet gates keep hvtp.4} {2 standard-Vt and 2 high-Vt pfet gates keep hvtp.4}}
 
+check hints-c2b-keeps-rule "mu_c2b_1 keeps its two standard-Vt gates clear of hvtp" -body {
+    mutrim::hints::check_gates [file join $project_root cells mu_c2b_1.mag]
+} -result {2 standard-Vt and 6 high-Vt pfet gates keep hvtp.4}
+
 check hints-missing-file "a missing .mag fails" -body {
     catch {mutrim::hints::check_gates [file join $hint_cases no_such_cell.mag]} message
     string match "*no_such_cell.mag*" $message
