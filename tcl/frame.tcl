@@ -3,10 +3,11 @@
 # Runs inside Magic on a loaded cell. The frame holds the cell in rows of
 # the hd template beside itself in every flip, beside the kit's tap and one
 # kit cell, and under and over rows of its own copies at every site offset
-# (Mutrim architecture, section 4.1, step 2). Magic's full DRC runs on a flat
-# copy of the frames and the kit's KLayout deck on their GDS. Every error is
-# named with its rule, its frame and its place in the cell's own um, and any
-# error fails the run.
+# (Mutrim architecture, section 4.1, step 2). A double-height cell on the
+# site unithddbl gets its own set of frames (frames_double). Magic's full DRC
+# runs on a flat copy of the frames and the kit's KLayout deck on their GDS.
+# Every error is named with its rule, its frame and its place in the cell's
+# own um, and any error fails the run.
 
 namespace eval mutrim::frame {
     # Template in Magic internal units of 0.005 um
@@ -110,11 +111,12 @@ proc mutrim::frame::kit_files {cell} {
     return $files
 }
 
-# Read the cell's width in sites
+# Read the cell's footprint
 #
 # The cell must sit on the template: FIXED_BBOX from the origin, one row
-# high and a whole number of sites wide.
-proc mutrim::frame::sites {cell} {
+# high, or two for a double-height cell, and a whole number of sites wide.
+# Returns the width in sites and the height in rows.
+proc mutrim::frame::footprint {cell} {
     variable site
     variable row_height
     variable units_per_um
@@ -129,11 +131,13 @@ proc mutrim::frame::sites {cell} {
     }
     lassign $box x1 y1 x2 y2
     set width [expr {$x2 - $x1}]
-    if {$x1 != 0 || $y1 != 0 || $y2 != $row_height || $width <= 0 || $width % $site != 0} {
+    if {$x1 != 0 || $y1 != 0 || $y2 ni [list $row_height [expr {2 * $row_height}]]
+            || $width <= 0 || $width % $site != 0} {
         fail $cell "FIXED_BBOX [join [lmap value $box {um [expr {$value / double($units_per_um)}]}] " "] um\
-            is not one hd row from the origin, 0 0 to a whole number of 0.46 um sites by 2.72 um"
+            is not one hd row from the origin, 0 0 to a whole number of 0.46 um sites by 2.72 um,\
+            nor two rows of 5.44 um on the site unithddbl"
     }
-    return [expr {$width / $site}]
+    return [list [expr {$width / $site}] [expr {$y2 / $row_height}]]
 }
 
 # Read a kit cell's width
@@ -157,17 +161,21 @@ proc mutrim::frame::kit_width {cell path} {
 # Place one instance by its footprint
 #
 # x and y are the lower left corner of the instance's footprint in the row,
-# and width is its def's width. Magic's getcell places the def's origin,
-# which each flip moves to another corner of the footprint.
-proc mutrim::frame::instance {def orientation width x y} {
+# width is its def's width and height its def's height, one row unless
+# given. Magic's getcell places the def's origin, which each flip moves to
+# another corner of the footprint.
+proc mutrim::frame::instance {def orientation width x y {height ""}} {
     variable row_height
+    if {$height eq ""} {
+        set height $row_height
+    }
     switch -- $orientation {
         N  {set origin [list $x $y]}
         FN {set origin [list [expr {$x + $width}] $y]}
-        FS {set origin [list $x [expr {$y + $row_height}]]}
-        S  {set origin [list [expr {$x + $width}] [expr {$y + $row_height}]]}
+        FS {set origin [list $x [expr {$y + $height}]]}
+        S  {set origin [list [expr {$x + $width}] [expr {$y + $height}]]}
     }
-    return [list $def $orientation $width $origin]
+    return [list $def $orientation $width $origin $height]
 }
 
 # List the frames of one cell
@@ -240,6 +248,121 @@ proc mutrim::frame::frames {cell sites widths} {
     return $frames
 }
 
+# Put taps at both ends of a row
+#
+# A double-height row gets a tap in each of its two rows, N below and FS
+# above. A single row gets one, flipped as the row is.
+proc mutrim::frame::end_taps {tap_width left right y rows flip} {
+    variable tap
+    variable row_height
+    if {$rows == 2} {
+        set placed {}
+        foreach {orientation row_y} [list N $y FS [expr {$y + $row_height}]] {
+            lappend placed [instance $tap $orientation $tap_width [expr {$left - $tap_width}] $row_y] \
+                [instance $tap $orientation $tap_width $right $row_y]
+        }
+        return $placed
+    }
+    set orientation [expr {$flip in {FS S} ? "FS" : "N"}]
+    return [list [instance $tap $orientation $tap_width [expr {$left - $tap_width}] $y] \
+        [instance $tap $orientation $tap_width $right $y]]
+}
+
+# Fill a row with copies at one offset
+#
+# Copies of def, flipped by flip, repeat every def_width from the given
+# offset in internal units. The first starts at or before -reach and the
+# last ends at or after width+reach. Returns the copies and the row's ends.
+proc mutrim::frame::copies {def flip def_width def_height width shift y} {
+    variable reach
+    set first [expr {$shift - $def_width * int(ceil(double($shift + $reach) / $def_width))}]
+    set placed {}
+    for {set x $first} {$x < $width + $reach} {incr x $def_width} {
+        lappend placed [instance $def $flip $def_width $x $y $def_height]
+    }
+    return [list $placed $first $x]
+}
+
+# List the frames of a double-height cell
+#
+# The cell stands on two rows: the lower one normal, the upper one flipped,
+# VGND on both outer edges and VPWR in the middle. Its copies stand beside
+# it in every flip, the kit's tap and inv_1 beside it in each of its rows,
+# and rows of its copies and of inv_1 beyond each outer edge at every site
+# offset. Beyond an outer edge any flip of a copy meets VGND with VGND.
+#
+# A copy below in N or FN meets the cell's lower edge with its own upper
+# edge. Seen from that copy, it is the cell in N or FN above, so those
+# pairs of edges are already checked at every offset by the copies above,
+# and only FS and S are placed below.
+proc mutrim::frame::frames_double {cell sites widths} {
+    variable site
+    variable row_height
+    variable tap
+    variable kit_cell
+    set width [expr {$sites * $site}]
+    set height [expr {2 * $row_height}]
+    set tap_width [dict get $widths $tap]
+    set kit_width [dict get $widths $kit_cell]
+    set under [instance $cell N $width 0 0 $height]
+    set frames {}
+
+    # Pair the cell with itself
+    set pairs {}
+    foreach flip {N FN FS S} {
+        lappend pairs "beside itself, N|$flip" $flip $width
+    }
+    foreach flip {FN FS S} {
+        lappend pairs "beside itself, $flip|N" $flip [expr {-$width}]
+    }
+    foreach {label neighbour x} $pairs {
+        set left [expr {min(0, $x)}]
+        set right [expr {max($width, $x + $width)}]
+        lappend frames [dict create label $label kind side instances [concat \
+            [list $under [instance $cell $neighbour $width $x 0 $height]] \
+            [end_taps $tap_width $left $right 0 2 N]]]
+    }
+
+    # Put the kit cells beside it in both rows
+    foreach {label kit_x left right} [list \
+            "between $tap on the left and $kit_cell on the right, in both rows" \
+                $width 0 [expr {$width + $kit_width}] \
+            "between $kit_cell on the left and $tap on the right, in both rows" \
+                [expr {-$kit_width}] [expr {-$kit_width}] $width] {
+        set instances [list $under \
+            [instance $kit_cell N $kit_width $kit_x 0] \
+            [instance $kit_cell FS $kit_width $kit_x $row_height]]
+        lappend frames [dict create label $label kind side \
+            instances [concat $instances [end_taps $tap_width $left $right 0 2 N]]]
+    }
+
+    # Add rows of copies and of inv_1 at every offset
+    #
+    # The row above starts at the cell's top edge, normal for a single row.
+    # The row below ends at its bottom edge, flipped for a single row.
+    set kit_sites [expr {$kit_width / $site}]
+    set rows [list \
+        above $cell {N FN FS S} $width $height $sites $height \
+        below $cell {FS S} $width $height $sites [expr {-$height}] \
+        above $kit_cell {N FN} $kit_width $row_height $kit_sites $height \
+        below $kit_cell {FS S} $kit_width $row_height $kit_sites [expr {-$row_height}]]
+    foreach {side def flips def_width def_height count y} $rows {
+        set what [expr {$def eq $cell ? "its copies" : $def}]
+        set row_count [expr {$def_height / $row_height}]
+        foreach flip $flips {
+            for {set offset 0} {$offset < $count} {incr offset} {
+                lassign [copies $def $flip $def_width $def_height $width [expr {$offset * $site}] $y] \
+                    placed first last
+                set instances [concat [list $under] [end_taps $tap_width 0 $width 0 2 N] $placed \
+                    [end_taps $tap_width $first $last $y $row_count $flip]]
+                lappend frames [dict create kind "$side $def $flip" instances $instances \
+                    label "at offset $offset sites, row $side of $what ($flip)"]
+            }
+        }
+    }
+    return $frames
+}
+
 # Give each frame its slot
 #
 # Frames of one kind share a column, one above the other. Adds to each
@@ -249,22 +372,29 @@ proc mutrim::frame::arrange {frames} {
     variable row_height
     variable gap
 
-    # Measure the widest frame
+    # Measure the widest and tallest frame
     set low 0
     set high 0
+    set bottom 0
+    set top $row_height
     foreach frame $frames {
         foreach instance [dict get $frame instances] {
-            lassign $instance def orientation width origin
-            set x [lindex $origin 0]
+            lassign $instance def orientation width origin height
+            lassign $origin x y
             if {$orientation in {FN S}} {
                 set x [expr {$x - $width}]
             }
+            if {$orientation in {FS S}} {
+                set y [expr {$y - $height}]
+            }
             set low [expr {min($low, $x)}]
             set high [expr {max($high, $x + $width)}]
+            set bottom [expr {min($bottom, $y)}]
+            set top [expr {max($top, $y + $height)}]
         }
     }
     set pitch_x [expr {$high - $low + $gap}]
-    set pitch_y [expr {3 * $row_height + $gap}]
+    set pitch_y [expr {$top - $bottom + $gap}]
 
     # Assign columns and rows
     set columns {}
@@ -280,11 +410,11 @@ proc mutrim::frame::arrange {frames} {
         set row [dict get $rows $kind]
         dict incr rows $kind
         set shift_x [expr {$column * $pitch_x - $low}]
-        set shift_y [expr {$row * $pitch_y + $row_height}]
+        set shift_y [expr {$row * $pitch_y - $bottom}]
         dict set frame shift [list $shift_x $shift_y]
         dict set frame slot [list \
-            [expr {$shift_x + $low - $gap / 2}] [expr {$shift_y - $row_height - $gap / 2}] \
-            [expr {$shift_x + $high + $gap / 2}] [expr {$shift_y + 2 * $row_height + $gap / 2}]]
+            [expr {$shift_x + $low - $gap / 2}] [expr {$shift_y + $bottom - $gap / 2}] \
+            [expr {$shift_x + $high + $gap / 2}] [expr {$shift_y + $top + $gap / 2}]]
         lappend arranged $frame
     }
     return $arranged
@@ -607,7 +737,7 @@ proc mutrim::frame::check {cell folder} {
     variable kit_cell
     variable site
     set files [kit_files $cell]
-    set sites [sites $cell]
+    lassign [footprint $cell] sites rows
     set name ${cell}__frame
     set folder [file normalize $folder]
     set gds [file join $folder $name.gds]
@@ -636,11 +766,18 @@ proc mutrim::frame::check {cell folder} {
         dict set paths $def [file join [dict get $files mag] $def]
         dict set widths $def [kit_width $cell [dict get $paths $def].mag]
     }
-    set frames [arrange [frames $cell $sites $widths]]
+    if {$rows == 2} {
+        set frames [arrange [frames_double $cell $sites $widths]]
+        set what "double-height $sites-site cell: beside itself in seven flips,\
+            beside $tap and $kit_cell in both rows, and beyond its outer edges rows of its\
+            copies and of $kit_cell at every site offset"
+    } else {
+        set frames [arrange [frames $cell $sites $widths]]
+        set what "$sites-site cell: beside itself in three flips, beside $tap and $kit_cell,\
+            and under and over flipped rows at offsets 0 to [expr {$sites - 1}] sites"
+    }
     build $cell $name $frames $paths
-    say "frame $cell: [llength $frames] placements of the $sites-site cell:\
-        beside itself in three flips, beside $tap and $kit_cell,\
-        and under and over flipped rows at offsets 0 to [expr {$sites - 1}] sites"
+    say "frame $cell: [llength $frames] placements of the $what"
 
     # Write the GDS
     #
