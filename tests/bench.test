@@ -5,7 +5,8 @@
 # the way the bench runs them, must measure on fake cells the delays, levels, holds and dips
 # that the fakes are built to have. A missing or stale extracted netlist must stop it, and
 # its options must run another folder of extracted netlists at a subset of corners, with
-# every schematic figure labelled as one.
+# every schematic figure labelled as one. The study of mu_cplat_1 with C and P swapped must
+# fail unless Q shows a stale value after the capture, just past 90 % of the supply.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -36,6 +37,10 @@ foreach corner [$bench eval [list mutrim::spice::read_corners [file join $projec
 # ngspice's output of the mu_c2_1 deck at ss_100C_1v60 holds every kind of figure. The limit
 # cases use that corner (1.6 V, 100 C), so a check that took tt's 1.8 V or 25 C would show.
 set c2_log [read_text $bench_cases mu_c2_1.ss_100C_1v60.out]
+
+# Read the passing capture-pass latch log
+# ngspice's output of the mu_cplat_1 deck on the extracted cell at ss_100C_1v60.
+set cplat_log [read_text $bench_cases mu_cplat_1.ss_100C_1v60.out]
 
 # Judge a log as run.tcl does
 # A cell's log is judged as its extracted run, a study's as its schematic run.
@@ -193,13 +198,15 @@ proc run_fakes {} {
         $bench eval [list set runs_dir $folder]
         set jobs {}
         foreach {run deck figures} {
-            delay_xor mu_exor2_1.sp xor
-            delay_c2  mu_c2_1.sp    c2
-            stuck_low mu_exor2_1.sp xor
+            delay_xor   mu_exor2_1.sp xor
+            delay_c2    mu_c2_1.sp    c2
+            stuck_low   mu_exor2_1.sp xor
+            delay_cplat mu_cplat_1.sp cplat
         } {
             set netlist [file join $bench_cases $run.spice]
             $bench eval [list dict set runs $run \
-                [list deck $deck figures $figures kind cell netlist $netlist]]
+                [list deck $deck figures $figures kind cell netlist $netlist \
+                    ports [$bench eval [list ports_of [expr {$figures eq "cplat" ? "mu_cplat_1" : "mu_c2_1"}]]]]]
             $bench eval [list check_netlist $run schematic]
             lappend jobs [list $run schematic [dict get $corners tt_025C_1v80]]
         }
@@ -340,6 +347,102 @@ check bench-known-c2-dips "the mu_c2_1 deck measures delay_c2's four dips within
     misses [fake_result delay_c2] $c2_dips 0.0001 V
 } -result {}
 
+# Know the capture-pass latch's delays
+# delay_cplat.spice delays D's rise by 300 ps and its fall by 200 ps into both latches, L by
+# 100 ps more on its way to Q, P's rise by 700 ps and its fall by 500 ps at Q's select, and
+# Q's fall by 50 ps more. C reaches Cd after 400 ps rising and 250 ps falling, P reaches Pd
+# after 600 and 350 ps. Each figure must come from the edge and the latch its name gives: a
+# D arc through the other latch is 100 ps off, a P arc timed to Q's other edge or from P's
+# other edge at least 50 ps off, and an arc timed from another event about 6 ns off.
+set cplat_delays {
+    cplat_delay_d_rise_q_rise_u_ps 300
+    cplat_delay_p_rise_q_fall_ps   750
+    cplat_delay_d_rise_q_rise_l_ps 400
+    cplat_delay_p_fall_q_fall_ps   550
+    cplat_delay_p_rise_q_rise_ps   700
+    cplat_delay_d_fall_q_fall_l_ps 350
+    cplat_delay_p_fall_q_rise_ps   500
+    cplat_delay_d_fall_q_fall_u_ps 250
+    cplat_delay_c_rise_cd_rise_ps  400
+    cplat_delay_c_fall_cd_fall_ps  250
+    cplat_delay_p_rise_pd_rise_ps  600
+    cplat_delay_p_fall_pd_fall_ps  350
+}
+
+# Know the capture-pass latch's levels and holds
+# Q is exactly at a rail 3 ns after each event: 1.8 V or 0.
+set cplat_levels {
+    cplat_level_d_rise_q_rise_u_v 1.8
+    cplat_level_p_rise_q_fall_v   0
+    cplat_level_d_rise_q_rise_l_v 1.8
+    cplat_level_p_fall_q_fall_v   0
+    cplat_level_p_rise_q_rise_v   1.8
+    cplat_level_d_fall_q_fall_l_v 0
+    cplat_level_p_fall_q_rise_v   1.8
+    cplat_level_d_fall_q_fall_u_v 0
+    cplat_hold_c_rise_q1_v        1.8
+    cplat_hold_d_fall_u_v         1.8
+    cplat_hold_c_fall_q1_v        1.8
+    cplat_hold_d_fall_l_v         1.8
+    cplat_hold_c_rise_q0_v        0
+    cplat_hold_d_rise_u_v         0
+    cplat_hold_c_fall_q0_v        0
+    cplat_hold_d_rise_l_v         0
+}
+
+check bench-known-cplat-pass "the bench passes delay_cplat at tt_025C_1v80" -body {
+    dict get [fake_result delay_cplat] failures
+} -result {}
+
+check bench-known-cplat-delays "the mu_cplat_1 deck measures each of delay_cplat's twelve delays within 2 ps" -body {
+    misses [fake_result delay_cplat] $cplat_delays 2 ps
+} -result {}
+
+check bench-known-cplat-levels "the mu_cplat_1 deck measures delay_cplat's levels and holds at their rails within 1 mV" -body {
+    misses [fake_result delay_cplat] $cplat_levels 0.001 V
+} -result {}
+
+# Judge a capture-pass latch log
+# cplat_swapped is judged as the study it is, mu_cplat_1 as the cell.
+proc judge_cplat {run text {status 0}} {
+    global bench corners
+    set netlist [expr {$run eq "cplat_swapped" ? "schematic" : "extracted"}]
+    set job [list $run $netlist [dict get $corners ss_100C_1v60]]
+    return [$bench eval [list judge_run $job $status $text]]
+}
+
+check bench-cplat-log-passes "the unedited mu_cplat_1 log passes as the cell, and as the swap study it fails because it shows no stale value" -body {
+    list [dict get [judge_cplat mu_cplat_1 $cplat_log] failures] \
+        [dict get [judge_cplat cplat_swapped $cplat_log] failures]
+} -result {{} {{cplat_hold_c_rise_q1_v = 1.600000e+00 meets the cell's condition, so the swap shows no stale value}}}
+
+check bench-cplat-stale-limit "the swap study passes when Q is 1.439 V after the capture and fails at 1.441 V, 90 % of 1.6 V being 1.44 V" -body {
+    set outcomes {}
+    foreach value {1.439 1.441} {
+        lappend outcomes [dict get [judge_cplat cplat_swapped [set_figure $cplat_log cplat_hold_c_rise_q1_v $value]] failures]
+    }
+    set outcomes
+} -result {{} {{cplat_hold_c_rise_q1_v = 1.441 meets the cell's condition, so the swap shows no stale value}}}
+
+check bench-cplat-stale-missing "a swap study log without its stale figure, or with it garbled, fails naming it" -body {
+    list [dict get [judge_cplat cplat_swapped [drop_figure $cplat_log cplat_hold_c_rise_q1_v]] failures] \
+        [dict get [judge_cplat cplat_swapped [set_figure $cplat_log cplat_hold_c_rise_q1_v nan]] failures]
+} -result {{{cplat_hold_c_rise_q1_v is missing}} {{cplat_hold_c_rise_q1_v is not a number: 'nan'}}}
+
+check bench-cplat-hold-limit "a hold of Q at 1 passes at 1.441 V and fails at 1.439 V in the cell, naming the figure" -body {
+    set outcomes {}
+    foreach value {1.441 1.439} {
+        set result [judge_cplat mu_cplat_1 [set_figure $cplat_log cplat_hold_d_fall_l_v $value]]
+        lappend outcomes [dict get $result verdicts cplat_hold_d_fall_l_v] [dict get $result failures]
+    }
+    set outcomes
+} -result {pass {} fail {{cplat_hold_d_fall_l_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check bench-cplat-log-empty "an empty mu_cplat_1 log fails naming each of the 31 figures as missing" -body {
+    set failures [dict get [judge_cplat mu_cplat_1 ""] failures]
+    list [llength $failures] [llength [lsearch -all -glob $failures "* is missing"]]
+} -result {31 31}
+
 check bench-known-stuck "the bench fails a cell whose Y never moves: every delay missing, an Error line, every high level failing" -body {
     set result [fake_result stuck_low]
     set failures [dict get $result failures]
@@ -387,10 +490,11 @@ check bench-labels "a cell's columns pair each corner with its schematic, and a 
 } -result {{tt_025C_1v80 {tt_025C_1v80 schematic} ss_100C_1v60 {ss_100C_1v60 schematic}} {{tt_025C_1v80 schematic} {ss_100C_1v60 schematic}}}
 
 # Copy the project for the bench
-# The copy holds the benches, the locked corners and both cells' schematics as built.
+# The copy holds the benches, the locked corners and every cell's schematic as built.
 proc bench_copy {} {
     set folder [project_copy benches signoff/mutrim.limits.toml]
-    foreach cell {mu_c2_1 mu_exor2_1} {
+    foreach path [glob -directory [file join $folder cells] *.spice] {
+        set cell [file rootname [file tail $path]]
         lassign [run_in $folder tclsh tcl/schematic.tcl $cell] status output
         if {$status != 0} {
             error "cannot build the schematic of $cell: $output"
@@ -467,7 +571,7 @@ proc report_row {text section name} {
 check bench-options "-extracted, -corners, -report and -runs run another folder's netlists at one corner, each schematic column labelled" -setup {
     set folder [bench_copy]
     file mkdir [file join $folder other]
-    foreach {fake cell} {delay_c2 mu_c2_1 delay_xor mu_exor2_1} {
+    foreach {fake cell} {delay_c2 mu_c2_1 delay_xor mu_exor2_1 delay_cplat mu_cplat_1} {
         write_text $folder other/$cell.spice \
             [string map [list $fake $cell] [read_text $bench_cases $fake.spice]]
     }

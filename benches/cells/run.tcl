@@ -1,9 +1,9 @@
 # Cell bench runner
 #
-# Runs the decks of mu_c2_1 and mu_exor2_1 at the locked corners on the netlists that
-# `signoff extract` writes, by which the cells are judged, and on their schematics, and puts
+# Runs the decks of mu_c2_1, mu_exor2_1 and mu_cplat_1 at the locked corners on the netlists
+# that `signoff extract` writes, by which the cells are judged, and on their schematics, puts
 # the two C-element studies (plan_c2, c2_state_select) through the mu_c2_1 deck on their
-# schematics. Each run has its own folder, RUNS/RUN/NETLIST/CORNER, holding everything needed
+# schematics, and runs mu_cplat_1's schematic with C and P swapped (cplat_swapped). Each run has its own folder, RUNS/RUN/NETLIST/CORNER, holding everything needed
 # to repeat it. The runner checks every figure, writes the report and exits 1 if any check
 # fails or cannot run.
 #
@@ -34,10 +34,35 @@ set runs {
     mu_exor2_1      {deck mu_exor2_1.sp figures xor kind cell}
     plan_c2         {deck mu_c2_1.sp    figures c2  kind study netlist benches/cells/plan_c2.spice}
     c2_state_select {deck mu_c2_1.sp    figures c2  kind study netlist benches/cells/c2_state_select.spice}
+    mu_cplat_1      {deck mu_cplat_1.sp figures cplat kind cell ports {C D P VGND VNB VPB VPWR Cd Pd Q}}
+    cplat_swapped   {deck mu_cplat_1.sp figures cplat kind study netlist build/cells/mu_cplat_1.spice
+                     subckt mu_cplat_1 ports {C D P VGND VNB VPB VPWR Cd Pd Q}
+                     pins {P D C VGND VNB VPB VPWR Cd Pd Q} stale {cplat_hold_c_rise_q1_v}}
 }
 set netlists(cell) {extracted schematic}
 set netlists(study) {schematic}
 set ports {A B VGND VNB VPB VPWR Y}
+
+# Read a run's ports, subcircuit and pins
+# A run names its ports where they are not the C-elements' and the XOR's. A study names the
+# subcircuit it runs where that is not its own name, and the nets of dut that the
+# subcircuit's ports take, in the subcircuit's order, where they differ from its ports:
+# cplat_swapped wires dut's P to the cell's C and dut's C to the cell's P.
+proc ports_of {run} {
+    global runs ports
+    set spec [dict get $runs $run]
+    return [expr {[dict exists $spec ports] ? [dict get $spec ports] : $ports}]
+}
+proc subckt_of {run} {
+    global runs
+    set spec [dict get $runs $run]
+    return [expr {[dict exists $spec subckt] ? [dict get $spec subckt] : $run}]
+}
+proc pins_of {run} {
+    global runs
+    set spec [dict get $runs $run]
+    return [expr {[dict exists $spec pins] ? [dict get $spec pins] : [ports_of $run]}]
+}
 
 # Name each deck's figures
 # Each figure comes with the rule that judges it (tcl/spice.tcl).
@@ -82,6 +107,39 @@ set figures(xor) {
     xor_level_a_rise_y_fall_v    low
     xor_level_b_fall_y_rise_v    high
     xor_level_a_fall_y_fall_v    low
+}
+set figures(cplat) {
+    vdd_v                           supply
+    temp_c                          temperature
+    step_ps                         step
+    cplat_delay_d_rise_q_rise_u_ps  delay
+    cplat_delay_p_rise_q_fall_ps    delay
+    cplat_delay_d_rise_q_rise_l_ps  delay
+    cplat_delay_p_fall_q_fall_ps    delay
+    cplat_delay_p_rise_q_rise_ps    delay
+    cplat_delay_d_fall_q_fall_l_ps  delay
+    cplat_delay_p_fall_q_rise_ps    delay
+    cplat_delay_d_fall_q_fall_u_ps  delay
+    cplat_delay_c_rise_cd_rise_ps   delay
+    cplat_delay_c_fall_cd_fall_ps   delay
+    cplat_delay_p_rise_pd_rise_ps   delay
+    cplat_delay_p_fall_pd_fall_ps   delay
+    cplat_level_d_rise_q_rise_u_v   high
+    cplat_level_p_rise_q_fall_v     low
+    cplat_level_d_rise_q_rise_l_v   high
+    cplat_level_p_fall_q_fall_v     low
+    cplat_level_p_rise_q_rise_v     high
+    cplat_level_d_fall_q_fall_l_v   low
+    cplat_level_p_fall_q_rise_v     high
+    cplat_level_d_fall_q_fall_u_v   low
+    cplat_hold_c_rise_q1_v          high
+    cplat_hold_d_fall_u_v           high
+    cplat_hold_c_fall_q1_v          high
+    cplat_hold_d_fall_l_v           high
+    cplat_hold_c_rise_q0_v          low
+    cplat_hold_d_rise_u_v           low
+    cplat_hold_c_fall_q0_v          low
+    cplat_hold_d_rise_l_v           low
 }
 set study_rules {supply temperature step dip}
 
@@ -140,7 +198,7 @@ proc check_netlist {run netlist} {
             stop "[mutrim::spice::shown $::root $path] is older than [mutrim::spice::shown $::root $layout]: run `make extract`"
         }
     }
-    if {[catch {mutrim::spice::check_ports $path $run $ports} message]} {
+    if {[catch {mutrim::spice::check_ports $path [subckt_of $run] [ports_of $run]} message]} {
         stop $message
     }
 }
@@ -165,8 +223,8 @@ proc prepare {job} {
     puts $handle ".param vdd=[dict get $corner vdd]"
     puts $handle ".temp [dict get $corner temp]"
     puts $handle ".include \"[file tail $path]\""
-    puts $handle ".subckt dut A B VGND VNB VPB VPWR Y"
-    puts $handle "X0 A B VGND VNB VPB VPWR Y $run"
+    puts $handle ".subckt dut [ports_of $run]"
+    puts $handle "X0 [pins_of $run] [subckt_of $run]"
     puts $handle ".ends"
     close $handle
     return [dict create key $job folder $folder deck [dict get $spec deck]]
@@ -175,7 +233,8 @@ proc prepare {job} {
 # Parse and judge one run
 # The result holds every figure, the judged ones with their verdicts, and the failures that
 # count towards the exit status. A study counts only its bench figures and missing dips,
-# and its dips get the verdict study.
+# and its dips get the verdict study. A study that names stale figures must miss each of
+# them by the cell's own condition: cplat_swapped shows the other latch's old value there.
 proc judge_run {job status text} {
     global runs figures study_rules event_step_ps
     lassign $job run netlist corner
@@ -193,6 +252,16 @@ proc judge_run {job status text} {
             dict set result verdicts $name study
         } elseif {$rule in $study_rules && $verdict ne "pass"} {
             lappend failures [dict get $result problems $name]
+        }
+    }
+    if {[dict exists $spec stale]} {
+        foreach name [dict get $spec stale] {
+            set verdict [dict get $result verdicts $name]
+            if {$verdict eq "pass"} {
+                lappend failures "$name = [dict get $result values $name] meets the cell's condition, so the swap shows no stale value"
+            } elseif {$verdict eq "missing"} {
+                lappend failures [dict get $result problems $name]
+            }
         }
     }
     dict set result failures $failures
@@ -444,6 +513,23 @@ proc form_summary {run} {
     return [join $text " "]
 }
 
+# Summarise the swap study
+proc swap_summary {run} {
+    global runs results
+    set text {}
+    foreach name [dict get $runs $run stale] {
+        set shown {}
+        foreach job [columns $run] {
+            lassign $job - netlist corner
+            set value [expr {[dict exists $results($job) values $name] ? [dict get $results($job) values $name] : ""}]
+            lappend shown "[show $name $value] V at [label $netlist $corner]"
+        }
+        lappend text "With C and P swapped, $name is [join $shown {, }] (schematic figures)."
+    }
+    lappend text {*}[study_verdict $run "With C and P swapped it" "Judged by mu_cplat_1's own conditions, with C and P swapped it"]
+    return [join $text " "]
+}
+
 # Stop here when sourced
 # tests/bench.test sources this file for its tables and checks.
 if {[info script] ne $::argv0} {
@@ -523,17 +609,17 @@ set corner_names [lmap corner $corners {dict get $corner name}]
 set cell_runs [dict keys [dict filter $runs script {run spec} {expr {[dict get $spec kind] eq "cell"}}]]
 file mkdir [file dirname $report_path]
 set handle [open $report_path.new w]
-puts $handle "# Cell bench of mu_c2_1 and mu_exor2_1
+puts $handle "# Cell bench of [join $cell_runs {, }]
 
 This report is generated by benches/cells/run.tcl. Do not edit it: run the bench again.
 
 ## The bench
 
 The bench drives each cell, at its start widths, with fixed PWL inputs. Edges ramp over 50 ps
-from 20 to 80 %, events are 6 ns apart, and Y drives 5 fF. Each deck runs once at each
+from 20 to 80 %, events are 6 ns apart, and each output drives 5 fF. Each deck runs once at each
 corner with the kit's models (the `.lib` section of the corner's process in
 \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice). The decks and their event tables are
-benches/cells/mu_c2_1.sp and benches/cells/mu_exor2_1.sp.
+benches/cells/mu_c2_1.sp, benches/cells/mu_exor2_1.sp and benches/cells/mu_cplat_1.sp.
 
 Each cell runs on two netlists, and both must pass every check:
 
@@ -546,10 +632,11 @@ Corners: [join $corner_names {, }].
 
 | figure | what it is |
 |---|---|
-| *_delay_*_ps | the input's 50 % crossing to Y's, crossings counted from time zero |
-| *_level_*_v | Y 3 ns after a switching event |
+| *_delay_*_ps | the input's 50 % crossing to the output's, crossings counted from time zero. The last letter of a cplat_delay names the latch that passes D, U or L |
+| *_level_*_v | the output 3 ns after a switching event |
 | c2_hold_*_v | Y 3 ns after one input moved alone, so the C-element must hold |
 | c2_hold_dip_*_v | the farthest Y moves towards the other rail while one input moves alone with a 1.5 ns edge (20 to 80 %) |
+| cplat_hold_*_v | Q 3 ns after a capture on C, or after D moved while the latch that Q shows holds |
 | vdd_v, temp_c, step_ps | the supply and temperature as simulated, and the event spacing |
 
 A delay that is negative or longer than a step means that Y switched early or not at all.
@@ -559,7 +646,8 @@ both fell.
 The study runs put two other forms of the C-element through the mu_c2_1 deck. They exist
 only as schematics, so all their figures are schematic figures. Their figures are not pass
 conditions. A study fails only if it cannot give its dips, or if its supply or temperature
-is wrong.
+is wrong. A third study runs mu_cplat_1's schematic with C and P swapped at the instance.
+It fails unless it shows a stale value where the cell must hold the captured one.
 
 ## The run
 
@@ -594,6 +682,14 @@ that one run. ngspice.log there holds its output.
 
 [table mu_exor2_1]
 
+## mu_cplat_1
+
+[summary mu_cplat_1]
+
+[slowest_table mu_cplat_1]
+
+[table mu_cplat_1]
+
 ## Study: the plan's first form of the C-element
 
 The plan's first form copies A onto its storage node through a transmission gate enabled by
@@ -614,7 +710,18 @@ widths. This study keeps the first form's figures for comparison.
 
 [form_summary c2_state_select]
 
-[table c2_state_select]"
+[table c2_state_select]
+
+## Study: mu_cplat_1 with C and P swapped
+
+The deck of mu_cplat_1 runs its schematic with the bench's C on the cell's P and the bench's
+P on the cell's C. A capture event then selects the other latch for Q instead of closing
+the latch that Q shows, so Q shows that latch's old value. The study passes only if
+[join [dict get $runs cplat_swapped stale] {, }] misses the cell's condition at every corner.
+
+[swap_summary cplat_swapped]
+
+[table cplat_swapped]"
 close $handle
 file rename -force $report_path.new $report_path
 
