@@ -1,11 +1,13 @@
 # DRC frame tests
 #
-# make layout runs Mutrim's DRC frame on the built cell. Both cells must
-# pass it; a cell whose hvtp hole reaches the top edge, a hole narrower than
-# hvtp.2 allows and a diffusion too near the edge must fail, naming rule,
-# frame and place; a hole at the least spacing must pass; a cell off the
-# template, a missing kit cell, a missing or failing KLayout and a missing,
-# cut or garbled KLayout report must fail. The report cases run the report
+# make layout runs Mutrim's DRC frame on the built cell. Every cell must
+# pass it, the double-height mu_cplat_1 in frames of its own. A cell whose
+# hvtp hole reaches the top edge, a hole narrower than hvtp.2 allows, a
+# diffusion too near the side edge and, in mu_cplat_1, a diffusion too near
+# the top edge must fail, naming rule, frame and place; a hole at the least
+# spacing must pass; a cell off the template by one unit of height either
+# way, a missing kit cell, a missing or failing KLayout and a missing, cut
+# or garbled KLayout report must fail. The report cases run the report
 # reader in tclsh on hand-written reports.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -245,6 +247,116 @@ check frame-klayout-no-report "a klayout that exits 0 without a report fails" -s
 } -cleanup {
     file delete -force $folder
 } -result "failed as expected"
+
+# Run the frame on a double-height case
+#
+# ndiff_top is mu_cplat_1 with a notch of n-diffusion 0.32 um wide
+# (0.155 to 0.475 um) that reaches up to 0.065 um from the top edge, beside
+# the upper row's VGND contact. A copy above in FS or S brings its own notch
+# down to 0.065 um from the same edge, 0.13 um from this one, under the
+# 0.27 um of difftap.3, wherever the two overlap or nearly meet. A copy in N
+# or FN, the kit's inv_1 and everything below or beside keep 0.27 um.
+set build_double {make --no-print-directory layout CELL=mu_cplat_1}
+
+# List the named rows of a double-height frame run
+#
+# Returns the sorted set of "SIDE WHAT FLIP OFFSET" of every error line.
+proc double_rows {output} {
+    set rows {}
+    foreach {- offset side what flip} [regexp -all -inline \
+            {at offset ([0-9]+) sites, row (above|below) of (its copies|\S+) \((N|FN|FS|S)\)} $output] {
+        lappend rows "$side [lindex $what end] $flip $offset"
+    }
+    return [lsort -unique -dictionary $rows]
+}
+
+check frame-double-pass "mu_cplat_1 passes the double-height frame, and the run time is reported" -setup {
+    set folder [project_copy]
+} -body {
+    lassign [run_in $folder {*}$build_double] status output
+    if {![regexp {frame mu_cplat_1: 135 placements, 0 errors \(Magic 0, KLayout 0\), ([0-9.]+) s} \
+            $output -> seconds]} {
+        return "no clean summary line; its output:\n$output"
+    }
+    puts "frame mu_cplat_1: $seconds s"
+    list $status [regexp "layout mu_cplat_1: ok\n*$" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+check frame-double-ndiff-top "an n-diffusion 0.065 um from the top edge fails difftap.3 only against copies above in FS and S, at the offsets where the notches meet" -setup {
+    set folder [project_copy]
+    file copy -force [file join $frame_cases mu_cplat_1.ndiff_top.mag] [file join $folder cells mu_cplat_1.mag]
+} -body {
+    lassign [run_in $folder {*}$build_double] status output
+    set lines [join [regexp -all -inline -line {^frame mu_cplat_1: .*, by (?:Magic|KLayout)$} $output] \n]
+    list $status \
+        [string match "*frame mu_cplat_1: difftap.3 (min. difftap spacing 0.27um) at offset 0 sites, row above of its copies (FS), at (0.315, 5.440) um, by KLayout*" $output] \
+        [string match "*frame mu_cplat_1: diff/tap.3 (Diffusion spacing < 0.27) at offset 2 sites, row above of its copies (S), at (0.460, 5.575) um, by Magic*" $output] \
+        [double_rows $lines] \
+        [regexp {beside|in the cell itself|below|inv_1} $lines] \
+        [regexp {frame mu_cplat_1: 135 placements, 13 errors \(Magic 6, KLayout 7\)} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {2 1 1 {{above copies FS 0} {above copies FS 1} {above copies FS 18} {above copies S 1} {above copies S 2}} 0 1}
+
+check frame-bbox-double-short "a double-height layout 0.005 um short of two rows fails naming its FIXED_BBOX" -setup {
+    set folder [project_copy]
+    edit_pattern $folder cells/mu_cplat_1.mag {^string FIXED_BBOX 0 0 1748 1088$} {string FIXED_BBOX 0 0 1748 1087}
+} -body {
+    fails_with $folder {{frame mu_cplat_1: FIXED_BBOX 0.000 0.000 8.740 5.435 um is not one hd row from the origin} {nor two rows of 5.44 um on the site unithddbl}} {*}$build_double
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check frame-bbox-double-tall "a layout 0.005 um taller than two rows fails naming its FIXED_BBOX" -setup {
+    set folder [project_copy]
+    edit_pattern $folder cells/mu_cplat_1.mag {^string FIXED_BBOX 0 0 1748 1088$} {string FIXED_BBOX 0 0 1748 1089}
+} -body {
+    fails_with $folder {{frame mu_cplat_1: FIXED_BBOX 0.000 0.000 8.740 5.445 um is not one hd row from the origin}} {*}$build_double
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
+check frames-double-layout "the double-height frames place 135 neighbourhoods, each row of copies past the reach on both sides and a tap at each end of every row" -body {
+    set widths {mu_cplat_1 1748 sky130_fd_sc_hd__tapvpwrvgnd_1 92 sky130_fd_sc_hd__inv_1 276}
+    set frames [mutrim::frame::frames_double mu_cplat_1 19 $widths]
+    set problems {}
+    foreach frame $frames {
+        set label [dict get $frame label]
+        set under 0
+        set rows [dict create]
+        foreach instance [dict get $frame instances] {
+            lassign $instance def orientation width origin height
+            lassign $origin x y
+            if {$orientation in {FN S}} {set x [expr {$x - $width}]}
+            if {$orientation in {FS S}} {set y [expr {$y - $height}]}
+            if {$def eq "mu_cplat_1" && $orientation eq "N" && $x == 0 && $y == 0} {
+                incr under
+            }
+
+            # Record each row's extent and taps
+            for {set row $y} {$row < $y + $height} {incr row 544} {
+                dict lappend rows $row [list $def $x [expr {$x + $width}]]
+            }
+        }
+        if {$under != 1} {
+            lappend problems "$label: the cell stands at the origin $under times"
+        }
+        dict for {row members} $rows {
+            set members [lsort -integer -index 1 $members]
+            if {[lindex $members 0 0] ne "sky130_fd_sc_hd__tapvpwrvgnd_1" || [lindex $members end 0] ne "sky130_fd_sc_hd__tapvpwrvgnd_1"} {
+                lappend problems "$label: the row at $row does not end in taps"
+            }
+            if {$row >= 1088 || $row < 0} {
+                if {[lindex $members 1 1] > -300 || [lindex $members end-1 2] < 1748 + 300} {
+                    lappend problems "$label: the row at $row does not reach 1.5 um past the cell"
+                }
+            }
+        }
+    }
+    list [llength $frames] $problems
+} -result {135 {}}
 
 check report-errors "the report reader names each item's rule, frame and place, whatever the order of its points" -body {
     join [read_report errors.lyrdb] \n
