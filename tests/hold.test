@@ -2,9 +2,10 @@
 #
 # The long-hold check must pass a node just inside 10 % of the supply from its rail and fail
 # one just past it, on both sides of both rails, naming the node, and fail a log with a
-# missing, garbled or erroring figure. Its table of hold states must follow from the cell's
-# logic. On the schematic it must pass the clean mu_c2_1 and fail the copy without XMPNY,
-# naming ND. A missing extracted netlist must stop it.
+# missing, garbled or erroring figure. Its tables of hold states must follow from each cell's
+# logic. On the schematic it must pass the clean cells and fail the copy of mu_c2_1 without
+# XMPNY, naming ND. Its decks must measure stand-ins' known levels, and a missing extracted
+# netlist must stop it.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -36,6 +37,11 @@ foreach corner [$hold eval [list mutrim::spice::read_corners [file join $project
 # The extracted mu_c2_1 in the hold A = 1, B = 0, Y = 0 at ss_100C_1v60 (1.6 V, 100 C): X
 # and ND at vdd, NR and Y at 0 V, so both rails are judged at once.
 set hold_log [read_text $hold_cases mu_c2_1.a1b0y0.ss_100C_1v60.out]
+
+# Read the passing capture-pass latch log
+# The extracted mu_cplat_1 in the hold l1p1 at ss_100C_1v60: latch L holds 1 with C = 0 and
+# P = 1, so Q shows it, and latch U follows D = 0.
+set cplat_log [read_text $hold_cases mu_cplat_1.l1p1.ss_100C_1v60.out]
 
 # Judge a log as run.tcl does
 proc judge {corner_name text {status 0}} {
@@ -141,6 +147,66 @@ check hold-states "the four hold states are those with A != B at both Y, and the
     list [lsort $seen] $wrong
 } -result {{{0 1 0} {0 1 1} {1 0 0} {1 0 1}} {}}
 
+check hold-cplat-states "mu_cplat_1's eight hold states close each latch on 0 and 1 under both levels of P, and their rails follow from the latches and Q = P ? L : U" -body {
+    set wrong {}
+    set seen {}
+    dict for {state spec} [$hold eval {dict get $cells mu_cplat_1 states}] {
+        set c [dict get $spec c_hold]
+        set d [dict get $spec d_set]
+        set p [dict get $spec p_hold]
+        lappend seen [list $c $d $p]
+
+        # Close one latch on d, let the other follow !d
+        set u [expr {$c ? $d : !$d}]
+        set l [expr {$c ? !$d : $d}]
+        set m [expr {$p ? !$l : !$u}]
+        set expected [dict create U $u UB [expr {!$u}] UF $u L $l LB [expr {!$l}] LF $l M $m Q [expr {!$m}]]
+        if {[dict get $spec rails] ne $expected} {
+            lappend wrong $state
+        }
+    }
+    list [lsort $seen] $wrong
+} -result {{{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {}}
+
+# Judge a mu_cplat_1 log as run.tcl does
+proc judge_cplat {text {status 0}} {
+    global hold corners
+    set job [list mu_cplat_1 l1p1 [dict get $corners ss_100C_1v60]]
+    return [$hold eval [list judge_run $job $status $text]]
+}
+
+check hold-cplat-log-passes "the unedited mu_cplat_1 log passes at ss_100C_1v60" -body {
+    dict get [judge_cplat $cplat_log] failures
+} -result {}
+
+check hold-cplat-limit "a node of mu_cplat_1 at 0 V passes at 0.159 V and fails at 0.161 V, naming UF and the state" -body {
+    set outcomes {}
+    foreach value {0.159 0.161} {
+        set result [judge_cplat [set_figure $cplat_log uf_max_v $value]]
+        lappend outcomes [dict get $result verdicts uf_max_v] [dict get $result failures]
+    }
+    set outcomes
+} -result {pass {} fail {{UF leaves its rail (0 V) in the hold C = 0, P = 1, D captured = 1: uf_max_v = 0.161, needs within 10 % of the supply from 0 V}}}
+
+check hold-cplat-limit-high "the held node L passes at 1.441 V and fails at 1.439 V, naming L" -body {
+    set outcomes {}
+    foreach value {1.441 1.439} {
+        set result [judge_cplat [set_figure $cplat_log l_min_v $value]]
+        lappend outcomes [dict get $result verdicts l_min_v] [dict get $result failures]
+    }
+    set outcomes
+} -result {pass {} fail {{L leaves its rail (vdd) in the hold C = 0, P = 1, D captured = 1: l_min_v = 1.439, needs within 10 % of the supply from vdd}}}
+
+check hold-cplat-log-missing "a mu_cplat_1 log without lf_min_v, or with m_max_v garbled, fails naming them" -body {
+    list [dict get [judge_cplat [drop_figure $cplat_log lf_min_v]] failures] \
+        [dict get [judge_cplat [set_figure $cplat_log m_max_v nan]] failures]
+} -result {{{lf_min_v is missing}} {{m_max_v is not a number: 'nan'}}}
+
+check hold-cplat-log-empty "an empty mu_cplat_1 log fails naming each of the 19 figures as missing" -body {
+    set failures [dict get [judge_cplat ""] failures]
+    list [llength $failures] [llength [lsearch -all -glob $failures "* is missing"]]
+} -result {19 19}
+
 check hold-worst "the worst excursion is picked whichever order the runs give it, from vdd for a high rail and from 0 V for a low one" -body {
     $hold eval {
         set one {name ss_100C_1v60 process ss vdd 1.60 temp 100}
@@ -190,8 +256,8 @@ check hold-unlisted-cell "a cell in neither the table of hold states nor the sta
 } -result "failed as expected"
 
 # Copy the project for a schematic hold
-# The copy holds the benches, the locked corners and mu_c2_1's schematic, with the planted
-# fault applied first when asked.
+# The copy holds the benches, the locked corners and the schematics of the state-holding
+# cells, with the planted fault applied first when asked.
 proc hold_copy {{patch ""}} {
     set folder [project_copy benches signoff/mutrim.limits.toml]
     if {$patch ne ""} {
@@ -200,17 +266,19 @@ proc hold_copy {{patch ""}} {
             error "the patch did not apply: $output"
         }
     }
-    lassign [run_in $folder tclsh tcl/schematic.tcl mu_c2_1] status output
-    if {$status != 0} {
-        error "cannot build the schematic of mu_c2_1: $output"
+    foreach cell {mu_c2_1 mu_cplat_1} {
+        lassign [run_in $folder tclsh tcl/schematic.tcl $cell] status output
+        if {$status != 0} {
+            error "cannot build the schematic of $cell: $output"
+        }
     }
     return $folder
 }
 
-check hold-schematic-clean "the clean schematic of mu_c2_1 holds every state at both corners" -setup {
+check hold-schematic-clean "the clean schematics of mu_c2_1 and mu_cplat_1 hold every state at both corners" -setup {
     set folder [hold_copy]
 } -body {
-    puts "hold: running the long holds of the clean schematic, 8 runs"
+    puts "hold: running the long holds of the clean schematics, 24 runs"
     passes $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4
 } -cleanup {
     file delete -force $folder
@@ -219,7 +287,7 @@ check hold-schematic-clean "the clean schematic of mu_c2_1 holds every state at 
 check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B = 0, Y = 0, naming ND, at both corners" -setup {
     set folder [hold_copy $fault]
 } -body {
-    puts "hold: running the long holds of the schematic without XMPNY, 8 runs"
+    puts "hold: running the long holds of the schematics with mu_c2_1 without XMPNY, 24 runs"
     lassign [run_in $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4] status output
     set named {}
     foreach corner {ss_100C_1v60 sf_025C_1v80} {
@@ -231,15 +299,25 @@ check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B 
     file delete -force $folder
 } -result {1 1 {1 1}}
 
-check hold-known-levels "the hold deck measures a stand-in's known levels and ramp within 1 mV, least and greatest the right way round" -setup {
-    set folder [project_copy benches signoff/mutrim.limits.toml]
-    file mkdir [file join $folder known]
-    file copy [file join $hold_cases known_levels.spice] [file join $folder known mu_c2_1.spice]
-} -body {
-    puts "hold: running the hold deck on a stand-in with known levels, 1 run"
-    run_in $folder tclsh benches/hold/run.tcl -extracted known -corners ss_100C_1v60 \
-        -report known/report.md -runs known/runs -jobs 1
-    set log [read_text $folder known/runs/mu_c2_1/a1b0y0/ss_100C_1v60/ngspice.log]
+# Run the hold decks on the stand-ins
+# Both stand-ins run once, at the first call, at ss_100C_1v60, in a copy of the project.
+# Returns the log of one state of the cell.
+proc known_log {cell state} {
+    global hold_cases known_folder
+    if {![info exists known_folder]} {
+        set known_folder [project_copy benches signoff/mutrim.limits.toml]
+        file mkdir [file join $known_folder known]
+        file copy [file join $hold_cases known_levels.spice] [file join $known_folder known mu_c2_1.spice]
+        file copy [file join $hold_cases known_levels_cplat.spice] [file join $known_folder known mu_cplat_1.spice]
+        puts "hold: running the hold decks on stand-ins with known levels, 12 runs"
+        run_in $known_folder tclsh benches/hold/run.tcl -extracted known -corners ss_100C_1v60 \
+            -report known/report.md -runs known/runs -jobs 3
+    }
+    return [read_text $known_folder known/runs/$cell/$state/ss_100C_1v60/ngspice.log]
+}
+
+check hold-known-levels "the hold deck measures a stand-in's known levels and ramp within 1 mV, least and greatest the right way round" -body {
+    set log [known_log mu_c2_1 a1b0y0]
     set values [dict get [$hold eval [list mutrim::spice::read_log $log 0]] values]
     set expected {x_min_v 0.400 x_max_v 0.400 nd_min_v 0.800 nd_max_v 1.120
         nr_min_v 0.160 nr_max_v 0.160 y_min_v 1.200 y_max_v 1.200}
@@ -250,9 +328,25 @@ check hold-known-levels "the hold deck measures a stand-in's known levels and ra
         }
     }
     set misses
-} -cleanup {
-    file delete -force $folder
 } -result {}
 
+check hold-known-levels-cplat "the mu_cplat_1 hold deck measures each of eight nodes of a stand-in at its own known level within 1 mV" -body {
+    set log [known_log mu_cplat_1 l1p1]
+    set values [dict get [$hold eval [list mutrim::spice::read_log $log 0]] values]
+    set expected {u_min_v 0.080 u_max_v 0.080 ub_min_v 0.240 ub_max_v 0.240 uf_min_v 0.400
+        uf_max_v 0.400 l_min_v 0.560 l_max_v 0.560 lb_min_v 0.720 lb_max_v 0.720 lf_min_v 0.880
+        lf_max_v 0.880 m_min_v 0.960 m_max_v 1.280 q_min_v 1.520 q_max_v 1.520}
+    set misses {}
+    dict for {name value} $expected {
+        if {![dict exists $values $name] || abs([dict get $values $name] - $value) > 0.001} {
+            lappend misses "$name: [expr {[dict exists $values $name] ? [dict get $values $name] : {missing}}], not $value"
+        }
+    }
+    set misses
+} -result {}
+
+if {[info exists known_folder]} {
+    file delete -force $known_folder
+}
 interp delete $hold
 tcltest::cleanupTests

@@ -34,6 +34,12 @@ set ports {A B VGND VNB VPB VPWR Y}
 # A state gives y_set, the level both inputs take first, the inputs a and b in the hold,
 # and the rail of each node then. For mu_c2_1, Y = !X, ND = NAND(A, Y), NR = NOR(A, Y), and
 # B selects NR (B = 1) or ND (B = 0) onto X.
+#
+# A cell whose deck takes other parameters names them (params), with its ports (ports) and
+# the labels of the state's levels (shown). mu_cplat_1 closes latch U with C = 1 and latch L
+# with C = 0 on d_set, then moves D to the other level. In each latch, XB = !X and XF = !XB,
+# the open latch follows D, M = P ? LB : UB and Q = !M. Each latch holds 0 and 1 under both
+# levels of P, so Q shows the held latch in half the states and the open one in the rest.
 set cells {
     mu_c2_1 {
         deck mu_c2_1.sp
@@ -43,6 +49,23 @@ set cells {
             a0b1y0 {y_set 0 a 0 b 1 rails {X 1 ND 1 NR 1 Y 0}}
             a1b0y1 {y_set 1 a 1 b 0 rails {X 0 ND 0 NR 0 Y 1}}
             a0b1y1 {y_set 1 a 0 b 1 rails {X 0 ND 1 NR 0 Y 1}}
+        }
+    }
+    mu_cplat_1 {
+        deck mu_cplat_1.sp
+        ports {C D P VGND VNB VPB VPWR Cd Pd Q}
+        params {c_hold d_set p_hold}
+        shown {c_hold C p_hold P d_set {D captured}}
+        nodes {U UB UF L LB LF M Q}
+        states {
+            u0p0 {c_hold 1 d_set 0 p_hold 0 rails {U 0 UB 1 UF 0 L 1 LB 0 LF 1 M 1 Q 0}}
+            u0p1 {c_hold 1 d_set 0 p_hold 1 rails {U 0 UB 1 UF 0 L 1 LB 0 LF 1 M 0 Q 1}}
+            u1p0 {c_hold 1 d_set 1 p_hold 0 rails {U 1 UB 0 UF 1 L 0 LB 1 LF 0 M 0 Q 1}}
+            u1p1 {c_hold 1 d_set 1 p_hold 1 rails {U 1 UB 0 UF 1 L 0 LB 1 LF 0 M 1 Q 0}}
+            l0p0 {c_hold 0 d_set 0 p_hold 0 rails {U 1 UB 0 UF 1 L 0 LB 1 LF 0 M 0 Q 1}}
+            l0p1 {c_hold 0 d_set 0 p_hold 1 rails {U 1 UB 0 UF 1 L 0 LB 1 LF 0 M 1 Q 0}}
+            l1p0 {c_hold 0 d_set 1 p_hold 0 rails {U 0 UB 1 UF 0 L 1 LB 0 LF 1 M 1 Q 0}}
+            l1p1 {c_hold 0 d_set 1 p_hold 1 rails {U 0 UB 1 UF 0 L 1 LB 0 LF 1 M 0 Q 1}}
         }
     }
 }
@@ -80,6 +103,11 @@ proc label {corner} {
 proc state_text {cell state} {
     global cells
     set spec [dict get $cells $cell states $state]
+    if {[dict exists $cells $cell shown]} {
+        return [join [lmap {key label} [dict get $cells $cell shown] {
+            string cat $label " = " [dict get $spec $key]
+        }] ", "]
+    }
     return "A = [dict get $spec a], B = [dict get $spec b], Y = [dict get $spec y_set]"
 }
 
@@ -170,7 +198,11 @@ proc worst_excursion {jobs node} {
 # A missing netlist fails naming the command that writes it. An extracted netlist in
 # build/extracted that is older than the layout it came from is stale and fails too.
 proc check_netlist {cell} {
-    global root netlist ports extracted_dir default_extracted_dir
+    global root netlist ports extracted_dir default_extracted_dir cells
+    set cell_ports $ports
+    if {[dict exists $cells $cell ports]} {
+        set cell_ports [dict get $cells $cell ports]
+    }
     if {$netlist eq "extracted"} {
         set path [file join $extracted_dir $cell.spice]
         if {![file exists $path]} {
@@ -187,7 +219,7 @@ proc check_netlist {cell} {
             stop "[mutrim::spice::shown $::root $path] is missing: `tclsh tcl/schematic.tcl $cell` writes it"
         }
     }
-    if {[catch {mutrim::spice::check_ports $path $cell $ports} message]} {
+    if {[catch {mutrim::spice::check_ports $path $cell $cell_ports} message]} {
         stop $message
     }
     return $path
@@ -213,7 +245,11 @@ proc prepare {job} {
     puts $handle ".param vdd=[dict get $corner vdd]"
     puts $handle ".temp [dict get $corner temp]"
     puts $handle ".include \"[file tail $netlist_path($cell)]\""
-    puts $handle ".param y_set=[dict get $values y_set] a_hold=[dict get $values a] b_hold=[dict get $values b]"
+    if {[dict exists $spec params]} {
+        puts $handle ".param [join [lmap key [dict get $spec params] {string cat $key = [dict get $values $key]}]]"
+    } else {
+        puts $handle ".param y_set=[dict get $values y_set] a_hold=[dict get $values a] b_hold=[dict get $values b]"
+    }
     close $handle
     return [dict create key $job folder $folder deck [dict get $spec deck]]
 }
@@ -306,10 +342,16 @@ proc state_table {cell state} {
 proc rails_table {cell} {
     global cells
     set nodes [dict get $cells $cell nodes]
-    set lines [list "| $cell state | A | B | Y, set by both inputs first | [join $nodes { | }] |"]
-    lappend lines "|---|---|---|---|[string repeat ---| [llength $nodes]]"
+    set keys {a b y_set}
+    set labels {A B {Y, set by both inputs first}}
+    if {[dict exists $cells $cell shown]} {
+        set keys [lmap {key label} [dict get $cells $cell shown] {set key}]
+        set labels [lmap {key label} [dict get $cells $cell shown] {set label}]
+    }
+    set lines [list "| $cell state | [join $labels { | }] | [join $nodes { | }] |"]
+    lappend lines "|---|[string repeat ---| [llength $keys]][string repeat ---| [llength $nodes]]"
     dict for {state spec} [dict get $cells $cell states] {
-        set row "| $state | [dict get $spec a] | [dict get $spec b] | [dict get $spec y_set] |"
+        set row "| $state | [join [lmap key $keys {dict get $spec $key}] { | }] |"
         foreach node $nodes {
             append row " [expr {[dict get $spec rails $node] ? "vdd" : "0 V"}] |"
         }
@@ -449,9 +491,10 @@ Every state-holding cell must hold each of its hold states for 1 ms at ss_100C_1
 sf_025C_1v80, with every storage node within 10 % of the supply from its rail for the whole
 hold (Mutrim architecture, section 1). The bench sets both inputs to the same level first, so
 that the cell switches to the state's Y, then moves one input alone with a 50 ps edge (20 to
-80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. Each node's least and greatest value
-over the hold window, from 10 ns to the end, must lie within 10 % of the supply from its
-rail. The deck of mu_c2_1 is benches/hold/mu_c2_1.sp.
+80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. mu_cplat_1 closes one latch on a level
+of D at 1 ns, with P held, and moves D to the other level at 7 ns. Q, Cd and Pd each drive
+5 fF. Each node's least and greatest value over the hold window, from 10 ns to the end,
+must lie within 10 % of the supply from its rail. The decks are benches/hold/CELL.sp.
 
 The netlists are $source.
 
@@ -483,7 +526,7 @@ there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's 
 | result | $verdict |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
-netlist, the include bench.inc and a .spiceinit, and `ngspice -b mu_c2_1.sp` in that folder
+netlist, the include bench.inc and a .spiceinit, and `ngspice -b CELL.sp` in that folder
 repeats that one run. ngspice.log there holds its output.
 [expr {$failed ? "\nFailures:\n\n[join $failures \n]\n" : ""}]
 ## Worst excursion of each node

@@ -8,9 +8,10 @@ Every state-holding cell must hold each of its hold states for 1 ms at ss_100C_1
 sf_025C_1v80, with every storage node within 10 % of the supply from its rail for the whole
 hold (Mutrim architecture, section 1). The bench sets both inputs to the same level first, so
 that the cell switches to the state's Y, then moves one input alone with a 50 ps edge (20 to
-80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. Each node's least and greatest value
-over the hold window, from 10 ns to the end, must lie within 10 % of the supply from its
-rail. The deck of mu_c2_1 is benches/hold/mu_c2_1.sp.
+80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. mu_cplat_1 closes one latch on a level
+of D at 1 ns, with P held, and moves D to the other level at 7 ns. Q, Cd and Pd each drive
+5 fF. Each node's least and greatest value over the hold window, from 10 ns to the end,
+must lie within 10 % of the supply from its rail. The decks are benches/hold/CELL.sp.
 
 The netlists are build/extracted/CELL.spice, the netlists that `make extract` (`signoff extract`) writes from the layouts.
 
@@ -20,6 +21,17 @@ The netlists are build/extracted/CELL.spice, the netlists that `make extract` (`
 | a0b1y0 | 0 | 1 | 0 | vdd | vdd | vdd | 0 V |
 | a1b0y1 | 1 | 0 | 1 | 0 V | 0 V | 0 V | vdd |
 | a0b1y1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd |
+
+| mu_cplat_1 state | C | P | D captured | U | UB | UF | L | LB | LF | M | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u0p0 | 1 | 0 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| u0p1 | 1 | 1 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+| u1p0 | 1 | 0 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| u1p1 | 1 | 1 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l0p0 | 0 | 0 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| l0p1 | 0 | 1 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l1p0 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| l1p1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
 
 | figure | what it is |
 |---|---|
@@ -39,17 +51,17 @@ there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's 
 
 | item | value |
 |---|---|
-| date | 2026-12-20 21:45 UTC |
+| date | 2026-12-20 22:26 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/hold/run.tcl -jobs 6` |
-| netlists | build/extracted/mu_c2_1.spice of 2026-12-20 21:44 UTC |
+| command | `tclsh benches/hold/run.tcl -jobs 3` |
+| netlists | build/extracted/mu_c2_1.spice of 2026-12-20 22:17 UTC, build/extracted/mu_cplat_1.spice of 2026-12-20 22:17 UTC |
 | corners | ss_100C_1v60, sf_025C_1v80 |
-| runs | 8, 6 at once, each in build/hold/extracted/CELL/STATE/CORNER |
-| wall time | 15 s, the longest run 9.2 s |
+| runs | 24, 3 at once, each in build/hold/extracted/CELL/STATE/CORNER |
+| wall time | 106 s, the longest run 24.5 s |
 | result | Every check passes. |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
-netlist, the include bench.inc and a .spiceinit, and `ngspice -b mu_c2_1.sp` in that folder
+netlist, the include bench.inc and a .spiceinit, and `ngspice -b CELL.sp` in that folder
 repeats that one run. ngspice.log there holds its output.
 
 ## Worst excursion of each node
@@ -63,6 +75,17 @@ with the figure and the state that gave it. The limit is 10 %.
 | ND | 15.2 mV (0.95 %), nd_max_v, a0b1y1 | 9.4 mV (0.52 %), nd_max_v, a0b1y1 |
 | NR | 8.1 mV (0.50 %), nr_max_v, a1b0y0 | 1.1 mV (0.06 %), nr_max_v, a1b0y0 |
 | Y | 0.7 mV (0.04 %), y_min_v, a1b0y0 | 0.4 mV (0.02 %), y_min_v, a1b0y1 |
+
+| mu_cplat_1 node | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|
+| U | 6.9 mV (0.43 %), u_max_v, l1p1 | 6.8 mV (0.38 %), u_max_v, l0p1 |
+| UB | 18.2 mV (1.14 %), ub_min_v, l0p1 | 31.4 mV (1.74 %), ub_max_v, l0p1 |
+| UF | 37.3 mV (2.33 %), uf_max_v, l1p1 | 57.9 mV (3.22 %), uf_max_v, l1p1 |
+| L | 5.7 mV (0.35 %), l_min_v, u1p0 | 6.9 mV (0.38 %), l_min_v, u1p0 |
+| LB | 6.3 mV (0.40 %), lb_min_v, u0p0 | 26.4 mV (1.47 %), lb_max_v, u0p0 |
+| LF | 36.3 mV (2.27 %), lf_max_v, u1p0 | 64.4 mV (3.58 %), lf_max_v, u1p0 |
+| M | 16.4 mV (1.03 %), m_max_v, l0p0 | 25.6 mV (1.42 %), m_max_v, u0p1 |
+| Q | 9.4 mV (0.59 %), q_min_v, u1p1 | 7.7 mV (0.43 %), q_min_v, u1p1 |
 
 ## mu_c2_1, hold a1b0y0: A = 1, B = 0, Y = 0
 
@@ -127,3 +150,195 @@ with the figure and the state that gave it. The limit is 10 %.
 | nr_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0006 |
 | y_min_v | within 10 % of the supply from vdd | 1.5996 | 1.7999 |
 | y_max_v | within 10 % of the supply from vdd | 1.6004 | 1.8001 |
+
+## mu_cplat_1, hold u0p0: C = 1, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0007 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0007 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5993 | 1.7982 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6007 | 1.8018 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0003 | -0.0004 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0004 |
+| l_min_v | within 10 % of the supply from vdd | 1.5962 | 1.7947 |
+| l_max_v | within 10 % of the supply from vdd | 1.6036 | 1.8053 |
+| lb_min_v | within 10 % of the supply from 0 V | -0.0063 | -0.0260 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0062 | 0.0264 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5822 | 1.7986 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6180 | 1.8012 |
+| m_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7989 |
+| m_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8011 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
+
+## mu_cplat_1, hold u0p1: C = 1, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7995 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8005 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
+| l_min_v | within 10 % of the supply from vdd | 1.5990 | 1.7996 |
+| l_max_v | within 10 % of the supply from vdd | 1.6011 | 1.8004 |
+| lb_min_v | within 10 % of the supply from 0 V | -0.0054 | -0.0072 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0054 | 0.0072 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5969 | 1.7986 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6032 | 1.8013 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0127 | -0.0256 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0132 | 0.0256 |
+| q_min_v | within 10 % of the supply from vdd | 1.5988 | 1.7978 |
+| q_max_v | within 10 % of the supply from vdd | 1.6012 | 1.8023 |
+
+## mu_cplat_1, hold u1p0: C = 1, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7996 |
+| u_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8004 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0002 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7997 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8003 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0057 | -0.0069 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0055 | 0.0069 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5964 | 1.7989 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6031 | 1.8008 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0341 | -0.0616 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0363 | 0.0644 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0003 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0003 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p1: C = 1, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| u_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0012 | -0.0009 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0012 | 0.0009 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5968 | 1.7978 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6033 | 1.8022 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0240 | -0.0150 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0254 | 0.0152 |
+| m_min_v | within 10 % of the supply from vdd | 1.5979 | 1.7982 |
+| m_max_v | within 10 % of the supply from vdd | 1.6021 | 1.8018 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0094 | -0.0077 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0088 | 0.0075 |
+
+## mu_cplat_1, hold l0p0: C = 0, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7998 |
+| u_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8002 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0088 | -0.0062 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0089 | 0.0062 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5968 | 1.7981 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6034 | 1.8017 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5996 | 1.7993 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6004 | 1.8006 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0160 | -0.0206 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0164 | 0.0206 |
+| q_min_v | within 10 % of the supply from vdd | 1.5985 | 1.7980 |
+| q_max_v | within 10 % of the supply from vdd | 1.6016 | 1.8020 |
+
+## mu_cplat_1, hold l0p1: C = 0, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5938 | 1.7932 |
+| u_max_v | within 10 % of the supply from vdd | 1.6060 | 1.8068 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0182 | -0.0308 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0180 | 0.0314 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5927 | 1.7984 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6074 | 1.8016 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0004 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0004 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5987 | 1.7981 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6013 | 1.8019 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0003 | -0.0004 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0004 |
+| m_min_v | within 10 % of the supply from vdd | 1.5995 | 1.7991 |
+| m_max_v | within 10 % of the supply from vdd | 1.6005 | 1.8009 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
+
+## mu_cplat_1, hold l1p0: C = 0, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0006 | -0.0003 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0003 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5980 | 1.7981 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6020 | 1.8019 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0202 | -0.0108 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0213 | 0.0109 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from vdd | 1.5986 | 1.7981 |
+| m_max_v | within 10 % of the supply from vdd | 1.6013 | 1.8019 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0092 | -0.0073 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0086 | 0.0071 |
+
+## mu_cplat_1, hold l1p1: C = 0, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0067 | -0.0065 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0069 | 0.0065 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5987 | 1.7978 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6017 | 1.8022 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0363 | -0.0556 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0373 | 0.0579 |
+| l_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| l_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0002 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0002 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7999 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0003 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0003 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
