@@ -8,9 +8,10 @@ Every state-holding cell must hold each of its hold states for 1 ms at ss_100C_1
 sf_025C_1v80, with every storage node within 10 % of the supply from its rail for the whole
 hold (Mutrim architecture, section 1). The bench sets both inputs to the same level first, so
 that the cell switches to the state's Y, then moves one input alone with a 50 ps edge (20 to
-80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. Each node's least and greatest value
-over the hold window, from 10 ns to the end, must lie within 10 % of the supply from its
-rail. The deck of mu_c2_1 is benches/hold/mu_c2_1.sp.
+80 %) at 7 ns, and simulates 1 ms more. Y drives 5 fF. mu_cplat_1 closes one latch on a level
+of D at 1 ns, with P held, and moves D to the other level at 7 ns. Q, Cd and Pd each drive
+5 fF. Each node's least and greatest value over the hold window, from 10 ns to the end,
+must lie within 10 % of the supply from its rail. The decks are benches/hold/CELL.sp.
 
 The netlists are build/cells/CELL.spice, the schematics that tcl/schematic.tcl writes. Every figure in this report is a schematic figure, and the cells are judged by the extracted run instead.
 
@@ -20,6 +21,17 @@ The netlists are build/cells/CELL.spice, the schematics that tcl/schematic.tcl w
 | a0b1y0 | 0 | 1 | 0 | vdd | vdd | vdd | 0 V |
 | a1b0y1 | 1 | 0 | 1 | 0 V | 0 V | 0 V | vdd |
 | a0b1y1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd |
+
+| mu_cplat_1 state | C | P | D captured | U | UB | UF | L | LB | LF | M | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u0p0 | 1 | 0 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| u0p1 | 1 | 1 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+| u1p0 | 1 | 0 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| u1p1 | 1 | 1 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l0p0 | 0 | 0 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| l0p1 | 0 | 1 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l1p0 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| l1p1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
 
 | figure | what it is |
 |---|---|
@@ -39,17 +51,17 @@ there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's 
 
 | item | value |
 |---|---|
-| date | 2026-12-20 21:45 UTC |
+| date | 2026-12-20 22:33 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 6` |
-| netlists | build/cells/mu_c2_1.spice of 2026-12-20 21:43 UTC |
+| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 3` |
+| netlists | build/cells/mu_c2_1.spice of 2026-12-20 22:15 UTC, build/cells/mu_cplat_1.spice of 2026-12-20 22:14 UTC |
 | corners | ss_100C_1v60 schematic, sf_025C_1v80 schematic |
-| runs | 8, 6 at once, each in build/hold/schematic/CELL/STATE/CORNER |
-| wall time | 17 s, the longest run 8.9 s |
+| runs | 24, 3 at once, each in build/hold/schematic/CELL/STATE/CORNER |
+| wall time | 88 s, the longest run 16.5 s |
 | result | Every check passes. |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
-netlist, the include bench.inc and a .spiceinit, and `ngspice -b mu_c2_1.sp` in that folder
+netlist, the include bench.inc and a .spiceinit, and `ngspice -b CELL.sp` in that folder
 repeats that one run. ngspice.log there holds its output.
 
 ## Worst excursion of each node
@@ -63,6 +75,17 @@ with the figure and the state that gave it. The limit is 10 %.
 | ND | 11.0 mV (0.68 %), nd_min_v, a0b1y1 | 27.5 mV (1.53 %), nd_max_v, a0b1y1 |
 | NR | 4.4 mV (0.28 %), nr_max_v, a1b0y0 | 0.9 mV (0.05 %), nr_max_v, a1b0y0 |
 | Y | 0.4 mV (0.02 %), y_max_v, a1b0y1 | 0.6 mV (0.04 %), y_max_v, a0b1y1 |
+
+| mu_cplat_1 node | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|
+| U | 10.4 mV (0.65 %), u_min_v, l0p1 | 2.8 mV (0.15 %), u_max_v, l1p1 |
+| UB | 46.4 mV (2.90 %), ub_max_v, l0p1 | 17.7 mV (0.98 %), ub_min_v, l1p1 |
+| UF | 84.5 mV (5.28 %), uf_max_v, l1p1 | 61.6 mV (3.42 %), uf_max_v, l1p1 |
+| L | 11.7 mV (0.73 %), l_min_v, u0p0 | 2.6 mV (0.15 %), l_min_v, u1p1 |
+| LB | 54.0 mV (3.38 %), lb_max_v, u0p0 | 17.9 mV (1.00 %), lb_min_v, u1p0 |
+| LF | 88.8 mV (5.55 %), lf_max_v, u1p0 | 68.8 mV (3.82 %), lf_max_v, u1p0 |
+| M | 21.8 mV (1.37 %), m_max_v, l0p0 | 6.4 mV (0.35 %), m_max_v, u0p1 |
+| Q | 3.9 mV (0.25 %), q_max_v, u1p1 | 0.5 mV (0.03 %), q_max_v, l1p0 |
 
 ## mu_c2_1, hold a1b0y0: A = 1, B = 0, Y = 0
 
@@ -127,3 +150,195 @@ with the figure and the state that gave it. The limit is 10 %.
 | nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0003 |
 | y_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7994 |
 | y_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8006 |
+
+## mu_cplat_1, hold u0p0: C = 1, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0004 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0004 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7999 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
+| l_min_v | within 10 % of the supply from vdd | 1.5883 | 1.7998 |
+| l_max_v | within 10 % of the supply from vdd | 1.6116 | 1.8002 |
+| lb_min_v | within 10 % of the supply from 0 V | -0.0524 | -0.0001 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0540 | 0.0001 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5132 | 1.7715 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6860 | 1.8280 |
+| m_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold u0p1: C = 1, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7998 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8002 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
+| l_min_v | within 10 % of the supply from vdd | 1.5971 | 1.7992 |
+| l_max_v | within 10 % of the supply from vdd | 1.6029 | 1.8009 |
+| lb_min_v | within 10 % of the supply from 0 V | -0.0198 | -0.0026 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0201 | 0.0026 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5831 | 1.7963 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6173 | 1.8037 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0208 | -0.0063 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0210 | 0.0064 |
+| q_min_v | within 10 % of the supply from vdd | 1.5986 | 1.7996 |
+| q_max_v | within 10 % of the supply from vdd | 1.6015 | 1.8005 |
+
+## mu_cplat_1, hold u1p0: C = 1, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5993 | 1.7996 |
+| u_max_v | within 10 % of the supply from vdd | 1.6007 | 1.8004 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0004 | -0.0004 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0004 | 0.0004 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5989 | 1.7989 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6011 | 1.8011 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0017 | -0.0016 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0017 | 0.0016 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5892 | 1.7821 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6106 | 1.8177 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0825 | -0.0669 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0888 | 0.0688 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0002 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0002 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p1: C = 1, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7999 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0003 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0003 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7995 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8005 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0026 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0026 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5911 | 1.7955 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6087 | 1.8044 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0304 | -0.0384 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0309 | 0.0392 |
+| m_min_v | within 10 % of the supply from vdd | 1.5959 | 1.7989 |
+| m_max_v | within 10 % of the supply from vdd | 1.6041 | 1.8011 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0038 | -0.0002 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0039 | 0.0002 |
+
+## mu_cplat_1, hold l0p0: C = 0, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5964 | 1.7994 |
+| u_max_v | within 10 % of the supply from vdd | 1.6036 | 1.8006 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0232 | -0.0022 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0236 | 0.0022 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5723 | 1.7910 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6284 | 1.8089 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0001 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0001 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | -0.0218 | -0.0006 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0218 | 0.0006 |
+| q_min_v | within 10 % of the supply from vdd | 1.5984 | 1.7995 |
+| q_max_v | within 10 % of the supply from vdd | 1.6017 | 1.8004 |
+
+## mu_cplat_1, hold l0p1: C = 0, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.5896 | 1.7993 |
+| u_max_v | within 10 % of the supply from vdd | 1.6102 | 1.8007 |
+| ub_min_v | within 10 % of the supply from 0 V | -0.0452 | -0.0084 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0464 | 0.0084 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5247 | 1.7839 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6747 | 1.8158 |
+| l_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0003 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0003 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7997 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8003 |
+| lf_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
+| m_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7997 |
+| m_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8002 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l1p0: C = 0, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0006 | -0.0026 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0006 | 0.0026 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5926 | 1.7948 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6073 | 1.8051 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0361 | -0.0374 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0370 | 0.0381 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0001 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7999 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
+| m_min_v | within 10 % of the supply from vdd | 1.5979 | 1.7994 |
+| m_max_v | within 10 % of the supply from vdd | 1.6021 | 1.8006 |
+| q_min_v | within 10 % of the supply from 0 V | -0.0034 | -0.0005 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0035 | 0.0005 |
+
+## mu_cplat_1, hold l1p1: C = 0, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0028 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0028 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5886 | 1.7823 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6112 | 1.8175 |
+| uf_min_v | within 10 % of the supply from 0 V | -0.0790 | -0.0602 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0845 | 0.0616 |
+| l_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| l_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| lb_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
