@@ -355,11 +355,20 @@ check hold-schematic-clean "the clean schematics of mu_c2_1, mu_c2b_1 and mu_cpl
     file delete -force $folder
 } -result "passed"
 
+check hold-cells-unknown "-cells naming a cell without hold states fails naming it" -setup {
+    set folder [project_copy benches signoff/mutrim.limits.toml]
+} -body {
+    fails_with $folder {{-cells names mu_exor2_1, which has no hold states}} \
+        tclsh benches/hold/run.tcl -netlist schematic -cells mu_c2_1,mu_exor2_1
+} -cleanup {
+    file delete -force $folder
+} -result "failed as expected"
+
 check hold-schematic-fault "the schematic without XMPNY fails the hold A = 1, B = 0, Y = 0, naming ND, at both corners" -setup {
     set folder [hold_copy $fault]
 } -body {
-    puts "hold: running the long holds of the schematics with mu_c2_1 without XMPNY, 24 runs"
-    lassign [run_in $folder tclsh benches/hold/run.tcl -netlist schematic -jobs 4] status output
+    puts "hold: running the long holds of mu_c2_1's schematic without XMPNY, 8 runs"
+    lassign [run_in $folder tclsh benches/hold/run.tcl -netlist schematic -cells mu_c2_1 -jobs 4] status output
     set named {}
     foreach corner {ss_100C_1v60 sf_025C_1v80} {
         set line "- mu_c2_1, a1b0y0, $corner schematic: ND leaves its rail (vdd) in the hold A = 1, B = 0, Y = 0: nd_min_v = "

@@ -36,10 +36,15 @@ CLOAD y 0 5f
 * Sense the simulated temperature
 BTEMP tsense 0 V=temper
 
+* Integrate with Gear's method
+* The default trapezoidal method rings on small nodes at 1 us steps, which widens the least
+* and greatest values by tens of mV without any leakage behind it.
+.options method=gear
+
 * Limit the time step to 1 us
 * The input edges are breakpoints, so ngspice takes fine steps there by itself. In the hold
 * nothing moves faster than the leakage; at 100 ns steps ND's least value in a copy of
-* mu_c2_1 with XMPNY deleted moved by 0.3 mV.
+* mu_c2_1 with XMPNY deleted moved by 0.1 mV with Gear integration (run of 2026-12-20 22:53 UTC).
 .tran 10p 1.000007m 0 1u
 
 .control

@@ -37,6 +37,11 @@ CLOADP pd 0 5f
 * Sense the simulated temperature
 BTEMP tsense 0 V=temper
 
+* Integrate with Gear's method
+* The default trapezoidal method rings on small nodes at 1 us steps, which widens the least
+* and greatest values by tens of mV without any leakage behind it.
+.options method=gear
+
 * Limit the time step to 1 us
 * The input edges are breakpoints, so ngspice takes fine steps there by itself. In the hold
 * nothing moves faster than the leakage, as in the mu_c2_1 deck.

@@ -8,10 +8,12 @@
 # RUNS/CELL/STATE/CORNER. The runner writes the report and exits 1 if any check fails or
 # cannot run.
 #
-# Usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-extracted DIR?
+# Usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-cells NAME,NAME? ?-extracted DIR?
 #            ?-corners NAME,NAME? ?-report PATH? ?-runs DIR? ?-jobs N?
 #
 #   -netlist NAME   extracted (default) or schematic (build/cells/CELL.spice)
+#   -cells LIST     state-holding cells to run, comma-separated (default all); the report
+#                   then covers only those
 #   -extracted DIR  folder of extracted netlists CELL.spice (default build/extracted)
 #   -corners LIST   locked corners to run, comma-separated (default ss_100C_1v60,sf_025C_1v80)
 #   -report PATH    report to write (default reports/long_hold.md, or
@@ -392,9 +394,9 @@ if {[info script] ne $::argv0} {
 }
 
 # Read the options
-set usage "usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-extracted DIR? ?-corners NAME,NAME? ?-report PATH? ?-runs DIR? ?-jobs N?"
+set usage "usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-cells NAME,NAME? ?-extracted DIR? ?-corners NAME,NAME? ?-report PATH? ?-runs DIR? ?-jobs N?"
 if {[catch {
-    mutrim::spice::read_options $argv $usage [dict create -netlist $netlist -jobs $job_count \
+    mutrim::spice::read_options $argv $usage [dict create -netlist $netlist -cells "" -jobs $job_count \
         -extracted $extracted_dir -corners $corner_list -report $report_path -runs $runs_dir]
 } options]} {
     stop $options
@@ -404,6 +406,19 @@ if {$netlist ni {extracted schematic}} {
     stop "-netlist is extracted or schematic, not '$netlist'"
 }
 set job_count [dict get $options -jobs]
+
+# Keep the named cells
+if {[dict get $options -cells] ne ""} {
+    set cell_list [split [dict get $options -cells] ,]
+    foreach cell $cell_list {
+        if {![dict exists $cells $cell]} {
+            stop "-cells names $cell, which has no hold states"
+        }
+    }
+    set chosen_cells [dict filter $cells script {cell spec} {expr {$cell in $cell_list}}]
+} else {
+    set chosen_cells $cells
+}
 set extracted_dir [dict get $options -extracted]
 set corner_list [dict get $options -corners]
 set report_path [dict get $options -report]
@@ -438,6 +453,7 @@ foreach path [lsort [glob -nocomplain -directory [file join $root cells] *.spice
 }
 
 # Check the decks and netlists
+set cells $chosen_cells
 foreach {cell spec} $cells {
     set deck [file join $bench_dir [dict get $spec deck]]
     if {![file readable $deck]} {
@@ -520,9 +536,10 @@ The netlists are $source.
 | hold_us | the simulated time after the input edge, which must be the 1 ms hold |
 | vdd_v, temp_c | the supply and temperature as simulated |
 
-The time step is at most 1 us. The input edges are breakpoints, so ngspice steps finely
-there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's least value by
-0.3 mV at ss_100C_1v60.
+The decks integrate with Gear's method, because the default trapezoidal method rings on
+small nodes at the long steps of the hold. The time step is at most 1 us. The input edges are
+breakpoints, so ngspice steps finely there by itself. With ND left floating (XMPNY deleted),
+100 ns steps moved ND's least value by 0.1 mV at ss_100C_1v60 (run of 2026-12-20 22:53 UTC).
 
 [join $stateless_lines \n]
 
