@@ -36,15 +36,22 @@ What is built so far
 - ``make layout CELL=...`` in the repository skeleton. It writes one cell's schematic, layout and
   LEF in about a second and is the build that the layout faults will use (R3-5). Until the
   stretch code exists it refuses a sizes file that changes any width.
-- mu_c2_1 and mu_exor2_1, drawn with standard-Vt pass pfets in a hole in hvtp and passing
-  signoff's drc, abutment, lvs, pex, lef and original checks. The abutment check places each cell
+- The five central cells, mu_c2_1, mu_c2b_1, mu_exor2_1, mu_cplat_1 and mu_gdimux2_1, drawn
+  with standard-Vt pass pfets in holes in hvtp and passing signoff's drc, abutment, lvs, pex,
+  lef, original and logic checks. mu_cplat_1 stands on two rows (site unithddbl) with its Cd and
+  Pd outputs drawn (part of S6). The abutment check places each cell
   in every flip, beside the other, beside the kit's tap cell and beside kit cells (part of R2-5).
 - Mutrim's DRC frame, which ``make layout`` runs on every cell: the cell beside itself in every
   flip, beside the kit's tap and inv_1, and under and over flipped rows of its copies at every site
-  offset, checked by Magic's full DRC and the kit's KLayout deck (R2-5, R5-5).
+  offset, checked by Magic's full DRC and the kit's KLayout deck (R2-5, R5-5), with frames of
+  its own for a double-height cell.
 - A cell bench at the five locked corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
   sf_025C_1v80 and fs_025C_1v80) on the extracted netlists, with the schematics beside them and
   labelled, and a long-hold check at ss_100C_1v60 and sf_025C_1v80 (R5-3, R5-4).
+- The swing bench of mu_gdimux2_1, which signoff runs for the locked rows gdimux_vol_* and
+  gdimux_voh_* (R1-2, R2-3).
+- The planted faults c2_no_mpny (the long-hold check) and cplat_swapped (signoff's logic
+  check on mu_cplat_1).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -70,7 +77,10 @@ Table 1: the plan review
        mu_c2_*, A = B = C = 0 for mu_c3_1, and A = 0, B = 1 for mu_c2b_1 (section 6).
      - The fifo4 issue: a test that starts every C-element at X in Verilog and at both power-up
        states in SPICE, and checks that every stage output is 0 before clr falls.
-     - open
+     - open (partly covered): mu_c2b_1 is drawn. It copies A only while A differs from B, so
+       A = 0, B = 1 is its copy condition during clr. Its Verilog model starts unknown, and
+       signoff's logic check finds its transistors doing what the model says at all five
+       corners. The clear test comes with the fifo4 issue.
    * - R1-2, R2-3
      - The two-transistor select cannot reach the old GDI rows (VOL at most 0.45 V, VOH at least
        0.85 V) or the kit's 20 % and 80 % slew thresholds. VOL drifts for hundreds of ns, so a
@@ -79,9 +89,11 @@ Table 1: the plan review
      - The locked rows state the swing per corner, 6 ns after each input event, with an inv_1
        input and 2 fF load. mu_gdimux2_1 has its own Liberty library with thresholds inside its
        swing (sections 1 and 7).
-     - The issue that builds mu_gdimux2_1: the GDI swing bench, judged by the spec rows
-       gdimux_vol_* and gdimux_voh_*.
-     - open. The rows are in the specification, but the bench that measures them is not built.
+     - The swing bench (benches/gdiswing.sp), judged by the spec rows gdimux_vol_* and
+       gdimux_voh_*, with its tests on stand-ins; signoff's logic check with the cell's levels at
+       all five corners. The cell's own Liberty library comes with the views issue.
+     - open (partly covered): the ten rows pass at their corners on the extracted netlist, by
+       12 to 26 mV, in the signoff run of 2026-12-20 23:01 UTC. The Liberty library is not built.
    * - R1-3
      - The kit's dlxtp_1, measured beside mu_cplat_1, holds a special_nfet_01v8 at W = 0.36 um
        that the light deck cannot load, so every candidate fails.
@@ -98,9 +110,9 @@ Table 1: the plan review
      - Energy is what every source delivers, the bench's input drivers and the load included. An
        infeasible start, or a worst figure at or below zero, stops the run and names the corner
        and sample (section 4.3).
-     - The sizing issue: tests with zero and negative normalisers. The issue that builds
-       mu_gdimux2_1: a hand check of its energy, about C·V·ΔV a rise.
-     - open
+     - The sizing issue: tests with zero and negative normalisers. The views issue: a hand
+       check of mu_gdimux2_1's energy, about C·V·ΔV a rise.
+     - open (pending row review:R1-4)
    * - R1-5
      - The handshake test runs the kit's delay cells at 0 ps. With -gspecify it fails a design
        whose margin passes. Without it, capture and data race in one Icarus time step.
@@ -206,8 +218,11 @@ project's own key until the margin issue lands.
        2026-12-20 21:44 UTC. The bench's schematic study of the plan's first form showed the
        case in another shape: as a schematic, that form held under 1.5 ns edges but lost its
        state at every corner when A fell alone with a 50 ps edge, since A reaches 0 before the
-       enable closes. mu_c2b_1 and mu_c3_1: the rule written into the cell descriptions of
-       the issue that builds them.
+       enable closes. mu_c2b_1: drawn in the same form with B's sense inverted, B selecting
+       NAND(A, Y) (B = 1) or NOR(A, Y) (B = 0), which equals X in every hold with A = B; the
+       cell bench holds each of its four hold states under 50 ps and 1.5 ns edges at the five
+       corners, and the long-hold check holds them for 1 ms. mu_c3_1: the rule written into the
+       cell description of the issue that builds it.
    * - 2
      - Mutrim architecture, section 6 (Bundling margin)
      - Presetting alternate stages full starts the bench in a state that is not stable. The
@@ -239,9 +254,12 @@ project's own key until the margin issue lands.
    * - 6
      - Mutrim architecture, section 6 (Bundling margin)
      - Nothing checks that a stage's old data stay until the next stage has captured them.
-     - not built yet
+     - partly built: mu_cplat_1 has the outputs Cd = !CN and Pd = !PN, inverter pairs of its
+       own. Cd is driven from CN, the net that switches the capture gates, so it moves one
+       inverter delay after them whatever the router puts on the capture net outside the cell.
      - The margin issue. Rule: drive stage k's pass control from stage k+1's Cd, taken after its
-       capture pins, and add the hold margin to the least margin in every corner and sample.
+       capture pins, and add the hold margin to the least margin in every corner and sample. The
+       fifo4 issue wires it.
 
 Table 3: found while building
 -----------------------------
@@ -295,6 +313,23 @@ Table 3: found while building
        the nfet row splits between MNT0 and MNNY. The cell grows from 16.266 to 17.517 um2
        (signoff lvs figure mu_c2_1.area_um2).
 
+   * - a double-height cell in the DRC frame
+     - The frame refused any cell that is not one row high, so mu_cplat_1 could not be checked at
+       the offsets that signoff's abutment check leaves out.
+     - mended in the build
+     - The frame places a double-height cell in frames of its own, 135 placements for the
+       19-site mu_cplat_1. A trial with n-diffusion 0.065 um from the top edge fails difftap.3
+       against copies above in FS at offsets 0, 1 and 18 sites and in S at 1 and 2, and nowhere
+       else (test frame-double-ndiff-top).
+   * - ringing in the long-hold decks
+     - With ngspice's default trapezoidal integration at steps of up to 1 us, small nodes rang:
+       UF and LF of mu_cplat_1's open latch moved by up to 64 mV as extracted and 89 mV on the
+       schematic, and mu_c2_1's ND by 15 mV, with no leakage behind it.
+     - mended
+     - The hold decks integrate with Gear's method. In the run of 2026-12-20 22:59 UTC no node
+       of the three state-holding cells comes further than 1.5 mV from its rail, and the planted
+       fault c2_no_mpny still fails, naming ND at 0.825 V at ss_100C_1v60 (a schematic figure).
+
 Table 4: review of the first two cells
 --------------------------------------
 
@@ -325,9 +360,10 @@ neighbours. The figures in the failing cases are the review's.
        sky130_fd_pr__pfet_01v8 for these four and pfet_01v8_hvt for the rest. Mutrim's frame
        passes both cells at every offset. reports/redraw_arcs.md gives each arc before and after:
        the XOR's slowest arc falls from 332.6 to 291.8 ps at tt_025C_1v80 and from 584.0 to
-       483.2 ps at ss_100C_1v60 on the project's bench.
-     - fixed. The lowered devices can widen by 0.105 um at most (pending row
-       known:std_vt_width).
+       483.2 ps at ss_100C_1v60 on the project's bench. mu_c2b_1, mu_cplat_1 and
+       mu_gdimux2_1 are drawn the same way from the start.
+     - fixed. The lowered devices can widen by 0.105 um at most, some not at all (pending rows
+       known:std_vt_width, known:std_vt_width:mu_cplat_1, known:gdimux_width).
    * - R5-2
      - mu_exor2_1's A drives MNB's source, so its capacitance is 2.7 fF with B = 0 and 4.8 fF with
        B = 1, and a held B bumps by 95 to 300 mV. mu_c2_1 spends 4.9 fJ on an input edge that
@@ -345,12 +381,11 @@ neighbours. The figures in the failing cases are the review's.
      - Every state-holding cell holds each state for 1 ms at ss_100C_1v60 and sf_025C_1v80, with
        every storage node within 10 % of its rail; the copy without XMPNY is a planted case that
        must fail (section 1).
-     - The long-hold check, CI stage hold, on the extracted netlists. In the run of 2026-12-20
-       21:45 UTC the worst node is ND, 15.2 mV from its rail at ss_100C_1v60. The fault entry
-       c2_no_mpny fails the check on the schematic, naming ND at 0.825 V at ss_100C_1v60 and
-       0.872 V at sf_025C_1v80 (schematic figures, run of 2026-12-20 21:45 UTC on a patched
-       copy), in signoff's faults check and in the hold
-       test file.
+     - The long-hold check, CI stage hold, on the extracted netlists of mu_c2_1, mu_c2b_1 and
+       mu_cplat_1. In the run of 2026-12-20 22:59 UTC no node comes further than 1.5 mV from its
+       rail. The fault entry c2_no_mpny fails the check on the schematic, naming ND at 0.825 V at
+       ss_100C_1v60 and 0.875 V at sf_025C_1v80 (schematic figures, run of 2026-12-20 22:53 UTC
+       on a patched copy), in signoff's faults check and in the hold test file.
      - covered
    * - R5-4
      - The schematic has no diffusion geometry, so its delays are 1.6 to 1.95 times shorter than

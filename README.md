@@ -6,9 +6,10 @@ batch mode. The cells sit in the rows of sky130_fd_sc_hd and abut its cells in e
 circuits come from "Micropipelines" (Sutherland, Turing Award lecture, 1989). The plan is "Mutrim
 architecture" and its review "Design review of the Mutrim plan".
 
-This first step of the library holds two drawn cells, their schematics, Verilog models and LEF
-views, a cell bench at the five locked corners and a long-hold check, both on the netlists that
-`signoff extract` writes, Mutrim's DRC frame, and the build that every later step extends. Sizing
+This step of the library holds the five central cells, drawn, with their schematics, Verilog
+models and LEF views, a cell bench at the five locked corners and a long-hold check, both on the
+netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, and
+the build that every later step extends. Sizing
 (`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are not
 built yet. signoff/pending lists everything that is still open.
 
@@ -52,9 +53,12 @@ compares the two.
 | cell | function | size (um) | devices |
 |---|---|---|---|
 | mu_c2_1 | two-input Muller C-element: Y copies A and B when they agree and holds while they differ | 6.44 x 2.72 (14 sites) | 16 |
+| mu_c2b_1 | C-element with a bubbled input B: Y copies A when A differs from B and holds while A = B | 6.44 x 2.72 (14 sites) | 16 |
 | mu_exor2_1 | event XOR: Y = A ^ B, so an event on either input is an event on Y | 3.68 x 2.72 (8 sites) | 8 |
+| mu_cplat_1 | capture-pass latch (Figure 12): transparent while C = P, holds while they differ, with two state bits | 8.74 x 5.44 (19 sites of unithddbl) | 30 |
+| mu_gdimux2_1 | two-transistor GDI select: Y = S ? B : A, with a stated swing and no restoring inverter | 1.38 x 2.72 (3 sites) | 2 |
 
-Both cells have the same pins, in the kit's order:
+mu_c2_1, mu_c2b_1 and mu_exor2_1 have the same pins, in the kit's order:
 
 | pin | direction | layer |
 |---|---|---|
@@ -84,6 +88,69 @@ standard-Vt diffusion.
 sources are A and !A (on while A = 0), and restores it with an output inverter. AN reaches the
 gate of MPT through a pad above its standard-Vt diffusion.
 
+**mu_c2b_1** is mu_c2_1 with B's sense inverted, Y = C(A, !B) (Figure 8 of "Micropipelines").
+The same devices on the same gates pass the other source: while B = 1 the gate MNT1, MPT1 passes
+NAND(A, Y) onto X, and while B = 0 the gate MNT0, MPT0 passes NOR(A, Y). In every hold, with
+A = B, the selected source already equals X, so no input edge reaches X unless A differs from B.
+The layout is mu_c2_1's with ND and NR exchanged at the transmission gates' diffusion contacts.
+ND runs down the gap between the diffusion islands on li1, NR crosses the gap on a met1 bridge,
+and X crosses on met1. Because B drives MPT0 directly, X first falls through that standard-Vt
+pfet when B falls, before BN turns MNT0 on, which makes "B falls" the cell's slowest arc at
+tt_025C_1v80.
+
+**mu_cplat_1** is the dual-latch form of Figure 12 of "Micropipelines". Latch U follows D while
+C = 0 and holds while C = 1. Latch L follows D while C = 1 and holds while C = 0. Each latch
+drives its storage node (U, L) through a transmission gate from D, and in the hold through a
+second transmission gate from its own feedback (UF = !UB, where UB = !U), so no storage node
+floats. C and CN = !C select both gates, so the source of every storage node is chosen by an
+input, never by the stored state. Two transmission gates selected by P and PN = !P pass UB or
+LB onto M, and the output inverter gives Q = !M = P ? L : U. The cell is therefore transparent
+while C = P and holds while they differ. In two-phase use an event on C captures D in the latch
+that Q shows, and an event on P passes the other latch, which has been following D, to Q.
+
+Cd = !CN and Pd = !PN are C and P amplified by the cell's own inverter pairs, drawn now because
+fifo4 takes stage k's pass control from stage k+1's Cd ("Mutrim architecture", section 6). Cd is
+driven from CN, the net that switches the capture gates, so it moves one inverter delay after
+them, whatever wire or buffer the router puts on the capture net outside the cell. That is the
+order the hold margin relies on. Each output has its own inverter, so a load on Cd or Pd does not
+slow the cell's own gates. Cd is no completion signal: it does not wait for the storage node to
+settle, and the margin bench will measure by how much the order holds.
+
+| mu_cplat_1 pin | direction | layer | use |
+|---|---|---|---|
+| C | input | li1 | capture control: latch U is open while C = 0, latch L while C = 1 |
+| D | input | li1 | data |
+| P | input | li1 | pass control: Q shows latch U while P = 0 and latch L while P = 1 |
+| VGND | ground | met1 rails at 0 and 5.44 um | |
+| VNB | p-well body | pwell label | |
+| VPB | n-well body | nwell | |
+| VPWR | power | met1 rail at 2.72 um | |
+| Cd | output | li1 | C amplified |
+| Pd | output | li1 | P amplified |
+| Q | output | li1 | Q = P ? L : U |
+
+**mu_gdimux2_1** passes A to Y through the standard-Vt pfet MPA while S = 0, and B through the
+nfet MNB while S = 1. It has no restoring inverter, so Y reaches only a stated swing: a 0 passed
+by MPA stops near the pfet's threshold, and a 1 passed by MNB stops near vdd less the nfet's
+threshold. The locked rows give the swing per corner ("Mutrim architecture", section 1), and the
+swing bench below measures it. signoff's logic check judges Y against the cell's levels in
+signoff/mutrim.toml, vdd/2 - 0.02 V for the highest 0 and vdd/2 + 0.05 V for the lowest 1, at all
+five corners. At 1.8 V these lie outside sf's VOL bound (0.87 V) and fs's VOH bound (0.96 V), so
+the levels ask no more than the rows. A and B are diffusion inputs, so the gates that drive them
+also drive Y's load. The cell is 3 sites wide, because a device with contacts on both sides,
+kept 0.135 um from each edge, needs 0.95 um.
+
+| mu_gdimux2_1 pin | direction | layer | shape (um) |
+|---|---|---|---|
+| A | input | li1 | 0.17 x 0.83, above MPA's source contact |
+| B | input | li1 | 0.17 x 0.575, over MNB's source contact |
+| S | input | li1 | 0.425 x 0.465, on the poly contact between the devices |
+| VGND | ground | met1 rail | |
+| VNB | p-well body | pwell label | |
+| VPB | n-well body | nwell | |
+| VPWR | power | met1 rail | |
+| Y | output | li1 | 0.17 x 2.21, joining both drains |
+
 ### Devices
 
 The pass devices carry the signal and are standard-Vt for drive. The rest are static CMOS gates
@@ -99,6 +166,15 @@ between the rails, where an off pfet leaks from VPWR, so their pfets are high-Vt
 | mu_exor2_1 | MPT, MPB | pfet_01v8 | pass B and !A onto X | pass devices, as above |
 | mu_exor2_1 | MPA | pfet_01v8_hvt | inverter AN = !A | static gate on VPWR |
 | mu_exor2_1 | MPO | pfet_01v8_hvt | output inverter Y = !X | static gate on VPWR |
+| mu_c2b_1 | MPT0, MPT1 | pfet_01v8 | transmission gates onto the storage node X | pass devices, as in mu_c2_1 |
+| mu_c2b_1 | MPI, MPNA, MPNY, MPRY, MPRA, MPO | pfet_01v8_hvt | B inverter, NAND and NOR pull-ups, output inverter | as in mu_c2_1; here ND holds X in a hold with B = 1 and NR with B = 0 |
+| mu_cplat_1 | MPUD, MPUF, MPLD, MPLF | pfet_01v8 | transmission gates onto the storage nodes U and L | pass devices, as above |
+| mu_cplat_1 | MPMU, MPML | pfet_01v8 | transmission gates of the output select onto M | pass devices, as above |
+| mu_cplat_1 | MPCI, MPPI, MPCD, MPPD | pfet_01v8_hvt | inverters CN, PN, Cd and Pd | static gates on VPWR |
+| mu_cplat_1 | MPUI, MPLI | pfet_01v8_hvt | inverters UB = !U and LB = !L | they hold a latch's level in a hold and drive the output select |
+| mu_cplat_1 | MPUK, MPLK | pfet_01v8_hvt | feedback inverters UF = !UB and LF = !LB | they drive a storage node in a hold |
+| mu_cplat_1 | MPO | pfet_01v8_hvt | output inverter Q = !M | static gate on VPWR, and it holds Q |
+| mu_gdimux2_1 | MPA | pfet_01v8 | passes A onto Y while S = 0 | pass device: it drives Y from A, and its leakage flows only between signal nodes |
 
 Every nfet is nfet_01v8, L = 0.15 um. The netlists that `signoff extract` writes name the same
 models.
@@ -121,16 +197,37 @@ the row boundary. A hole that reached the top edge would face the flipped row ab
 at any site offset, and fails hvtp.1 or hvtp.2 at some offsets. The standard-Vt diffusion
 therefore lies lower than the high-Vt one:
 
-| item | mu_exor2_1 | mu_c2_1 |
-|---|---|---|
-| hole in hvtp (x, um) | 0 to 1.70, open at the left edge | 1.20 to 2.80 |
-| standard-Vt diffusion (y, um) | 1.59 to 2.01 | 1.59 to 2.01 |
-| high-Vt pfet diffusion (y, um) | 2.065 to 2.485 | 2.065 to 2.485 |
+| item | mu_exor2_1 | mu_c2_1, mu_c2b_1 | mu_gdimux2_1 |
+|---|---|---|---|
+| hole in hvtp (x, um) | 0 to 1.70, open at the left edge | 1.20 to 2.80 | 0.435 to 0.945 |
+| standard-Vt diffusion (y, um) | 1.59 to 2.01 | 1.59 to 2.01 | 1.59 to 2.01 |
+| high-Vt pfet diffusion (y, um) | 2.065 to 2.485 | 2.065 to 2.485 | none |
 
 A standard-Vt gate keeps 0.18 um from hvtp (hvtp.4), so it ends at or below 2.16 um. A poly
 contact keeps 0.235 um from p-diffusion (licon.9 with psdm.5a). In mu_exor2_1 the pad of B's gate
 lies below the standard-Vt diffusion, which puts the diffusion's lower edge at 1.59 um. mu_c2_1
 uses the same heights.
+
+### Double-height template
+
+mu_cplat_1 stands on two hd rows, on the kit's site unithddbl (0.46 by 5.44 um, defined in the
+kit's technology LEF). Its LEF names SITE unithddbl. OpenROAD places such cells with
+`initialize_floorplan -additional_sites unithddbl` (ORFS: ADDITIONAL_SITES).
+
+| item | value |
+|---|---|
+| rows | the lower row is the hd template, the upper row is its mirror about the middle |
+| rails | VGND on both outer edges (0 and 5.44 um), VPWR on the shared middle rail (2.72 um), met1 0.48 um wide. The li1 under the middle rail is cut where signals cross between the rows |
+| n-well | one well across the middle, 1.305 to 4.135 um in y, 0.19 um past each side |
+| implants | nsdm -0.19 to 1.015 um and 4.425 to 5.63 um, psdm 1.355 to 4.085 um, hvtp 1.25 to 4.19 um with holes over the standard-Vt pfets |
+| standard-Vt diffusion (y, um) | lower row 1.59 to 2.01, upper row 3.43 to 3.85 |
+| high-Vt pfet diffusion (y, um) | lower row 2.065 to 2.485, upper row 2.955 to 3.375 |
+| hvtp holes (x, um) | 1.45 to 3.00 in both rows (the latches' transmission gates), 5.70 to 7.35 in the lower row (the output select) |
+
+Inside the cell the middle is no row boundary, but the holes still stay under hvtp from 2.34 to
+3.10 um, as in the single-height cells, and no hole reaches a side edge. C, CN, P and PN each run
+in one poly column through all four diffusion rows, so those controls cross the middle without
+a contact.
 
 ### Stretch handles
 
@@ -141,7 +238,7 @@ rlabel on Magic's `comment` layer, so it makes no geometry, no net and no pin.
 |---|---|
 | name | `h.DEVICE.DIR`, where DEVICE is the schematic's device name without its leading X (`h.MNO.n`) |
 | box | the 0.005 um strip at the device's inner diffusion edge, which faces the middle of the cell, from the centre of one neighbouring contact to the other (to the diffusion's end where it has no contact) |
-| direction | `n` for an nfet, whose edge moves up, and `s` for a pfet, whose edge moves down. A positive change widens the device |
+| direction | `n` for an nfet, whose edge moves up, and `s` for a pfet, whose edge moves down. A positive change widens the device. In the upper row of a double-height cell, which is mirrored, an nfet's edge moves down (`h.MNCI.s`) and a pfet's up (`h.MPCI.n`) |
 | layers moved | diffusion and the transistor channel only (ndiff, pdiff, scnmos, scpmos, scpmoshvt). Contacts, li1, poly and metal stay put, so a stretch never moves a contact off its diffusion or into a rail |
 
 `make layout` checks that every device of the schematic has exactly one handle and every handle
@@ -155,12 +252,19 @@ sizes file that changes any width.
 | mu_c2_1 | the li1 pins A and B are single poly-contact pads of 0.17 by 0.33 um; router access is untested until fifo4 is routed | known:narrow_pins |
 | mu_c2_1 | MPT0 and MPT1 can widen by 0.105 um at most, to 0.525 um: their lower edge can move from 1.59 um down to 1.485 um, where the n-well's 0.18 um enclosure ends | known:std_vt_width |
 | mu_exor2_1 | MPT can widen by 0.105 um at most, like mu_c2_1's. MPB cannot widen, because B's poly pad lies 0.235 um below its diffusion | known:std_vt_width |
+| mu_c2b_1 | the pins and the standard-Vt pfets are mu_c2_1's, with the same limits | known:narrow_pins, known:std_vt_width |
+| mu_cplat_1 | the li1 pins C and P are single poly-contact pads of 0.17 by 0.33 um, and D is a 0.17 um li1 strip crossed by the met1 of L | known:narrow_pins:mu_cplat_1 |
+| mu_cplat_1 | MPUD, MPML and MPMU can widen by 0.105 um at most. MPUF, MPLD and MPLF cannot widen, because the poly pads of CN and C lie 0.235 um from their diffusions | known:std_vt_width:mu_cplat_1 |
+| mu_cplat_1 | 47.5 um2 for 30 devices: the breaks between diffusions and the two crossings of the middle (D and LB) cost width; the start layout is not compacted | none: sizing and a later redraw |
+| mu_gdimux2_1 | MPA can widen by 0.105 um at most, to 0.525 um | known:gdimux_width |
+| mu_gdimux2_1 | when S moves while A = B, neither device conducts and S's edge pushes the floating Y past the rail, up to 0.12 V above VPWR at ff_n40C_1v95; no check bounds it | known:gdimux_overshoot |
+| mu_gdimux2_1 | the swing rows pass by 12 to 26 mV only, at start widths | none: the rows pass |
 
 Weaknesses of the checks themselves:
 
 | check | weakness |
 |---|---|
-| DRC frame | the rows above and below hold only the cell's own copies, and the kit cells stand beside it in N only |
+| DRC frame | the rows above and below a single-height cell hold only its own copies, and the kit cells stand beside it in N only. Beyond the outer edges of a double-height cell the only single-height neighbour is the kit's inv_1 |
 | DRC frame | KLayout runs with no time-out, so a hung KLayout hangs the build |
 | benches | ngspice runs have no step or time limit, so a hung run hangs the bench (pending row plan:test:ngspice_crash) |
 | benches | an extracted netlist counts as stale only against build/mag/CELL.mag, so an edited cells/CELL.mag that is not built yet goes unseen |
@@ -183,6 +287,8 @@ Weaknesses of the checks themselves:
 | benches/cells/ | the cell bench; reports/cell_bench.md is its last run |
 | benches/hold/ | the long-hold check; reports/long_hold.md is its last run, and reports/long_hold_schematic.md its last run on the schematics |
 | reports/redraw_arcs.md | the arcs before and after the standard-Vt redraw |
+| benches/gdiswing.sp | the swing bench of mu_gdimux2_1, run by signoff for the locked rows gdimux_vol_* and gdimux_voh_* |
+| tests/faults/ | the planted faults of the [[fault]] entries in signoff/mutrim.toml, patches whose first lines say they are deliberate test bugs |
 | doc/design_review.rst | the project's review table |
 
 `make layout CELL=mu_c2_1` builds one cell in about 10 s, most of it the DRC frame below. A
@@ -209,6 +315,22 @@ full DRC or from the kit's KLayout deck. No rule is waived.
 Every row ends in a tap, so that Magic's latch-up rules LU.2 and LU.3 find one within 15 um. An
 n-site cell takes 4n + 5 placements: 37 for mu_exor2_1 and 61 for mu_c2_1.
 
+A double-height cell gets frames of its own:
+
+| placement | what stands beside the cell |
+|---|---|
+| beside itself | a copy in N\|N, N\|FN, N\|FS, N\|S, FN\|N, FS\|N and S\|N |
+| beside the kit | sky130_fd_sc_hd__tapvpwrvgnd_1 on one side and sky130_fd_sc_hd__inv_1 on the other in both rows (N below, FS above), both ways round |
+| rows above | double-height copies in N, FN, FS and S at every site offset 0 to n-1, and a normal row of inv_1 in N and FN at offsets 0 to 2 |
+| rows below | double-height copies in FS and S at every offset, and a flipped row of inv_1 in FS and S at offsets 0 to 2 |
+
+A copy below in N or FN meets the cell's lower edge with its own upper edge, the same pair of
+edges at the same offsets as a copy above in N or FN seen from the copy, so those two flips are
+placed above only. An n-site double-height cell takes 6n + 21 placements, 135 for mu_cplat_1. A
+trial mu_cplat_1 with n-diffusion 0.065 um from its top edge (tests/cases/frame) fails
+difftap.3 against copies above in FS at offsets 0, 1 and 18 sites and in S at 1 and 2, and
+nowhere else.
+
 | check | how it runs |
 |---|---|
 | Magic | drc(full) on a flat copy of all placements |
@@ -228,9 +350,9 @@ An error that KLayout finds within the cell is named "in the cell itself, so in 
 one outside every placement is named unmapped. Every error counts. The build report lists the
 first 40, and build/frame/CELL holds all of them in CELL__frame.errors, with the frame's GDS, the
 KLayout report and its log. A missing kit cell, tool or report, a report cut short or missing a
-group of the deck, and a cell that is not one row high and a whole number of sites wide each fail
-the build. The frame takes about 8 s for mu_exor2_1 and 10 s for mu_c2_1, mostly KLayout, which
-runs beside Magic's DRC.
+group of the deck, and a cell that is not one or two rows high and a whole number of sites wide
+each fail the build. The frame takes about 8 s for mu_exor2_1, 10 s for mu_c2_1 and 17 s for
+mu_cplat_1 on an idle machine, mostly KLayout, which runs beside Magic's DRC.
 
 The frame stands in for signoff's abutment check at the offsets that check leaves out: signoff
 places the flipped row above at one offset. A trial mu_exor2_1 whose hole reaches the top edge
@@ -255,20 +377,37 @@ but then crashes in `gds write`, so the cells keep `string`.
 
 You run the cell bench after `make build` and `make extract` with `tclsh benches/cells/run.tcl`.
 It drives each cell at its start widths at the five locked corners, with 50 ps input edges (20 to
-80 %), events 6 ns apart and 5 fF on Y. It checks that mu_c2_1 switches only when both inputs have
-moved and holds while they differ, also under 1.5 ns input edges, and that mu_exor2_1 switches on
-every input event. Each cell runs on two netlists, and both must pass every check:
+80 %), events 6 ns apart and 5 fF on each output. It checks that:
+
+| cell | what the bench shows |
+|---|---|
+| mu_c2_1 | Y switches only when both inputs have moved, and holds while they differ, also under 1.5 ns input edges |
+| mu_c2b_1 | Y copies A only when A differs from B, and holds while A = B, also under 1.5 ns input edges |
+| mu_exor2_1 | Y switches on every input event |
+| mu_cplat_1 | Q follows D through the open latch that it shows, keeps its level through a capture and through D moving behind a closed latch, and takes the other latch's level when P moves. Cd and Pd follow C and P within a step |
+
+A study runs mu_cplat_1's schematic with C and P swapped at the instance, and must show a stale
+value, which is what the logic check catches in the planted fault cplat_swapped. Each cell runs
+on two netlists, and both must pass every check:
 
 | netlist | file | report column |
 |---|---|---|
 | extracted | build/extracted/CELL.spice, from `make extract` | the corner, as tt_025C_1v80. The cell is judged by these figures |
 | schematic | build/cells/CELL.spice, from `make build` | the corner and "schematic", as tt_025C_1v80 schematic |
 
-The schematic has no diffusion geometry, so its delays are shorter. In the run of 2026-12-20
-21:44 UTC (reports/cell_bench.md), mu_c2_1's slowest arc at tt_025C_1v80 is 315.0 ps extracted
-against 198.4 ps on the schematic. The studies plan_c2 and c2_state_select exist only as
-schematics. A missing extracted netlist, or one older than build/mag/CELL.mag, stops the bench
-with a message that names it and `make extract`.
+The schematic has no diffusion geometry, so its delays are shorter. The slowest arcs, extracted
+and as schematic figures, in the run of 2026-12-20 22:58 UTC (reports/cell_bench.md):
+
+| cell | tt_025C_1v80 extracted | tt_025C_1v80 schematic | ss_100C_1v60 extracted | ss_100C_1v60 schematic |
+|---|---|---|---|---|
+| mu_c2_1 | 315.0 ps | 198.4 ps | 532.3 ps | 316.3 ps |
+| mu_c2b_1 | 321.4 ps | 218.1 ps | 535.8 ps | 343.3 ps |
+| mu_exor2_1 | 291.8 ps | 166.3 ps | 483.2 ps | 261.0 ps |
+| mu_cplat_1 | 316.4 ps | 211.1 ps | 546.1 ps | 337.0 ps |
+
+The studies plan_c2, c2_state_select and cplat_swapped exist only as schematics. A missing
+extracted netlist, or one older than build/mag/CELL.mag, stops the bench with a message that
+names it and `make extract`.
 
 | option | default | effect |
 |---|---|---|
@@ -285,22 +424,66 @@ that way and names both runs. `make ci JOBS=N` passes `-jobs N` to both benches.
 ## Long holds
 
 `tclsh benches/hold/run.tcl` holds each hold state of every state-holding cell for 1 ms at
-ss_100C_1v60 and sf_025C_1v80 on the extracted netlists. Every storage node and Y must stay within
-10 % of the supply from its rail, from 3 ns after the input edge to the end. mu_c2_1 has four hold
-states, those with A and B unequal at either Y, and its storage nodes are X, ND and NR.
-mu_exor2_1 holds no state. Eight runs take about 20 s, 4 at once.
+ss_100C_1v60 and sf_025C_1v80 on the extracted netlists. Every storage node and the output must
+stay within 10 % of the supply from its rail, from 3 ns after the input edge to the end. The decks
+integrate with Gear's method, because the default trapezoidal method rang on small nodes at the
+hold's 1 us steps: it moved mu_cplat_1's LF by up to 64 mV as extracted and 89 mV on its
+schematic, with no leakage behind it, where Gear's method keeps the node within 0.1 mV.
 
-| run of 2026-12-20 21:45 UTC (reports/long_hold.md) | ss_100C_1v60 | sf_025C_1v80 |
+| cell | hold states | storage nodes, and the output |
 |---|---|---|
-| worst distance of X from its rail | 3.4 mV | 1.3 mV |
-| worst distance of ND from its rail | 15.2 mV | 9.4 mV |
-| worst distance of NR from its rail | 8.1 mV | 1.1 mV |
-| worst distance of Y from its rail | 0.7 mV | 0.4 mV |
+| mu_c2_1 | four: A and B unequal, at either Y | X, ND, NR, and Y |
+| mu_c2b_1 | four: A = B, at either Y | X, ND, NR, and Y |
+| mu_cplat_1 | eight: each latch closed on 0 and on 1 while D moves to the other level, under both levels of P | U, UB, UF, L, LB, LF, M, and Q |
 
-`-netlist schematic` runs the same check on the schematics and writes
-reports/long_hold_schematic.md, where every figure is labelled as a schematic figure. The planted
-fault c2_no_mpny (tests/faults/c2_no_mpny.patch, a [[fault]] entry of signoff/mutrim.toml) deletes
-XMPNY so that ND floats in the hold A = 1, B = 0, Y = 0. The check on that schematic then fails
-naming ND, which sinks to 0.825 V at ss_100C_1v60 and 0.872 V at sf_025C_1v80 (schematic
-figures, from the run of 2026-12-20 21:45 UTC of `tclsh benches/hold/run.tcl -netlist schematic`
-on a copy with the patch applied).
+mu_exor2_1 and mu_gdimux2_1 hold no state. The 32 runs take about 60 s, 6 at once. In the run
+of 2026-12-20 22:59 UTC (reports/long_hold.md) no node came further than 1.5 mV from its rail:
+
+| worst node | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|
+| mu_c2_1 | X, 0.9 mV | 0.1 mV at most |
+| mu_c2b_1 | X, 1.5 mV | ND, 0.2 mV |
+| mu_cplat_1 | UB, 0.3 mV | M, 0.4 mV |
+
+| option | effect |
+|---|---|
+| -netlist schematic | runs the same check on the schematics and writes reports/long_hold_schematic.md, where every figure is labelled as a schematic figure |
+| -cells LIST | runs only the named state-holding cells, comma-separated; the report then covers only those |
+
+The planted fault c2_no_mpny (tests/faults/c2_no_mpny.patch, a [[fault]] entry of
+signoff/mutrim.toml) deletes XMPNY so that ND floats in the hold A = 1, B = 0, Y = 0. The check
+on that schematic then fails naming ND, which sinks to 0.825 V at ss_100C_1v60 and 0.875 V at
+sf_025C_1v80 (schematic figures, from the run of 2026-12-20 22:53 UTC of
+`tclsh benches/hold/run.tcl -netlist schematic -cells mu_c2_1` on a copy with the patch applied).
+
+## Swing bench
+
+signoff runs benches/gdiswing.sp, the bench of the locked rows gdimux_vol_* and gdimux_voh_*, at
+each row's corner on the netlist that `signoff extract` writes. The inputs walk every
+single-input change between the eight states of (A, B, S): 24 directed changes, an Euler circuit
+of the cube. Each state holds 6 ns, the logic check's step, and ideal sources give 80 ps edges.
+Y carries the input of sky130_fd_sc_hd__inv_1 and 2 fF. The bench samples Y 6 ns after each event
+starts, just as the next edge starts, and prints vol_v, the highest sample where Y = S ? B : A is
+0, and voh_v, the lowest where it is 1. While designing, run
+`signoff sim signoff/mutrim.toml gdiswing --corner tt_025C_1v80`.
+
+| corner, extracted, run of 2026-12-20 23:01 UTC (`signoff run signoff/mutrim.toml`) | vol_v (V) | at most | voh_v (V) | at least |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.734 | 0.75 | 1.094 | 1.07 |
+| ss_100C_1v60 | 0.668 | 0.68 | 0.888 | 0.87 |
+| ff_n40C_1v95 | 0.764 | 0.78 | 1.247 | 1.22 |
+| sf_025C_1v80 | 0.846 | 0.87 | 1.197 | 1.17 |
+| fs_025C_1v80 | 0.570 | 0.59 | 0.982 | 0.96 |
+
+The highest 0 follows S's fall with A = 0 and B = 1, and the lowest 1 follows B's rise with
+S = 1 and A = 0.
+
+tests/gdiswing.test runs the deck in plain ngspice on stand-ins from tests/cases/gdiswing:
+
+| case | expected result |
+|---|---|
+| the deck's walk | all 24 changes, 6 ns apart, each sample sorted by the function |
+| divider stand-ins, with the extremes visited first and last | vol_v 0.420 V, voh_v 0.780 V at 1.6 V, within 1 mV |
+| a stand-in settling through the deck's own load | the hand values 0.4702 V and 0.7564 V |
+| stuck low, stuck high and undriven Y | a figure that fails the ss_100C_1v60 row |
+| no Y, a Y that is not a number, a netlist cut short | no figure |

@@ -9,9 +9,11 @@ sf_025C_1v80, with every storage node within 10 % of the supply from its rail fo
 hold (Mutrim architecture, section 1). The bench first sets the inputs so that the cell
 switches to the state's Y, then moves one input alone with a 50 ps edge (20 to 80 %) at 7 ns,
 and simulates 1 ms more. mu_c2_1 is set with both inputs at that Y, and mu_c2b_1 with A at it
-and B at its inverse. Y drives 5 fF. Each node's least and greatest value over the hold
-window, from 10 ns to the end, must lie within 10 % of the supply from its rail. The decks
-are benches/hold/mu_c2_1.sp, benches/hold/mu_c2b_1.sp.
+and B at its inverse. Y drives 5 fF. mu_cplat_1 closes one latch on a level of D at 1 ns,
+with P held, and moves D to the other level at 7 ns. Q, Cd and Pd each drive 5 fF. Each
+node's least and greatest value over the hold window, from 10 ns to the end, must lie within
+10 % of the supply from its rail. The decks
+are benches/hold/mu_c2_1.sp, benches/hold/mu_c2b_1.sp, benches/hold/mu_cplat_1.sp.
 
 The netlists are build/extracted/CELL.spice, the netlists that `make extract` (`signoff extract`) writes from the layouts.
 
@@ -29,35 +31,48 @@ The netlists are build/extracted/CELL.spice, the netlists that `make extract` (`
 | a0b0y1 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd |
 | a1b1y1 | 1 | 1 | 1 | 0 V | 0 V | 0 V | vdd |
 
+| mu_cplat_1 state | C | P | D captured | U | UB | UF | L | LB | LF | M | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u0p0 | 1 | 0 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| u0p1 | 1 | 1 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+| u1p0 | 1 | 0 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| u1p1 | 1 | 1 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l0p0 | 0 | 0 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| l0p1 | 0 | 1 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l1p0 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| l1p1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+
 | figure | what it is |
 |---|---|
 | NODE_min_v, NODE_max_v | the node's least and greatest value over the hold window |
 | hold_us | the simulated time after the input edge, which must be the 1 ms hold |
 | vdd_v, temp_c | the supply and temperature as simulated |
 
-The time step is at most 1 us. The input edges are breakpoints, so ngspice steps finely
-there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's least value by
-0.3 mV at ss_100C_1v60.
+The decks integrate with Gear's method, because the default trapezoidal method rings on
+small nodes at the long steps of the hold. The time step is at most 1 us. The input edges are
+breakpoints, so ngspice steps finely there by itself. With ND left floating (XMPNY deleted),
+100 ns steps moved ND's least value by 0.1 mV at ss_100C_1v60 (run of 2026-12-20 22:53 UTC).
 
 | cell | why it holds no state |
 |---|---|
 | mu_exor2_1 | every node is driven from A, B or the rails in every input state |
+| mu_gdimux2_1 | Y is connected to A through MPA while S = 0 and to B through MNB while S = 1, so no node keeps a level of its own |
 
 ## The run
 
 | item | value |
 |---|---|
-| date | 2026-12-20 22:13 UTC |
+| date | 2026-12-20 22:59 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/hold/run.tcl -jobs 2` |
-| netlists | build/extracted/mu_c2_1.spice of 2026-12-20 22:08 UTC, build/extracted/mu_c2b_1.spice of 2026-12-20 22:08 UTC |
+| command | `tclsh benches/hold/run.tcl -jobs 6` |
+| netlists | build/extracted/mu_c2_1.spice of 2026-12-20 22:50 UTC, build/extracted/mu_c2b_1.spice of 2026-12-20 22:50 UTC, build/extracted/mu_cplat_1.spice of 2026-12-20 22:50 UTC |
 | corners | ss_100C_1v60, sf_025C_1v80 |
-| runs | 16, 2 at once, each in build/hold/extracted/CELL/STATE/CORNER |
-| wall time | 63 s, the longest run 9.6 s |
+| runs | 32, 6 at once, each in build/hold/extracted/CELL/STATE/CORNER |
+| wall time | 59 s, the longest run 11.5 s |
 | result | Every check passes. |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
-netlist, the include bench.inc and a .spiceinit, and `ngspice -b DECK` in that folder
+netlist, the include bench.inc and a .spiceinit, and `ngspice -b CELL.sp` in that folder
 repeats that one run. ngspice.log there holds its output.
 
 ## Worst excursion of each node
@@ -67,17 +82,28 @@ with the figure and the state that gave it. The limit is 10 %.
 
 | mu_c2_1 node | ss_100C_1v60 | sf_025C_1v80 |
 |---|---|---|
-| X | 3.4 mV (0.21 %), x_min_v, a1b0y1 | 1.3 mV (0.07 %), x_min_v, a0b1y1 |
-| ND | 15.2 mV (0.95 %), nd_max_v, a0b1y1 | 9.4 mV (0.52 %), nd_max_v, a0b1y1 |
-| NR | 8.1 mV (0.50 %), nr_max_v, a1b0y0 | 1.1 mV (0.06 %), nr_max_v, a1b0y0 |
-| Y | 0.7 mV (0.04 %), y_min_v, a1b0y0 | 0.4 mV (0.02 %), y_min_v, a1b0y1 |
+| X | 0.9 mV (0.06 %), x_max_v, a0b1y0 | 0.1 mV (0.01 %), x_min_v, a1b0y0 |
+| ND | 0.5 mV (0.03 %), nd_min_v, a0b1y1 | 0.1 mV (0.01 %), nd_min_v, a0b1y1 |
+| NR | 0.7 mV (0.04 %), nr_max_v, a0b1y0 | 0.1 mV (0.00 %), nr_min_v, a0b1y0 |
+| Y | 0.0 mV (0.00 %), y_max_v, a0b1y1 | 0.1 mV (0.00 %), y_max_v, a0b1y1 |
 
 | mu_c2b_1 node | ss_100C_1v60 | sf_025C_1v80 |
 |---|---|---|
-| X | 1.0 mV (0.06 %), x_min_v, a1b1y0 | 1.3 mV (0.07 %), x_min_v, a0b0y1 |
-| ND | 15.2 mV (0.95 %), nd_max_v, a0b0y1 | 12.1 mV (0.67 %), nd_max_v, a0b0y1 |
-| NR | 9.4 mV (0.59 %), nr_max_v, a1b1y0 | 0.9 mV (0.05 %), nr_min_v, a0b0y0 |
-| Y | 0.7 mV (0.05 %), y_min_v, a1b1y0 | 0.1 mV (0.01 %), y_max_v, a0b0y1 |
+| X | 1.5 mV (0.09 %), x_min_v, a0b0y0 | 0.1 mV (0.01 %), x_min_v, a1b1y0 |
+| ND | 0.6 mV (0.04 %), nd_min_v, a0b0y1 | 0.2 mV (0.01 %), nd_min_v, a0b0y1 |
+| NR | 1.2 mV (0.07 %), nr_min_v, a0b0y0 | 0.1 mV (0.00 %), nr_max_v, a0b0y0 |
+| Y | 0.0 mV (0.00 %), y_max_v, a0b0y1 | 0.1 mV (0.00 %), y_max_v, a0b0y1 |
+
+| mu_cplat_1 node | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|
+| U | 0.0 mV (0.00 %), u_max_v, l0p1 | 0.0 mV (0.00 %), u_min_v, u1p0 |
+| UB | 0.3 mV (0.02 %), ub_min_v, l1p1 | 0.2 mV (0.01 %), ub_min_v, l1p0 |
+| UF | 0.1 mV (0.00 %), uf_min_v, l0p1 | 0.0 mV (0.00 %), uf_max_v, l0p1 |
+| L | 0.0 mV (0.00 %), l_max_v, u0p0 | 0.0 mV (0.00 %), l_min_v, l1p1 |
+| LB | 0.1 mV (0.01 %), lb_min_v, u1p0 | 0.2 mV (0.01 %), lb_min_v, u1p1 |
+| LF | 0.1 mV (0.00 %), lf_min_v, u0p0 | 0.0 mV (0.00 %), lf_max_v, u0p0 |
+| M | 0.2 mV (0.01 %), m_min_v, l1p0 | 0.4 mV (0.02 %), m_min_v, l1p0 |
+| Q | 0.2 mV (0.01 %), q_min_v, u0p1 | 0.0 mV (0.00 %), q_min_v, u0p1 |
 
 ## mu_c2_1, hold a1b0y0: A = 1, B = 0, Y = 0
 
@@ -86,14 +112,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5990 | 1.7998 |
-| x_max_v | within 10 % of the supply from vdd | 1.6010 | 1.8002 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5993 | 1.7999 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6007 | 1.8001 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0080 | -0.0011 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0081 | 0.0011 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0007 | -0.0001 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0006 | 0.0001 |
+| x_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| x_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2_1, hold a0b1y0: A = 0, B = 1, Y = 0
 
@@ -102,12 +128,12 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7997 |
-| x_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8003 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
-| nr_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7996 |
-| nr_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8004 |
+| x_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| x_max_v | within 10 % of the supply from vdd | 1.6009 | 1.8000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| nr_max_v | within 10 % of the supply from vdd | 1.6007 | 1.8000 |
 | y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 | y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
@@ -118,14 +144,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0034 | -0.0011 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0033 | 0.0011 |
-| nd_min_v | within 10 % of the supply from 0 V | -0.0021 | -0.0043 |
-| nd_max_v | within 10 % of the supply from 0 V | 0.0021 | 0.0043 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0003 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0003 |
-| y_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7996 |
-| y_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8004 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0000 |
+| nd_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
 
 ## mu_c2_1, hold a0b1y1: A = 0, B = 1, Y = 1
 
@@ -134,14 +160,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0003 | -0.0013 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0013 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5851 | 1.7908 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6152 | 1.8094 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0003 | -0.0006 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0006 |
-| y_min_v | within 10 % of the supply from vdd | 1.5996 | 1.7999 |
-| y_max_v | within 10 % of the supply from vdd | 1.6004 | 1.8001 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.5995 | 1.7999 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
 
 ## mu_c2b_1, hold a0b0y0: A = 0, B = 0, Y = 0
 
@@ -150,14 +176,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5994 | 1.7992 |
-| x_max_v | within 10 % of the supply from vdd | 1.6005 | 1.8008 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7995 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8006 |
-| nr_min_v | within 10 % of the supply from vdd | 1.5992 | 1.7991 |
-| nr_max_v | within 10 % of the supply from vdd | 1.6007 | 1.8009 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
+| x_min_v | within 10 % of the supply from vdd | 1.5985 | 1.8000 |
+| x_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from vdd | 1.5988 | 1.8000 |
+| nr_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2b_1, hold a1b1y0: A = 1, B = 1, Y = 0
 
@@ -166,14 +192,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5990 | 1.7997 |
-| x_max_v | within 10 % of the supply from vdd | 1.6009 | 1.8003 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5991 | 1.7998 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6009 | 1.8002 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0093 | -0.0005 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0094 | 0.0005 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0007 | -0.0001 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0007 | 0.0001 |
+| x_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| x_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2b_1, hold a0b0y1: A = 0, B = 0, Y = 1
 
@@ -182,14 +208,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0007 | -0.0013 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0007 | 0.0013 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5852 | 1.7883 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6152 | 1.8121 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0006 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0006 |
-| y_min_v | within 10 % of the supply from vdd | 1.5996 | 1.7999 |
-| y_max_v | within 10 % of the supply from vdd | 1.6005 | 1.8001 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.5994 | 1.7998 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
 
 ## mu_c2b_1, hold a1b1y1: A = 1, B = 1, Y = 1
 
@@ -198,11 +224,203 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0002 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0002 |
-| nd_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0003 |
-| nd_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0004 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0003 | -0.0003 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0003 | 0.0003 |
-| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7999 |
-| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8001 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u0p0: C = 1, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold u0p1: C = 1, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.5998 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p0: C = 1, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p1: C = 1, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7998 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7997 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l0p0: C = 0, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.5998 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold l0p1: C = 0, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from vdd | 1.5999 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l1p0: C = 0, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7998 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7996 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l1p1: C = 0, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 | sf_025C_1v80 |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.5997 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |

@@ -9,9 +9,11 @@ sf_025C_1v80, with every storage node within 10 % of the supply from its rail fo
 hold (Mutrim architecture, section 1). The bench first sets the inputs so that the cell
 switches to the state's Y, then moves one input alone with a 50 ps edge (20 to 80 %) at 7 ns,
 and simulates 1 ms more. mu_c2_1 is set with both inputs at that Y, and mu_c2b_1 with A at it
-and B at its inverse. Y drives 5 fF. Each node's least and greatest value over the hold
-window, from 10 ns to the end, must lie within 10 % of the supply from its rail. The decks
-are benches/hold/mu_c2_1.sp, benches/hold/mu_c2b_1.sp.
+and B at its inverse. Y drives 5 fF. mu_cplat_1 closes one latch on a level of D at 1 ns,
+with P held, and moves D to the other level at 7 ns. Q, Cd and Pd each drive 5 fF. Each
+node's least and greatest value over the hold window, from 10 ns to the end, must lie within
+10 % of the supply from its rail. The decks
+are benches/hold/mu_c2_1.sp, benches/hold/mu_c2b_1.sp, benches/hold/mu_cplat_1.sp.
 
 The netlists are build/cells/CELL.spice, the schematics that tcl/schematic.tcl writes. Every figure in this report is a schematic figure, and the cells are judged by the extracted run instead.
 
@@ -29,35 +31,48 @@ The netlists are build/cells/CELL.spice, the schematics that tcl/schematic.tcl w
 | a0b0y1 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd |
 | a1b1y1 | 1 | 1 | 1 | 0 V | 0 V | 0 V | vdd |
 
+| mu_cplat_1 state | C | P | D captured | U | UB | UF | L | LB | LF | M | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u0p0 | 1 | 0 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| u0p1 | 1 | 1 | 0 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+| u1p0 | 1 | 0 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| u1p1 | 1 | 1 | 1 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l0p0 | 0 | 0 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | 0 V | vdd |
+| l0p1 | 0 | 1 | 0 | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V |
+| l1p0 | 0 | 0 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | vdd | 0 V |
+| l1p1 | 0 | 1 | 1 | 0 V | vdd | 0 V | vdd | 0 V | vdd | 0 V | vdd |
+
 | figure | what it is |
 |---|---|
 | NODE_min_v, NODE_max_v | the node's least and greatest value over the hold window |
 | hold_us | the simulated time after the input edge, which must be the 1 ms hold |
 | vdd_v, temp_c | the supply and temperature as simulated |
 
-The time step is at most 1 us. The input edges are breakpoints, so ngspice steps finely
-there by itself. With ND left floating (XMPNY deleted), 100 ns steps moved ND's least value by
-0.3 mV at ss_100C_1v60.
+The decks integrate with Gear's method, because the default trapezoidal method rings on
+small nodes at the long steps of the hold. The time step is at most 1 us. The input edges are
+breakpoints, so ngspice steps finely there by itself. With ND left floating (XMPNY deleted),
+100 ns steps moved ND's least value by 0.1 mV at ss_100C_1v60 (run of 2026-12-20 22:53 UTC).
 
 | cell | why it holds no state |
 |---|---|
 | mu_exor2_1 | every node is driven from A, B or the rails in every input state |
+| mu_gdimux2_1 | Y is connected to A through MPA while S = 0 and to B through MNB while S = 1, so no node keeps a level of its own |
 
 ## The run
 
 | item | value |
 |---|---|
-| date | 2026-12-20 22:14 UTC |
+| date | 2026-12-20 23:00 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 2` |
-| netlists | build/cells/mu_c2_1.spice of 2026-12-20 22:06 UTC, build/cells/mu_c2b_1.spice of 2026-12-20 22:07 UTC |
+| command | `tclsh benches/hold/run.tcl -netlist schematic -jobs 6` |
+| netlists | build/cells/mu_c2_1.spice of 2026-12-20 22:49 UTC, build/cells/mu_c2b_1.spice of 2026-12-20 22:49 UTC, build/cells/mu_cplat_1.spice of 2026-12-20 22:49 UTC |
 | corners | ss_100C_1v60 schematic, sf_025C_1v80 schematic |
-| runs | 16, 2 at once, each in build/hold/schematic/CELL/STATE/CORNER |
-| wall time | 56 s, the longest run 8.9 s |
+| runs | 32, 6 at once, each in build/hold/schematic/CELL/STATE/CORNER |
+| wall time | 66 s, the longest run 12.1 s |
 | result | Every check passes. |
 
 You repeat the whole check with the command above. Each run folder holds its deck, its
-netlist, the include bench.inc and a .spiceinit, and `ngspice -b DECK` in that folder
+netlist, the include bench.inc and a .spiceinit, and `ngspice -b CELL.sp` in that folder
 repeats that one run. ngspice.log there holds its output.
 
 ## Worst excursion of each node
@@ -67,17 +82,28 @@ with the figure and the state that gave it. The limit is 10 %.
 
 | mu_c2_1 node | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
 |---|---|---|
-| X | 2.2 mV (0.14 %), x_max_v, a1b0y1 | 0.4 mV (0.02 %), x_min_v, a0b1y1 |
-| ND | 11.0 mV (0.68 %), nd_min_v, a0b1y1 | 27.5 mV (1.53 %), nd_max_v, a0b1y1 |
-| NR | 4.4 mV (0.28 %), nr_max_v, a1b0y0 | 0.9 mV (0.05 %), nr_max_v, a1b0y0 |
-| Y | 0.4 mV (0.02 %), y_max_v, a1b0y1 | 0.6 mV (0.04 %), y_max_v, a0b1y1 |
+| X | 0.1 mV (0.01 %), x_min_v, a0b1y0 | 0.1 mV (0.01 %), x_min_v, a0b1y0 |
+| ND | 0.0 mV (0.00 %), nd_min_v, a1b0y1 | 0.0 mV (0.00 %), nd_min_v, a1b0y1 |
+| NR | 0.1 mV (0.01 %), nr_min_v, a0b1y0 | 0.1 mV (0.00 %), nr_min_v, a0b1y0 |
+| Y | 0.1 mV (0.01 %), y_max_v, a0b1y1 | 0.0 mV (0.00 %), y_max_v, a0b1y1 |
 
 | mu_c2b_1 node | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
 |---|---|---|
-| X | 0.3 mV (0.02 %), x_min_v, a1b1y0 | 1.6 mV (0.09 %), x_min_v, a0b0y0 |
-| ND | 11.2 mV (0.70 %), nd_min_v, a0b0y1 | 27.6 mV (1.53 %), nd_max_v, a0b0y1 |
-| NR | 4.4 mV (0.27 %), nr_max_v, a1b1y0 | 0.8 mV (0.05 %), nr_max_v, a1b1y0 |
-| Y | 0.3 mV (0.02 %), y_max_v, a0b0y1 | 0.6 mV (0.04 %), y_max_v, a0b0y1 |
+| X | 0.1 mV (0.01 %), x_max_v, a0b0y0 | 0.2 mV (0.01 %), x_max_v, a0b0y0 |
+| ND | 0.0 mV (0.00 %), nd_max_v, a0b0y1 | 0.0 mV (0.00 %), nd_min_v, a0b0y1 |
+| NR | 0.1 mV (0.01 %), nr_max_v, a0b0y0 | 0.1 mV (0.01 %), nr_max_v, a0b0y0 |
+| Y | 0.1 mV (0.01 %), y_max_v, a0b0y1 | 0.0 mV (0.00 %), y_max_v, a0b0y1 |
+
+| mu_cplat_1 node | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|
+| U | 0.0 mV (0.00 %), u_min_v, u1p0 | 0.0 mV (0.00 %), u_max_v, l0p1 |
+| UB | 0.0 mV (0.00 %), ub_min_v, l1p0 | 0.0 mV (0.00 %), ub_max_v, l1p1 |
+| UF | 0.0 mV (0.00 %), uf_max_v, l0p1 | 0.0 mV (0.00 %), uf_min_v, l1p1 |
+| L | 0.0 mV (0.00 %), l_max_v, u0p0 | 0.0 mV (0.00 %), l_max_v, l1p1 |
+| LB | 0.0 mV (0.00 %), lb_min_v, u1p1 | 0.0 mV (0.00 %), lb_max_v, u1p0 |
+| LF | 0.0 mV (0.00 %), lf_max_v, u0p0 | 0.0 mV (0.00 %), lf_max_v, l1p1 |
+| M | 0.0 mV (0.00 %), m_min_v, l1p0 | 0.0 mV (0.00 %), m_min_v, l1p0 |
+| Q | 0.0 mV (0.00 %), q_min_v, u0p1 | 0.2 mV (0.01 %), q_min_v, u0p1 |
 
 ## mu_c2_1, hold a1b0y0: A = 1, B = 0, Y = 0
 
@@ -88,12 +114,12 @@ with the figure and the state that gave it. The limit is 10 %.
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
 | x_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
 | x_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5998 | 1.8000 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8000 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0044 | -0.0009 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0044 | 0.0009 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2_1, hold a0b1y0: A = 0, B = 1, Y = 0
 
@@ -102,14 +128,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5994 | 1.7997 |
-| x_max_v | within 10 % of the supply from vdd | 1.6006 | 1.8003 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5992 | 1.7999 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6008 | 1.8001 |
-| nr_min_v | within 10 % of the supply from vdd | 1.5989 | 1.7995 |
-| nr_max_v | within 10 % of the supply from vdd | 1.6011 | 1.8005 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0001 | 0.0000 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0000 |
+| x_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| x_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from vdd | 1.5999 | 1.7999 |
+| nr_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2_1, hold a1b0y1: A = 1, B = 0, Y = 1
 
@@ -118,14 +144,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0022 | -0.0001 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0022 | 0.0001 |
-| nd_min_v | within 10 % of the supply from 0 V | -0.0031 | -0.0016 |
-| nd_max_v | within 10 % of the supply from 0 V | 0.0032 | 0.0016 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0001 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0001 |
-| y_min_v | within 10 % of the supply from vdd | 1.5996 | 1.7999 |
-| y_max_v | within 10 % of the supply from vdd | 1.6004 | 1.8001 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
 
 ## mu_c2_1, hold a0b1y1: A = 0, B = 1, Y = 1
 
@@ -134,14 +160,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0004 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0004 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5890 | 1.7731 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6109 | 1.8275 |
-| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0003 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0003 |
-| y_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7994 |
-| y_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8006 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8000 |
 
 ## mu_c2b_1, hold a0b0y0: A = 0, B = 0, Y = 0
 
@@ -150,14 +176,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5998 | 1.7984 |
-| x_max_v | within 10 % of the supply from vdd | 1.6002 | 1.8016 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5958 | 1.7981 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6042 | 1.8019 |
-| nr_min_v | within 10 % of the supply from vdd | 1.5982 | 1.7996 |
-| nr_max_v | within 10 % of the supply from vdd | 1.6018 | 1.8004 |
-| y_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0001 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0001 |
+| x_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| x_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8002 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8001 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2b_1, hold a1b1y0: A = 1, B = 1, Y = 0
 
@@ -166,14 +192,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7999 |
-| x_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8001 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5997 | 1.8000 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8000 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0043 | -0.0008 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0044 | 0.0008 |
-| y_min_v | within 10 % of the supply from 0 V | -0.0002 | 0.0000 |
-| y_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0000 |
+| x_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| x_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 
 ## mu_c2b_1, hold a0b0y1: A = 0, B = 0, Y = 1
 
@@ -182,14 +208,14 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | 0.0000 | -0.0005 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0004 |
-| nd_min_v | within 10 % of the supply from vdd | 1.5888 | 1.7730 |
-| nd_max_v | within 10 % of the supply from vdd | 1.6111 | 1.8276 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0001 | -0.0002 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0001 | 0.0002 |
-| y_min_v | within 10 % of the supply from vdd | 1.5997 | 1.7994 |
-| y_max_v | within 10 % of the supply from vdd | 1.6003 | 1.8006 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nd_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| y_max_v | within 10 % of the supply from vdd | 1.6001 | 1.8000 |
 
 ## mu_c2b_1, hold a1b1y1: A = 1, B = 1, Y = 1
 
@@ -198,11 +224,203 @@ with the figure and the state that gave it. The limit is 10 %.
 | vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
 | temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
 | hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
-| x_min_v | within 10 % of the supply from 0 V | -0.0002 | -0.0001 |
-| x_max_v | within 10 % of the supply from 0 V | 0.0002 | 0.0001 |
-| nd_min_v | within 10 % of the supply from 0 V | -0.0008 | -0.0001 |
-| nd_max_v | within 10 % of the supply from 0 V | 0.0008 | 0.0001 |
-| nr_min_v | within 10 % of the supply from 0 V | -0.0005 | -0.0005 |
-| nr_max_v | within 10 % of the supply from 0 V | 0.0005 | 0.0005 |
+| x_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| x_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nd_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| nr_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
 | y_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
 | y_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u0p0: C = 1, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold u0p1: C = 1, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7998 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p0: C = 1, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold u1p1: C = 1, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l0p0: C = 0, P = 0, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.7998 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+
+## mu_cplat_1, hold l0p1: C = 0, P = 1, D captured = 0
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| u_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l1p0: C = 0, P = 0, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+
+## mu_cplat_1, hold l1p1: C = 0, P = 1, D captured = 1
+
+| figure | pass if | ss_100C_1v60 schematic | sf_025C_1v80 schematic |
+|---|---|---|---|
+| vdd_v | the corner's supply, within 1 mV | 1.6000 | 1.8000 |
+| temp_c | the corner's temperature, within 0.001 C | 100.0000 | 25.0000 |
+| hold_us | the hold, 1000 us, within 0.001 us | 1000.000 | 1000.000 |
+| u_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| u_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| ub_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| ub_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| uf_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| uf_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| l_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| l_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lb_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lb_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| lf_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| lf_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| m_min_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| m_max_v | within 10 % of the supply from 0 V | 0.0000 | 0.0000 |
+| q_min_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
+| q_max_v | within 10 % of the supply from vdd | 1.6000 | 1.8000 |
