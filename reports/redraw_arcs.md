@@ -9,7 +9,7 @@ redraw, at start widths.
 
 Both runs use the cell bench (benches/cells/run.tcl) with 50 ps input edges (20 to 80 %), ideal
 input sources and 5 fF on Y, on the netlists that `signoff extract` writes. The figures are copied
-here by hand from the two reports that the commands below write.
+here from the two reports that the commands below write.
 
 | run | layout | date | commands |
 |---|---|---|---|
