@@ -34,13 +34,13 @@ What is built so far
 --------------------
 
 - ``make layout CELL=...`` in the repository skeleton. It writes one cell's schematic, layout and
-  LEF in about a second and is the build that the layout faults will use (R3-5). Until the
-  stretch code exists it refuses a sizes file that changes any width.
+  LEF, and checks it in the DRC frame, in 8 to 17 s, and it is the build of the layout faults
+  (R3-5). Until the stretch code exists it refuses a sizes file that changes any width.
 - The five central cells, mu_c2_1, mu_c2b_1, mu_exor2_1, mu_cplat_1 and mu_gdimux2_1, drawn
   with standard-Vt pass pfets in holes in hvtp and passing signoff's drc, abutment, lvs, pex,
   lef, original and logic checks. mu_cplat_1 stands on two rows (site unithddbl) with its Cd and
-  Pd outputs drawn (part of S6). The abutment check places each cell
-  in every flip, beside the other, beside the kit's tap cell and beside kit cells (part of R2-5).
+  Pd outputs drawn (part of S6). The abutment check places each cell in every flip, beside the
+  others, beside the kit's tap cell and beside kit cells (part of R2-5).
 - Mutrim's DRC frame, which ``make layout`` runs on every cell: the cell beside itself in every
   flip, beside the kit's tap and inv_1, and under and over flipped rows of its copies at every site
   offset, checked by Magic's full DRC and the kit's KLayout deck (R2-5, R5-5), with frames of
@@ -181,16 +181,17 @@ Table 1: the plan review
      - The layout faults have only ``make lib`` as their build, 14 to 38 min each.
      - medium
      - ``make layout CELL=...`` is their build, and signoff logic catches them (sections 3 and 7).
-     - ``make layout CELL=...``, built with the first two cells. The fault entries come with the issues that
-       build mu_cplat_1 and mu_c2b_1.
-     - open (partly covered): ``make layout CELL=...`` writes the sized layout and schematic of
-       one cell in seconds. The fault entries do not exist yet.
+     - ``make layout CELL=...``, the build of the fault entry cplat_swapped, which signoff's
+       logic check catches on Q (faults check of the signoff run of 2026-12-20 23:01 UTC).
+     - open (partly covered): the entry for mu_c2b_1's bubble moved to the other input is not
+       built yet (pending row plan:fault:c2b_bubble).
 
 Table 2: cases from the second review
 -------------------------------------
 
-Case 1 is fixed in the design of mu_c2_1. Cases 2 to 6 are not built yet, because fifo4 and its
-margin bench do not exist, and no margin has been measured. The rule of each is carried into the
+Case 1 is fixed in the design of mu_c2_1 and mu_c2b_1. Cases 2 to 5 are not built yet, because
+fifo4 and its margin bench do not exist, and no margin has been measured. Case 6 is partly built:
+mu_cplat_1 has the Cd output that the rule needs. The rule of each case is carried into the
 margin bench's description and stands as a row of the pending list (signoff/pending) under the
 project's own key until the margin issue lands.
 
