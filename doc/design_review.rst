@@ -50,8 +50,8 @@ What is built so far
   labelled, and a long-hold check at ss_100C_1v60 and sf_025C_1v80 (R5-3, R5-4).
 - The swing bench of mu_gdimux2_1, which signoff runs for the locked rows gdimux_vol_* and
   gdimux_voh_* (R1-2, R2-3).
-- The planted faults c2_no_mpny (the long-hold check) and cplat_swapped (signoff's logic
-  check on mu_cplat_1).
+- The planted faults c2_no_mpny (the long-hold check), cplat_swapped (signoff's logic check on
+  mu_cplat_1) and c2b_bubble (signoff's logic check on mu_c2b_1).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -181,10 +181,12 @@ Table 1: the plan review
      - The layout faults have only ``make lib`` as their build, 14 to 38 min each.
      - medium
      - ``make layout CELL=...`` is their build, and signoff logic catches them (sections 3 and 7).
-     - ``make layout CELL=...``, the build of the fault entry cplat_swapped, which signoff's
-       logic check catches on Q (faults check of the signoff run of 2026-12-20 23:01 UTC).
-     - open (partly covered): the entry for mu_c2b_1's bubble moved to the other input is not
-       built yet (pending row plan:fault:c2b_bubble).
+     - ``make layout CELL=...``, the build of the fault entries cplat_swapped and c2b_bubble.
+       Signoff's logic check catches cplat_swapped on Q (faults check of the signoff run of
+       2026-12-20 23:01 UTC). It catches c2b_bubble, mu_c2b_1 with its bubble moved to input A,
+       on Y, and still catches cplat_swapped, in the faults and logic run of 2026-12-21
+       00:10 UTC.
+     - covered
 
 Table 2: cases from the second review
 -------------------------------------

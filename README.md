@@ -387,8 +387,18 @@ It drives each cell at its start widths at the five locked corners, with 50 ps i
 | mu_cplat_1 | Q follows D through the open latch that it shows, keeps its level through a capture and through D moving behind a closed latch, and takes the other latch's level when P moves. Cd and Pd follow C and P within a step |
 
 A study runs mu_cplat_1's schematic with C and P swapped at the instance, and must show a stale
-value, which is what the logic check catches in the planted fault cplat_swapped. Each cell runs
-on two netlists, and both must pass every check:
+value, which is what the logic check catches in the planted fault cplat_swapped.
+
+The planted fault c2b_bubble (tests/faults/c2b_bubble.patch, a [[fault]] entry of
+signoff/mutrim.toml) trades the pin labels A and B of mu_c2b_1's layout and the same nets of its
+schematic, so the bubble moves to A and the cell computes Y = C(!A, B). Signoff's lvs check still
+passes on the patched copy, and its logic check fails on Y, which is inverted whenever the inputs
+differ: 48 of 48 steps differ at each of the five corners (run of 2026-12-21 00:09 UTC of
+`signoff run signoff/mutrim.toml --only lvs,logic` on a copy with the patch applied). The faults
+check catches it on Y at tt_025C_1v80 in the run of 2026-12-21 00:10 UTC of
+`signoff run signoff/mutrim.toml --only faults,logic`.
+
+Each cell runs on two netlists, and both must pass every check:
 
 | netlist | file | report column |
 |---|---|---|
