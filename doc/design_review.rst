@@ -128,7 +128,10 @@ Table 1: the plan review
      - Temperature and supply are parameters changed only by alterparam. A wrong printed corner,
        an "Error" line or "alterparam skipped" fails the evaluation (section 4.2).
      - The sizing issue: tests in which a garbled corner copy and a dropped temperature both fail.
-     - open
+     - open (partly covered): the one-session corner switch prints each run's corner,
+       temperature, supply and one corner parameter, and its log check fails a run-time copy
+       with a misspelt parameter name, a garbled value or no temperature line, in its own tests.
+       The characterisation and sizing runs that use it are not built.
    * - R2-5
      - A stretch that leaves the lone cell clean can still break abutment. A pdiff 0.085 um from
        the row edge comes 0.17 um from its flipped neighbour's, under difftap.3's 0.27 um, and

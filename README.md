@@ -8,8 +8,9 @@ architecture" and its review "Design review of the Mutrim plan".
 
 This step of the library holds the five central cells, drawn, with their schematics, Verilog
 models and LEF views, a cell bench at the five locked corners and a long-hold check, both on the
-netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, and
-the build that every later step extends. Sizing
+netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, the
+one-session corner switch that characterisation builds on, and the build that every later step
+extends. Sizing
 (`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are not
 built yet. signoff/pending lists everything that is still open.
 
@@ -283,6 +284,7 @@ Weaknesses of the checks themselves:
 | build/extracted/CELL.spice | the netlist that `make extract` extracts from build/mag/CELL.mag; the benches run on it |
 | build/frame/CELL/ | the DRC frame of the last build: its GDS, errors and KLayout report |
 | tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share |
+| tcl/session.tcl | the one-session corner switch: the session's models, the run-time corner copies and the check of a session's log |
 | tcl/frame.tcl, tcl/hints.tcl | the DRC frame, and the checks of mask hints and standard-Vt gates |
 | benches/cells/ | the cell bench; reports/cell_bench.md is its last run |
 | benches/hold/ | the long-hold check; reports/long_hold.md is its last run, and reports/long_hold_schematic.md its last run on the schematics |
@@ -487,3 +489,60 @@ tests/gdiswing.test runs the deck in plain ngspice on stand-ins from tests/cases
 | a stand-in settling through the deck's own load | the hand values 0.4702 V and 0.7564 V |
 | stuck low, stuck high and undriven Y | a figure that fails the ss_100C_1v60 row |
 | no Y, a Y that is not a number, a netlist cut short | no figure |
+
+## One-session corners
+
+tcl/session.tcl runs a cell at several corners in one ngspice session that loads the kit's MOS
+models once and switches corners with `alterparam` and `reset` (Mutrim architecture, section
+4.2). The session loads one process's parameters, the kit's nominal resistor parameters, which
+models_global.spice reads, models_global.spice and models_fet.spice, with mismatch off. A corner is a
+locked corner as `mutrim::spice::read_corners` gives it. You build a session deck from these
+procedures in `mutrim::session`:
+
+| procedure | returns |
+|---|---|
+| `header CORNER FOLDER` | the deck's model part at the session's first corner, and FOLDER/params.spice with that corner's parameters. The deck must sit and run in FOLDER |
+| `check_lines CORNER ?NODE?` | the control lines to put after each `tran`: they print corner_name, corner_temp_c, corner_vdd_v (from NODE, by default the header's mutrim_vdd) and corner_param |
+| `switch_lines CORNER FOLDER` | the lines of the corner's run-time copy, FOLDER/corner.NAME.spice, then `reset` |
+| `verify TEXT CORNERS` | the number of corner sections in the session's log, or an error naming every problem |
+| `check_netlist PATH` | the number of MOS devices, or an error naming a device that the session cannot load |
+| `corner_values PROCESS` | the process's corner parameters, as the kit's continuous/parameters_fet_PROCESS.spice gives them |
+
+The run-time copy sets every corner parameter, then the temperature `tc` and the supply `vdd`, by
+`alterparam`. `reset` drops a temperature set by `option temp` and any `alter` of a source, so
+the deck takes both from these parameters: the header sets `.options temp={tc}`, which ngspice 45
+still honours after `reset`, and your supply source must be `{vdd}`. Your own parameters, such as
+slew and load, follow `switch_lines` with their own `alterparam` lines and a second `reset`.
+
+`verify` splits the log at each corner_name line. A corner may have several sections in a row,
+one a `tran`. Each section must give:
+
+| figure | needs |
+|---|---|
+| corner_temp_c | the corner's temperature, within 0.001 C |
+| corner_vdd_v | the corner's supply, within 1 mV |
+| corner_param | sw_vth0_sky130_fd_pr__nfet_01v8 of the corner's process in mV, within a relative 1e-6 (0 exactly at tt) |
+
+A missing section, a section out of order or for a corner not asked for, a missing figure, any
+line with the word error, and ngspice's refusal of a parameter each fail. ngspice 45 answers an
+`alterparam` of an unknown name with "Error: parameter '...' not found," and "command
+'alterparam' skipped", and exits 0. It reads a value such as 1OO as 1 and says nothing, which only
+the printed figures show.
+
+The session runs only sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_hvt, nfet_01v8_lvt and
+pfet_01v8_lvt. special_nfet_01v8 and special_pfet_01v8_hvt have one model file per corner, so
+`check_netlist` fails a netlist that uses them, naming the device.
+
+tests/session.test runs an inverter (nfet_01v8 at 0.65 um, pfet_01v8_hvt at 1.0 um, both 0.15 um
+long, 5 fF load, input ramps of 50 ps from 0 to 100 % of the supply) in one session, tt then ss
+and ss then tt, and with the kit's whole `tt` and `ss` sections. In the run of 2026-12-21 00:33 UTC
+the delays from half supply to half supply were equal to every printed digit:
+
+| corner | Y fall | Y rise | the same in one session, tt then ss and ss then tt |
+|---|---|---|---|
+| tt_025C_1v80 | 32.93 ps | 60.94 ps | equal |
+| ss_100C_1v60 | 45.68 ps | 81.03 ps | equal |
+
+Each run with the kit's whole section takes 9 to 11 s, against 0.3 to 0.6 s for a whole session
+of two corners, so the test takes about 13 s on 2 processors. The same test fails a run-time copy
+with a misspelt parameter name, with a garbled value, or without its temperature line.
