@@ -219,90 +219,152 @@ proc mutrim::characterise::waveform {pin model events point vdd} {
 # Returns control lines that alter the sources and loads, run the transient and measure
 # every event, each figure printed as NAME = VALUE with the prefix given. Every point
 # gives delays, output slews and supply charge. The reference point also gives each
-# output's level at the end of its step, the charge from the moving input's own source
-# and the leakage current in the quiet end of each step.
+# output's level at the end of its step and the charge from the moving input's own
+# source, and the datasheet point the energy from each input driver. A walk bench runs
+# the whole walk in one transient. An edges bench runs each event alone, from the
+# operating point of the inputs before it, in a transient of its own.
 proc mutrim::characterise::point_lines {model events point corner threshold prefix reference datasheet} {
     variable first_event_ns
-    variable largest_step_ps
     set vdd [dict get $corner vdd]
     set step [step_ns $point]
-    set ramp [dict get $point ramp]
     set lines {}
-
-    # Set the inputs and loads
-    foreach pin [dict get $model inputs] {
-        lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [waveform $pin $model $events $point $vdd] \]"
-    }
     foreach pin [dict get $model outputs] {
         lappend lines "alter cload_[string tolower $pin] = [dict get $point load]e-12"
     }
 
-    # Run the transient
-    set stop [expr {$first_event_ns + [llength $events] * $step}]
-    set tstep [expr {min($ramp / 10.0, 0.01)}]
-    lappend lines [format "tran %.4gn %.6gn 0 %gp" $tstep $stop $largest_step_ps]
-
-    # Take the power from each input driver
-    if {$datasheet} {
+    # Run the walk in one transient
+    if {[bench $model] eq "walk"} {
         foreach pin [dict get $model inputs] {
-            set node [string tolower $pin]
-            lappend lines "let ${prefix}drive_$node = -v($node)*i(v$node)"
+            lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [waveform $pin $model $events $point $vdd] \]"
         }
+        lappend lines [tran_line $point [expr {$first_event_ns + [llength $events] * $step}]]
+        set names {}
+        set index 0
+        foreach event $events {
+            if {[dict get $event measured]} {
+                set start [expr {$first_event_ns + $index * $step}]
+                lappend lines {*}[event_lines $model $event $index $start [expr {$start + $step}] \
+                    $threshold $vdd $prefix $reference $datasheet names]
+            }
+            incr index
+        }
+        foreach name $names {
+            lappend lines "print $name"
+        }
+        return $lines
     }
 
-    # Measure every event
-    set half [expr {[dict get $threshold delay] * $vdd}]
-    set lower [expr {[dict get $threshold lower] * $vdd}]
-    set upper [expr {[dict get $threshold upper] * $vdd}]
-    set names {}
+    # Run each edge alone
+    set first 1
     set index 0
     foreach event $events {
-        set start [expr {$first_event_ns + $index * $step}]
-        set end [expr {$start + $step}]
-        set td [format %.6gn $start]
-        set from [format %.6gn $start]
-        set to [format %.6gn $end]
-        set pin [string tolower [dict get $event pin]]
-        set edge [dict get $event edge]
         if {[dict get $event measured]} {
-            foreach output [dict get $model outputs] {
-                set out [string tolower $output]
-                set before [dict get $event before $output]
-                set after [dict get $event after $output]
-                if {$before != $after} {
-                    set out_edge [expr {$after ? "rise" : "fall"}]
-                    lappend lines "meas tran ${prefix}d${index}_$out trig v($pin) val=$half td=$td $edge=1 targ v($out) val=$half td=$td $out_edge=1"
-                    if {$after} {
-                        lappend lines "meas tran ${prefix}s${index}_$out trig v($out) val=$lower td=$td rise=1 targ v($out) val=$upper td=$td rise=1"
-                    } else {
-                        lappend lines "meas tran ${prefix}s${index}_$out trig v($out) val=$upper td=$td fall=1 targ v($out) val=$lower td=$td fall=1"
-                    }
-                    lappend names ${prefix}d${index}_$out ${prefix}s${index}_$out
-                }
-                if {$reference} {
-                    lappend lines "meas tran ${prefix}v${index}_$out find v($out) at=[format %.6gn [expr {$end - 0.01}]]"
-                    lappend names ${prefix}v${index}_$out
-                }
+            if {!$first} {
+                lappend lines "destroy all"
             }
-            lappend lines "meas tran ${prefix}e${index} integ i(vvpwr) from=$from to=$to"
-            lappend lines "meas tran ${prefix}b${index} integ i(vvpb) from=$from to=$to"
-            lappend names ${prefix}e$index ${prefix}b$index
-            if {$reference} {
-                lappend lines "meas tran ${prefix}q${index} integ i(v$pin) from=$from to=$to"
-                lappend names ${prefix}q$index
+            set first 0
+            foreach pin [dict get $model inputs] {
+                lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [edge_waveform $pin $event $point $vdd] \]"
             }
-            if {$datasheet} {
-                foreach input [dict get $model inputs] {
-                    set node [string tolower $input]
-                    lappend lines "meas tran ${prefix}w${index}_$node integ ${prefix}drive_$node from=$from to=$to"
-                    lappend names ${prefix}w${index}_$node
-                }
+            lappend lines [tran_line $point [expr {$first_event_ns + $step}]]
+            set names {}
+            lappend lines {*}[event_lines $model $event $index $first_event_ns [expr {$first_event_ns + $step}] \
+                $threshold $vdd $prefix $reference $datasheet names]
+            foreach name $names {
+                lappend lines "print $name"
             }
         }
         incr index
     }
-    foreach name $names {
-        lappend lines "print $name"
+    return $lines
+}
+
+# Name a model's bench
+proc mutrim::characterise::bench {model} {
+    return [expr {[dict exists $model bench] ? [dict get $model bench] : "walk"}]
+}
+
+# Write a transient line
+proc mutrim::characterise::tran_line {point stop} {
+    variable largest_step_ps
+    set tstep [expr {min([dict get $point ramp] / 10.0, 0.01)}]
+    return [format "tran %.4gn %.6gn 0 %gp" $tstep $stop $largest_step_ps]
+}
+
+# Write one input's waveform for a lone edge
+#
+# The moving input ramps from the other level at the first event time; every other
+# input holds its level.
+proc mutrim::characterise::edge_waveform {pin event point vdd} {
+    variable first_event_ns
+    set level [dict get $event inputs $pin]
+    if {$pin ne [dict get $event pin]} {
+        return [list 0 [expr {$level * $vdd}] 1 [expr {$level * $vdd}]]
+    }
+    set start [expr {$first_event_ns * 1e-9}]
+    set end [expr {$start + [dict get $point ramp] * 1e-9}]
+    return [list 0 [expr {(1 - $level) * $vdd}] [format %.6e $start] [expr {(1 - $level) * $vdd}] \
+        [format %.6e $end] [expr {$level * $vdd}] 1 [expr {$level * $vdd}]]
+}
+
+# Measure one event
+#
+# Appends the names it prints to the variable names_variable and returns its lines.
+proc mutrim::characterise::event_lines {model event index start end threshold vdd prefix reference datasheet names_variable} {
+    upvar 1 $names_variable names
+    set half [expr {[dict get $threshold delay] * $vdd}]
+    set lower [expr {[dict get $threshold lower] * $vdd}]
+    set upper [expr {[dict get $threshold upper] * $vdd}]
+    set td [format %.6gn $start]
+    set from $td
+    set to [format %.6gn $end]
+    set pin [string tolower [dict get $event pin]]
+    set edge [dict get $event edge]
+    set lines {}
+
+    # Take the power from each input driver
+    if {$datasheet} {
+        foreach input [dict get $model inputs] {
+            set node [string tolower $input]
+            lappend lines "let ${prefix}drive${index}_$node = -v($node)*i(v$node)"
+        }
+    }
+
+    # Time each moving output
+    foreach output [dict get $model outputs] {
+        set out [string tolower $output]
+        set before [dict get $event before $output]
+        set after [dict get $event after $output]
+        if {$before != $after} {
+            set out_edge [expr {$after ? "rise" : "fall"}]
+            lappend lines "meas tran ${prefix}d${index}_$out trig v($pin) val=$half td=$td $edge=1 targ v($out) val=$half td=$td $out_edge=1"
+            if {$after} {
+                lappend lines "meas tran ${prefix}s${index}_$out trig v($out) val=$lower td=$td rise=1 targ v($out) val=$upper td=$td rise=1"
+            } else {
+                lappend lines "meas tran ${prefix}s${index}_$out trig v($out) val=$upper td=$td fall=1 targ v($out) val=$lower td=$td fall=1"
+            }
+            lappend names ${prefix}d${index}_$out ${prefix}s${index}_$out
+        }
+        if {$reference} {
+            lappend lines "meas tran ${prefix}v${index}_$out find v($out) at=[format %.6gn [expr {$end - 0.01}]]"
+            lappend names ${prefix}v${index}_$out
+        }
+    }
+
+    # Integrate the charges
+    lappend lines "meas tran ${prefix}e${index} integ i(vvpwr) from=$from to=$to"
+    lappend lines "meas tran ${prefix}b${index} integ i(vvpb) from=$from to=$to"
+    lappend names ${prefix}e$index ${prefix}b$index
+    if {$reference} {
+        lappend lines "meas tran ${prefix}q${index} integ i(v$pin) from=$from to=$to"
+        lappend names ${prefix}q$index
+    }
+    if {$datasheet} {
+        foreach input [dict get $model inputs] {
+            set node [string tolower $input]
+            lappend lines "meas tran ${prefix}w${index}_$node integ ${prefix}drive${index}_$node from=$from to=$to"
+            lappend names ${prefix}w${index}_$node
+        }
     }
     return $lines
 }
@@ -550,7 +612,9 @@ proc mutrim::characterise::level_passes {model output expected level vdd} {
 #   capacitance: pin -> {rise|fall} -> pF
 # Delays and slews are the greatest over the events of an arc, which are its side states.
 # Energy is the mean over those events, split evenly among the outputs that move in
-# one event, less the load's C V^2 where the supply charges it and less the leakage.
+# one event, less the leakage and less the load's C V^2 for each rising output. A GDI
+# output is charged by an input rather than by the supply, and its figure is then below
+# zero: that is Liberty's internal energy as signoff's arcs check defines it.
 proc mutrim::characterise::collect {cell model events corner plan corner_index values} {
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -663,9 +727,7 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
             }
             set leakage_w [expr {[dict get $leakage [when $model $event]] * 1e-9}]
             set energy [expr {-$vdd * $charge - $leakage_w * $step_s}]
-            if {$library eq "row"} {
-                set energy [expr {$energy - $rising * [dict get $point load] * 1e-12 * $vdd * $vdd}]
-            }
+            set energy [expr {$energy - $rising * [dict get $point load] * 1e-12 * $vdd * $vdd}]
             set energy_pj [expr {$energy * 1e12}]
             if {[llength $moving] == 0} {
                 if {$column == 0} {
@@ -802,7 +864,7 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
     set model [mutrim::model::read cells/$cell.views]
     set netlist build/extracted/$cell.spice
     mutrim::session::check_netlist $netlist
-    set events [mutrim::model::walk $model]
+    set events [mutrim::model::events $model]
     set swing [locked_swing signoff/mutrim.limits.toml]
 
     # Write the cell's session
@@ -819,7 +881,7 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
     set neighbour [neighbour $model $cell]
     if {[dict size $neighbour] > 0} {
         set kit_model [dict get $neighbour model]
-        set kit_events [mutrim::model::walk $kit_model]
+        set kit_events [mutrim::model::events $kit_model]
         foreach corner $corners {
             set key kit-[dict get $corner name]
             set folder [file join $run_folder $key]

@@ -7,7 +7,7 @@
 namespace eval mutrim::model {
     # Keys that a views file must give, and those it may give
     variable required {library inputs outputs start next output leakage liberty pins}
-    variable optional {prelude levels neighbour}
+    variable optional {prelude levels neighbour bench}
 }
 
 # Fail with a message
@@ -65,6 +65,14 @@ proc mutrim::model::read {path} {
         fail "$path: next is not a list of state variables and expressions"
     }
     dict set model state [dict keys [dict get $model next]]
+    if {[dict exists $model bench]} {
+        if {[dict get $model bench] ni {walk edges}} {
+            fail "$path: bench must be walk or edges, not '[dict get $model bench]'"
+        }
+        if {[dict get $model bench] eq "edges" && [llength [dict get $model state]] > 0} {
+            fail "$path: an edges bench starts each edge from an operating point, which holds no state, so a model with next cannot use it"
+        }
+    }
 
     # Check the names
     set names [concat [dict get $model inputs] [dict get $model state]]
@@ -238,4 +246,27 @@ proc mutrim::model::route {model taken inputs state} {
         }
     }
     return {}
+}
+
+# List the events a bench measures
+#
+# A walk bench measures every event of the walk. An edges bench runs each transition alone
+# from the operating point before it, so a transition that the walk repeats is measured
+# once.
+proc mutrim::model::events {model} {
+    set events [walk $model]
+    if {![dict exists $model bench] || [dict get $model bench] ne "edges"} {
+        return $events
+    }
+    set seen [dict create]
+    set result {}
+    foreach event $events {
+        set key [list [dict get $event pin] [dict get $event inputs]]
+        if {[dict exists $seen $key]} {
+            dict set event measured 0
+        }
+        dict set seen $key 1
+        lappend result $event
+    }
+    return $result
 }
