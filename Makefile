@@ -3,11 +3,15 @@
 #   make setup                    installs the Debian packages the build and tests need, if missing
 #   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell, checked in the DRC frame
 #   make build                    every cell of cells/*.mag into build/ only
-#   make lib                      make build, then each LEF copied to lib/lef
 #   make extract                  after make build: build/extracted, the netlists the benches run on
+#   make views CELL=mu_exor2_1    after make layout and make extract: build/views/CELL, by bin/mutrim views
+#   make views-all                make views for every cell, then the merged Liberty in build/lib
+#   make lib                      build, extract and views-all, then the views copied to lib/
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
+#
+# JOBS=N gives make views -jobs N and runs N cells side by side in make views-all and make lib.
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -ec
@@ -22,7 +26,11 @@ SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
 BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: setup layout build lib extract test signoff ci FORCE
+# mu_gdimux2_1 has levels of its own, so its Liberty is a library apart
+GDI_CELLS := mu_gdimux2_1
+ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
+
+.PHONY: setup layout build views views-all lib extract test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -78,16 +86,48 @@ build:
 	@for cell in $(CELLS); do $(MAKE) layout CELL=$$cell; done
 	@echo "build: $(words $(CELLS)) cells: $(CELLS)"
 
-# Build the library LEFs
-lib: setup $(CELLS:%=lib/lef/%.lef)
-	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
-	@echo "lib: $(words $(CELLS)) cells: $(CELLS)"
+# Write one cell's views
+#
+# bin/mutrim runs Magic and fails unless tcl/mutrim.tcl's status file ends
+# with the ok line. CORNERS=tt_025C_1v80,... and JOBS=N pass -corners and
+# -jobs.
+views:
+	@if [ -z "$(CELL)" ]; then echo "make views: name the cell, as in make views CELL=mu_exor2_1, or run make views-all" >&2; exit 1; fi
+	@bin/mutrim views $(CELL) $(if $(CORNERS),-corners $(CORNERS)) $(if $(JOBS),-jobs $(JOBS))
 
-lib/lef/%.lef: FORCE
-	@$(MAKE) layout CELL=$*
-	@mkdir -p lib/lef
-	@cp build/lef/$*.lef $@
-	@echo "lib $*: wrote $@"
+# Write every cell's views and merge the Liberty
+#
+# JOBS=N runs N cells side by side, each with one ngspice run at a time.
+# The row cells merge into build/lib/mutrim__CORNER.lib and the GDI cells
+# into build/lib/mutrim_gdi__CORNER.lib, at the five locked corners.
+views-all:
+	@if [ -z "$(CELLS)" ]; then echo "make views-all: cells/ holds no .mag" >&2; exit 1; fi
+	@$(MAKE) $(if $(JOBS),-j$(JOBS)) $(CELLS:%=views-cell-%)
+	@rm -rf build/lib
+	@tclsh tcl/merge.tcl mutrim $(ROW_CELLS)
+	@tclsh tcl/merge.tcl mutrim_gdi $(GDI_CELLS)
+
+$(CELLS:%=views-cell-%): views-cell-%: FORCE
+	@bin/mutrim views $*
+
+# Build the library
+#
+# Builds and extracts every cell, writes the views and copies them to lib/:
+# LEF, CDL and Verilog a cell, and the merged Liberty a corner.
+lib: setup
+	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
+	@$(MAKE) build
+	@$(MAKE) extract
+	@$(MAKE) views-all
+	@mkdir -p lib/lef lib/cdl lib/verilog
+	@for cell in $(CELLS); do \
+	    cp build/lef/$$cell.lef lib/lef/$$cell.lef; \
+	    cp build/views/$$cell/$$cell.cdl lib/cdl/$$cell.cdl; \
+	    cp build/views/$$cell/$$cell.v lib/verilog/$$cell.v; \
+	    echo "lib $$cell: wrote lib/lef/$$cell.lef, lib/cdl/$$cell.cdl and lib/verilog/$$cell.v"; \
+	done
+	@for path in build/lib/*.lib; do cp $$path lib/; echo "lib: wrote lib/$$(basename $$path)"; done
+	@echo "lib: $(words $(CELLS)) cells: $(CELLS)"
 
 FORCE:
 

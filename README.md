@@ -9,9 +9,10 @@ architecture" and its review "Design review of the Mutrim plan".
 This step of the library holds the five central cells, drawn, with their schematics, Verilog
 models and LEF views, a cell bench at the five locked corners and a long-hold check, both on the
 netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, and
-the build that every later step extends. Sizing
-(`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are not
-built yet. signoff/pending lists everything that is still open.
+the build that every later step extends, with `mutrim views`, which writes each cell's CDL, LEF,
+Liberty and Verilog views. `mutrim views` needs the characteriser, which is not in the tree yet,
+so it stops at that check. The characteriser, the datasheets, sizing (`mutrim size`) and the
+proof block fifo4 are not built yet. signoff/pending lists everything that is still open.
 
 ## The two commands
 
@@ -20,7 +21,7 @@ You need a machine where Magic 8.3, ngspice 45, Netgen, KLayout, the sky130A kit
 
 | command | what it does |
 |---|---|
-| `make lib` | the main job: builds every cell in cells/ into build/ and copies each LEF to lib/lef |
+| `make lib` | the main job: builds and extracts every cell in cells/, writes its views with `mutrim views` and copies them to lib/ |
 | `make ci` | the tests: every stage below, each timed, ending with a whole signoff run |
 
 Both start with `make setup`, which installs the Debian package `tcl` when tclsh is missing and
@@ -278,8 +279,12 @@ Weaknesses of the checks themselves:
 | cells/CELL.v | behavioural model |
 | sizes/CELL.sizes | chosen widths, `DEVICE WIDTH_UM` a line (none yet) |
 | build/cells/CELL.spice | the schematic with the widths substituted, by tcl/schematic.tcl |
+| bin/mutrim | the Mutrim command: starts Magic in batch mode with tcl/mutrim.tcl, which runs `mutrim views` (tcl/views.tcl, with tcl/cdl.tcl, tcl/lef.tcl, tcl/liberty.tcl and tcl/verilog.tcl) |
 | build/mag/CELL.mag, build/lef/CELL.lef | the layout as built and its LEF, by tcl/layout.tcl inside Magic |
+| build/views/CELL/ | the views that `mutrim views` writes |
+| build/lib/ | the merged Liberty a corner, by tcl/merge.tcl |
 | lib/lef/CELL.lef | committed LEF, a copy of build/lef made by `make lib` |
+| lib/cdl/CELL.cdl, lib/verilog/CELL.v, lib/mutrim__CORNER.lib, lib/mutrim_gdi__CORNER.lib | committed views, copies that `make lib` makes of build/views and build/lib (none yet: the characteriser is not in the tree) |
 | build/extracted/CELL.spice | the netlist that `make extract` extracts from build/mag/CELL.mag; the benches run on it |
 | build/frame/CELL/ | the DRC frame of the last build: its GDS, errors and KLayout report |
 | tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share |
@@ -372,6 +377,106 @@ report gives the rectangles per layer, for example `NSDM 1, PSDM 1, HVTP 3`.
 
 Magic reads a hint written with the keyword `dimension` instead of `string` without the message,
 but then crashes in `gds write`, so the cells keep `string`.
+
+## mutrim views
+
+`mutrim views CELL` writes a cell's views into build/views/CELL/. Like every Mutrim command it
+runs inside Magic: bin/mutrim starts Magic in batch mode with tcl/mutrim.tcl. You build and
+extract the cell first:
+
+    make layout CELL=mu_c2_1
+    make extract
+    bin/mutrim views mu_c2_1
+    bin/mutrim views mu_c2_1 -corners tt_025C_1v80,ss_100C_1v60 -jobs 2
+
+`make views CELL=mu_c2_1` runs the same, with CORNERS=... and JOBS=N passed as -corners and
+-jobs. `bin/mutrim help` prints the usage.
+
+| file | contents | made from |
+|---|---|---|
+| CELL.cdl | the cell in the form of the kit's sky130_fd_sc_hd.cdl: .SUBCKT with the schematic's ports in order, *.PININFO, one M line a device with the kit's model name and W and L in um, .ENDS | build/cells/CELL.spice and the port directions of cells/CELL.v |
+| CELL.lef | Magic's `lef write`, run as `make layout` runs it for build/lef | build/mag/CELL.mag |
+| CELL__CORNER.lib | one complete single-cell Liberty a corner, named like the kit's, written by the characteriser, whose runs go to build/runs/views-CELL | build/extracted/CELL.spice |
+| CELL.v | cells/CELL.v with a specify block before endmodule | cells/CELL.v and CELL__tt_025C_1v80.lib |
+
+| option | default | effect |
+|---|---|---|
+| -corners LIST | all five locked corners | the named locked corners, comma-separated, tt_025C_1v80 among them |
+| -jobs N | 1 | ngspice runs at once |
+
+Once its input checks pass, the command clears build/views/CELL, so the folder holds only what
+the last run wrote. It prints a line for each file it writes and ends with
+`mutrim views CELL: ok` or `mutrim views CELL: error: ...`. Magic exits 0 even after a Tcl error, so tcl/mutrim.tcl writes
+the progress lines and that last line to build/log/mutrim.views.CELL.status, and bin/mutrim
+exits 0 only when the file's last line is the ok line. A missing status file means Magic stopped
+first, and fails too.
+
+Each specify path `(A => Y) = (RISE, FALL);` stands for one pair of related pin and output in the
+tt Liberty's timing groups. RISE and FALL are the cell_rise and cell_fall values in ns, with 4
+decimals, at the grid point whose input transition is nearest 0.1 ns and whose load is nearest
+0.005 pF. Where a pair has more than one timing group, such as a positive_unate and a
+negative_unate one, each is the greatest over them. Of two grid entries equally near, the first
+counts.
+
+The CDL differs from the kit's in three points:
+
+| item | kit | Mutrim |
+|---|---|---|
+| power and body pins in *.PININFO | I, in all but one cell | B, from the inout ports of cells/CELL.v and the LEF's INOUT |
+| sa, sb, sd, topography, area, perim | on every device line, with the same values on nearly every device whatever its size | left out, since they describe no geometry |
+| pfet_01v8 | absent, because every hd pfet is pfet_01v8_hvt | the standard-Vt pass pfets, named by the kit's rule: the model without sky130_fd_pr__ |
+
+These inputs stop the command before it writes anything:
+
+| input | message |
+|---|---|
+| no cells/CELL.mag, cells/CELL.spice or cells/CELL.v | `no cell mu_nokit_1: cells/mu_nokit_1.mag is missing` |
+| a cell that the cells line of [library] in signoff/mutrim.toml does not list | `no cell CELL in the library: ...` |
+| no build/mag/CELL.mag or build/cells/CELL.spice | `... is missing: run make layout CELL=CELL first` |
+| no build/extracted/CELL.spice, or one older than build/mag/CELL.mag | `... run make extract first` |
+| an extracted netlist with no MOS device of the kit | `build/extracted/CELL.spice has no devices: ...` |
+| a corner that is not locked, or one named twice | `no locked corner NAME; the corners are ...` |
+| corners without tt_025C_1v80 | `the corners must include tt_025C_1v80, ...` |
+| no tcl/characterise.tcl | `the characteriser mutrim::characterise::run is missing: ...` |
+| an unknown command or option | the usage line |
+
+While it writes, the command fails on a schematic line it cannot read, a model with no kit CDL
+name and a port that the schematic and cells/CELL.v do not share, each naming file and line. It
+fails on a corner whose Liberty the characteriser did not write or that holds other cells. In
+the tt Liberty it fails on a missing cell or table, a values list of the wrong size or with a
+word that is not a number, a table indexed other than by input transition and load, a timing
+group whose timing_type is not combinational and a negative delay at the grid point. cells/CELL.v
+must declare `timescale 1ns and hold no specify block of its own.
+
+### Merged Liberty
+
+`make views-all` runs `mutrim views` for every cell, JOBS=N cells side by side, and then
+tcl/merge.tcl merges the single-cell Liberty of each locked corner:
+
+| library | cells |
+|---|---|
+| build/lib/mutrim__CORNER.lib | mu_c2_1, mu_c2b_1, mu_cplat_1, mu_exor2_1 |
+| build/lib/mutrim_gdi__CORNER.lib | mu_gdimux2_1, whose levels are its own |
+
+A merged library takes the header of its first file, everything before the cell group, with the
+library's name replaced, and then each file's cell group in the order given. Each file must hold
+one cell, and no cell may come twice. The headers are compared token by token, so comments,
+spacing and quotes do not count, and any other difference fails the merge. `make lib` ends by
+copying the views to lib/: lib/lef/CELL.lef, lib/cdl/CELL.cdl, lib/verilog/CELL.v and the merged
+Liberty.
+
+The characteriser, tcl/characterise.tcl, is not in this tree yet, so `mutrim views` and
+`make lib` stop at its check, and lib/ holds only the LEFs. tests/views.test runs the command
+with a stand-in (tests/cases/views/characterise.tcl) that writes a made-up case Liberty, and runs
+the CDL, Verilog and merge steps on case files.
+
+### Magic's clock command
+
+Magic's start-up renames Tcl's `clock` command to `orig_clock`, and the job runner of
+tcl/spice.tcl times its runs with `clock milliseconds`. tcl/mutrim.tcl therefore restores
+`clock` as an alias of `orig_clock`. `vwait` and `fileevent` work in Magic's batch mode: two
+ngspice runs through `mutrim::spice::run_jobs`, two at once, inside tcl/mutrim.tcl under Magic
+8.3.629 both ended with their results, and without the alias the script stopped at `clock`.
 
 ## Cell bench
 
