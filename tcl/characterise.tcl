@@ -5,7 +5,7 @@
 # (Mutrim architecture, section 4.2). The bench walks the cell's model (cells/CELL.views)
 # through every transition, once for each input slew and output load of the tables, and
 # measures each output edge, the energy from the supplies, the charge from each input's
-# own source and the leakage at the end of each step. tcl/liberty.tcl turns the figures
+# own source and the leakage at the end of each step. tcl/liberty_writer.tcl turns the figures
 # into one Liberty file a corner.
 
 namespace eval mutrim::characterise {

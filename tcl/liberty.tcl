@@ -1,253 +1,279 @@
-# Mutrim Liberty writer
+# Mutrim Liberty reader
 #
-# Writes one corner's Liberty file for one cell from the figures that
-# tcl/characterise.tcl collects, in the kit's form and units: ns, pF, V, mA, nW, and pJ
-# for internal energy. The library name is the merged library's (mutrim__CORNER, or
-# mutrim_gdi__CORNER for the gdi library), so that merging only joins cell groups.
+# Reads a Liberty file into a tree of groups and attributes, keeping each item's line and
+# place in the text, so that the Verilog writer can read a cell's delay tables and the merge
+# can copy cell groups as written. Names may be quoted or not. Every error names the file
+# and line and is raised with the error code {MUTRIM INPUT}.
+#
+# An item is one of
+#   attr NAME VALUE LINE                      simple attribute, NAME : VALUE ;
+#   complex NAME ARGUMENTS LINE               complex attribute, NAME (ARG, ...) ;
+#   group NAME ARGUMENTS LINE ITEMS START END group, NAME (ARG, ...) { ITEMS }
+# START is the offset of the group's name in the text and END the offset just past its
+# closing brace.
 
 namespace eval mutrim::liberty {}
 
-# Name a corner's library
-proc mutrim::liberty::library_name {library corner} {
-    set prefix [expr {$library eq "gdi" ? "mutrim_gdi" : "mutrim"}]
-    return "${prefix}__[dict get $corner name]"
+# Fail naming file and line
+proc mutrim::liberty::fail {path line message} {
+    return -code error -errorcode {MUTRIM INPUT} "$path:$line: $message"
 }
 
-# Format a list of numbers
-proc mutrim::liberty::numbers {values format} {
-    set texts {}
-    foreach value $values {
-        lappend texts [format $format $value]
+# Read a file's text
+proc mutrim::liberty::read_text {path} {
+    if {![file isfile $path]} {
+        return -code error -errorcode {MUTRIM INPUT} "$path: no such Liberty file"
     }
-    return [join $texts ", "]
-}
-
-# Write a table group
-proc mutrim::liberty::table {indent group template rows format} {
-    set pad [string repeat " " $indent]
-    set lines [list "$pad$group (\"$template\") \{"]
-    set texts {}
-    foreach row $rows {
-        lappend texts "\"[numbers $row $format]\""
-    }
-    lappend lines "$pad    values([join $texts ", \\\n$pad        "]);"
-    lappend lines "$pad\}"
-    return [join $lines \n]
-}
-
-# Read a cell's area from its LEF
-proc mutrim::liberty::area {lef} {
-    if {![file readable $lef]} {
-        mutrim::characterise::fail "cannot read $lef: run make layout first"
-    }
-    set channel [open $lef]
-    set text [read $channel]
+    set channel [open $path r]
+    set text [::read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        mutrim::characterise::fail "$lef has no SIZE line"
-    }
-    return [expr {$width * $height}]
+    return $text
 }
 
-# Write the library header
-proc mutrim::liberty::header {name corner threshold points} {
-    set vdd [dict get $corner vdd]
-    set temp [dict get $corner temp]
-    set slews {}
-    set loads {}
-    foreach point $points {
-        if {[dict get $point slew] ni $slews} {
-            lappend slews [dict get $point slew]
-        }
-        if {[dict get $point load] ni $loads} {
-            lappend loads [dict get $point load]
-        }
-    }
-    set lower [format %g [expr {100.0 * [dict get $threshold lower]}]]
-    set upper [format %g [expr {100.0 * [dict get $threshold upper]}]]
-    set delay [format %g [expr {100.0 * [dict get $threshold delay]}]]
-    set slew_text [numbers $slews %.6g]
-    set load_text [numbers $loads %.6g]
-    return [string map [list @NAME@ $name @CORNER@ [dict get $corner name] @VDD@ $vdd @TEMP@ $temp \
-        @LOWER@ $lower @UPPER@ $upper @DELAY@ $delay @SLEWS@ $slew_text @LOADS@ $load_text] {library ("@NAME@") {
-    technology ("cmos");
-    delay_model : "table_lookup";
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    current_unit : "1mA";
-    leakage_power_unit : "1nW";
-    pulling_resistance_unit : "1kohm";
-    capacitive_load_unit (1.0, "pf");
-    default_cell_leakage_power : 0.0;
-    default_fanout_load : 1.0;
-    default_inout_pin_cap : 0.0;
-    default_input_pin_cap : 0.0;
-    default_output_pin_cap : 0.0;
-    default_max_transition : 1.5;
-    nom_process : 1.0;
-    nom_temperature : @TEMP@;
-    nom_voltage : @VDD@;
-    default_operating_conditions : "@CORNER@";
-    operating_conditions ("@CORNER@") {
-        process : 1.0;
-        temperature : @TEMP@;
-        voltage : @VDD@;
-        tree_type : "balanced_tree";
-    }
-    voltage_map ("VPWR", @VDD@);
-    voltage_map ("VPB", @VDD@);
-    voltage_map ("VGND", 0.0);
-    voltage_map ("VNB", 0.0);
-    input_threshold_pct_rise : @DELAY@;
-    input_threshold_pct_fall : @DELAY@;
-    output_threshold_pct_rise : @DELAY@;
-    output_threshold_pct_fall : @DELAY@;
-    slew_lower_threshold_pct_rise : @LOWER@;
-    slew_lower_threshold_pct_fall : @LOWER@;
-    slew_upper_threshold_pct_rise : @UPPER@;
-    slew_upper_threshold_pct_fall : @UPPER@;
-    slew_derate_from_library : 1.0;
-    lu_table_template ("delay_template") {
-        variable_1 : input_net_transition;
-        variable_2 : total_output_net_capacitance;
-        index_1 ("@SLEWS@");
-        index_2 ("@LOADS@");
-    }
-    power_lut_template ("energy_template") {
-        variable_1 : input_transition_time;
-        variable_2 : total_output_net_capacitance;
-        index_1 ("@SLEWS@");
-        index_2 ("@LOADS@");
-    }
-    power_lut_template ("input_energy_template") {
-        variable_1 : input_transition_time;
-        index_1 ("@SLEWS@");
-    }
-}
-}]
-}
-
-# Write one cell's library
+# Split Liberty text into tokens
 #
-# figures is what mutrim::characterise::collect returns for the corner. The written
-# file holds the header and one cell group, and ends with the library's closing brace.
-proc mutrim::liberty::write {path cell model corner figures lef} {
-    set name [library_name [dict get $model library] $corner]
-    set header [header $name $corner [dict get $figures threshold] [dict get $figures points]]
-    set lines [list "/* $cell at [dict get $corner name], written by mutrim views from the netlist that signoff extract writes */"]
-    lappend lines [string trimright [string range [string trimright $header] 0 end-1]]
-    lappend lines "    cell (\"$cell\") \{"
-    lappend lines "        area : [format %.4f [area $lef]];"
+# Returns a list of {kind text line start end}, where kind is word, string or mark (one of
+# ( ) { } : ; ,). A string's text is its content without the quotes. Comments and a
+# backslash before a line end are dropped.
+proc mutrim::liberty::tokens {path text} {
+    set tokens {}
+    set position 0
+    set line 1
+    set length [string length $text]
+    while {$position < $length} {
+        set char [string index $text $position]
 
-    # State the leakage
-    set leakage [dict get $figures leakage]
-    set total 0.0
-    dict for {when value} $leakage {
-        set total [expr {$total + $value}]
-    }
-    lappend lines "        cell_leakage_power : [format %.6g [expr {$total / [dict size $leakage]}]];"
-    foreach when [lsort [dict keys $leakage]] {
-        lappend lines "        leakage_power () \{" "            when : \"$when\";" \
-            "            value : [format %.6g [dict get $leakage $when]];" "        \}"
-    }
-
-    # State the supplies
-    foreach {pin type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-        lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : $type;" \
-            "            voltage_name : \"$pin\";" "        \}"
-    }
-
-    # Add the function groups
-    foreach line [split [string trim [dict get $model liberty]] \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines "        [string trim $line]"
-        }
-    }
-
-    # Describe each input
-    foreach pin [dict get $model inputs] {
-        lappend lines {*}[input_pin $pin $figures]
-    }
-
-    # Describe each output
-    foreach pin [dict get $model outputs] {
-        lappend lines {*}[output_pin $pin $model $figures]
-    }
-    lappend lines "    \}" "\}"
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# Describe an input pin
-proc mutrim::liberty::input_pin {pin figures} {
-    set capacitance [dict get $figures capacitance]
-    if {![dict exists $capacitance $pin rise] || ![dict exists $capacitance $pin fall]} {
-        mutrim::characterise::fail "input $pin has no rising and falling charge"
-    }
-    set rise [dict get $capacitance $pin rise]
-    set fall [dict get $capacitance $pin fall]
-    set lines [list "        pin (\"$pin\") \{" "            direction : input;" \
-        "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
-        "            capacitance : [format %.6f [expr {max($rise, $fall)}]];" \
-        "            rise_capacitance : [format %.6f $rise];" \
-        "            fall_capacitance : [format %.6f $fall];"]
-    if {[dict exists $figures hidden $pin]} {
-        lappend lines "            internal_power () \{"
-        foreach edge {rise fall} {
-            if {[dict exists $figures hidden $pin $edge]} {
-                lappend lines [table 16 ${edge}_power input_energy_template \
-                    [list [dict get $figures hidden $pin $edge]] %.6f]
+        # Skip white space
+        if {[string is space $char]} {
+            if {$char eq "\n"} {
+                incr line
             }
-        }
-        lappend lines "            \}"
-    }
-    lappend lines "        \}"
-    return $lines
-}
-
-# Describe an output pin
-proc mutrim::liberty::output_pin {pin model figures} {
-    set loads [lmap point [dict get $figures points] {dict get $point load}]
-    set lines [list "        pin (\"$pin\") \{" "            direction : output;" \
-        "            [dict get $model pins $pin]" \
-        "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
-        "            max_capacitance : [lindex $loads end];"]
-
-    # State the internal energy
-    dict for {key edges} [dict get $figures power] {
-        lassign $key output related
-        if {$output ne $pin} {
+            incr position
             continue
         }
-        lappend lines "            internal_power () \{" "                related_pin : \"$related\";"
-        foreach edge {rise fall} {
-            if {![dict exists $edges $edge]} {
-                mutrim::characterise::fail "$pin has no $edge energy from $related"
-            }
-            lappend lines [table 16 ${edge}_power energy_template [dict get $edges $edge] %.6f]
-        }
-        lappend lines "            \}"
-    }
 
-    # State the timing arcs
-    dict for {key edges} [dict get $figures timing] {
-        lassign $key related output sense
-        if {$output ne $pin} {
+        # Skip a line continuation
+        if {$char eq "\\" && [regexp -start $position {\A\\[ \t\r]*\n} $text]} {
+            set position [expr {[string first \n $text $position] + 1}]
+            incr line
             continue
         }
-        lappend lines "            timing () \{" "                related_pin : \"$related\";" \
-            "                timing_sense : $sense;" "                timing_type : combinational;"
-        foreach edge {rise fall} {
-            if {![dict exists $edges $edge]} {
-                mutrim::characterise::fail "the $sense arc from $related to $pin has no $edge edge"
+
+        # Skip a comment
+        if {[string range $text $position $position+1] eq "/*"} {
+            set close [string first "*/" $text $position+2]
+            if {$close < 0} {
+                fail $path $line "a comment is not closed"
             }
-            lappend lines [table 16 cell_$edge delay_template [dict get $edges $edge delay] %.5f]
-            lappend lines [table 16 ${edge}_transition delay_template [dict get $edges $edge slew] %.5f]
+            incr line [regexp -all \n [string range $text $position $close]]
+            set position [expr {$close + 2}]
+            continue
         }
-        lappend lines "            \}"
+
+        # Read a quoted string
+        if {$char eq "\""} {
+            set close [string first "\"" $text $position+1]
+            if {$close < 0} {
+                fail $path $line "a quoted string is not closed"
+            }
+            set content [string range $text $position+1 $close-1]
+            lappend tokens [list string $content $line $position [expr {$close + 1}]]
+            incr line [regexp -all \n $content]
+            set position [expr {$close + 1}]
+            continue
+        }
+
+        # Read a mark
+        if {[string first $char "()\{\}:;,"] >= 0} {
+            lappend tokens [list mark $char $line $position [expr {$position + 1}]]
+            incr position
+            continue
+        }
+
+        # Read a word
+        if {![regexp -start $position -indices {\A[^\s(){}:;,"\\]+} $text span]} {
+            fail $path $line "cannot read the character '$char'"
+        }
+        set end [expr {[lindex $span 1] + 1}]
+        lappend tokens [list word [string range $text $position $end-1] $line $position $end]
+        set position $end
     }
-    lappend lines "        \}"
-    return $lines
+    return $tokens
+}
+
+# Read a Liberty file
+#
+# Returns a dict of path, text, tokens and library, the library group item. The file must
+# hold one library group and nothing after it.
+proc mutrim::liberty::parse {path} {
+    set text [read_text $path]
+    set tokens [tokens $path $text]
+    set index 0
+    set items [statements $path $tokens index 0]
+    set groups [lsearch -all -inline -index 0 $items group]
+    if {[llength $items] != 1 || [llength $groups] != 1 || [lindex $groups 0 1] ne "library"} {
+        fail $path 1 "the file must hold one library group and nothing else"
+    }
+    return [dict create path $path text $text tokens $tokens library [lindex $groups 0]]
+}
+
+# Read statements up to a closing brace
+#
+# index names the caller's token index, which moves past what is read. At depth 0 the
+# statements end with the tokens, and deeper they end at the group's closing brace.
+proc mutrim::liberty::statements {path tokens index_name depth} {
+    upvar 1 $index_name index
+    set items {}
+    set count [llength $tokens]
+    while {$index < $count} {
+        lassign [lindex $tokens $index] kind text line start
+
+        # End the group
+        if {$kind eq "mark" && $text eq "\}"} {
+            if {$depth == 0} {
+                fail $path $line "a closing brace with no group open"
+            }
+            return $items
+        }
+
+        # Read the statement's name
+        if {$kind ne "word"} {
+            fail $path $line "expected a name, found '$text'"
+        }
+        set name $text
+        incr index
+        lassign [next_token $path $tokens $index $line] next_kind next_text next_line
+
+        # Read a simple attribute
+        if {$next_kind eq "mark" && $next_text eq ":"} {
+            incr index
+            set value {}
+            while 1 {
+                lassign [next_token $path $tokens $index $line] value_kind value_text value_line
+                if {$value_kind eq "mark" && $value_text eq ";"} {
+                    break
+                }
+                if {$value_kind eq "mark"} {
+                    fail $path $value_line "attribute $name: expected a value and ';', found '$value_text'"
+                }
+                lappend value $value_text
+                incr index
+            }
+            if {[llength $value] == 0} {
+                fail $path $line "attribute $name has no value"
+            }
+            incr index
+            lappend items [list attr $name [join $value " "] $line]
+            continue
+        }
+
+        # Read the arguments
+        if {!($next_kind eq "mark" && $next_text eq "(")} {
+            fail $path $next_line "after '$name' expected ':' or '(', found '$next_text'"
+        }
+        incr index
+        set arguments [arguments $path $tokens index $name $line]
+
+        # Read a complex attribute or a group
+        lassign [next_token $path $tokens $index $line] next_kind next_text next_line
+        if {$next_kind eq "mark" && $next_text eq ";"} {
+            incr index
+            lappend items [list complex $name $arguments $line]
+        } elseif {$next_kind eq "mark" && $next_text eq "\{"} {
+            incr index
+            set body [statements $path $tokens index [expr {$depth + 1}]]
+            if {$index >= $count} {
+                fail $path $line "group $name ([join $arguments {, }]) is not closed"
+            }
+            set end [lindex $tokens $index 4]
+            incr index
+
+            # Allow a semicolon after the closing brace
+            if {$index < $count && [lrange [lindex $tokens $index] 0 1] eq {mark ;}} {
+                incr index
+            }
+            lappend items [list group $name $arguments $line $body $start $end]
+        } else {
+            fail $path $next_line "after $name (...) expected ';' or '\{', found '$next_text'"
+        }
+    }
+    if {$depth > 0} {
+        fail $path [lindex $tokens end 2] "the file ends inside a group"
+    }
+    return $items
+}
+
+# Look at the next token
+proc mutrim::liberty::next_token {path tokens index line} {
+    if {$index >= [llength $tokens]} {
+        fail $path $line "the file ends inside a statement"
+    }
+    return [lindex $tokens $index]
+}
+
+# Read arguments up to the closing parenthesis
+#
+# An argument is a string or words; arguments are separated by commas.
+proc mutrim::liberty::arguments {path tokens index_name name line} {
+    upvar 1 $index_name index
+    set arguments {}
+    set current {}
+    while 1 {
+        lassign [next_token $path $tokens $index $line] kind text token_line
+        incr index
+        if {$kind eq "mark" && $text eq ")"} {
+            if {[llength $current] > 0 || [llength $arguments] > 0} {
+                lappend arguments [join $current " "]
+            }
+            return $arguments
+        }
+        if {$kind eq "mark" && $text eq ","} {
+            lappend arguments [join $current " "]
+            set current {}
+            continue
+        }
+        if {$kind eq "mark"} {
+            fail $path $token_line "$name (...): unexpected '$text' among the arguments"
+        }
+        lappend current $text
+    }
+}
+
+# List the groups of a type
+proc mutrim::liberty::groups {items type} {
+    set found {}
+    foreach item $items {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+# List the simple attributes of a name
+# Returns the items, so that the caller can name their lines.
+proc mutrim::liberty::attributes {items name} {
+    set found {}
+    foreach item $items {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+# List the complex attributes of a name
+proc mutrim::liberty::complexes {items name} {
+    set found {}
+    foreach item $items {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+# Find a library's cell groups
+proc mutrim::liberty::cells {liberty} {
+    return [groups [lindex [dict get $liberty library] 4] cell]
 }
