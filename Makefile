@@ -21,6 +21,8 @@ MAKEFLAGS += --no-print-directory
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
+VIEWS_ORDER = $(filter $(CELLS),$(basename $(notdir $(shell ls -S build/extracted/*.spice 2>/dev/null)))) \
+    $(filter-out $(basename $(notdir $(wildcard build/extracted/*.spice))),$(CELLS))
 CI_TOOLS := magic ngspice netgen klayout signoff tclsh
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
@@ -98,11 +100,13 @@ views:
 # Write every cell's views and merge the Liberty
 #
 # JOBS=N runs N cells side by side, each with one ngspice run at a time.
-# The row cells merge into build/lib/mutrim__CORNER.lib and the GDI cells
-# into build/lib/mutrim_gdi__CORNER.lib, at the five locked corners.
+# The cells start largest extracted netlist first, so that the longest
+# session does not start last. The row cells merge into
+# build/lib/mutrim__CORNER.lib and the GDI cells into
+# build/lib/mutrim_gdi__CORNER.lib, at the five locked corners.
 views-all:
 	@if [ -z "$(CELLS)" ]; then echo "make views-all: cells/ holds no .mag" >&2; exit 1; fi
-	@$(MAKE) $(if $(JOBS),-j$(JOBS)) $(CELLS:%=views-cell-%)
+	@$(MAKE) $(if $(JOBS),-j$(JOBS)) $(VIEWS_ORDER:%=views-cell-%)
 	@rm -rf build/lib
 	@tclsh tcl/merge.tcl mutrim $(ROW_CELLS)
 	@tclsh tcl/merge.tcl mutrim_gdi $(GDI_CELLS)
@@ -189,6 +193,7 @@ ci:
 	stage tools tools; \
 	stage build $(MAKE) build; \
 	stage extract $(MAKE) extract; \
+	stage views $(MAKE) views-all JOBS=$(or $(JOBS),$(shell nproc)); \
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
 	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \

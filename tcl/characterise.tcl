@@ -33,7 +33,7 @@ namespace eval mutrim::characterise {
     variable first_event_ns 1.0
 
     # Simulator settings of every run
-    variable options "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=0.15 klu"
+    variable options "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu"
     variable largest_step_ps 50
 }
 

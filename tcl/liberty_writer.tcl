@@ -23,9 +23,17 @@ proc mutrim::liberty::numbers {values format} {
 }
 
 # Write a table group
-proc mutrim::liberty::table {indent group template rows format} {
+#
+# indices holds index_1 and, for a two-dimensional table, index_2, as the kit writes them
+# in every table.
+proc mutrim::liberty::table {indent group template indices rows format} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$group (\"$template\") \{"]
+    set number 1
+    foreach index $indices {
+        lappend lines "$pad    index_$number (\"[numbers $index %.6g]\");"
+        incr number
+    }
     set texts {}
     foreach row $rows {
         lappend texts "\"[numbers $row $format]\""
@@ -33,6 +41,17 @@ proc mutrim::liberty::table {indent group template rows format} {
     lappend lines "$pad    values([join $texts ", \\\n$pad        "]);"
     lappend lines "$pad\}"
     return [join $lines \n]
+}
+
+# List a corner's slew indices
+proc mutrim::liberty::slews {figures} {
+    set slews {}
+    foreach point [dict get $figures points] {
+        if {[dict get $point slew] ni $slews} {
+            lappend slews [dict get $point slew]
+        }
+    }
+    return $slews
 }
 
 # Read a cell's area from its LEF
@@ -197,7 +216,7 @@ proc mutrim::liberty::input_pin {pin figures} {
         lappend lines "            internal_power () \{"
         foreach edge {rise fall} {
             if {[dict exists $figures hidden $pin $edge]} {
-                lappend lines [table 16 ${edge}_power input_energy_template \
+                lappend lines [table 16 ${edge}_power input_energy_template [list [slews $figures]] \
                     [list [dict get $figures hidden $pin $edge]] %.6f]
             }
         }
@@ -209,7 +228,7 @@ proc mutrim::liberty::input_pin {pin figures} {
 
 # Describe an output pin
 proc mutrim::liberty::output_pin {pin model figures} {
-    set loads [lmap point [dict get $figures points] {dict get $point load}]
+    set loads [lsort -real -unique [lmap point [dict get $figures points] {dict get $point load}]]
     set lines [list "        pin (\"$pin\") \{" "            direction : output;" \
         "            [dict get $model pins $pin]" \
         "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
@@ -226,7 +245,8 @@ proc mutrim::liberty::output_pin {pin model figures} {
             if {![dict exists $edges $edge]} {
                 mutrim::characterise::fail "$pin has no $edge energy from $related"
             }
-            lappend lines [table 16 ${edge}_power energy_template [dict get $edges $edge] %.6f]
+            lappend lines [table 16 ${edge}_power energy_template [list [slews $figures] $loads] \
+                [dict get $edges $edge] %.6f]
         }
         lappend lines "            \}"
     }
@@ -243,8 +263,10 @@ proc mutrim::liberty::output_pin {pin model figures} {
             if {![dict exists $edges $edge]} {
                 mutrim::characterise::fail "the $sense arc from $related to $pin has no $edge edge"
             }
-            lappend lines [table 16 cell_$edge delay_template [dict get $edges $edge delay] %.5f]
-            lappend lines [table 16 ${edge}_transition delay_template [dict get $edges $edge slew] %.5f]
+            lappend lines [table 16 cell_$edge delay_template [list [slews $figures] $loads] \
+                [dict get $edges $edge delay] %.5f]
+            lappend lines [table 16 ${edge}_transition delay_template [list [slews $figures] $loads] \
+                [dict get $edges $edge slew] %.5f]
         }
         lappend lines "            \}"
     }

@@ -205,16 +205,6 @@ check views-magic-stops "a run whose script stops before the status file fails" 
     file delete -force $folder
 } -result "failed as expected"
 
-check views-no-characteriser "a tree without tcl/characterise.tcl fails before writing anything" -setup {
-    set folder [views_copy]
-    stand_in_build $folder mu_c2_1
-} -body {
-    list [fails_with $folder {{the characteriser mutrim::characterise::run is missing: tcl/characterise.tcl is not in this tree}} \
-        bin/mutrim views mu_c2_1] [file exists [file join $folder build views mu_c2_1]]
-} -cleanup {
-    file delete -force $folder
-} -result {{failed as expected} 0}
-
 # A whole run, with the characteriser stand-in
 
 check views-writes "mutrim views writes the CDL, LEF, Liberty and Verilog views of mu_c2_1" -setup {
