@@ -32,6 +32,21 @@ namespace eval mutrim::characterise {
     # Start the first event after the operating point has settled
     variable first_event_ns 1.0
 
+    # Bisect setup and hold over this window in ns, this many times
+    # The window's late end must store the level and its early end must not. Eleven
+    # halvings of 2.5 ns leave about 1.2 ps.
+    variable bisection_window_ns {-1.0 1.5}
+    variable bisection_steps 11
+
+    # Time the related pin's edge and end each constraint transient
+    variable constraint_edge_ns 2.0
+    variable constraint_stop_ns 6.0
+
+    # Compare levels with this much slack in V
+    # A bound such as vdd/2 + 0.05 is 0.9500000000000001 in floating point, so a level
+    # printed as 0.95 would fail against it.
+    variable level_tolerance_v 1e-9
+
     # Simulator settings of every run
     variable options "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu"
     variable largest_step_ps 50
@@ -40,6 +55,17 @@ namespace eval mutrim::characterise {
 # Fail with a message
 proc mutrim::characterise::fail {message} {
     return -code error -errorcode {MUTRIM INPUT} $message
+}
+
+# Read a file's text
+proc mutrim::characterise::read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Read the ports of the extracted netlist
@@ -94,9 +120,20 @@ proc mutrim::characterise::locked_swing {limits} {
             fail "$limits: a row on $figure has no $bound or no corners"
         }
         set value [dict get $row $bound]
+        if {![mutrim::spice::is_number $value]} {
+            fail "$limits: a row on $figure has $bound = $value, which is not a number"
+        }
+        set level [expr {$bound eq "max" ? "vol" : "voh"}]
         set corners [regexp -all -inline {[A-Za-z0-9_]+} [dict get $row corners]]
+
+        # Keep the narrowest swing
+        # Where two rows bound one level, the thresholds must lie inside both.
         foreach corner $corners {
-            dict set swing $corner [expr {$bound eq "max" ? "vol" : "voh"}] $value
+            if {[dict exists $swing $corner $level]} {
+                set old [dict get $swing $corner $level]
+                set value [expr {$level eq "vol" ? max($old, $value) : min($old, $value)}]
+            }
+            dict set swing $corner $level $value
         }
     }
     return $swing
@@ -181,6 +218,16 @@ proc mutrim::characterise::reference_index {} {
 # the gdi library. It also gives the energy from every source, input drivers included.
 proc mutrim::characterise::datasheet_index {} {
     return [expr {[load_count] + 2}]
+}
+
+# Pick the datasheet point of a list
+proc mutrim::characterise::datasheet_point {points} {
+    foreach point $points {
+        if {[dict get $point datasheet]} {
+            return $point
+        }
+    }
+    fail "the points hold no datasheet point"
 }
 
 # Time a point's steps
@@ -384,6 +431,23 @@ proc mutrim::characterise::start_lines {model corner command} {
     foreach pin [dict get $model outputs] {
         lappend lines "$command ns_[string tolower $pin] = [expr {[dict get $outputs $pin] * $vdd}]"
     }
+    lappend lines {*}[state_lines $model [start_state $model] $vdd $command]
+    return $lines
+}
+
+# Set the state node-set levels
+#
+# A views file's nodes key names the netlist node of each state variable, such as the
+# storage node of each latch of mu_cplat_1. An operating point node-set on the outputs
+# alone can settle a latch that no output shows in the other state, or midway.
+proc mutrim::characterise::state_lines {model state vdd command} {
+    set lines {}
+    if {![dict exists $model nodes]} {
+        return $lines
+    }
+    dict for {variable node} [dict get $model nodes] {
+        lappend lines "$command ns_state_[string tolower $variable] = [expr {[dict get $state $variable] * $vdd}]"
+    }
     return $lines
 }
 
@@ -437,6 +501,7 @@ proc mutrim::characterise::leakage_lines {model events corner prefix} {
         foreach pin [dict get $model outputs] {
             lappend lines "alterparam ns_[string tolower $pin] = [expr {[dict get $event after $pin] * $vdd}]"
         }
+        lappend lines {*}[state_lines $model [dict get $event state] $vdd alterparam]
         lappend lines reset op
         foreach source [concat {vpwr vpb} [lmap pin [dict get $model inputs] {string tolower $pin}]] {
             lappend lines "let ${prefix}o${index}_$source = i(v$source)" "print ${prefix}o${index}_$source"
@@ -501,6 +566,18 @@ proc mutrim::characterise::write_deck {cell model events corners netlist folder 
         }
         lappend lines "cload_$node $node 0 1f" ".nodeset v($node)={ns_$node}"
     }
+    if {[dict exists $model nodes] && ![dict exists $dut section]} {
+        set text [read_text $netlist]
+        dict for {variable node} [dict get $model nodes] {
+            if {$variable ni [dict get $model state]} {
+                fail "[dict get $model path]: nodes names $variable, which is no state variable"
+            }
+            if {![regexp -nocase "\\s[string tolower $node]\\s" [string tolower $text]]} {
+                fail "$netlist has no node $node for the state variable $variable"
+            }
+            lappend lines ".nodeset v(xdut.[string tolower $node])={ns_state_[string tolower $variable]}"
+        }
+    }
     if {[dict exists $dut fixture]} {
         lappend lines {*}[dict get $dut fixture]
     }
@@ -535,6 +612,9 @@ proc mutrim::characterise::write_deck {cell model events corners netlist folder 
             }
             lappend lines "destroy all"
             incr point_index
+        }
+        if {[llength [constraints $model]] > 0} {
+            lappend lines {*}[constraint_lines $model $corner [datasheet_point $points] "c${corner_index}"]
         }
         lappend lines {*}[leakage_lines $model $events $corner "c${corner_index}"]
         incr corner_index
@@ -592,13 +672,14 @@ proc mutrim::characterise::mean {values} {
 # must lie at or below its highest 0 or at or above its lowest 1, from the levels of its
 # views file, as signoff's logic check judges it.
 proc mutrim::characterise::level_passes {model output expected level vdd} {
+    variable level_tolerance_v
     if {[dict exists $model levels $output]} {
         lassign [dict get $model levels $output] low high
         set bound [expr [string map [list vdd $vdd] [expr {$expected ? $high : $low}]]]
-        return [expr {$expected ? $level >= $bound : $level <= $bound}]
+        return [expr {$expected ? $level >= $bound - $level_tolerance_v : $level <= $bound + $level_tolerance_v}]
     }
     set rail [expr {$expected * $vdd}]
-    return [expr {abs($level - $rail) <= $mutrim::spice::rail_fraction * $vdd}]
+    return [expr {abs($level - $rail) <= $mutrim::spice::rail_fraction * $vdd + $level_tolerance_v}]
 }
 
 # Collect one corner's figures
@@ -611,8 +692,8 @@ proc mutrim::characterise::level_passes {model output expected level vdd} {
 #   leakage:  when -> leakage in nW
 #   capacitance: pin -> {rise|fall} -> pF
 # Delays and slews are the greatest over the events of an arc, which are its side states.
-# Energy is the mean over those events, split evenly among the outputs that move in
-# one event, less the leakage and less the load's C V^2 for each rising output. A GDI
+# Energy is the mean over those events, less the leakage and less the load's C V^2 for each
+# rising output. A GDI
 # output is charged by an input rather than by the supply, and its figure is then below
 # zero: that is Liberty's internal energy as signoff's arcs check defines it.
 proc mutrim::characterise::collect {cell model events corner plan corner_index values} {
@@ -638,6 +719,28 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
         }
         dict set leakage $when [expr {$power * 1e9}]
         incr index
+    }
+
+    # Read the setup and hold times
+    set constraint_values {}
+    set number 0
+    foreach constraint [constraints $model] {
+        lassign $constraint pin related edge
+        foreach kind {setup hold} {
+            foreach data_edge {rise fall} {
+                set what "$cell at $name, $kind of $pin $data_edge at $related $edge"
+                set name_prefix "c${corner_index}k$number"
+                if {[figure $values ${name_prefix}_late $what] != 1} {
+                    fail "$what: the late end of the bisection window does not store the level, so the window is too short"
+                }
+                if {[figure $values ${name_prefix}_early $what] != 0} {
+                    fail "$what: the early end of the bisection window stores the level, so the window is too short"
+                }
+                lappend constraint_values [list $pin $related $edge $kind $data_edge \
+                    [expr {[figure $values $name_prefix $what] * 1e9}]]
+                incr number
+            }
+        }
     }
 
     # Check levels and read charges at the reference point
@@ -736,7 +839,8 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
             } else {
                 foreach item $moving {
                     lassign $item output out_edge
-                    dict lappend power [list [list $output $pin] $out_edge $row $column] [expr {$energy_pj / [llength $moving]}]
+                    set alone [expr {[llength $moving] == 1}]
+                    dict lappend power [list [list $output $pin] $out_edge $row $column $alone] $energy_pj
                 }
             }
             incr index
@@ -744,9 +848,15 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     }
 
     # Average the energies
+    # An output's figure is the mean over the events where it is the only output to move.
+    # Where it never moves alone, such as mu_cplat_1's Q, which moves only with Cd when C
+    # moves it, each event's whole energy counts, as signoff's arcs check counts it.
     set power_tables [dict create]
     dict for {place list} $power {
-        dict set power_tables {*}$place [mean $list]
+        lassign $place key edge row column alone
+        if {$alone || ![dict exists $power [list $key $edge $row $column 1]]} {
+            dict set power_tables $key $edge $row $column [mean $list]
+        }
     }
     set full [expr {[llength $points] == [llength $mutrim::characterise::row_slews_ns] * [load_count]}]
     set hidden_lists [dict create]
@@ -775,8 +885,9 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     dict for {place list} $charges {
         dict set capacitance {*}$place [tcl::mathfunc::max {*}$list]
     }
+
     # Take the datasheet figures
-    set worst 0.0
+    set delays {}
     set datasheet_point [lsearch -exact -index 1 [lmap point $points {list datasheet [dict get $point datasheet]}] 1]
     if {$datasheet_point < 0} {
         fail "$cell at $name: no datasheet point"
@@ -785,9 +896,13 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     set column [dict get [lindex $points $datasheet_point] column]
     dict for {key edges} $timing {
         dict for {edge figures} $edges {
-            set worst [expr {max($worst, [dict get $figures delay $row $column])}]
+            lappend delays [dict get $figures delay $row $column]
         }
     }
+    if {[llength $delays] == 0} {
+        fail "$cell at $name: no arc delay at the datasheet point"
+    }
+    set worst [tcl::mathfunc::max {*}$delays]
     set datasheet [dict create point [lindex $points $datasheet_point] delay_ps [expr {$worst * 1e3}] \
         energy_fj [expr {$sequence_energy * 1e15}] events $event_energies]
 
@@ -800,7 +915,7 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     }
     return [dict create timing $timing_tables power $power_tables hidden $hidden_lists \
         leakage $leakage capacitance $capacitance threshold [dict get $plan $name threshold] points $points \
-        datasheet $datasheet]
+        datasheet $datasheet constraints $constraint_values]
 }
 
 # Turn nested cells into row lists
@@ -951,7 +1066,7 @@ proc mutrim::characterise::neighbour {model cell} {
     set entry [dict get $model neighbour]
     foreach key {cell nodes} {
         if {![dict exists $entry $key]} {
-            fail "cells/$cell.views: the neighbour has no $key"
+            fail "[dict get $model path]: the neighbour has no $key"
         }
     }
     set kit_model $model
@@ -964,4 +1079,121 @@ proc mutrim::characterise::neighbour {model cell} {
         dict set dut fixture [dict get $entry fixture]
     }
     return [dict create model $kit_model netlist $netlist dut $dut]
+}
+
+# Find the setup and hold times
+#
+# For each constraint of the views file, the deck finds by bisection inside the session
+# how early the data pin must move before the related pin's edge for the latch to store
+# its new level (setup), and how late it may move after the edge with the stored level
+# kept (hold), both for a rising and a falling data pin. Both pins ramp as at the point
+# given, with its load on every output. The bisection starts from a window whose late
+# end must pass and early end must fail, which the deck prints for the check, and
+# halves it bisection_steps times.
+proc mutrim::characterise::constraint_lines {model corner point prefix} {
+    variable bisection_steps
+    variable bisection_window_ns
+    variable constraint_edge_ns
+    variable constraint_stop_ns
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set ramp [expr {[dict get $point ramp] * 1e-9}]
+    set edge50 [expr {$constraint_edge_ns * 1e-9}]
+    set lines {}
+    set number 0
+    foreach constraint [constraints $model] {
+        lassign $constraint pin related edge side observe
+        set related_before [expr {$edge eq "rise" ? 0 : 1}]
+        foreach kind {setup hold} {
+            foreach data_edge {rise fall} {
+                set new [expr {$data_edge eq "rise" ? 1 : 0}]
+                set old [expr {1 - $new}]
+                set expected [expr {$kind eq "setup" ? $new : $old}]
+                set name "${prefix}k${number}"
+                lappend lines "* $kind of $pin ${data_edge} at $related $edge"
+
+                # Start from the state before the edges
+                # The latch that the edge closes is transparent and holds the data pin's
+                # old level, and the node-set gives the other state variables that level too.
+                set inputs [dict merge $side [dict create $related $related_before $pin $old]]
+                set state [dict create]
+                foreach variable [dict get $model state] {
+                    dict set state $variable $old
+                }
+                set outputs [dict get [mutrim::model::step $model $inputs $state] outputs]
+                foreach input [dict get $model inputs] {
+                    lappend lines "alterparam in_[string tolower $input] = [expr {[dict get $inputs $input] * $vdd}]"
+                }
+                foreach output [dict get $model outputs] {
+                    lappend lines "alterparam ns_[string tolower $output] = [expr {[dict get $outputs $output] * $vdd}]"
+                }
+                lappend lines {*}[state_lines $model $state $vdd alterparam]
+                lappend lines reset
+                foreach output [dict get $model outputs] {
+                    lappend lines "alter cload_[string tolower $output] = [dict get $point load]e-12"
+                }
+                set start [format %.6e [expr {$edge50 - $ramp / 2}]]
+                set end [format %.6e [expr {$edge50 + $ramp / 2}]]
+                set low [expr {$related_before * $vdd}]
+                set high [expr {(1 - $related_before) * $vdd}]
+                lappend lines "alter @v[string tolower $related]\[pwl\] = \[ 0 $low $start $low $end $high 1 $high \]"
+
+                # Bisect the data pin's time
+                # The data pin moves from its old level to the new, x before the edge in
+                # the setup and x after it in the hold, and the late end of the window
+                # passes: the new level stored, or in the hold the old level kept.
+                set from [expr {$old * $vdd}]
+                set to [expr {$new * $vdd}]
+                set sign [expr {$kind eq "setup" ? "-" : "+"}]
+                set test [expr {$expected ? "qend > $half" : "qend < $half"}]
+                lassign $bisection_window_ns window_low window_high
+                set window_low [expr {$window_low * 1e-9}]
+                set window_high [expr {$window_high * 1e-9}]
+                set stop [format %.6gn $constraint_stop_ns]
+                set at [format %.6gn [expr {$constraint_stop_ns - 0.05}]]
+                set node [string tolower $pin]
+                set watch [string tolower $observe]
+                set trial [list \
+                    "let dstart = $edge50 $sign x - [expr {$ramp / 2}]" \
+                    "let dend = dstart + $ramp" \
+                    "alter @v$node\[pwl\] = \[ 0 $from \$&dstart $from \$&dend $to 1 $to \]" \
+                    "tran 1p $stop 0 50p" \
+                    "meas tran qend find v($watch) at=$at"]
+                foreach {end_name value} [list late $window_high early $window_low] {
+                    lappend lines "let x = $value" {*}$trial
+                    lappend lines "if $test" "echo ${name}_${end_name} = 1" else "echo ${name}_${end_name} = 0" end
+                }
+                lappend lines "set lo = $window_low" "set hi = $window_high" "repeat $bisection_steps" \
+                    "let x = (\$lo + \$hi) / 2" {*}$trial "let x = (\$lo + \$hi) / 2" \
+                    "if $test" "set hi = \"\$&x\"" else "set lo = \"\$&x\"" end end \
+                    "echo $name = \$hi"
+                incr number
+            }
+        }
+    }
+    return $lines
+}
+
+# List a model's constraints
+#
+# Each is a list of the data pin, the related pin, the related pin's edge, the side
+# inputs (a dict) and the output that shows the stored level.
+proc mutrim::characterise::constraints {model} {
+    if {![dict exists $model constraints]} {
+        return {}
+    }
+    set result {}
+    foreach entry [dict get $model constraints] {
+        foreach key {pin related edge side observe} {
+            if {![dict exists $entry $key]} {
+                fail "[dict get $model path]: a constraint has no $key"
+            }
+        }
+        if {[dict get $entry edge] ni {rise fall}} {
+            fail "[dict get $model path]: a constraint's edge must be rise or fall"
+        }
+        lappend result [list [dict get $entry pin] [dict get $entry related] [dict get $entry edge] \
+            [dict get $entry side] [dict get $entry observe]]
+    }
+    return $result
 }

@@ -62,8 +62,13 @@ proc mutrim::liberty::area {lef} {
     set channel [open $lef]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        mutrim::characterise::fail "$lef has no SIZE line"
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $text -> width height]} {
+        mutrim::characterise::fail "$lef has no SIZE line of the form SIZE WIDTH BY HEIGHT ;"
+    }
+    foreach value [list $width $height] {
+        if {![mutrim::spice::is_number $value]} {
+            mutrim::characterise::fail "$lef: SIZE holds '$value', which is not a number"
+        }
     }
     return [expr {$width * $height}]
 }
@@ -86,9 +91,11 @@ proc mutrim::liberty::header {name corner threshold points} {
     set upper [format %g [expr {100.0 * [dict get $threshold upper]}]]
     set delay [format %g [expr {100.0 * [dict get $threshold delay]}]]
     set slew_text [numbers $slews %.6g]
+    set constraint_text [format %.6g [dict get [mutrim::characterise::datasheet_point $points] slew]]
     set load_text [numbers $loads %.6g]
     return [string map [list @NAME@ $name @CORNER@ [dict get $corner name] @VDD@ $vdd @TEMP@ $temp \
-        @LOWER@ $lower @UPPER@ $upper @DELAY@ $delay @SLEWS@ $slew_text @LOADS@ $load_text] {library ("@NAME@") {
+        @LOWER@ $lower @UPPER@ $upper @DELAY@ $delay @SLEWS@ $slew_text @LOADS@ $load_text @CONSTRAINT@ $constraint_text \
+        @MAXSLEW@ [format %.6g [tcl::mathfunc::max {*}$slews]]] {library ("@NAME@") {
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -102,7 +109,7 @@ proc mutrim::liberty::header {name corner threshold points} {
     default_inout_pin_cap : 0.0;
     default_input_pin_cap : 0.0;
     default_output_pin_cap : 0.0;
-    default_max_transition : 1.5;
+    default_max_transition : @MAXSLEW@;
     nom_process : 1.0;
     nom_temperature : @TEMP@;
     nom_voltage : @VDD@;
@@ -137,6 +144,12 @@ proc mutrim::liberty::header {name corner threshold points} {
         variable_2 : total_output_net_capacitance;
         index_1 ("@SLEWS@");
         index_2 ("@LOADS@");
+    }
+    lu_table_template ("constraint_template") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("@CONSTRAINT@");
+        index_2 ("@CONSTRAINT@");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : input_transition_time;
@@ -222,8 +235,33 @@ proc mutrim::liberty::input_pin {pin figures} {
         }
         lappend lines "            \}"
     }
+
+    # State the setup and hold times
+    set checks [dict create]
+    foreach constraint [dict get $figures constraints] {
+        lassign $constraint data related edge kind data_edge value
+        if {$data eq $pin} {
+            dict set checks [list $related ${kind}_[expr {$edge eq "rise" ? "rising" : "falling"}]] $data_edge $value
+        }
+    }
+    dict for {key edges} $checks {
+        lassign $key related type
+        lappend lines "            timing () \{" "                related_pin : \"$related\";" \
+            "                timing_type : $type;"
+        foreach data_edge {rise fall} {
+            lappend lines [table 16 ${data_edge}_constraint constraint_template \
+                [list [list [constraint_slew $figures]] [list [constraint_slew $figures]]] \
+                [list [list [dict get $edges $data_edge]]] %.5f]
+        }
+        lappend lines "            \}"
+    }
     lappend lines "        \}"
     return $lines
+}
+
+# Give the constraint tables' slew
+proc mutrim::liberty::constraint_slew {figures} {
+    return [dict get [mutrim::characterise::datasheet_point [dict get $figures points]] slew]
 }
 
 # Describe an output pin

@@ -7,7 +7,7 @@
 namespace eval mutrim::model {
     # Keys that a views file must give, and those it may give
     variable required {library inputs outputs start next output leakage liberty pins}
-    variable optional {prelude levels neighbour bench}
+    variable optional {prelude levels neighbour bench constraints nodes}
 }
 
 # Fail with a message
@@ -262,6 +262,10 @@ proc mutrim::model::events {model} {
     set result {}
     foreach event $events {
         set key [list [dict get $event pin] [dict get $event inputs]]
+        if {![dict get $event measured]} {
+            lappend result $event
+            continue
+        }
         if {[dict exists $seen $key]} {
             dict set event measured 0
         }

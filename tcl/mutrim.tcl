@@ -14,6 +14,13 @@ foreach package {cell spice model session liberty liberty_writer characterise le
     source [file join $script_folder $package.tcl]
 }
 
+# Read layouts without file locks
+#
+# mutrim views only reads build/mag. With locking on, a second run on the same cell finds
+# the first run's lock, opens the layout read-only and names it '', so the run stopped
+# with a misleading message.
+locking disable
+
 # Restore Tcl's clock command
 #
 # Magic's start-up renames clock to orig_clock, and the job runner of tcl/spice.tcl times

@@ -12,8 +12,9 @@ namespace eval mutrim::verilog {
     # The delay tables must be indexed by input transition, then load
     variable table_variables {input_net_transition total_output_net_capacitance}
 
-    # Timing types that describe a delay path
+    # Timing types that describe a delay path, and those of a setup and hold check
     variable path_types {combinational}
+    variable check_types {setup_rising hold_rising setup_falling hold_falling}
 }
 
 # Fail naming a file
@@ -268,6 +269,9 @@ proc mutrim::verilog::delays {liberty_path cell} {
                 mutrim::liberty::fail $liberty_path $line "the timing group of pin $output needs one related_pin"
             }
             set types [mutrim::liberty::attributes [lindex $timing 4] timing_type]
+            if {[llength $types] > 0 && [lindex $types 0 2] in $mutrim::verilog::check_types} {
+                continue
+            }
             if {[llength $types] > 0 && [lindex $types 0 2] ni $path_types} {
                 mutrim::liberty::fail $liberty_path $line "the timing group of pin $output has timing_type\
                     [lindex $types 0 2]; mutrim views writes specify paths for [join $path_types {, }] timing groups only"
@@ -292,6 +296,61 @@ proc mutrim::verilog::delays {liberty_path cell} {
         lappend paths [concat $pair $rise $fall]
     }
     return $paths
+}
+
+# Read a cell's setup and hold checks from Liberty
+#
+# Returns a list of checks {pin related related_edge data_edge setup hold}, one for each
+# data pin, related pin, related edge and data edge that the cell's setup_* and hold_*
+# groups give, in ns. A constraint table's greatest value stands for it, and a setup
+# without its hold, or a hold without its setup, fails.
+proc mutrim::verilog::checks {liberty_path cell} {
+    variable check_types
+    set liberty [mutrim::liberty::parse $liberty_path]
+    set found [dict create]
+    foreach group [mutrim::liberty::cells $liberty] {
+        if {[lindex $group 2] ne [list $cell]} {
+            continue
+        }
+        foreach pin [mutrim::liberty::groups [lindex $group 4] pin] {
+            set data [lindex $pin 2 0]
+            foreach timing [mutrim::liberty::groups [lindex $pin 4] timing] {
+                set types [mutrim::liberty::attributes [lindex $timing 4] timing_type]
+                if {[llength $types] == 0 || [lindex $types 0 2] ni $check_types} {
+                    continue
+                }
+                lassign [split [lindex $types 0 2] _] kind edge_word
+                set related_edge [expr {$edge_word eq "rising" ? "posedge" : "negedge"}]
+                set related [lindex [mutrim::liberty::attributes [lindex $timing 4] related_pin] 0 2]
+                foreach table {rise_constraint fall_constraint} data_edge {posedge negedge} {
+                    set groups [mutrim::liberty::groups [lindex $timing 4] $table]
+                    if {[llength $groups] != 1} {
+                        mutrim::liberty::fail $liberty_path [lindex $timing 3] "the $kind group of pin $data needs one $table"
+                    }
+                    set values [mutrim::liberty::complexes [lindex $groups 0 4] values]
+                    if {[llength $values] != 1} {
+                        mutrim::liberty::fail $liberty_path [lindex $groups 0 3] "$table needs one values list"
+                    }
+                    set numbers {}
+                    foreach row [lindex $values 0 2] {
+                        lappend numbers {*}[numbers $liberty_path [lindex $values 0 3] $table values $row]
+                    }
+                    dict set found [list $data $related $related_edge $data_edge] $kind \
+                        [tcl::mathfunc::max {*}$numbers]
+                }
+            }
+        }
+    }
+    set checks {}
+    dict for {key kinds} $found {
+        foreach kind {setup hold} {
+            if {![dict exists $kinds $kind]} {
+                fail $liberty_path "[lindex $key 0] has no $kind against [lindex $key 2] [lindex $key 1] for its [lindex $key 3]"
+            }
+        }
+        lappend checks [concat $key [dict get $kinds setup] [dict get $kinds hold]]
+    }
+    return $checks
 }
 
 # Write a cell's Verilog view
@@ -343,6 +402,14 @@ proc mutrim::verilog::write {cell model_path liberty_path target} {
     foreach path $paths {
         lassign $path input output rise fall
         lappend block [format "        (%s => %s) = (%.4f, %.4f);" $input $output $rise $fall]
+    }
+    set checks [checks $liberty_path $cell]
+    if {[llength $checks] > 0} {
+        lappend block "        // Setup and hold in ns from the constraint tables, their greatest value"
+    }
+    foreach check $checks {
+        lassign $check data related related_edge data_edge setup hold
+        lappend block [format "        \$setuphold(%s %s, %s %s, %.4f, %.4f);" $related_edge $related $data_edge $data $setup $hold]
     }
     lappend block "    endspecify"
 

@@ -22,11 +22,6 @@ set tt [lindex [mutrim::spice::pick_corners $corners tt_025C_1v80] 0]
 set ss [lindex [mutrim::spice::pick_corners $corners ss_100C_1v60] 0]
 set kit_netlist [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-# Name a known miss
-# A test that shows a bug of the characteriser stays in with this constraint, which is
-# false, so that it is listed as skipped and does not fail the run.
-tcltest::testConstraint knownMiss 0
-
 # Give an error's message and code
 proc failure_of {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -221,18 +216,16 @@ check characterise-swing-bad "a missing limits file, a swing row with no bound a
     [list MUTRIM "[case swing_no_bound.limits.toml]: a row on gdiswing.vol_v has no max or no corners"] \
     [list MUTRIM "[case swing_no_corners.limits.toml]: a row on gdiswing.voh_v has no min or no corners"]]
 
-# locked_swing keeps the last row on a figure for a corner, so two rows in the other order
-# give another swing: here VOL 0.70 V and VOH 1.07 V where the highest VOL is 0.75 V and
-# the lowest VOH 1.00 V.
-check characterise-swing-order "two rows on each swing figure give the highest VOL and the lowest VOH, in either order" -constraints knownMiss -body {
+# Where two rows bound one level, the narrowest swing must win whatever their order: the
+# highest VOL, 0.75 V, and the lowest VOH, 1.00 V.
+check characterise-swing-order "two rows on each swing figure give the highest VOL and the lowest VOH, in either order" -body {
     list [mutrim::characterise::locked_swing [case swing_worst_first.limits.toml]] \
         [mutrim::characterise::locked_swing [case swing_worst_last.limits.toml]]
-} -result {{tt_025C_1v80 {vol 0.75 voh 1.00}} {tt_025C_1v80 {vol 0.75 voh 1.00}}}
+} -result {{tt_025C_1v80 {vol 0.75 voh 1.0}} {tt_025C_1v80 {vol 0.75 voh 1.0}}}
 
-# locked_swing takes a bound such as 0.7O without checking that it is a number, and
-# thresholds then stops on Tcl's own arithmetic error, which names neither the file nor the
-# value.
-check characterise-swing-garbled "a swing bound that reads 0.7O fails as an input error naming the file and the value" -constraints knownMiss -body {
+# A bound such as 0.7O must stop the run as an input error naming the file and the value,
+# not on Tcl's own arithmetic error.
+check characterise-swing-garbled "a swing bound that reads 0.7O fails as an input error naming the file and the value" -body {
     failure_of {mutrim::characterise::thresholds gdi $tt [mutrim::characterise::locked_swing [case swing_garbled.limits.toml]]}
 } -match glob -result "MUTRIM *swing_garbled.limits.toml*0.7O*"
 
@@ -283,9 +276,9 @@ check characterise-level-row-past "a row output 0.1 vdd plus 1 mV from its rail 
     list [level_misses $exor 0 0.001 0] [level_misses $exor 1 0.001 0]
 } -result {{} {}}
 
-# level_passes compares abs(level - rail) with 0.1 vdd in binary floating point, so an
-# output exactly 10 % below the supply fails at 1.60 V (1.44 V) and 1.95 V (1.755 V).
-check characterise-level-row-at "a row output exactly 0.1 vdd from its rail passes, both levels, at every corner" -constraints knownMiss -body {
+# An output exactly 10 % below the supply, 1.44 V at 1.60 V and 1.755 V at 1.95 V, lies past
+# 0.1 vdd in binary floating point, so the comparison needs its slack.
+check characterise-level-row-at "a row output exactly 0.1 vdd from its rail passes, both levels, at every corner" -body {
     list [level_misses $exor 0 0 1] [level_misses $exor 1 0 1]
 } -result {{} {}}
 
@@ -293,10 +286,9 @@ check characterise-level-gdi-past "a gdi output 1 mV past its bound fails, both 
     list [level_misses $gdimux 0 0.001 0] [level_misses $gdimux 1 0.001 0]
 } -result {{} {}}
 
-# level_passes compares the level with the bound vdd/2 + 0.05 worked out in binary floating
-# point, which at 1.80 V is 0.9500000000000001, so a level of exactly 0.95 V fails, and
-# 0.85 V at 1.60 V likewise.
-check characterise-level-gdi-at "a gdi output exactly at its bound passes, both levels, at every corner" -constraints knownMiss -body {
+# The bound vdd/2 + 0.05 at 1.80 V is 0.9500000000000001 in binary floating point, so a level
+# of exactly 0.95 V, and 0.85 V at 1.60 V, need the comparison's slack.
+check characterise-level-gdi-at "a gdi output exactly at its bound passes, both levels, at every corner" -body {
     list [level_misses $gdimux 0 0 1] [level_misses $gdimux 1 0 1]
 } -result {{} {}}
 
@@ -376,9 +368,9 @@ check characterise-collect-datasheet "the datasheet delay is the greatest delay 
         [format %.1f [dict get $first datasheet energy_fj]] [dict size [dict get $first datasheet events]]
 } -result {300.0 300.0 1600.0 8}
 
-# collect starts its greatest datasheet delay at 0, so when every delay at the datasheet
-# point is below zero it gives 0 ps, which no table holds.
-check characterise-collect-datasheet-negative "the datasheet delay is the greatest delay even when every delay at the datasheet point is below zero" -constraints knownMiss -body {
+# The greatest datasheet delay must be a table value even when every delay at the
+# datasheet point is below zero.
+check characterise-collect-datasheet-negative "the datasheet delay is the greatest delay even when every delay at the datasheet point is below zero" -body {
     set changes [dict create]
     foreach event {0 3} {
         dict set changes c0p7d${event}_y -2e-12
@@ -610,12 +602,11 @@ check characterise-liberty-lef-bad "a missing LEF and a LEF with no SIZE line ea
     set outcomes
 } -result [list \
     "fails: cannot read [case none.lef]: run make layout first" \
-    "fails: [case no_size.lef] has no SIZE line"]
+    "fails: [case no_size.lef] has no SIZE line of the form SIZE WIDTH BY HEIGHT ;"]
 
-# The SIZE pattern of mutrim::liberty::area takes the digits and dots that a size starts
-# with, so a height of 2.72O reads as 2.72 and the area is written as 3.7536, and a width
-# of 1.3.80 stops on Tcl's own arithmetic error.
-check characterise-liberty-lef-garbled "a LEF whose SIZE reads 1.380 BY 2.72O, or 1.3.80 BY 2.720, fails as an input error" -constraints knownMiss -body {
+# A height of 2.72O must not read as 2.72, and a width of 1.3.80 must not stop on Tcl's own
+# arithmetic error: both are input errors.
+check characterise-liberty-lef-garbled "a LEF whose SIZE reads 1.380 BY 2.72O, or 1.3.80 BY 2.720, fails as an input error" -body {
     set folder [exec mktemp -d]
     set outcomes {}
     foreach size {{1.380 BY 2.72O} {1.3.80 BY 2.720}} {
@@ -713,8 +704,8 @@ check characterise-neighbour-bad "a neighbour with no nodes or no cell fails, an
         [failure_of {mutrim::characterise::neighbour [mutrim::model::read [case neighbour_no_cell.views]] neighbour_no_cell}] \
         $deck $written [mutrim::characterise::neighbour $follow follow_a]
 } -result [list \
-    {MUTRIM {cells/neighbour_no_nodes.views: the neighbour has no nodes}} \
-    {MUTRIM {cells/neighbour_no_cell.views: the neighbour has no cell}} \
+    [list MUTRIM "[case neighbour_no_nodes.views]: the neighbour has no nodes"] \
+    [list MUTRIM "[case neighbour_no_cell.views]: the neighbour has no cell"] \
     [list MUTRIM "$kit_netlist: no node is given for sky130_fd_sc_hd__buf_1's port VNB"] \
     {} {}]
 

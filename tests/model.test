@@ -15,11 +15,6 @@ set model_cases [file join $cases characterise]
 set cell_views [lsort [glob -directory [file join $project_root cells] *.views]]
 set kit_views [file join $project_root benches kit sky130_fd_sc_hd__dlxtp_1.views]
 
-# Name a known miss
-# A test that shows a bug of the characteriser stays in with this constraint, which is
-# false, so that it is listed as skipped and does not fail the run.
-tcltest::testConstraint knownMiss 0
-
 # Give an error's message and code
 proc failure_of {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -271,9 +266,9 @@ check model-walk-bench "a walk bench measures every event of the walk, repeats i
     list [llength $events] [llength [lsearch -all -exact [lmap event $events {dict get $event measured}] 1]]
 } -result {18 18}
 
-# An edges bench takes the prelude's events as seen, so a transition that the prelude makes
-# is never measured: here A rise and A fall with B = 0.
-check model-edges-prelude "an edges bench with a prelude measures each of its 8 transitions once" -constraints knownMiss -body {
+# An edges bench must measure a transition that the prelude also makes: here A rise and A
+# fall with B = 0.
+check model-edges-prelude "an edges bench with a prelude measures each of its 8 transitions once" -body {
     edges_verdict [read_case edges_prelude]
 } -result {11 8 8 {}}
 

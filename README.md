@@ -437,7 +437,6 @@ These inputs stop the command before it writes anything:
 | an extracted netlist with no MOS device of the kit | `build/extracted/CELL.spice has no devices: ...` |
 | a corner that is not locked, or one named twice | `no locked corner NAME; the corners are ...` |
 | corners without tt_025C_1v80 | `the corners must include tt_025C_1v80, ...` |
-| no tcl/characterise.tcl | `the characteriser mutrim::characterise::run is missing: ...` |
 | an unknown command or option | the usage line |
 
 While it writes, the command fails on a schematic line it cannot read, a model with no kit CDL
@@ -445,8 +444,87 @@ name and a port that the schematic and cells/CELL.v do not share, each naming fi
 fails on a corner whose Liberty the characteriser did not write or that holds other cells. In
 the tt Liberty it fails on a missing cell or table, a values list of the wrong size or with a
 word that is not a number, a table indexed other than by input transition and load, a timing
-group whose timing_type is not combinational and a negative delay at the grid point. cells/CELL.v
+group whose timing_type is neither combinational nor a setup or hold check, a setup without its
+hold and a negative delay at the grid point. cells/CELL.v
 must declare `timescale 1ns and hold no specify block of its own.
+
+### Characterisation
+
+`mutrim views` characterises the cell on the netlist that `signoff extract` writes, in one ngspice
+session that loads the models once and switches corners as described in "One-session corners"
+below (Mutrim architecture, sections 4.2 and 5). The session's runs go to
+build/runs/views-CELL/session.
+
+The bench is a walk of the cell's model, cells/CELL.views: the next state and the outputs as Tcl
+expressions of the inputs and the state. From the start state the walk takes every input edge
+from every state it reaches, in a fixed order, and goes by the shortest path to the nearest state
+with an edge left untaken. Each edge thus meets every side state of its arcs. mu_cplat_1's prelude
+first captures D = 0 into both latches, so that the walk starts from a known state.
+
+| cell | events a point | bench |
+|---|---|---|
+| mu_c2_1, mu_c2b_1 | 18 | the whole walk in one transient, one event a step |
+| mu_exor2_1 | 9 | as above |
+| mu_cplat_1 | 66 | as above, after a prelude of 2 unmeasured events |
+| mu_gdimux2_1 | 24 | each transition alone, from the operating point of the inputs before it |
+
+mu_gdimux2_1's output level depends on what came before, so its transitions are timed alone from
+an operating point (`bench edges`), as signoff's arcs check times them. The other cells restore
+their outputs to the rails, so the walk's history does not change their figures.
+
+Each corner runs one transient a table point. The grid is the same for every corner:
+
+| index | row library (mutrim__CORNER) | gdi library (mutrim_gdi__CORNER) |
+|---|---|---|
+| input slew, ns | 0.01, 0.05, 0.2, 0.6, 1.5 between 20 and 80 % | the same full ramps, measured between the library's own thresholds |
+| load, pF | 0.0005, 0.002, 0.005, 0.02, 0.05 | 0.0005, 0.001, 0.002, 0.004, 0.008 |
+| step between events | 3 ns, plus twice the full ramp, plus 80 ns a pF | 3 ns, plus twice the full ramp, plus 500 ns a pF |
+
+The figures come from these measurements:
+
+| Liberty item | measured as |
+|---|---|
+| cell_rise, cell_fall | 50 % of the input to 50 % of the output, the greatest over the arc's events, which are its side states |
+| rise_transition, fall_transition | between the library's slew thresholds, the greatest over the arc's events |
+| output internal_power | energy from VPWR and VPB over the event's step, less the leakage over the step and less C·V² of the load for each rising output, the mean over the events where the output is the only one to move; where it never moves alone (mu_cplat_1's Q moves only with Cd when C moves it), the mean over its events, each counted whole, as signoff's arcs check counts them |
+| input internal_power | the same energy, for input edges that move no output, at the smallest load |
+| capacitance, rise_capacitance, fall_capacitance | the charge from the input's own source over the step, divided by the supply, the greatest over the pin's edges, at 50 ps and the smallest load |
+| leakage_power | the power from every source at an operating point with the inputs held and the outputs node-set to the stored state, one point a state of the leakage pins |
+| setup and hold (mu_cplat_1's D against C) | bisection inside the session, 11 halvings of a 2.5 ns window, at 50 ps edges into 5 fF |
+
+A gdi output is charged by an input, not by a supply, so its output internal_power is below zero:
+that is Liberty's internal energy as signoff's arcs check defines it. The row library's slew
+thresholds are 20 and 80 % of the supply. The gdi library's lie 30 % of the locked swing inside
+it at each corner, and both libraries time delays at 50 %:
+
+| corner | locked VOL max, VOH min (V) | gdi slew thresholds (% of the supply) |
+|---|---|---|
+| tt_025C_1v80 | 0.75, 1.07 | 47.0, 54.1 |
+| ss_100C_1v60 | 0.68, 0.87 | 46.1, 50.8 |
+| ff_n40C_1v95 | 0.78, 1.22 | 46.8, 55.8 |
+| sf_025C_1v80 | 0.87, 1.17 | 53.3, 60.0 |
+| fs_025C_1v80 | 0.59, 0.96 | 38.9, 47.2 |
+
+Each setup and hold bisection first checks the ends of its window: D moving 1.5 ns on the safe
+side must store the level (or keep it, in the hold) and D moving 1 ns on the other side must not.
+A window too short for either fails the run.
+
+The session runs with `method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu` and a
+largest step of 50 ps. Every point also checks each output's level at the end of its step, against
+10 % of the rail for a row cell and against the cell's `levels` for mu_gdimux2_1, and the session's
+log must pass the corner check of "One-session corners".
+
+The nearest kit cell (Mutrim architecture, section 1) runs beside the cell, one deck a corner with
+the kit's whole CORNER_mm section and mismatch turned off by `alterparam`, at the reference and
+datasheet points only. Its decks go to build/runs/views-CELL/kit-CORNER:
+
+| cell | kit cell | how it is driven |
+|---|---|---|
+| mu_c2_1 | sky130_fd_sc_hd__maj3_1 | X fed back to C, on the cell's own walk |
+| mu_c2b_1 | sky130_fd_sc_hd__maj3_1 | X fed back to C and B from an ideal inverting source, whose energy is not counted |
+| mu_exor2_1 | sky130_fd_sc_hd__xor2_1 | the cell's own walk |
+| mu_cplat_1 | sky130_fd_sc_hd__dlxtp_1 | a walk of its own model, benches/kit/sky130_fd_sc_hd__dlxtp_1.views, because its function differs |
+| mu_gdimux2_1 | sky130_fd_sc_hd__mux2_1 | the cell's own transitions and load |
 
 ### Merged Liberty
 
@@ -465,10 +543,9 @@ spacing and quotes do not count, and any other difference fails the merge. `make
 copying the views to lib/: lib/lef/CELL.lef, lib/cdl/CELL.cdl, lib/verilog/CELL.v and the merged
 Liberty.
 
-The characteriser, tcl/characterise.tcl, is not in this tree yet, so `mutrim views` and
-`make lib` stop at its check, and lib/ holds only the LEFs. tests/views.test runs the command
-with a stand-in (tests/cases/views/characterise.tcl) that writes a made-up case Liberty, and runs
-the CDL, Verilog and merge steps on case files.
+tests/views.test runs the command with a stand-in for the characteriser
+(tests/cases/views/characterise.tcl) that writes a made-up case Liberty, and runs the CDL,
+Verilog and merge steps on case files.
 
 ### Magic's clock command
 
