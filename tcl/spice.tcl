@@ -3,8 +3,8 @@
 # The job runner, the log reader and the judge that every bench shares, and that mutrim views
 # and mutrim size build on. A job is one ngspice run in a folder of its own that holds
 # everything needed to repeat it: `ngspice -b DECK` in that folder repeats the run, and
-# ngspice.log there holds its output. Every error is raised with the error code
-# {MUTRIM INPUT}, so that a runner can print it and stop.
+# ngspice.log there holds its standard output and then its standard error. Every error is
+# raised with the error code {MUTRIM INPUT}, so that a runner can print it and stop.
 
 namespace eval mutrim::spice {
     # Levels, holds and dips must stay within this fraction of the supply from their rail
@@ -193,7 +193,7 @@ proc mutrim::spice::start {ngspice job} {
     set here [pwd]
     set failed [catch {
         cd [dict get $job folder]
-        open |[list $ngspice -b [dict get $job deck] 2>@1] r
+        open |[list $ngspice -b [dict get $job deck] 2> ngspice.stderr] r
     } channel]
     cd $here
     if {$failed} {
@@ -235,6 +235,16 @@ proc mutrim::spice::finish {ngspice job status} {
     set key [dict get $job key]
     set text $output($key)
     set seconds [expr {([clock milliseconds] - $started($key)) / 1000.0}]
+
+    # Add the error stream after the output
+    # ngspice writes notes and errors to standard error, which would split a figure line
+    # if both streams shared one pipe, so standard error goes to a file of its own.
+    set stderr_path [file join [dict get $job folder] ngspice.stderr]
+    if {[file readable $stderr_path]} {
+        set channel [open $stderr_path]
+        append text [read $channel]
+        close $channel
+    }
     unset output($key) started($key)
     set handle [open [file join [dict get $job folder] ngspice.log] w]
     puts -nonewline $handle $text
