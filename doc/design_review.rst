@@ -52,6 +52,10 @@ What is built so far
   gdimux_voh_* (R1-2, R2-3).
 - The planted faults c2_no_mpny (the long-hold check), cplat_swapped (signoff's logic check on
   mu_cplat_1) and c2b_bubble (signoff's logic check on mu_c2b_1).
+- ``mutrim views`` (bin/mutrim): each cell characterised in one ngspice session on its
+  extracted netlist, with its nearest kit cell beside it, into per-corner Liberty, CDL, LEF,
+  Verilog with specify delays and datasheets; the committed libraries pass signoff's liberty,
+  arcs and rebuilt checks at all five corners (R1-3 in part, R1-4, R2-1, R5-2).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -100,9 +104,13 @@ Table 1: the plan review
      - medium
      - Kit cells are measured once per run with the kit's whole CORNER_mm section. Mutrim builds a
        run-time model of the special devices from the kit's five corner files (section 4.2).
-     - The sizing issue: a test that holds an inverter on the run-time model equal to each
-       corner's own file, and the kit cell measured beside mu_cplat_1 when that cell is sized.
-     - open
+     - ``mutrim views``: each cell's nearest kit cell runs in its own deck a corner with the
+       kit's whole CORNER_mm section, mismatch turned off by alterparam, and stands beside the
+       cell in its datasheet; dlxtp_1 runs beside mu_cplat_1 at all five corners in the views
+       run of 2026-12-21 01:16 UTC. The sizing issue: the run-time model of the special devices
+       and its test.
+     - open (partly covered): the kit cells run with the whole section. The run-time model of
+       the special devices is not built, and the session refuses a netlist that uses them.
    * - R1-4, R2-4
      - Energy as VPWR's energy minus C·V² is negative for mu_gdimux2_1 and blind to wider pass
        devices. An infeasible start leaves the score's normaliser undefined.
@@ -127,11 +135,13 @@ Table 1: the plan review
      - high
      - Temperature and supply are parameters changed only by alterparam. A wrong printed corner,
        an "Error" line or "alterparam skipped" fails the evaluation (section 4.2).
-     - The sizing issue: tests in which a garbled corner copy and a dropped temperature both fail.
-     - open (partly covered): the one-session corner switch prints each run's corner,
-       temperature, supply and one corner parameter, and its log check fails a run-time copy
-       with a misspelt parameter name, a garbled value or no temperature line, in its own tests.
-       The characterisation and sizing runs that use it are not built.
+     - The one-session corner switch: each run prints its corner, temperature, supply and one
+       corner parameter, and its log check fails a run-time copy with a misspelt parameter name,
+       a garbled value or no temperature line (the session test file, which also holds the
+       switch equal to the kit's tt and ss sections to every printed digit). Every
+       characterisation session of ``mutrim views`` passes that check before its Liberty is
+       written.
+     - covered for characterisation; the sizing runs will use the same check.
    * - R2-5
      - A stretch that leaves the lone cell clean can still break abutment. A pdiff 0.085 um from
        the row edge comes 0.17 um from its flipped neighbour's, under difftap.3's 0.27 um, and
@@ -159,9 +169,10 @@ Table 1: the plan review
      - medium
      - The limit is 60 min on 2 cores. Characterisation is one session a cell. CI re-scores
        sizes only in a short sizing run. Each issue measures its stages (sections 5 and 8).
-     - ``make ci`` stage times. The views issue: one session a cell. The sizing issue: the short
-       sizing run.
-     - open (partly covered): ``make ci`` prints each stage's time. The costliest stages are not
+     - ``make ci`` stage times, with the views stage: one session a cell, two cells side by side
+       on two processors. The sizing issue: the short sizing run.
+     - open (partly covered): the views stage and signoff's liberty and arcs checks are built and
+       timed (the closing note of the views issue). The sizing, fifo4 and margin stages are not
        built yet.
    * - R3-3
      - Committing the output of ``make corners`` would make CI characterise and judge 19 corners,
