@@ -5,6 +5,9 @@
 #   make build                    every cell of cells/*.mag into build/ only
 #   make lib                      make build, then each LEF copied to lib/lef
 #   make extract                  after make build: build/extracted, the netlists the benches run on
+#   make disturb                  after make extract: the held-input disturbance, reports/disturbance.md
+#   make datasheet CELL=mu_c2_1   after make disturb: build/datasheets/CELL.md and its picture
+#   make datasheets               the same for every cell
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
@@ -22,7 +25,7 @@ SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
 BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: setup layout build lib extract test signoff ci FORCE
+.PHONY: setup layout build lib extract disturb datasheet datasheets test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -98,6 +101,28 @@ FORCE:
 extract:
 	signoff extract signoff/mutrim.toml
 
+# Measure the held-input disturbance
+#
+# Every input of every cell, driven by the kit's inv_1 and held while another
+# switches, at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists. The
+# datasheets read the figures it writes to build/disturb.
+disturb:
+	tclsh benches/disturb/run.tcl $(BENCH_JOBS)
+
+# Write one cell's datasheet
+#
+# Characterises the cell at the five locked corners with its nearest kit cell
+# beside it, writes its Liberty files to build/liberty and its page and layout
+# picture to build/datasheets. The picture needs $$PYTHON_EXE with the klayout
+# module.
+datasheet:
+	@if [ -z "$(CELL)" ]; then echo "make datasheet: name the cell, as in make datasheet CELL=mu_exor2_1" >&2; exit 1; fi
+	tclsh tcl/datasheet.tcl $(CELL) $(BENCH_JOBS)
+
+# Write every cell's datasheet
+datasheets:
+	@for cell in $(CELLS); do $(MAKE) datasheet CELL=$$cell; done
+
 # Run the project's own tests
 test:
 	@tclsh tests/all.tcl
@@ -142,6 +167,9 @@ ci:
 	    done; \
 	    if [ -f "$(MAGIC_RC)" ]; then echo "kit sky130A: $(MAGIC_RC)"; \
 	    else echo "kit sky130A: missing, no $(MAGIC_RC) (is PDK_ROOT set?)" >&2; missing=1; fi; \
+	    if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c 'import klayout.lay' 2>/dev/null; then \
+	        echo "python with klayout: $$PYTHON_EXE"; \
+	    else echo "python with klayout: missing, PYTHON_EXE does not name a Python with the klayout module" >&2; missing=1; fi; \
 	    return $$missing; \
 	}; \
 	pending() { echo "Open items (signoff/pending)"; cat signoff/pending; }; \
@@ -152,6 +180,7 @@ ci:
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
 	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \
+	stage disturb tclsh benches/disturb/run.tcl $(BENCH_JOBS); \
 	pending; \
 	stage signoff $(SIGNOFF_RUN); \
 	stage pending pending; \

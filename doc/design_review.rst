@@ -52,6 +52,9 @@ What is built so far
   gdimux_voh_* (R1-2, R2-3).
 - The planted faults c2_no_mpny (the long-hold check), cplat_swapped (signoff's logic check on
   mu_cplat_1) and c2b_bubble (signoff's logic check on mu_c2b_1).
+- The characteriser and its Liberty writer, one-page datasheets with the nearest kit cell
+  beside each cell (``make datasheet``), the hand check of mu_gdimux2_1's energy (R1-4) and
+  the held-input disturbance bench (part of R5-2).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -110,9 +113,13 @@ Table 1: the plan review
      - Energy is what every source delivers, the bench's input drivers and the load included. An
        infeasible start, or a worst figure at or below zero, stops the run and names the corner
        and sample (section 4.3).
-     - The sizing issue: tests with zero and negative normalisers. The views issue: a hand
-       check of mu_gdimux2_1's energy, about C·V·ΔV a rise.
-     - open (pending row review:R1-4)
+     - The sizing issue: tests with zero and negative normalisers. tests/energy.test: the
+       characteriser's energy from A's driver when S falls with A = 1 and B = 0 on the extracted
+       mu_gdimux2_1 at tt_025C_1v80, 10.95 fJ, within 25 % of C·V·ΔV worked by hand from the
+       load, the wiring and the kit's junction and overlap figures, 9.34 fJ, and the opposite
+       edge, -0.76 fJ, outside it.
+     - open (partly covered): the hand check is built. The normaliser tests wait for the sizing
+       issue (pending rows plan:size and plan:figure:score).
    * - R1-5
      - The handshake test runs the kit's delay cells at 0 ps. With -gspecify it fails a design
        whose margin passes. Without it, capture and data race in one Icarus time step.
@@ -377,8 +384,13 @@ neighbours. The figures in the failing cases are the review's.
      - medium
      - Pin capacitance of a diffusion input from its worst-state charge, hidden power on input
        pins and the held-input disturbance in the datasheet (section 5).
-     - The views issue.
-     - open (pending row review:R5-2)
+     - The views issue. The held-input disturbance bench, CI stage disturb, drives every input
+       through the kit's inv_1 on the extracted netlists: mu_exor2_1's held B moves 133.4 mV
+       held at 0 V and 149.1 mV held at the supply, both when A rises, at tt_025C_1v80 (report
+       reports/disturbance.md). tests/disturb.test holds the bench to a second deck within 2 mV.
+       The datasheets show each pin's worst excursion.
+     - open (partly covered): the disturbance is measured and shown. Pin capacitance and hidden
+       power wait for the views issue's tests (pending row review:R5-2).
    * - R5-3
      - A copy of mu_c2_1 without XMPNY leaves ND floating in the hold A = 1, B = 0 and passed
        every figure of the schematic bench, because each hold was sampled once, 3 ns after its

@@ -7,7 +7,7 @@
 namespace eval mutrim::model {
     # Keys that a views file must give, and those it may give
     variable required {library inputs outputs start next output leakage liberty pins}
-    variable optional {prelude levels neighbour}
+    variable optional {prelude levels neighbour summary}
 }
 
 # Fail with a message
@@ -238,4 +238,45 @@ proc mutrim::model::route {model taken inputs state} {
         }
     }
     return {}
+}
+
+# Give the state before each event
+# Returns one dict of state variables an event, in the walk's order. A prelude event has
+# none, and the first measured event starts from start's state.
+proc mutrim::model::states_before {model events} {
+    set state [dict create]
+    foreach name [dict get $model state] {
+        dict set state $name [dict get $model start $name]
+    }
+    set result {}
+    foreach event $events {
+        if {![dict get $event measured]} {
+            lappend result {}
+            continue
+        }
+        lappend result $state
+        set state [dict get $event state]
+    }
+    return $result
+}
+
+# Describe an event
+# The edge, then the other inputs and the state before it, for example "A falls with B = 0,
+# Y = 1". held, when given, is an input left out of the list.
+proc mutrim::model::event_text {model event state {held ""}} {
+    set pin [dict get $event pin]
+    set terms {}
+    foreach input [dict get $model inputs] {
+        if {$input ne $pin && $input ne $held} {
+            lappend terms "$input = [dict get $event inputs $input]"
+        }
+    }
+    dict for {name value} $state {
+        lappend terms "$name = $value"
+    }
+    set text "$pin [expr {[dict get $event edge] eq "rise" ? "rises" : "falls"}]"
+    if {[llength $terms] > 0} {
+        append text " with [join $terms {, }]"
+    }
+    return $text
 }

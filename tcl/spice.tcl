@@ -157,7 +157,7 @@ proc mutrim::spice::make_folder {folder writer} {
 # Each job is a dict of key, folder and deck. As each run ends, its output goes to
 # ngspice.log in its folder and the callback is called with the job's key, its exit
 # status (0, or 1 when ngspice ended abnormally), its output and its seconds. Returns when
-# every job has ended.
+# every job has ended. The output is ngspice's standard output, then its standard error.
 proc mutrim::spice::run_jobs {ngspice jobs count callback} {
     variable queue
     variable running
@@ -182,6 +182,11 @@ proc mutrim::spice::run_jobs {ngspice jobs count callback} {
 
 # Start one ngspice run
 # A run that cannot start ends at once with status 1 and the reason as its output.
+#
+# Standard error goes to a file of its own, read when the run ends. ngspice writes its
+# standard output to the pipe in blocks that can end inside a line, and a note on standard
+# error between two blocks, such as "Note: Starting dynamic gmin stepping", would split a
+# figure line and lose the figure.
 proc mutrim::spice::start {ngspice job} {
     variable running
     variable output
@@ -193,7 +198,7 @@ proc mutrim::spice::start {ngspice job} {
     set here [pwd]
     set failed [catch {
         cd [dict get $job folder]
-        open |[list $ngspice -b [dict get $job deck] 2>@1] r
+        open |[list $ngspice -b [dict get $job deck] 2> ngspice.stderr] r
     } channel]
     cd $here
     if {$failed} {
@@ -217,6 +222,20 @@ proc mutrim::spice::collect {ngspice job channel} {
     set status 0
     if {[catch {close $channel} message]} {
         set status 1
+    }
+
+    # Add the standard error
+    set path [file join [dict get $job folder] ngspice.stderr]
+    if {[file exists $path]} {
+        set handle [open $path]
+        set errors [read $handle]
+        close $handle
+        file delete $path
+        if {$errors ne ""} {
+            append output($key) "\n$errors"
+        }
+    }
+    if {$status} {
         append output($key) "\nmutrim::spice: ngspice ended abnormally: $message\n"
     }
     finish $ngspice $job $status
@@ -448,4 +467,20 @@ proc mutrim::spice::pick {items beats} {
         }
     }
     return $best
+}
+
+# Name the commit of a run
+# The commit of the checkout at root, with a note when files differ from it, or a note that
+# root is no git checkout.
+proc mutrim::spice::run_commit {root} {
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD 2>@1} commit]} {
+        return "none: [file tail $root] is not a git checkout"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no 2>@1} changes]} {
+        return "$commit, with its state unknown: git status failed"
+    }
+    if {$changes ne ""} {
+        return "$commit, with uncommitted changes"
+    }
+    return $commit
 }

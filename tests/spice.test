@@ -3,7 +3,7 @@
 # tcl/spice.tcl must read whole-line figures, Error lines and the exit status from a log,
 # judge each rule, pick corners and the greatest or least of scored items in either order,
 # fail a missing or garbled limits file, and run its jobs each in its own folder with one
-# thread, no more than the given number at once.
+# thread, no more than the given number at once, with standard error after the output.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl spice.tcl]
@@ -136,6 +136,20 @@ check spice-run-jobs "four jobs, two at once, each logged in its own folder with
 } -cleanup {
     file delete -force $folder
 } -result {{{lost 1 none} {one 0 0.5} {three 0 0.5} {two 0 0.5}} 1 {1 1 1 1} 1}
+
+check spice-run-split "a note on standard error in the middle of a figure line leaves the line whole and follows the output" -setup {
+    set folder [exec mktemp -d]
+    mutrim::spice::make_folder $folder tests/spice.test
+} -body {
+    set ended {}
+    mutrim::spice::run_jobs [file join $spice_cases split_line.sh] \
+        [list [dict create key split folder $folder deck none.sp]] 1 record
+    list $ended [string trim [read_text $folder ngspice.log]] [file exists [file join $folder ngspice.stderr]]
+} -cleanup {
+    file delete -force $folder
+} -result {{{split 0 0.5 1}} {half_v = 0.5
+
+Note: Starting dynamic gmin stepping} 0}
 
 check spice-run-count "a job count below 1 or not a number fails" -body {
     list [failure_of {mutrim::spice::run_jobs ngspice {} 0 record}] \
