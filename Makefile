@@ -113,7 +113,7 @@ disturb:
 #
 # Characterises the cell at the five locked corners with its nearest kit cell
 # beside it, writes its Liberty files to build/liberty and its page and layout
-# picture to build/datasheets. The picture needs $$PYTHON_EXE with the klayout
+# picture to build/datasheets. The picture needs $PYTHON_EXE with the klayout
 # module.
 datasheet:
 	@if [ -z "$(CELL)" ]; then echo "make datasheet: name the cell, as in make datasheet CELL=mu_exor2_1" >&2; exit 1; fi

@@ -12,6 +12,11 @@
 # MNB and A's driver delivers almost nothing, so the same comparison must fail there: taking
 # the wrong edge fails the check.
 #
+# The hand figure leaves out MPA's channel charge, which also comes from A (about 0.5 fF of
+# gate over 1.3 V of overdrive), and S's own edge, which couples into Y through the overlaps
+# and the S to Y wiring. Together they make most of the rest: A's driver delivers about
+# 17 % more than C·V·ΔV.
+#
 # ΔV comes from a tiny check of the test's own: one session deck on the same netlist with
 # ideal sources, the same 2 fF, the same edge and the same step, which reads Y just before
 # S falls and at the end of the step, and again after S rises. The characteriser prints

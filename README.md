@@ -9,15 +9,17 @@ architecture" and its review "Design review of the Mutrim plan".
 This step of the library holds the five central cells, drawn, with their schematics, Verilog
 models and LEF views, a cell bench at the five locked corners and a long-hold check, both on the
 netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, the
-one-session corner switch that characterisation builds on, and the build that every later step
-extends. Sizing
-(`mutrim size`), Liberty and the other views (`mutrim views`) and the proof block fifo4 are not
-built yet. signoff/pending lists everything that is still open.
+one-session corner switch that characterisation builds on, the characteriser with its Liberty
+writer, one-page datasheets, a bench of the held-input disturbance, and the build that every
+later step extends. Sizing (`mutrim size`), the `mutrim views` command with its CDL and Verilog
+views, and the proof block fifo4 are not built yet. signoff/pending lists everything that is
+still open.
 
 ## The two commands
 
 You need a machine where Magic 8.3, ngspice 45, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT` and the sign-off command `signoff` are installed.
+`$PDK_ROOT` and the sign-off command `signoff` are installed, and `$PYTHON_EXE` names a Python
+that imports KLayout's `klayout` module, which draws the datasheets' layout pictures.
 
 | command | what it does |
 |---|---|
@@ -31,12 +33,13 @@ installs `make` when it is missing and then runs `make ci`. `make ci` runs these
 | stage | what it runs |
 |---|---|
 | setup | `make setup` |
-| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh and the kit's Magic rc file are there |
+| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, the kit's Magic rc file and `$PYTHON_EXE` with the `klayout` module are there |
 | build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
 | extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
 | test | `make test`: the project's own tcltest cases |
 | bench | `tclsh benches/cells/run.tcl`: the cell bench at the five locked corners, on the extracted netlists and the schematics |
 | hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
+| disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists |
 | signoff | `signoff run signoff/mutrim.toml`, whole |
 | pending | prints signoff/pending |
 
@@ -283,12 +286,17 @@ Weaknesses of the checks themselves:
 | lib/lef/CELL.lef | committed LEF, a copy of build/lef made by `make lib` |
 | build/extracted/CELL.spice | the netlist that `make extract` extracts from build/mag/CELL.mag; the benches run on it |
 | build/frame/CELL/ | the DRC frame of the last build: its GDS, errors and KLayout report |
-| tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share |
+| tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share. A run's ngspice.log holds ngspice's standard output, then its standard error, because a note on standard error, such as gmin stepping, split a figure line of the output when both shared the pipe |
 | tcl/session.tcl | the one-session corner switch: the session's models, the run-time corner copies and the check of a session's log |
 | tcl/frame.tcl, tcl/hints.tcl | the DRC frame, and the checks of mask hints and standard-Vt gates |
 | benches/cells/ | the cell bench; reports/cell_bench.md is its last run |
 | benches/hold/ | the long-hold check; reports/long_hold.md is its last run, and reports/long_hold_schematic.md its last run on the schematics |
 | reports/redraw_arcs.md | the arcs before and after the standard-Vt redraw |
+| cells/CELL.views | the cell's function as a small state machine, its one-line summary and its nearest kit cell, which the characteriser walks |
+| tcl/model.tcl, tcl/characterise.tcl, tcl/liberty.tcl | the views files' reader and walk, the characteriser and the Liberty writer |
+| tcl/datasheet.tcl | the datasheet writer; `tclsh tcl/datasheet.tcl CELL` characterises a cell and writes build/datasheets/CELL.md |
+| scripts/layout_picture.py | the datasheets' layout picture, drawn with KLayout's Python module |
+| benches/disturb/ | the held-input disturbance; reports/disturbance.md is its last run, and build/disturb/disturbance.dict its figures for the datasheets |
 | benches/gdiswing.sp | the swing bench of mu_gdimux2_1, run by signoff for the locked rows gdimux_vol_* and gdimux_voh_* |
 | tests/faults/ | the planted faults of the [[fault]] entries in signoff/mutrim.toml, patches whose first lines say they are deliberate test bugs |
 | doc/design_review.rst | the project's review table |
@@ -556,3 +564,147 @@ the delays from half supply to half supply were equal to every printed digit:
 Each run with the kit's whole section takes 9 to 11 s, against 0.3 to 0.6 s for a whole session
 of two corners, so the test takes about 13 s on 2 processors. The same test fails a run-time copy
 with a misspelt parameter name, with a garbled value, or without its temperature line.
+
+## Datasheets
+
+`make datasheet CELL=mu_exor2_1` characterises one cell at the five locked corners, with its
+nearest kit cell beside it, and writes its one-page datasheet to build/datasheets/CELL.md with
+the layout picture CELL.png beside it ("Mutrim architecture", section 5). `make datasheets`
+writes all five. Each page reads the disturbance figures of `make disturb`, so run that first:
+a page fails when those figures come from another netlist than build/extracted/CELL.spice. The
+Liberty files of the same run go to build/liberty. Nothing in build/ is committed, and no CI
+stage writes datasheets yet, because the whole characterisation of the five cells takes about
+16 minutes on 2 processors, most of it mu_cplat_1 (`make datasheets JOBS=2`, run of 2026-12-21
+01:28 UTC at commit af4076c7ad33).
+
+| section | what it holds |
+|---|---|
+| title | the cell, its one-line function (`summary` in cells/CELL.views), and the run that made the page: its UTC time, its commit and the extracted netlist |
+| function | the distinct transitions of the model's walk: the inputs before, the edge, the outputs after, with a - where either level gives the same outputs or the cell never has the other level there, and a column for each state variable where the inputs alone do not tell the outputs (mu_cplat_1's U and L) |
+| pins | each port's direction, its rise and fall capacitance at tt_025C_1v80 in fF, and each output's function |
+| layout | CELL.png, drawn by scripts/layout_picture.py from build/extracted/CELL.gds, which `signoff extract` writes: diff, poly, li1, mcon, met1 and nwell in the kit's colours (sky130A.lyp) and the pin labels, 800 px wide |
+| figures | for each corner, the slowest arc and its delay at the datasheet point (50 ps edges into 5 fF, 2 fF for mu_gdimux2_1), the energy that every source delivers over the walk, input drivers included, and the mean leakage, each beside the kit cell's, then both areas from the LEFs |
+| held-input disturbance | each input's worst excursion from its rail at tt_025C_1v80 and ss_100C_1v60, with the edge that caused it |
+
+At tt_025C_1v80 that run gives, beside each kit cell:
+
+| cell | slowest arc | delay (ps) | kit delay (ps) | energy over the walk (fJ) | kit energy (fJ) | area (um^2) | kit area (um^2) |
+|---|---|---|---|---|---|---|---|
+| mu_c2_1 | A falls, Y falls | 315.3 | 263.1 | 240.22 | 116.93 | 17.52 | 10.01 |
+| mu_c2b_1 | B falls, Y rises | 321.5 | 263.1 | 247.87 | 109.03 | 17.52 | 10.01 |
+| mu_exor2_1 | A falls, Y falls | 292.1 | 153.3 | 176.54 | 145.44 | 10.01 | 8.76 |
+| mu_cplat_1 | C falls, Q falls | 448.5 | 259.8 | 1758.77 | 197.78 | 47.55 | 15.01 |
+| mu_gdimux2_1 | A falls, Y falls | 238.1 | 221.4 | 37.15 | 168.87 | 3.75 | 11.26 |
+
+The kit column comes from the kit cell that the views file names, simulated in the same run on
+the kit's SPICE netlist with the kit's whole section of each corner and mismatch off, at the
+same datasheet point. A table on the page shows which bench signal each kit pin takes, and the
+page says where the kit cell's bench differs from the cell's:
+
+| cell | kit cell | how it runs |
+|---|---|---|
+| mu_c2_1 | sky130_fd_sc_hd__maj3_1 | C and X share Y, so the majority gate holds like a C-element; the same walk |
+| mu_c2b_1 | sky130_fd_sc_hd__maj3_1 | as for mu_c2_1, and B comes from an ideal source that inverts the bench's B. That source's energy is not counted, so the kit's energy leaves out the inverter a real bubble needs |
+| mu_exor2_1 | sky130_fd_sc_hd__xor2_1 | the same walk |
+| mu_cplat_1 | sky130_fd_sc_hd__dlxtp_1 | a transparent latch with a function of its own, on the walk of benches/kit/sky130_fd_sc_hd__dlxtp_1.views: its energy and leakage cover other events and states |
+| mu_gdimux2_1 | sky130_fd_sc_hd__mux2_1 | the same walk, load and thresholds as the gdi library's |
+
+The kit column is simulated, not read from the kit's Liberty, and the two differ in leakage: at
+ss_100C_1v60 the kit's Liberty gives sky130_fd_sc_hd__inv_1 4.03 nW, where its models in ngspice
+draw 4.4 pA from VPWR at 1.6 V with A = 0 (7 pW). Two weaknesses of the characteriser reach the
+leakage column. Its operating points run at ngspice's default gmin of 1e-12 S, which at
+tt_025C_1v80 can exceed a small cell's own leakage (pending row known:leakage_gmin). They set
+only the outputs, so a latch that the outputs do not show can settle at its metastable point:
+mu_cplat_1 and dlxtp_1 then show hundreds of nW to tens of uW at some corners (pending row
+known:leakage_state). Each page says so where it applies.
+
+tests/datasheet.test writes a page from a hand-made result (tests/cases/datasheet) and compares
+it with the expected page. It fails a missing corner or figure, a garbled leakage, a missing or
+unreadable GDS, disturbance figures that are missing or come from another netlist, and a
+datasheet delay 0.011 ps from the timing tables' greatest. It checks the slowest arc, the mean
+leakage and the worse held level in both orders, and each cell's function table against every
+transition of its walk.
+
+### Energy hand check
+
+tests/energy.test holds the characteriser's energy from every source to a hand calculation
+(R1-4 of "Design review of the Mutrim plan"). The figures below are from its run of 2026-12-21
+01:49 UTC at commit af4076c7ad33. It characterises mu_gdimux2_1 at tt_025C_1v80 and
+takes the event where S falls with A = 1 and B = 0, so that Y rises from B's 0 V to A's level
+through MPA and all its charge comes from A's driver. A tiny session deck of the test's own reads
+Y before and after the edge, 0.000 V and 1.800 V, so ΔV = 1.800 V. C is the sum below, with each
+junction taken over the swing from the kit's tt model cards (the test cites each file and line):
+
+| term | fF |
+|---|---|
+| load | 2.0000 |
+| wiring, the 7 C lines on Y of build/extracted/mu_gdimux2_1.spice | 0.3042 |
+| MNB drain junction: area, sidewall, gate edge | 0.1280, 0.0382, 0.0627 |
+| MNB overlap, cgdo·W | 0.1029 |
+| MPA drain junction: area, sidewall, gate edge | 0.0737, 0.0833, 0.0673 |
+| MPA overlap, cgdo·W | 0.0220 |
+| C | 2.8822 |
+
+C·V·ΔV is 9.338 fJ, and A's driver delivers 10.952 fJ, 1.17 times as much, inside the test's
+25 %. The rest is mostly what the hand figure leaves out: MPA's channel charge, which also comes
+from A (about 0.5 fF of gate over 1.3 V of overdrive), and S's own edge coupling into Y through
+the overlaps and the S to Y wiring. On the opposite edge, S rising with A = 1 and B = 0, Y falls
+to B through MNB and A's driver delivers -0.763 fJ, -0.08 times C·V·ΔV, so the same comparison
+fails there, as it must. Twice and half the hand figure fail too.
+
+## Held-input disturbance
+
+A diffusion input drives a source or drain inside its cell, so its edge reaches the cell's other
+inputs, and the gate that holds them must absorb it (R5-2 of "Design review of the Mutrim
+plan"). `make disturb`, the CI stage disturb, runs `tclsh benches/disturb/run.tcl` on the
+extracted netlists at tt_025C_1v80 and ss_100C_1v60, one deck a cell and corner with the kit's
+whole section. Every input is driven by the kit's sky130_fd_sc_hd__inv_1, whose own input ramps
+over 83.3 ps (50 ps from 20 to 80 %), each output carries 5 fF (2 fF on mu_gdimux2_1's Y), and
+the inputs walk the cell's model, one edge every 6 ns. For each input held at each level, the
+bench gives the farthest the pin moves from its rail during any event, and that event. Each
+output must sit at its model's level at the end of every event, so a walk that goes wrong fails
+the run. No limit applies to the excursions: the bench reports them, and the datasheets show
+them. The runner writes reports/disturbance.md and build/disturb/disturbance.dict, the figures
+that the datasheets read.
+
+The run of 2026-12-21 01:28 UTC at commit af4076c7ad33 (reports/disturbance.md) took 74 s, 2
+runs at once. The worst excursion of each input over both its levels:
+
+| cell | held pin | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| mu_c2_1 | A | 5.4 mV, held at 1, B rises | 4.0 mV, held at 1, B rises |
+| mu_c2_1 | B | 46.2 mV, held at 1, A rises | 33.3 mV, held at 1, A rises |
+| mu_c2b_1 | A | 6.1 mV, held at 0, B rises | 5.2 mV, held at 0, B rises |
+| mu_c2b_1 | B | 20.0 mV, held at 1, A falls | 15.1 mV, held at 0, A rises |
+| mu_cplat_1 | C | 75.6 mV, held at 1, D falls | 60.1 mV, held at 1, D falls |
+| mu_cplat_1 | D | 294.0 mV, held at 1, C rises | 206.4 mV, held at 1, C rises |
+| mu_cplat_1 | P | 34.5 mV, held at 1, C rises | 24.0 mV, held at 1, C rises |
+| mu_exor2_1 | A | 155.1 mV, held at 0, B rises | 133.4 mV, held at 0, B rises |
+| mu_exor2_1 | B | 149.1 mV, held at 1, A rises | 135.9 mV, held at 1, A rises |
+| mu_gdimux2_1 | A | 224.1 mV, held at 1, S falls | 189.5 mV, held at 1, S falls |
+| mu_gdimux2_1 | B | 179.6 mV, held at 0, S rises | 152.6 mV, held at 0, S rises |
+| mu_gdimux2_1 | S | 79.3 mV, held at 1, B falls | 72.2 mV, held at 1, B falls |
+
+The report gives each excursion's side of the rail and the other inputs and state at the edge.
+The diffusion inputs move most: mu_cplat_1's D, which feeds both latches' transmission gates,
+mu_gdimux2_1's A and B, and mu_exor2_1's A and B. The C-elements' inputs reach only gates and
+move less than 50 mV.
+
+The design review measured 95 to 300 mV on mu_exor2_1's held B. The bench gives 133.4 mV above
+0 V with B held at 0 and 149.1 mV below the supply with B held at 1, both when A rises, at
+tt_025C_1v80.
+
+| option | default | effect |
+|---|---|---|
+| -cells LIST | every cell of cells/ | runs the named cells, comma-separated |
+| -corners LIST | tt_025C_1v80,ss_100C_1v60 | runs the named locked corners |
+| -extracted DIR | build/extracted | reads CELL.spice from DIR, with no age check |
+| -report PATH, -figures PATH, -runs DIR | reports/disturbance.md, build/disturb/disturbance.dict, build/disturb | where the report, the figures and the run folders go |
+| -jobs N | one per processor | runs N ngspice runs at once |
+
+tests/disturb.test judges a recorded log of mu_exor2_1: an output 1 mV past 10 % of the supply
+from its rail fails, and so do a missing or garbled figure, an Error line and a failed exit. The
+worst excursion is the greatest in either order. A second deck written apart from the bench,
+two copies of mu_exor2_1 with B held at 0 V and at the supply while A rises and falls, gives the
+bench's worst figures of B within 2 mV and from the same edge, with the other edge's excursion
+smaller by more than 2 mV.
