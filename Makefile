@@ -4,9 +4,10 @@
 #   make layout CELL=mu_exor2_1   build/cells, build/mag and build/lef for one cell, checked in the DRC frame
 #   make build                    every cell of cells/*.mag into build/ only
 #   make extract                  after make build: build/extracted, the netlists the benches run on
-#   make views CELL=mu_exor2_1    after make layout and make extract: build/views/CELL, by bin/mutrim views
+#   make disturb                  after make extract: the held-input disturbance, reports/disturbance.md
+#   make views CELL=mu_exor2_1    after make extract and make disturb: build/views/CELL, by bin/mutrim views
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
-#   make lib                      build, extract and views-all, then the views copied to lib/
+#   make lib                      build, extract, disturb and views-all, then the views copied to lib/
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
@@ -32,7 +33,7 @@ BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 GDI_CELLS := mu_gdimux2_1
 ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
 
-.PHONY: setup layout build views views-all lib extract test signoff ci FORCE
+.PHONY: setup layout build views views-all lib extract disturb test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -122,13 +123,15 @@ lib: setup
 	@if [ -z "$(CELLS)" ]; then echo "make lib: cells/ holds no .mag" >&2; exit 1; fi
 	@$(MAKE) build
 	@$(MAKE) extract
+	@$(MAKE) disturb
 	@$(MAKE) views-all
-	@mkdir -p lib/lef lib/cdl lib/verilog
+	@mkdir -p lib/lef lib/cdl lib/verilog doc/datasheets
 	@for cell in $(CELLS); do \
 	    cp build/lef/$$cell.lef lib/lef/$$cell.lef; \
 	    cp build/views/$$cell/$$cell.cdl lib/cdl/$$cell.cdl; \
 	    cp build/views/$$cell/$$cell.v lib/verilog/$$cell.v; \
-	    echo "lib $$cell: wrote lib/lef/$$cell.lef, lib/cdl/$$cell.cdl and lib/verilog/$$cell.v"; \
+	    cp build/views/$$cell/$$cell.md doc/datasheets/$$cell.md; \
+	    echo "lib $$cell: wrote lib/lef/$$cell.lef, lib/cdl/$$cell.cdl, lib/verilog/$$cell.v and doc/datasheets/$$cell.md"; \
 	done
 	@for path in build/lib/*.lib; do cp $$path lib/; echo "lib: wrote lib/$$(basename $$path)"; done
 	@echo "lib: $(words $(CELLS)) cells: $(CELLS)"
@@ -141,6 +144,14 @@ FORCE:
 # schematic's ports. The cell bench and the long-hold check run on these.
 extract:
 	signoff extract signoff/mutrim.toml
+
+# Measure the held-input disturbance
+#
+# Every input of every cell, driven by the kit's inv_1 and held while another
+# switches, at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists. The
+# datasheets read the figures it writes to build/disturb.
+disturb:
+	tclsh benches/disturb/run.tcl $(BENCH_JOBS)
 
 # Run the project's own tests
 test:
@@ -186,6 +197,9 @@ ci:
 	    done; \
 	    if [ -f "$(MAGIC_RC)" ]; then echo "kit sky130A: $(MAGIC_RC)"; \
 	    else echo "kit sky130A: missing, no $(MAGIC_RC) (is PDK_ROOT set?)" >&2; missing=1; fi; \
+	    if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c 'import klayout.lay' 2>/dev/null; then \
+	        echo "python with klayout: $$PYTHON_EXE"; \
+	    else echo "python with klayout: missing, PYTHON_EXE does not name a Python with the klayout module" >&2; missing=1; fi; \
 	    return $$missing; \
 	}; \
 	pending() { echo "Open items (signoff/pending)"; cat signoff/pending; }; \
@@ -193,6 +207,7 @@ ci:
 	stage tools tools; \
 	stage build $(MAKE) build; \
 	stage extract $(MAKE) extract; \
+	stage disturb tclsh benches/disturb/run.tcl $(BENCH_JOBS); \
 	stage views $(MAKE) views-all JOBS=$(or $(JOBS),$(shell nproc)); \
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \

@@ -10,7 +10,7 @@
 # "mutrim COMMAND"). bin/mutrim fails unless it finds the ok line.
 
 set script_folder [file dirname [file normalize [info script]]]
-foreach package {cell spice model session liberty liberty_writer characterise lef cdl verilog views} {
+foreach package {cell spice model session liberty liberty_writer datasheet characterise lef cdl verilog views} {
     source [file join $script_folder $package.tcl]
 }
 

@@ -161,7 +161,9 @@ proc mutrim::views::run {cell args} {
     # Characterise at each corner
     set runs build/runs/views-$cell
     say $cell "characterising at [llength $corners] [expr {[llength $corners] == 1 ? "corner" : "corners"}] in $runs"
+    set run [mutrim::datasheet::stamp]
     set result [mutrim::characterise::run $cell $corners $folder $runs $jobs]
+    dict set result run $run
 
     # Check each corner's Liberty
     set libs [dict create]
@@ -186,7 +188,11 @@ proc mutrim::views::run {cell args} {
     set verilog $folder/$cell.v
     set paths [mutrim::verilog::write $cell cells/$cell.v [dict get $libs $verilog_corner] $verilog]
     say $cell "wrote $verilog, $paths specify paths from [dict get $libs $verilog_corner]"
-    return [dict create cdl $cdl lef $lef verilog $verilog libs $libs]
+
+    # Write the datasheet
+    set sheet [mutrim::datasheet::write $folder/$cell.md $cell [mutrim::model::read cells/$cell.views] $result]
+    say $cell "wrote $sheet and its layout picture $folder/$cell.png"
+    return [dict create cdl $cdl lef $lef verilog $verilog libs $libs datasheet $sheet]
 }
 
 # Split a single-cell library

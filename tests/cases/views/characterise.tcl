@@ -6,7 +6,7 @@
 # RUN_FOLDER/arguments. The pins come from cells/CELL.v: a pin group for each input, and
 # for each output one timing group a input, whose tables are those below with 0.001 ns
 # added for each input before it. A test may list corners in skip, whose Liberty it then
-# leaves out.
+# leaves out. It also stands in for the datasheet writer, below.
 
 namespace eval mutrim::characterise {
     variable skip {}
@@ -83,4 +83,17 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
         dict set libs $name $path
     }
     return [dict create libs $libs figures {}]
+}
+
+# Stand in for the datasheet writer
+#
+# The stand-in's figures hold no corners, kit cell or energies, so the views tests replace
+# the datasheet writer too: it writes a page that names the cell and the run, which
+# tcl/mutrim.tcl loads before this file.
+namespace eval mutrim::datasheet {}
+proc mutrim::datasheet::write {path cell model result} {
+    set channel [open $path w]
+    puts $channel "# $cell (stand-in datasheet of the views tests, run [dict get $result run time])"
+    close $channel
+    return $path
 }
