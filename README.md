@@ -297,7 +297,7 @@ Weaknesses of the checks themselves:
 | reports/redraw_arcs.md | the arcs before and after the standard-Vt redraw |
 | cells/CELL.views | the cell's function as a small state machine, its one-line summary and its nearest kit cell, which the characteriser walks |
 | tcl/model.tcl, tcl/characterise.tcl, tcl/liberty.tcl | the views files' reader and walk, the characteriser and the Liberty writer |
-| tcl/datasheet.tcl | the datasheet writer; `tclsh tcl/datasheet.tcl CELL` characterises a cell and writes build/datasheets/CELL.md |
+| tcl/datasheet.tcl | the datasheet writer, which mutrim views runs last |
 | scripts/layout_picture.py | the datasheets' layout picture, drawn with KLayout's Python module |
 | benches/disturb/ | the held-input disturbance; reports/disturbance.md is its last run, and build/disturb/disturbance.dict its figures for the datasheets |
 | benches/gdiswing.sp | the swing bench of mu_gdimux2_1, run by signoff for the locked rows gdimux_vol_* and gdimux_voh_* |
@@ -747,15 +747,12 @@ with a misspelt parameter name, with a garbled value, or without its temperature
 
 ## Datasheets
 
-`make datasheet CELL=mu_exor2_1` characterises one cell at the five locked corners, with its
-nearest kit cell beside it, and writes its one-page datasheet to build/datasheets/CELL.md with
-the layout picture CELL.png beside it ("Mutrim architecture", section 5). `make datasheets`
-writes all five. Each page reads the disturbance figures of `make disturb`, so run that first:
-a page fails when those figures come from another netlist than build/extracted/CELL.spice. The
-Liberty files of the same run go to build/liberty. Nothing in build/ is committed, and no CI
-stage writes datasheets yet, because the whole characterisation of the five cells takes about
-16 minutes on 2 processors, most of it mu_cplat_1 (`make datasheets JOBS=2`, run of 2026-12-21
-01:28 UTC at commit af4076c7ad33).
+`mutrim views CELL` ends by writing the cell's one-page datasheet, build/views/CELL/CELL.md,
+from the same characterisation run as its Liberty, with the layout picture CELL.png beside it
+("Mutrim architecture", section 5). `make lib` copies the pages to doc/datasheets/, where they
+are committed; the pictures stay in build/. Each page reads the disturbance figures of
+`make disturb`, so that runs first, in CI as in `make lib`: a page fails when those figures come
+from another netlist than build/extracted/CELL.spice.
 
 | section | what it holds |
 |---|---|
@@ -766,7 +763,8 @@ stage writes datasheets yet, because the whole characterisation of the five cell
 | figures | for each corner, the slowest arc and its delay at the datasheet point (50 ps edges into 5 fF, 2 fF for mu_gdimux2_1), the energy that every source delivers over the walk, input drivers included, and the mean leakage, each beside the kit cell's, then both areas from the LEFs |
 | held-input disturbance | each input's worst excursion from its rail at tt_025C_1v80 and ss_100C_1v60, with the edge that caused it |
 
-At tt_025C_1v80 that run gives, beside each kit cell:
+At tt_025C_1v80 the datasheets of the views run of 2026-12-21 01:16 UTC give, beside each kit
+cell:
 
 | cell | slowest arc | delay (ps) | kit delay (ps) | energy over the walk (fJ) | kit energy (fJ) | area (um^2) | kit area (um^2) |
 |---|---|---|---|---|---|---|---|
@@ -791,12 +789,11 @@ page says where the kit cell's bench differs from the cell's:
 
 The kit column is simulated, not read from the kit's Liberty, and the two differ in leakage: at
 ss_100C_1v60 the kit's Liberty gives sky130_fd_sc_hd__inv_1 4.03 nW, where its models in ngspice
-draw 4.4 pA from VPWR at 1.6 V with A = 0 (7 pW). Two weaknesses of the characteriser reach the
-leakage column. Its operating points run at ngspice's default gmin of 1e-12 S, which at
-tt_025C_1v80 can exceed a small cell's own leakage (pending row known:leakage_gmin). They set
-only the outputs, so a latch that the outputs do not show can settle at its metastable point:
-mu_cplat_1 and dlxtp_1 then show hundreds of nW to tens of uW at some corners (pending row
-known:leakage_state). Each page says so where it applies.
+draw 4.4 pA from VPWR at 1.6 V with A = 0 (7 pW). Leakage operating points run at ngspice's
+default gmin of 1e-12 S, as signoff's arcs check compares them, which at tt_025C_1v80 can exceed
+a small cell's own leakage (pending row known:leakage_gmin). mu_cplat_1's storage nodes U and L
+are node-set at each operating point, but a kit cell's are not, so a kit latch can settle at its
+metastable point (pending row known:leakage_state).
 
 tests/datasheet.test writes a page from a hand-made result (tests/cases/datasheet) and compares
 it with the expected page. It fails a missing corner or figure, a garbled leakage, a missing or

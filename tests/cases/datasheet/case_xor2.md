@@ -45,11 +45,12 @@ the swing, the greatest over the other inputs' states.
 
 ## Layout
 
-![case_xor2 layout](case_xor2.png)
+![case_xor2 layout](../../build/views/case_xor2/case_xor2.png)
 
 The picture shows build/extracted/case_xor2.gds of 2026-12-21 00:00 UTC, which `signoff extract`
-writes, with diff, poly, li1, mcon, met1 and nwell in the kit's colours and the pin labels. The
-build draws it beside this page.
+writes, with diff, poly, li1, mcon, met1 and nwell in the kit's colours and the pin labels.
+mutrim views draws it as build/views/case_xor2/case_xor2.png, which is not committed, so the
+link shows it from doc/datasheets once you have run make lib.
 
 ## Figures
 
