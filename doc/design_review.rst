@@ -393,13 +393,17 @@ neighbours. The figures in the failing cases are the review's.
      - medium
      - Pin capacitance of a diffusion input from its worst-state charge, hidden power on input
        pins and the held-input disturbance in the datasheet (section 5).
-     - The views issue. The held-input disturbance bench, CI stage disturb, drives every input
+     - ``mutrim views``: each input's rise and fall capacitance is the greatest charge over
+       swing of its edges on the walk, which meets every state of the other inputs, and the
+       Liberty's input internal_power holds the energy of edges that move no output; signoff's
+       arcs check finds both within its bound at all five corners (signoff run of 2026-12-21
+       01:28 UTC). At tt_025C_1v80 mu_exor2_1's A is 3.49 to 7.53 fF in signoff's own runs, and
+       its Liberty gives 7.51 fF. The held-input disturbance bench, CI stage disturb, drives every input
        through the kit's inv_1 on the extracted netlists: mu_exor2_1's held B moves 133.4 mV
        held at 0 V and 149.1 mV held at the supply, both when A rises, at tt_025C_1v80 (report
        reports/disturbance.md). tests/disturb.test holds the bench to a second deck within 2 mV.
        The datasheets show each pin's worst excursion.
-     - open (partly covered): the disturbance is measured and shown. Pin capacitance and hidden
-       power wait for the views issue's tests (pending row review:R5-2).
+     - covered
    * - R5-3
      - A copy of mu_c2_1 without XMPNY leaves ND floating in the hold A = 1, B = 0 and passed
        every figure of the schematic bench, because each hold was sampled once, 3 ns after its
