@@ -22,7 +22,7 @@ that imports KLayout's `klayout` module, which draws the datasheets' layout pict
 
 | command | what it does |
 |---|---|
-| `make lib` | the main job: builds and extracts every cell in cells/, writes its views with `mutrim views` and copies them to lib/ |
+| `make lib` | the main job: builds and extracts every cell in cells/, measures the held-input disturbance, writes each cell's views and datasheet with `mutrim views` and copies them to lib/ and doc/datasheets/ |
 | `make ci` | the tests: every stage below, each timed, ending with a whole signoff run |
 
 Both start with `make setup`, which installs the Debian package `tcl` when tclsh is missing and
@@ -35,10 +35,11 @@ installs `make` when it is missing and then runs `make ci`. `make ci` runs these
 | tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, the kit's Magic rc file and `$PYTHON_EXE` with the `klayout` module are there |
 | build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
 | extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
+| disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, which the datasheets read |
+| views | `make views-all`: `mutrim views` for every cell, two at a time on two processors, and the merged Liberty in build/lib, which signoff's liberty, arcs and rebuilt checks read |
 | test | `make test`: the project's own tcltest cases |
 | bench | `tclsh benches/cells/run.tcl`: the cell bench at the five locked corners, on the extracted netlists and the schematics |
 | hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
-| disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists |
 | signoff | `signoff run signoff/mutrim.toml`, whole |
 | pending | prints signoff/pending |
 
@@ -271,6 +272,10 @@ Weaknesses of the checks themselves:
 | DRC frame | KLayout runs with no time-out, so a hung KLayout hangs the build |
 | benches | ngspice runs have no step or time limit, so a hung run hangs the bench (pending row plan:test:ngspice_crash) |
 | benches | an extracted netlist counts as stale only against build/mag/CELL.mag, so an edited cells/CELL.mag that is not built yet goes unseen |
+| characterisation | mu_cplat_1's session takes about 10 minutes on one processor and sets the views stage's length (pending row known:views_time) |
+| characterisation | mu_cplat_1's Q moves only together with Cd when C moves it, so its internal energy from C counts Cd's share too (pending row known:cplat_energy) |
+| characterisation | leakage operating points run at ngspice's default gmin, as signoff compares them, which overstates a leakage of a few pA (pending row known:leakage_gmin); a kit cell's storage nodes are not node-set (pending row known:leakage_state) |
+| characterisation | the tables are 5 by 5 and the setup and hold tables one point each, at a 50 ps edge into 5 fF; signoff's arcs check holds one grid point and each sharp bend, not every point |
 
 ## Sources and the build
 

@@ -24,14 +24,14 @@ deck a cell and corner, with the kit's whole section of the corner.
 
 | item | value |
 |---|---|
-| date | 2026-12-21 01:28 UTC |
+| date | 2026-12-21 02:09 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
 | command | `tclsh benches/disturb/run.tcl -jobs 2` |
-| commit | af4076c7ad33 |
-| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 00:38 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 00:38 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 00:38 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 00:38 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 00:38 UTC |
+| commit | 1420d6c6d640 |
+| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 00:43 UTC |
 | corners | tt_025C_1v80, ss_100C_1v60 |
 | runs | 10, 2 at once, each in build/disturb/CELL/CORNER |
-| wall time | 74 s, the longest run 36.6 s |
+| wall time | 90 s, the longest run 39.8 s |
 | result | Every run passes its checks. |
 
 You repeat the whole run with the command above. Each run folder holds its deck, its netlist
