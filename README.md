@@ -768,16 +768,16 @@ from another netlist than build/extracted/CELL.spice.
 | figures | for each corner, the slowest arc and its delay at the datasheet point (50 ps edges into 5 fF, 2 fF for mu_gdimux2_1), the energy that every source delivers over the walk, input drivers included, and the mean leakage, each beside the kit cell's, then both areas from the LEFs |
 | held-input disturbance | each input's worst excursion from its rail at tt_025C_1v80 and ss_100C_1v60, with the edge that caused it |
 
-At tt_025C_1v80 the datasheets of the views run of 2026-12-21 01:16 UTC give, beside each kit
-cell:
+At tt_025C_1v80 the datasheets in doc/datasheets/, from the views run of 2026-12-21 02:09 UTC,
+give, beside each kit cell:
 
 | cell | slowest arc | delay (ps) | kit delay (ps) | energy over the walk (fJ) | kit energy (fJ) | area (um^2) | kit area (um^2) |
 |---|---|---|---|---|---|---|---|
-| mu_c2_1 | A falls, Y falls | 315.3 | 263.1 | 240.22 | 116.93 | 17.52 | 10.01 |
-| mu_c2b_1 | B falls, Y rises | 321.5 | 263.1 | 247.87 | 109.03 | 17.52 | 10.01 |
-| mu_exor2_1 | A falls, Y falls | 292.1 | 153.3 | 176.54 | 145.44 | 10.01 | 8.76 |
-| mu_cplat_1 | C falls, Q falls | 448.5 | 259.8 | 1758.77 | 197.78 | 47.55 | 15.01 |
-| mu_gdimux2_1 | A falls, Y falls | 238.1 | 221.4 | 37.15 | 168.87 | 3.75 | 11.26 |
+| mu_c2_1 | A falls, Y falls | 315.3 | 262.9 | 239.83 | 116.64 | 17.52 | 10.01 |
+| mu_c2b_1 | B falls, Y rises | 321.6 | 262.9 | 247.52 | 108.68 | 17.52 | 10.01 |
+| mu_exor2_1 | A falls, Y falls | 291.7 | 153.2 | 176.21 | 145.01 | 10.01 | 8.76 |
+| mu_cplat_1 | C falls, Q falls | 448.1 | 260.0 | 1755.61 | 197.22 | 47.55 | 15.01 |
+| mu_gdimux2_1 | S falls, Y falls | 235.5 | 222.2 | 33.93 | 148.34 | 3.75 | 11.26 |
 
 The kit column comes from the kit cell that the views file names, simulated in the same run on
 the kit's SPICE netlist with the kit's whole section of each corner and mismatch off, at the
