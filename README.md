@@ -539,6 +539,20 @@ datasheet points only. Its decks go to build/runs/views-CELL/kit-CORNER:
 | mu_cplat_1 | sky130_fd_sc_hd__dlxtp_1 | a walk of its own model, benches/kit/sky130_fd_sc_hd__dlxtp_1.views, because its function differs |
 | mu_gdimux2_1 | sky130_fd_sc_hd__mux2_1 | the cell's own transitions and load |
 
+In the views run of 2026-12-21 02:09 UTC (`make views-all JOBS=2` on two processors, 692 s in
+all) the sessions took:
+
+| cell | session (s) | kit decks, one a corner (s each) |
+|---|---|---|
+| mu_c2_1, mu_c2b_1 | 80 and 90 | 8 to 13 |
+| mu_exor2_1 | 24 | 8 to 13 |
+| mu_gdimux2_1 | 27 | 8 to 13 |
+| mu_cplat_1 | 633, with its 40 setup and hold bisections | 8 to 13 |
+
+signoff's run of 2026-12-21 02:22 UTC on those views passes logic (71 of 71 items), liberty (150
+of 150), arcs (948 of 948: every delay and slew table at its grid point and sharp bends,
+capacitance, energy, leakage, setup and hold) and rebuilt (25 of 25) at all five corners.
+
 ### Merged Liberty
 
 `make views-all` runs `mutrim views` for every cell, JOBS=N cells side by side, and then
