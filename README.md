@@ -485,7 +485,9 @@ mu_gdimux2_1's output level depends on what came before, so its transitions are 
 an operating point (`bench edges`), as signoff's arcs check times them. The other cells restore
 their outputs to the rails, so the walk's history does not change their figures.
 
-Each corner runs one transient a table point. The grid is the same for every corner:
+Each corner runs one transient a table point. The corner changes by `alterparam` and `reset`;
+the point changes by `alter` of the input sources' waveforms and of the load capacitors, which
+needs no `reset`, so a point costs only its transient. The grid is the same for every corner:
 
 | index | row library (mutrim__CORNER) | gdi library (mutrim_gdi__CORNER) |
 |---|---|---|
