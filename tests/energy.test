@@ -23,7 +23,7 @@
 # levels only at its reference point (0.5 fF), so its own figures cannot give ΔV at 2 fF.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-foreach file {spice model characterise liberty session} {
+foreach file {spice model characterise liberty liberty_writer session} {
     source [file join $project_root tcl $file.tcl]
 }
 
