@@ -96,9 +96,12 @@ Table 1: the plan review
        swing (sections 1 and 7).
      - The swing bench (benches/gdiswing.sp), judged by the spec rows gdimux_vol_* and
        gdimux_voh_*, with its tests on stand-ins; signoff's logic check with the cell's levels at
-       all five corners. The cell's own Liberty library comes with the views issue.
-     - open (partly covered): the ten rows pass at their corners on the extracted netlist, by
-       12 to 26 mV, in the signoff run of 2026-12-20 23:01 UTC. The Liberty library is not built.
+       all five corners. The cell's own Liberty library, lib/mutrim_gdi__CORNER.lib, whose slew
+       thresholds lie 30 % of the locked swing inside it at each corner, and whose logic check
+       steps 6 ns as the rows do.
+     - covered: the ten rows pass at their corners on the extracted netlist, by 12 to 26 mV, and
+       the gdi library passes signoff's liberty and arcs checks at all five corners, in the
+       signoff run of 2026-12-21 02:22 UTC.
    * - R1-3
      - The kit's dlxtp_1, measured beside mu_cplat_1, holds a special_nfet_01v8 at W = 0.36 um
        that the light deck cannot load, so every candidate fails.
@@ -185,7 +188,7 @@ Table 1: the plan review
      - medium
      - ``make corners`` writes into build/corners and ends with its own configuration. CI keeps
        the five locked corners (section 7).
-     - The views issue: a ``make corners`` run at its review.
+     - A later issue: a ``make corners`` run at its review (pending row plan:corners).
      - open
    * - R3-4
      - A mu_cplat_1 candidate takes 100 to 130 s, 160 transients of a 26-device latch, so 400

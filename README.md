@@ -287,11 +287,15 @@ Weaknesses of the checks themselves:
 | sizes/CELL.sizes | chosen widths, `DEVICE WIDTH_UM` a line (none yet) |
 | build/cells/CELL.spice | the schematic with the widths substituted, by tcl/schematic.tcl |
 | bin/mutrim | the Mutrim command: starts Magic in batch mode with tcl/mutrim.tcl, which runs `mutrim views` (tcl/views.tcl, with tcl/cdl.tcl, tcl/lef.tcl, tcl/liberty.tcl and tcl/verilog.tcl) |
+| cells/CELL.views | the cell's model for characterisation: its function as a state machine, its Liberty function groups, its leakage pins, its nearest kit cell and, for mu_cplat_1, its setup and hold constraints and storage nodes |
+| tcl/model.tcl, tcl/characterise.tcl, tcl/liberty_writer.tcl | the model reader and its walk, the characteriser's session and kit decks, and the Liberty writer |
+| benches/kit/ | models of kit cells whose function differs from the cell they stand beside (dlxtp_1) |
+| doc/datasheets/CELL.md | committed datasheets, copies that `make lib` makes of build/views/CELL/CELL.md |
 | build/mag/CELL.mag, build/lef/CELL.lef | the layout as built and its LEF, by tcl/layout.tcl inside Magic |
 | build/views/CELL/ | the views that `mutrim views` writes |
 | build/lib/ | the merged Liberty a corner, by tcl/merge.tcl |
 | lib/lef/CELL.lef | committed LEF, a copy of build/lef made by `make lib` |
-| lib/cdl/CELL.cdl, lib/verilog/CELL.v, lib/mutrim__CORNER.lib, lib/mutrim_gdi__CORNER.lib | committed views, copies that `make lib` makes of build/views and build/lib (none yet: the characteriser is not in the tree) |
+| lib/cdl/CELL.cdl, lib/verilog/CELL.v, lib/mutrim__CORNER.lib, lib/mutrim_gdi__CORNER.lib | committed views, copies that `make lib` makes of build/views and build/lib |
 | build/extracted/CELL.spice | the netlist that `make extract` extracts from build/mag/CELL.mag; the benches run on it |
 | build/frame/CELL/ | the DRC frame of the last build: its GDS, errors and KLayout report |
 | tcl/spice.tcl | the ngspice job runner, log reader and judge that the benches share. A run's ngspice.log holds ngspice's standard output, then its standard error, because a note on standard error, such as gmin stepping, split a figure line of the output when both shared the pipe |
