@@ -239,38 +239,31 @@ proc mutrim::liberty::arguments {path tokens index_name name line} {
     }
 }
 
-# List the groups of a type
-proc mutrim::liberty::groups {items type} {
+# List the items of a kind and name
+# kind is group, attr or complex. Returns the items, so that the caller can name their lines.
+proc mutrim::liberty::items {items kind name} {
     set found {}
     foreach item $items {
-        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type} {
+        if {[lindex $item 0] eq $kind && [lindex $item 1] eq $name} {
             lappend found $item
         }
     }
     return $found
 }
 
+# List the groups of a type
+proc mutrim::liberty::groups {items type} {
+    return [items $items group $type]
+}
+
 # List the simple attributes of a name
-# Returns the items, so that the caller can name their lines.
 proc mutrim::liberty::attributes {items name} {
-    set found {}
-    foreach item $items {
-        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} {
-            lappend found $item
-        }
-    }
-    return $found
+    return [items $items attr $name]
 }
 
 # List the complex attributes of a name
 proc mutrim::liberty::complexes {items name} {
-    set found {}
-    foreach item $items {
-        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
-            lappend found $item
-        }
-    }
-    return $found
+    return [items $items complex $name]
 }
 
 # Find a library's cell groups

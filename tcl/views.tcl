@@ -52,27 +52,16 @@ proc mutrim::views::library_cells {} {
 
 # Check an extracted netlist
 #
-# The netlist must hold the cell's subcircuit and at least one MOS device of the kit.
+# The netlist must hold the cell's subcircuit, and mutrim::session::check_netlist must find
+# MOS devices in it that one session can run.
 proc mutrim::views::check_netlist {path cell} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    regsub -all {\n\+} $text " " text
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M" $text]} {
         mutrim::spice::fail "$path has no subcircuit $cell"
     }
-    set devices 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^[xm]} [lindex $words 0]]
-                && [regexp {^sky130_fd_pr__\w*fet_\w+$} [lindex $words 5]]} {
-            incr devices
-        }
-    }
-    if {$devices == 0} {
-        mutrim::spice::fail "$path has no devices: it holds no MOS device line of the kit"
-    }
-    return $devices
+    return [mutrim::session::check_netlist $path]
 }
 
 # Check a cell's inputs

@@ -451,7 +451,7 @@ These inputs stop the command before it writes anything:
 | a cell that the cells line of [library] in signoff/mutrim.toml does not list | `no cell CELL in the library: ...` |
 | no build/mag/CELL.mag or build/cells/CELL.spice | `... is missing: run make layout CELL=CELL first` |
 | no build/extracted/CELL.spice, or one older than build/mag/CELL.mag | `... run make extract first` |
-| an extracted netlist with no MOS device of the kit | `build/extracted/CELL.spice has no devices: ...` |
+| an extracted netlist with no MOS device, or with one that a session cannot run | `build/extracted/CELL.spice has no devices`, or the device named |
 | a corner that is not locked, or one named twice | `no locked corner NAME; the corners are ...` |
 | corners without tt_025C_1v80 | `the corners must include tt_025C_1v80, ...` |
 | an unknown command or option | the usage line |
