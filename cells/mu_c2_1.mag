@@ -176,9 +176,13 @@ rect 563 231 621 277
 rect 578 231 606 363
 rect 578 335 1124 363
 rect 1095 326 1153 372
-rect 993 258 1051 304
-rect 723 260 781 306
-rect 752 267 1022 295
+rect 990 251 1054 306
+rect 720 251 784 306
+<< via1 >>
+rect 726 251 778 303
+rect 996 251 1048 303
+<< metal2 >>
+rect 720 251 1054 303
 << labels >>
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional

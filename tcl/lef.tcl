@@ -1,25 +1,121 @@
 # Mutrim LEF writer
 #
 # Runs inside Magic. Writes the LEF of the cell in the layout window with Magic's lef
-# write, as tcl/layout.tcl and mutrim views both need it, and heads it with a line that
-# names its generator.
+# write, as tcl/layout.tcl and mutrim views both need it, adds the cell's contact cuts to
+# its obstructions and heads it with a line that names its generator.
 
-namespace eval mutrim::lef {}
+namespace eval mutrim::lef {
+    # Magic's drawn contact types and the LEF cut layers that they make
+    # A via1 is drawn 0.055 um larger than its cut on every side (the tech's squares-grid
+    # border), and an mcon is drawn as its cut.
+    variable cuts {viali {mcon 0} via1 {via 0.055}}
+}
 
 # Write the loaded cell's LEF
-proc mutrim::lef::write {path header} {
+proc mutrim::lef::write {path header layout} {
     file delete -force $path
-    lef write $path -hide
 
-    # Head the LEF with its generator
+    # Write every shape, not a hidden outline
+    # With -hide, Magic cuts each li1 pin down to the part around its label, 0.08 um tall
+    # on a poly-contact pad, and the router then finds no access point on it.
+    lef write $path
+
+    # Read the LEF back
     if {![file isfile $path]} {
         return -code error -errorcode {MUTRIM BUILD} "Magic did not write $path"
     }
     set channel [open $path r]
     set body [read $channel]
     close $channel
+
+    # Add the contact cuts to the obstructions
+    # Magic's LEF has no cut layers, and a router that does not see the cell's own
+    # contacts puts its vias too close to them (mcon.2 in a routed block).
+    set body [add_cuts $body [cut_rects $layout]]
+
+    # Head the LEF with its generator
     set channel [open $path w]
     puts $channel $header
     puts -nonewline $channel $body
     close $channel
+}
+
+# List the contact cuts of a saved layout
+#
+# Returns LAYER RECT pairs in um, one rectangle for each drawn contact, which covers
+# every cut that Magic makes of it.
+proc mutrim::lef::cut_rects {layout} {
+    variable cuts
+    if {![file isfile $layout]} {
+        return -code error -errorcode {MUTRIM BUILD} "no layout $layout for the LEF's contact cuts"
+    }
+    set channel [open $layout r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Read the scale
+    set unit {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
+    }
+    if {$unit eq {}} {
+        return -code error -errorcode {MUTRIM BUILD} "$layout: no magscale line, so its units are unknown"
+    }
+
+    # Collect each contact type's rectangles
+    set result {}
+    set type {}
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+            continue
+        }
+        if {![dict exists $cuts $type] || ![string match "rect *" $line]} {
+            continue
+        }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            return -code error -errorcode {MUTRIM BUILD} "$layout: unreadable $type line '$line'"
+        }
+        lassign [dict get $cuts $type] layer border
+        set rect {}
+        foreach value [list $x1 $y1 $x2 $y2] sign {1 1 -1 -1} {
+            lappend rect [format %.3f [expr {$value * $unit + $sign * $border}]]
+        }
+        lappend result $layer $rect
+    }
+    return $result
+}
+
+# Add cut rectangles to a LEF macro's obstructions
+proc mutrim::lef::add_cuts {body rects} {
+    if {[llength $rects] == 0} {
+        return $body
+    }
+
+    # Write the cut layers' lines
+    set text {}
+    foreach layer [lsort -unique [dict keys $rects]] {
+        append text "      LAYER $layer ;\n"
+        foreach {name rect} $rects {
+            if {$name eq $layer} {
+                append text "        RECT [join $rect { }] ;\n"
+            }
+        }
+    }
+
+    # Put them at the end of OBS, or in a new OBS before the macro's end
+    set obs [string first "\n  OBS\n" $body]
+    if {$obs >= 0} {
+        set end [string first "\n  END\n" $body $obs]
+        if {$end < 0} {
+            return -code error -errorcode {MUTRIM BUILD} "Magic's LEF has an OBS with no END"
+        }
+        return [string replace $body $end $end "\n$text"]
+    }
+    if {![regexp -indices {\nEND [^\n]+\n(?:\s*END LIBRARY)?\s*$} $body where]} {
+        return -code error -errorcode {MUTRIM BUILD} "Magic's LEF has no macro end"
+    }
+    set at [lindex $where 0]
+    return [string replace $body $at $at "\n  OBS\n$text  END\n"]
 }

@@ -1,0 +1,7 @@
+# fifo4 instance guard
+#
+# Keeps every instance and net of the netlist from the resizer's repairs, so that no
+# Mutrim cell or matched delay is resized, buffered or removed.
+puts "keep: dont_touch on [llength [get_cells *]] instances and [llength [get_nets *]] nets"
+set_dont_touch [get_cells *]
+set_dont_touch [get_nets *]
