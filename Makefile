@@ -8,6 +8,7 @@
 #   make views CELL=mu_exor2_1    after make extract and make disturb: build/views/CELL, by bin/mutrim views
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
 #   make lib                      build, extract, disturb and views-all, then the views copied to lib/
+#   make fifo4                    after make build and make views-all: fifo4 placed and routed into build/fifo4
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
@@ -24,7 +25,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 VIEWS_ORDER = $(filter $(CELLS),$(basename $(notdir $(shell ls -S build/extracted/*.spice 2>/dev/null)))) \
     $(filter-out $(basename $(notdir $(wildcard build/extracted/*.spice))),$(CELLS))
-CI_TOOLS := magic ngspice netgen klayout signoff tclsh
+CI_TOOLS := magic ngspice netgen klayout signoff tclsh openroad
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
 BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
@@ -33,7 +34,7 @@ BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 GDI_CELLS := mu_gdimux2_1
 ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
 
-.PHONY: setup layout build views views-all lib extract disturb test signoff ci FORCE
+.PHONY: setup layout build views views-all lib fifo4 extract disturb test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -138,6 +139,32 @@ lib: setup
 
 FORCE:
 
+# Place and route fifo4
+#
+# ORFS runs on the netlist as written, in build/fifo4/flow, with the Mutrim cells'
+# LEF and GDS from make build and their tt Liberty from make views-all. The routed
+# database, GDS, DEF, SPEF and netlist are copied to build/fifo4 for signoff's routed
+# check and the fifo4 benches, and a picture of the block goes beside them.
+FIFO4_RESULTS = build/fifo4/flow/results/sky130hd/fifo4/base
+FIFO4_REPORT = build/fifo4/flow/logs/sky130hd/fifo4/base/6_report.json
+fifo4:
+	@if [ -z "$$FLOW_HOME" ] || [ ! -f "$$FLOW_HOME/Makefile" ]; then echo "make fifo4: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder" >&2; exit 1; fi
+	@tclsh fifo4/block.tcl inputs fifo4/fifo4.v
+	@rm -rf build/fifo4
+	@mkdir -p build/fifo4
+	@echo "fifo4: place and route with ORFS in build/fifo4/flow, log in build/fifo4/flow.log"
+	@if ! $(MAKE) -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(CURDIR)/fifo4/config.mk \
+	        WORK_HOME=$(CURDIR)/build/fifo4/flow MUTRIM_ROOT=$(CURDIR) NUM_CORES=$$(nproc) \
+	        >build/fifo4/flow.log 2>&1; then \
+	    tail -n 20 build/fifo4/flow.log >&2; \
+	    echo "make fifo4: the flow failed; its log is build/fifo4/flow.log" >&2; exit 1; \
+	fi
+	@for suffix in odb gds def spef v; do cp $(FIFO4_RESULTS)/6_final.$$suffix build/fifo4/6_final.$$suffix; done
+	@echo "fifo4: wrote build/fifo4/6_final.odb, .gds, .def, .spef and .v"
+	@tclsh fifo4/block.tcl kept fifo4/fifo4.v build/fifo4/6_final.v
+	@tclsh fifo4/block.tcl summary $(FIFO4_REPORT) | tee build/fifo4/summary.txt
+	@"$$PYTHON_EXE" scripts/layout_picture.py build/fifo4/6_final.gds fifo4 build/fifo4/fifo4.png 1200
+
 # Extract every built cell
 #
 # signoff writes build/extracted/CELL.spice from build/mag, flat, with the
@@ -197,6 +224,8 @@ ci:
 	    done; \
 	    if [ -f "$(MAGIC_RC)" ]; then echo "kit sky130A: $(MAGIC_RC)"; \
 	    else echo "kit sky130A: missing, no $(MAGIC_RC) (is PDK_ROOT set?)" >&2; missing=1; fi; \
+	    if [ -n "$$FLOW_HOME" ] && [ -f "$$FLOW_HOME/Makefile" ]; then echo "ORFS flow: $$FLOW_HOME"; \
+	    else echo "ORFS flow: missing, FLOW_HOME does not name OpenROAD-flow-scripts' flow folder" >&2; missing=1; fi; \
 	    if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c 'import klayout.lay' 2>/dev/null; then \
 	        echo "python with klayout: $$PYTHON_EXE"; \
 	    else echo "python with klayout: missing, PYTHON_EXE does not name a Python with the klayout module" >&2; missing=1; fi; \
@@ -209,6 +238,7 @@ ci:
 	stage extract $(MAKE) extract; \
 	stage disturb tclsh benches/disturb/run.tcl $(BENCH_JOBS); \
 	stage views $(MAKE) views-all JOBS=$(or $(JOBS),$(shell nproc)); \
+	stage fifo4 $(MAKE) fifo4; \
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
 	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \

@@ -13,21 +13,23 @@ export VERILOG_FILES = $(MUTRIM_ROOT)/fifo4/fifo4.v
 export SYNTH_NETLIST_FILES = $(MUTRIM_ROOT)/fifo4/fifo4.v
 export SDC_FILE      = $(MUTRIM_ROOT)/fifo4/fifo4.sdc
 
-# Add Mutrim's cells, as built and characterised at tt
-MUTRIM_CELLS = mu_c2_1 mu_c2b_1 mu_cplat_1 mu_exor2_1 mu_gdimux2_1
+# Add the Mutrim cells that the netlist uses, as built and characterised at tt
+MUTRIM_CELLS = $(sort $(shell grep -o '^ *mu_[a-z0-9_]*' $(MUTRIM_ROOT)/fifo4/fifo4.v))
 export ADDITIONAL_LEFS = $(foreach cell,$(MUTRIM_CELLS),$(MUTRIM_ROOT)/build/lef/$(cell).lef)
-export ADDITIONAL_GDS  = $(foreach cell,$(MUTRIM_CELLS),$(MUTRIM_ROOT)/build/extracted/$(cell).gds)
+export ADDITIONAL_GDS  = $(foreach cell,$(MUTRIM_CELLS),$(MUTRIM_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(MUTRIM_ROOT)/build/lib/mutrim__tt_025C_1v80.lib \
                          $(MUTRIM_ROOT)/build/lib/mutrim_gdi__tt_025C_1v80.lib
 
 # Place mu_cplat_1 on the kit's double-height site
 export ADDITIONAL_SITES = unithddbl
 
-# Size the floorplan for about 30 % utilisation
-# The power grid's met4 and met5 straps are 27 um apart, so the core spans two of each.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 73.44
-export PLACE_DENSITY = 0.45
+# Size the floorplan for about 45 % utilisation
+# The core is 106 sites by 18 rows, an even count so that every double-height cell finds
+# a pair of rows. The power grid's met4 and met5 straps are 27 um apart, so it still
+# spans two of each.
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
+export PLACE_DENSITY = 0.6
 
 # Keep every instance as written
 # The netlist is the design: no port buffers, no resizing, no buffer removal.

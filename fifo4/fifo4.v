@@ -40,7 +40,7 @@ module fifo4 (
     wire [2:0] gray_in;
     wire [1:0] swapped, unswapped;
     wire [1:0] swap_level, unswap_level;
-    wire       decode_10;
+    wire       parity_10;
 
     // Gate each request with clr
     sky130_fd_sc_hd__and2b_1 request_gate_1 (.A_N(clr), .B(rin), .X(gated_request_1));
@@ -107,9 +107,9 @@ module fifo4 (
     // Decode the Gray word onto dout
     // Two levels of XOR: dout[1] = g3 ^ g2 ^ g1 and dout[0] = (g3 ^ g2) ^ (g1 ^ g0).
     mu_exor2_1 decode_2  (.A(dout[3]), .B(q4[2]), .Y(dout[2]));
-    mu_exor2_1 decode_10 (.A(q4[1]), .B(q4[0]), .Y(decode_10));
+    mu_exor2_1 decode_10 (.A(q4[1]), .B(q4[0]), .Y(parity_10));
     mu_exor2_1 decode_1  (.A(dout[2]), .B(q4[1]), .Y(dout[1]));
-    mu_exor2_1 decode_0  (.A(dout[2]), .B(decode_10), .Y(dout[0]));
+    mu_exor2_1 decode_0  (.A(dout[2]), .B(parity_10), .Y(dout[0]));
 
     // Delay each request out by its matched delay
     sky130_fd_sc_hd__dlygate4sd3_1 delay_1_a   (.A(ain), .X(delay_1_mid));

@@ -1,9 +1,10 @@
 # Layout picture of a cell
 #
-# Renders one cell of a GDS to a PNG for its datasheet, with the kit's KLayout layer
-# colours (sky130A.lyp) for diff, poly, li1, mcon, met1 and nwell and the pin labels, and
-# every other layer hidden. tcl/datasheet.tcl runs it with $PYTHON_EXE, which has the
-# klayout module.
+# Renders one cell of a GDS to a PNG, with the kit's KLayout layer colours (sky130A.lyp)
+# for diff, poly, li1, met1 to met3 with their contacts, nwell and the pin labels, and
+# every other layer hidden. tcl/datasheet.tcl runs it for each datasheet and make fifo4
+# for the routed block, with $PYTHON_EXE, which has the klayout module. met4 and met5 are
+# hidden because the block's power straps on them would cover the routing.
 #
 # Usage: $PYTHON_EXE scripts/layout_picture.py GDS CELL PNG [WIDTH_PX]
 #
@@ -22,6 +23,10 @@ DRAWN = {
     (67, 20): "li1",
     (67, 44): "mcon",
     (68, 20): "met1",
+    (68, 44): "via",
+    (69, 20): "met2",
+    (69, 44): "via2",
+    (70, 20): "met3",
 }
 LABELS = {
     (64, 5): "nwell label",
@@ -58,7 +63,7 @@ def main(arguments):
     if not os.path.isfile(layer_file):
         fail(f"cannot read the kit's layer file {layer_file}")
     if not os.path.isfile(gds):
-        fail(f"cannot read {gds}: signoff extract writes it (make extract)")
+        fail(f"cannot read {gds}")
 
     import klayout.db as db
     import klayout.lay as lay
@@ -110,6 +115,11 @@ def main(arguments):
             node.visible = source in DRAWN
     for properties in moved:
         view.insert_layer(view.end_layers(), properties)
+
+    # Hide the cells' labels in a block
+    # Every placed cell repeats its pin names, which would cover a block's routing.
+    if top.child_cells() > 0:
+        view.set_config("text-visible", "false")
     view.max_hier()
 
     # Keep the cell's aspect

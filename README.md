@@ -253,11 +253,9 @@ sizes file that changes any width.
 
 | cell | weakness | pending row |
 |---|---|---|
-| mu_c2_1 | the li1 pins A and B are single poly-contact pads of 0.17 by 0.33 um; router access is untested until fifo4 is routed | known:narrow_pins |
 | mu_c2_1 | MPT0 and MPT1 can widen by 0.105 um at most, to 0.525 um: their lower edge can move from 1.59 um down to 1.485 um, where the n-well's 0.18 um enclosure ends | known:std_vt_width |
 | mu_exor2_1 | MPT can widen by 0.105 um at most, like mu_c2_1's. MPB cannot widen, because B's poly pad lies 0.235 um below its diffusion | known:std_vt_width |
-| mu_c2b_1 | the pins and the standard-Vt pfets are mu_c2_1's, with the same limits | known:narrow_pins, known:std_vt_width |
-| mu_cplat_1 | the li1 pins C and P are single poly-contact pads of 0.17 by 0.33 um, and D is a 0.17 um li1 strip crossed by the met1 of L | known:narrow_pins:mu_cplat_1 |
+| mu_c2b_1 | the standard-Vt pfets are mu_c2_1's, with the same limits | known:std_vt_width |
 | mu_cplat_1 | MPUD, MPML and MPMU can widen by 0.105 um at most. MPUF, MPLD and MPLF cannot widen, because the poly pads of CN and C lie 0.235 um from their diffusions | known:std_vt_width:mu_cplat_1 |
 | mu_cplat_1 | 47.5 um2 for 30 devices: the breaks between diffusions and the two crossings of the middle (D and LB) cost width; the start layout is not compacted | none: sizing and a later redraw |
 | mu_gdimux2_1 | MPA can widen by 0.105 um at most, to 0.525 um | known:gdimux_width |
@@ -291,7 +289,7 @@ Weaknesses of the checks themselves:
 | tcl/model.tcl, tcl/characterise.tcl, tcl/liberty_writer.tcl | the model reader and its walk, the characteriser's session and kit decks, and the Liberty writer |
 | benches/kit/ | models of kit cells whose function differs from the cell they stand beside (dlxtp_1) |
 | doc/datasheets/CELL.md | committed datasheets, copies that `make lib` makes of build/views/CELL/CELL.md |
-| build/mag/CELL.mag, build/lef/CELL.lef | the layout as built and its LEF, by tcl/layout.tcl inside Magic |
+| build/mag/CELL.mag, build/lef/CELL.lef, build/gds/CELL.gds | the layout as built, its LEF and its GDS, by tcl/layout.tcl inside Magic |
 | build/views/CELL/ | the views that `mutrim views` writes |
 | build/lib/ | the merged Liberty a corner, by tcl/merge.tcl |
 | lib/lef/CELL.lef | committed LEF, a copy of build/lef made by `make lib` |
@@ -412,7 +410,7 @@ extract the cell first:
 | file | contents | made from |
 |---|---|---|
 | CELL.cdl | the cell in the form of the kit's sky130_fd_sc_hd.cdl: .SUBCKT with the schematic's ports in order, *.PININFO, one M line a device with the kit's model name and W and L in um, .ENDS | build/cells/CELL.spice and the port directions of cells/CELL.v |
-| CELL.lef | Magic's `lef write`, run as `make layout` runs it for build/lef | build/mag/CELL.mag |
+| CELL.lef | Magic's `lef write` with every shape, each pin its whole pad, and tcl/lef.tcl's cuts: an `mcon` rectangle in OBS for each of the cell's mcon contacts and a `via` rectangle for each via1 cut, because Magic's LEF has no cut layers and a router that does not see them puts its vias too close (mcon.2). `make layout` writes build/lef the same way | build/mag/CELL.mag |
 | CELL__CORNER.lib | one complete single-cell Liberty a corner, named like the kit's, written by the characteriser, whose runs go to build/runs/views-CELL | build/extracted/CELL.spice |
 | CELL.v | cells/CELL.v with a specify block before endmodule | cells/CELL.v and CELL__tt_025C_1v80.lib |
 
