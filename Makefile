@@ -9,6 +9,8 @@
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
 #   make lib                      build, extract, disturb and views-all, then the views copied to lib/
 #   make test                     the project's own tests
+#   make fifo4-setup              build/venv with the pinned Python packages of fifo4/requirements.txt
+#   make fifo4-test               fifo4's reference tests, its SDF at tt and ss and the cocotb handshake test at each
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
 #
@@ -156,6 +158,46 @@ disturb:
 # Run the project's own tests
 test:
 	@tclsh tests/all.tcl
+
+# Install the fifo4 test packages
+#
+# build/venv is made again whenever fifo4/requirements.txt differs from the copy kept in
+# it. pip keeps no cache and skips its version check, so that an empty HOME serves.
+.PHONY: fifo4-setup fifo4-test
+fifo4-setup:
+	@if [ -x build/venv/bin/python ] && cmp -s fifo4/requirements.txt build/venv/fifo4-requirements.txt; then \
+	    echo "fifo4-setup: build/venv has the packages of fifo4/requirements.txt"; \
+	else \
+	    echo "fifo4-setup: making build/venv with the packages of fifo4/requirements.txt"; \
+	    rm -rf build/venv; \
+	    python3 -m venv build/venv; \
+	    PIP_DISABLE_PIP_VERSION_CHECK=1 build/venv/bin/pip install --no-cache-dir --quiet -r fifo4/requirements.txt; \
+	    PIP_DISABLE_PIP_VERSION_CHECK=1 build/venv/bin/pip check; \
+	    cp fifo4/requirements.txt build/venv/fifo4-requirements.txt; \
+	fi; \
+	build/venv/bin/python -c 'import cocotb, pytest; print("fifo4-setup: cocotb", cocotb.__version__, "and pytest", pytest.__version__)'
+
+# Test fifo4
+#
+# Needs the routed netlist and SPEF in build/fifo4. Writes the SDF at each corner of
+# FIFO4_CORNERS, then runs the handshake test with each; every step fails the target.
+FIFO4_CORNERS := tt_025C_1v80 ss_100C_1v60
+fifo4-test:
+	@for path in build/fifo4/6_final.v build/fifo4/6_final.spef; do \
+	    if [ ! -f $$path ]; then echo "fifo4-test: missing $$path, the routed fifo4" >&2; exit 1; fi; \
+	done
+	@$(MAKE) fifo4-setup
+	@echo "fifo4-test: reference FIFO and annotation tests"
+	@build/venv/bin/python -m pytest -p no:cacheprovider -q fifo4/test_reference.py fifo4/test_annotation.py
+	@for corner in $(FIFO4_CORNERS); do \
+	    echo "fifo4-test: SDF at $$corner"; \
+	    FIFO4_CORNER=$$corner sta -no_init -no_splash -exit fifo4/sdf.tcl; \
+	done
+	@for corner in $(FIFO4_CORNERS); do \
+	    echo "fifo4-test: handshake at $$corner"; \
+	    build/venv/bin/python fifo4/run_handshake.py $$corner; \
+	done
+	@echo "fifo4-test: passed at $(FIFO4_CORNERS)"
 
 # Run the whole sign-off
 #
