@@ -132,8 +132,11 @@ def read_sdf(path):
         elif match := re.fullmatch(r"\(IOPATH (\S+) (\S+) (.*)\)", text):
             if not instance:
                 raise AnnotationError(f"{where}: IOPATH outside an instance's CELL entry")
-            sdf.iopaths.setdefault((instance, match.group(1), match.group(2)), []).append(
-                _delays(match.group(3), where))
+            key = (instance, match.group(1), match.group(2))
+            if key in sdf.iopaths:
+                raise AnnotationError(
+                    f"{where}: IOPATH {key[1]} {key[2]} of {instance} is given twice, and Icarus keeps only the last")
+            sdf.iopaths[key] = _delays(match.group(3), where)
         elif match := re.fullmatch(r"\(INTERCONNECT (\S+) (\S+) (.*)\)", text):
             key = (match.group(1), match.group(2))
             if key in sdf.interconnects:
@@ -188,7 +191,7 @@ def rise_path(netlist, sdf, source, target, limit=32):
             key = (driver, target)
             if key not in sdf.interconnects:
                 raise AnnotationError(f"the SDF has no INTERCONNECT {driver} {target}")
-            found.append(steps + [(f"INTERCONNECT {driver} {target}", [sdf.interconnects[key]])])
+            found.append(steps + [(f"INTERCONNECT {driver} {target}", sdf.interconnects[key][0])])
             return
         for name, pin in loads.get(net, []):
             arcs = [key for key in sdf.iopaths if key[0] == name and key[1] == pin]
@@ -200,19 +203,12 @@ def rise_path(netlist, sdf, source, target, limit=32):
                 if next_net is None or next_net in visited:
                     continue
                 walk(next_net, f"{name}.{output}", visited | {next_net}, steps + [
-                    (f"INTERCONNECT {key[0]} {key[1]}", [sdf.interconnects[key]]),
-                    (f"IOPATH {name} {pin} {output}", sdf.iopaths[(name, pin, output)])])
+                    (f"INTERCONNECT {key[0]} {key[1]}", sdf.interconnects[key][0]),
+                    (f"IOPATH {name} {pin} {output}", sdf.iopaths[(name, pin, output)][0])])
 
     walk(source, source, {source}, [])
     if len(found) != 1:
         raise AnnotationError(f"found {len(found)} paths from {source} to {target}, not one")
 
-    # Take each entry's rise delay
-    # Icarus keeps the last of two IOPATH entries for one pin pair, so such an arc on the
-    # path makes the sum ambiguous.
-    path = []
-    for label, entries in found[0]:
-        if len(entries) != 1:
-            raise AnnotationError(f"{label} has {len(entries)} entries, so its delay is ambiguous")
-        path.append((label, entries[0][0]))
+    path = found[0]
     return path, sum(delay for _, delay in path)

@@ -188,7 +188,7 @@ async def handshake(top):
     shared = annotation.check_instances(netlist, sdf)
     path, path_ns = annotation.rise_path(netlist, sdf, "rin", "ain")
     log.info("%s: SDF has entries for %d of %d instances, %d IOPATH and %d INTERCONNECT entries",
-             corner, len(shared), len(netlist.instances), sum(map(len, sdf.iopaths.values())),
+             corner, len(shared), len(netlist.instances), len(sdf.iopaths),
              len(sdf.interconnects))
     missing = [name for name in STAGE_NETS if name not in netlist.nets]
     if missing:

@@ -9,7 +9,6 @@
 # its SPEF come from build/. The SDC gives the ports' drive and load as in the flow.
 
 # Stop with a message and a failing status
-# sta -exit ends with status 0 after a Tcl error, so every failure exits 1 here.
 proc fail {message} {
     puts stderr "sdf: $message"
     exit 1
@@ -178,6 +177,51 @@ foreach arc $cut_arcs {
         "(IOPATH $from $to $rise $fall)"]
     puts "sdf $corner: filled in $instance $from to $to, cut for a loop: rise $rise fall $fall"
 }
+
+# Merge two IOPATH entries of one pin pair
+# A pin pair with arcs of both senses, such as mu_cplat_1's C to Q, gets one entry an arc,
+# and Icarus keeps only the last of them. One entry with the least minimum and the greatest
+# maximum of each output edge takes the slower arc in the simulation.
+proc parse_triples {values where} {
+    set triples [regexp -all -inline {\(([-0-9.]*)::([-0-9.]*)\)} $values]
+    if {[llength $triples] == 3} {
+        lappend triples {*}[lrange $triples 0 2]
+    }
+    if {[llength $triples] != 6} {
+        fail "unparsed IOPATH delays at $where: $values"
+    }
+    return [list [lindex $triples 1] [lindex $triples 2] [lindex $triples 4] [lindex $triples 5]]
+}
+set merged_lines {}
+set entries {}
+set instance ""
+set merged 0
+foreach line [split $text \n] {
+    if {[regexp {^\s*\(INSTANCE\s*(\S*)\)} $line -> instance]} {
+        set entries {}
+    }
+    if {![regexp {^(\s*)\(IOPATH (\S+) (\S+) (.*)\)\s*$} $line -> indent from to values]} {
+        lappend merged_lines $line
+        continue
+    }
+    set delays [parse_triples $values "$instance $from $to"]
+    if {![dict exists $entries "$from $to"]} {
+        dict set entries "$from $to" [list [llength $merged_lines] $delays]
+        lappend merged_lines $line
+        continue
+    }
+    lassign [dict get $entries "$from $to"] index kept
+    set worst {}
+    foreach old $kept new $delays pick {min max min max} {
+        lappend worst [format %.4f [tcl::mathfunc::$pick $old $new]]
+    }
+    dict set entries "$from $to" [list $index $worst]
+    lassign $worst rise_min rise_max fall_min fall_max
+    lset merged_lines $index "${indent}(IOPATH $from $to (${rise_min}::${rise_max}) (${fall_min}::${fall_max}))"
+    incr merged
+}
+set text [join $merged_lines \n]
+puts "sdf $corner: merged $merged second IOPATH entries of a pin pair into the first, at the slower arc"
 
 # Refuse any zero path delay left
 if {[regexp {\(IOPATH (\S+ \S+) \(0\.0000::0\.0000\)} $text -> pair]} {

@@ -36,8 +36,8 @@ def test_chain_reads():
     assert netlist.wires == {"n1"}
     assert netlist.instances["second"] == ("sky130_fd_sc_hd__buf_1", {"A": "n1", "X": "y"})
     sdf = read_sdf(CASES / "chain.sdf")
-    assert sdf.iopaths[("first", "A", "X")] == [(0.11, 0.095)]
-    assert sdf.iopaths[("second", "A", "X")] == [(0.22, 0.22)]
+    assert sdf.iopaths[("first", "A", "X")] == (0.11, 0.095)
+    assert sdf.iopaths[("second", "A", "X")] == (0.22, 0.22)
 
 
 def test_bus_declaration_expands(tmp_path):
@@ -117,11 +117,11 @@ def test_rise_path_sums_maxima():
     assert total == pytest.approx(0.02 + 0.11 + 0.004 + 0.22 + 0.0006)
 
 
-def test_two_entries_on_path_fail(tmp_path):
+def test_pin_pair_twice_fails(tmp_path):
     path = variant(tmp_path, "chain.sdf", "    (IOPATH A X (0.2000::0.2200))\n",
                    "    (IOPATH A X (0.2000::0.2200))\n    (IOPATH A X (0.1000::0.1200))\n")
-    with pytest.raises(AnnotationError, match="IOPATH second A X has 2 entries"):
-        rise_path(read_netlist(CASES / "chain.v"), read_sdf(path), "a", "y")
+    with pytest.raises(AnnotationError, match="IOPATH A X of second is given twice"):
+        read_sdf(path)
 
 
 def test_missing_interconnect_fails(tmp_path):
