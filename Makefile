@@ -215,7 +215,7 @@ fifo4-test:
 	done
 	@$(MAKE) fifo4-setup
 	@echo "fifo4-test: reference FIFO and annotation tests"
-	@build/venv/bin/python -m pytest -p no:cacheprovider -q fifo4/test_reference.py fifo4/test_annotation.py
+	@build/venv/bin/python -m pytest -p no:cacheprovider -q tests/test_reference.py tests/test_annotation.py
 	@for corner in $(FIFO4_CORNERS); do \
 	    echo "fifo4-test: SDF at $$corner"; \
 	    FIFO4_CORNER=$$corner sta -no_init -no_splash -exit fifo4/sdf.tcl; \

@@ -1,5 +1,6 @@
 // mu_c2_1: two-input Muller C-element, behavioural model
-// Y copies the inputs when they agree and holds while they differ. It starts unknown.
+// Y copies the inputs when they agree and holds while they differ. It starts unknown, and an
+// unknown input leaves it unknown unless a known input equals its state.
 `timescale 1ns / 1ps
 module mu_c2_1 (
 `ifdef USE_POWER_PINS
@@ -15,8 +16,13 @@ module mu_c2_1 (
     reg state;
 
     // Copy agreeing inputs
+    // An unknown input may or may not make the element copy, so the state goes unknown
+    // unless a known input already equals it, whichever way the unknown one resolves.
     always @(A or B)
-        if (A === B) state = A;
+        if (A === 1'b0 && B === 1'b0) state = 1'b0;
+        else if (A === 1'b1 && B === 1'b1) state = 1'b1;
+        else if ((A !== 1'b0 && A !== 1'b1) || (B !== 1'b0 && B !== 1'b1))
+            if (A !== state && B !== state) state = 1'bx;
 
     assign Y = state;
 endmodule

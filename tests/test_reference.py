@@ -11,11 +11,11 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).parent.parent / "fifo4"))
 import reference  # noqa: E402
 from reference import Event, ProtocolError, TraceError, check, parse_trace, read_trace  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases" / "fifo4"
 
 
 def grouped_trace(groups, received=None, step=1000):

@@ -11,10 +11,10 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).parent.parent / "fifo4"))
 from annotation import AnnotationError, check_instances, read_netlist, read_sdf, rise_path  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases" / "fifo4"
 ROOT = Path(__file__).parent.parent
 
 

@@ -24,14 +24,14 @@ deck a cell and corner, with the kit's whole section of the corner.
 
 | item | value |
 |---|---|
-| date | 2026-12-21 02:09 UTC |
+| date | 2026-12-21 05:04 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
 | command | `tclsh benches/disturb/run.tcl -jobs 2` |
-| commit | 1420d6c6d640 |
-| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 00:43 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 00:43 UTC |
+| commit | 5ae9abbbb716, with uncommitted changes |
+| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 05:02 UTC |
 | corners | tt_025C_1v80, ss_100C_1v60 |
 | runs | 10, 2 at once, each in build/disturb/CELL/CORNER |
-| wall time | 90 s, the longest run 39.8 s |
+| wall time | 86 s, the longest run 40.5 s |
 | result | Every run passes its checks. |
 
 You repeat the whole run with the command above. Each run folder holds its deck, its netlist
@@ -45,9 +45,9 @@ and the edge that caused it.
 
 | cell | held pin | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| mu_c2_1 | A | held at 1: 5.4 mV above the supply when B rises with Y = 0 | held at 1: 4.0 mV above the supply when B rises with Y = 0 |
+| mu_c2_1 | A | held at 1: 5.3 mV above the supply when B rises with Y = 0 | held at 1: 4.0 mV above the supply when B rises with Y = 0 |
 | mu_c2_1 | B | held at 1: 46.2 mV below the supply when A rises with Y = 0 | held at 1: 33.3 mV below the supply when A rises with Y = 0 |
-| mu_c2b_1 | A | held at 0: 6.1 mV below 0 V when B rises with Y = 1 | held at 0: 5.2 mV below 0 V when B rises with Y = 1 |
+| mu_c2b_1 | A | held at 0: 6.0 mV below 0 V when B rises with Y = 1 | held at 0: 5.2 mV below 0 V when B rises with Y = 1 |
 | mu_c2b_1 | B | held at 1: 20.0 mV above the supply when A falls with Y = 1 | held at 0: 15.1 mV below 0 V when A rises with Y = 0 |
 | mu_cplat_1 | C | held at 1: 75.6 mV below the supply when D falls with P = 0, U = 1, L = 1 | held at 1: 60.1 mV below the supply when D falls with P = 0, U = 1, L = 1 |
 | mu_cplat_1 | D | held at 1: 294.0 mV below the supply when C rises with P = 1, U = 1, L = 0 | held at 1: 206.4 mV below the supply when C rises with P = 1, U = 1, L = 0 |
@@ -64,8 +64,8 @@ and the edge that caused it.
 
 | held pin | level | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| A | 0 | 4.1 mV below 0 V when B falls with Y = 1 | 3.6 mV below 0 V when B falls with Y = 0 |
-| A | 1 | 5.4 mV above the supply when B rises with Y = 0 | 4.0 mV above the supply when B rises with Y = 0 |
+| A | 0 | 4.1 mV below 0 V when B falls with Y = 1 | 3.7 mV below 0 V when B falls with Y = 0 |
+| A | 1 | 5.3 mV above the supply when B rises with Y = 0 | 4.0 mV above the supply when B rises with Y = 0 |
 | B | 0 | 12.1 mV below 0 V when A rises with Y = 0 | 10.5 mV below 0 V when A rises with Y = 0 |
 | B | 1 | 46.2 mV below the supply when A rises with Y = 0 | 33.3 mV below the supply when A rises with Y = 0 |
 
@@ -73,10 +73,10 @@ and the edge that caused it.
 
 | held pin | level | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| A | 0 | 6.1 mV below 0 V when B rises with Y = 1 | 5.2 mV below 0 V when B rises with Y = 1 |
-| A | 1 | 5.5 mV above the supply when B falls with Y = 0 | 5.2 mV above the supply when B falls with Y = 0 |
+| A | 0 | 6.0 mV below 0 V when B rises with Y = 1 | 5.2 mV below 0 V when B rises with Y = 1 |
+| A | 1 | 5.3 mV above the supply when B falls with Y = 0 | 5.0 mV above the supply when B falls with Y = 0 |
 | B | 0 | 16.6 mV below 0 V when A rises with Y = 0 | 15.1 mV below 0 V when A rises with Y = 0 |
-| B | 1 | 20.0 mV above the supply when A falls with Y = 1 | 14.2 mV above the supply when A falls with Y = 1 |
+| B | 1 | 20.0 mV above the supply when A falls with Y = 1 | 14.1 mV above the supply when A falls with Y = 1 |
 
 ### mu_cplat_1
 
