@@ -27,7 +27,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 VIEWS_ORDER = $(filter $(CELLS),$(basename $(notdir $(shell ls -S build/extracted/*.spice 2>/dev/null)))) \
     $(filter-out $(basename $(notdir $(wildcard build/extracted/*.spice))),$(CELLS))
-CI_TOOLS := magic ngspice netgen klayout signoff tclsh openroad
+CI_TOOLS := magic ngspice netgen klayout signoff tclsh openroad sta iverilog vvp python3
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
 BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
@@ -281,6 +281,7 @@ ci:
 	stage disturb tclsh benches/disturb/run.tcl $(BENCH_JOBS); \
 	stage views $(MAKE) views-all JOBS=$(or $(JOBS),$(shell nproc)); \
 	stage fifo4 $(MAKE) fifo4; \
+	stage handshake $(MAKE) fifo4-test; \
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
 	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \
