@@ -908,3 +908,104 @@ worst excursion is the greatest in either order. A second deck written apart fro
 two copies of mu_exor2_1 with B held at 0 V and at the supply while A rises and falls, gives the
 bench's worst figures of B within 2 mV and from the same edge, with the other edge's excursion
 smaller by more than 2 mV.
+
+## fifo4
+
+fifo4 is the library's proof block: a four-stage two-phase micropipeline (Figures 10, 15 and 17
+of "Micropipelines") with a 4-bit datapath, built from every Mutrim cell and from kit cells and
+placed and routed by OpenROAD through ORFS ("Mutrim architecture", section 6). Its netlist,
+fifo4/fifo4.v, is written by hand and goes into the flow as it stands.
+
+| port | direction | use |
+|---|---|---|
+| rin, ain | in, out | input channel: a request event, then its acknowledge |
+| din[3:0] | in | input data, held from rin's event to ain's |
+| rout, aout | out, in | output channel |
+| dout[3:0] | out | output data, valid from rout's event to aout's |
+| clr | in | master clear, active high |
+
+Both channels are two-phase: each transition of a request is one word, and each transition of
+its acknowledge returns it. The sender must hold din steady from its rin event until ain
+answers, and must set din before it moves rin.
+
+### Stages
+
+Stage k has a C-element control_k behind two kit clear gates, four capture-pass latches
+latch_k_0 to latch_k_3, and a matched delay on its request out.
+
+- control_k fires when its request has moved and its acknowledge equals its output: it computes
+  C(request, !acknowledge). Its output capture_k drives the C pins of the stage's four latches.
+- latch_k_0's Cd, the capture event amplified inside the latch after its capture gates, is the
+  stage's request out and its acknowledge back. It goes through the matched delay to stage
+  k+1's request, and it is stage k-1's pass control P. ain is stage 1's Cd. Stage 4's pass
+  control is aout.
+- latch_k_0's Pd, the pass event amplified, is control_k's acknowledge. The stage thus captures
+  again only once its own latches have taken the pass event.
+
+Because stage k's pass control is stage k+1's Cd, and Cd moves after stage k+1's capture gates,
+stage k keeps its old word at its outputs until stage k+1 has captured it ("Design review of the
+Mutrim plan", second review, S6).
+
+### Roles of the cells
+
+Every Mutrim cell has a job that the handshake test exercises and observes. The datapath leaves
+each word unchanged end to end, so a cell that fails changes a word that the reference FIFO
+compares.
+
+| cell | instances | job | test step that fails without it |
+|---|---|---|---|
+| mu_c2b_1 | control_1, control_3 | stage control of stages 1 and 3: C(A, !B) with A the request and B the acknowledge, its bubble as the acknowledge's inversion | clear from unknown: capture_1 and capture_3 stay X; then every transfer, since stage 1 never captures and ain never answers |
+| mu_c2_1 | control_2, control_4 | stage control of stages 2 and 4, with the acknowledge inverted by the kit nor2 that also clears it | every transfer beyond stage 1: rout never moves |
+| mu_cplat_1 | latch_1_0 to latch_4_3 | the 16 data latches, capture on C, pass on P; latch_k_0's Cd and Pd are the stage's request out and its acknowledge | fill: four words held with the receiver stalled, then drained in order; every word's value |
+| mu_exor2_1 | encode_2, encode_1, encode_0; decode_2, decode_10, decode_1, decode_0 | Gray encode after stage 1, and Gray decode after stage 4 in two levels: dout[1] = g3 ^ g2 ^ g1 and dout[0] = (g3 ^ g2) ^ (g1 ^ g0) | toggling words (0000 and 1111, 0101 and 1010) and every random word: a wrong XOR changes dout |
+| mu_gdimux2_1 | swap_0, swap_1; unswap_0, unswap_1 | swap bits 0 and 1 of the Gray word while bit 3 is 1 between stages 2 and 3, and swap them back between stages 3 and 4, each followed by a kit buf_1 as its restoring input | every word with bit 3 = 1 whose Gray bits 0 and 1 differ, such as 1001 and 1101 among the random words |
+
+The kit cells are sky130_fd_sc_hd__and2b_1 (request_gate_k), or2_1 and nor2_1 (ack_gate_k),
+buf_1 (swap_restore_b and unswap_restore_b) and the delay cells of the matched delays.
+
+### Master clear
+
+While clr is high, the kit gates hold every C-element in its own copy condition ("Design review
+of the Mutrim plan", R1-1 and R2-2):
+
+| C-element | clear gates | copy condition during clr |
+|---|---|---|
+| mu_c2b_1 | request_gate_k = and2b(clr, request), ack_gate_k = or2(Pd, clr) | A = 0, B = 1 |
+| mu_c2_1 | request_gate_k = and2b(clr, request), ack_gate_k = nor2(Pd, clr) | A = B = 0 |
+
+Every capture net then falls to 0, so every Cd and Pd, every matched delay's output, rout and ain
+follow. The environment must hold rin and aout at 0 during clr. clr must stay high for its least
+width, given below, because a request still inside a delay line when clr falls would fire the
+next stage on a phantom word (R4-5).
+
+### Place and route
+
+    make fifo4
+
+needs `make build` and `make views-all` first. It checks that every Mutrim cell that the
+netlist uses has build/lef/CELL.lef, build/gds/CELL.gds and a cell group in the tt Liberty,
+and stops naming the first missing file. It then runs ORFS (`$FLOW_HOME`, platform sky130hd) in
+build/fifo4/flow, copies the routed database, GDS, DEF, SPEF and netlist to build/fifo4/6_final.*,
+checks that the routed netlist holds every hand-written instance with its own cell and nothing
+more, prints the block's figures and draws build/fifo4/fifo4.png with KLayout (met1 to met3,
+without the power straps on met4 and met5). signoff's routed check reads build/fifo4/6_final.odb
+and 6_final.gds (the [routed] section of signoff/mutrim.toml).
+
+| setting (fifo4/config.mk) | value | why |
+|---|---|---|
+| SYNTH_NETLIST_FILES | fifo4/fifo4.v | the netlist is already one of library cells; Yosys's whitebox read of the Liberty cannot resolve a statetable's internal node |
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | build/lef and build/gds of each Mutrim cell that the netlist uses | the cells as now built |
+| ADDITIONAL_LIBS | build/lib/mutrim__tt_025C_1v80.lib, mutrim_gdi__tt_025C_1v80.lib | the cells as now characterised |
+| ADDITIONAL_SITES | unithddbl | mu_cplat_1 stands on two rows |
+| DIE_AREA, CORE_AREA | 60 by 60 um, a core of 106 sites by 18 rows | about 45 % utilisation; an even row count for the double-height cells |
+| DONT_BUFFER_PORTS, SKIP_* repairs, POST_PDN_TCL = fifo4/keep.tcl | no port buffers or repairs; dont_touch on every instance and net after the power grid | no cell is resized, buffered or removed. Set before the power grid, dont_touch kept the grid from connecting the instances' power pins |
+
+The kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1 stands every 14 um, as the platform places it.
+The flow's own `make lvs` fails as installed; signoff's routed check does the LVS.
+
+Two changes to the cells came from routing the block. Magic's `lef write -hide` cut each li1 pin
+down to the part around its label, 0.08 um tall on a poly-contact pad, and the router found no
+access point on mu_c2_1's A; the LEFs now carry every shape, and tcl/lef.tcl adds the cells'
+mcon and via1 cuts to OBS, without which the router put its vias too close to the cells' own
+(mcon.2 and via.1a in signoff's routed check). mu_c2_1's and mu_c2b_1's Y crossed over A in
+met1, which left A's pad with no way out; Y's two met1 pads are now joined in met2.
