@@ -5,8 +5,9 @@ Mutrim sizes pass-transistor and GDI standard cells for two-phase micropipelines
 builds them into a library that abuts sky130_fd_sc_hd. Its plan is "Mutrim architecture". In
 "Design review of the Mutrim plan" three reviewers each hunted one kind of failure: R1 in ordinary
 operation, R2 at limits, errors and mode changes, R3 against the budgets. A second review of the
-plan then raised six cases about the C-element and fifo4's bundling margin. A review of the first
-two cells (R5) followed once mu_c2_1 and mu_exor2_1 were drawn.
+plan then raised six cases, S1 to S6, about the C-element and fifo4's bundling margin, and a
+review of the revised fifo4 section (R4) followed. A review of the first two cells (R5) came once
+mu_c2_1 and mu_exor2_1 were drawn.
 
 This table is the project's record of each finding and of what covers it. Look up a finding to
 see what the plan now says, what covers it and whether that cover exists yet. Each issue that lands
@@ -16,8 +17,8 @@ Reading the table
 -----------------
 
 Table 1 keeps the design review's rows, paired ids included. Table 2 has a row for each case of
-the second review. Table 3 lists what was found while building, and table 4 the review of the first
-two cells.
+the second review, S1 to S6. Table 3 lists what was found while building, table 4 the review of the
+first two cells, and table 5 the review of the revised fifo4 section.
 
 - **Severity**: high is wrong silicon or a false pass, medium is a failing run or an overrun, low
   is anything else. No finding here is low.
@@ -27,8 +28,8 @@ two cells.
 - **Status**: open means nothing in the project covers the finding yet. Open (partly covered)
   means the part named in the cell is built and the rest is open.
 
-The failing cases and their figures come from the reviews. For a row marked open, and for cases 2
-to 6 of table 2, no cover has been built or simulated yet.
+The failing cases and their figures come from the reviews. For a row marked open no cover has
+been built or simulated yet.
 
 What is built so far
 --------------------
@@ -57,6 +58,11 @@ What is built so far
   Verilog with specify delays and a one-page datasheet; the committed libraries pass signoff's
   liberty, arcs and rebuilt checks at all five corners (R1-3 in part, R2-1, R5-2). The hand
   check of mu_gdimux2_1's energy (R1-4) and the held-input disturbance bench (part of R5-2).
+- fifo4, the routed proof block: its hand-written netlist of every Mutrim cell and kit cells,
+  placed and routed by ORFS with ``make fifo4`` and passing signoff's routed check (DRC and LVS of
+  the block, every row cell used as now drawn), its master clear from kit gates, its matched
+  delays chosen from transistor-level runs, and the cocotb handshake test on Icarus with the
+  SDF at tt and ss, checked by a Python reference FIFO (R1-1, R2-2, R1-5, R4-2, R4-5, S5, S6).
 - ``make ci``, which prints each stage's time (part of R3-2).
 
 Everything else in the tables is future work, named by the kind of issue that will cover it.
@@ -135,8 +141,14 @@ Table 1: the plan review
      - high
      - OpenSTA writes an SDF from the routed SPEF and the tt and ss Liberty. Icarus runs with
        -gspecify and $sdf_annotate (section 6).
-     - The fifo4 issue: the handshake test at tt and ss delays.
-     - open
+     - The handshake test (``make fifo4-test``, CI stage handshake): cocotb on Icarus runs the
+       routed netlist with the cells' Verilog models and the SDF that OpenSTA writes from the
+       routed SPEF and the tt or ss Liberty, with -gspecify and $sdf_annotate. It checks that
+       every INTERCONNECT entry is applied and that a measured rin-to-ain delay equals the SDF's
+       sum: 1874 ps against 1874 ps at ss_100C_1v60 in the run of {HANDSHAKE_RUN}. 78 transfers
+       pass the reference FIFO at each corner.
+     - covered; Icarus applies no timing check, so setup and hold are left to the margin bench
+       (pending row known:icarus_timing_checks)
    * - R2-1
      - ``reset``, needed for each mismatch sample, drops the temperature and supply, so ss and ff
        run at 27 °C and 1.8 V with no error. A misspelt parameter is skipped and ngspice exits 0.
@@ -213,22 +225,22 @@ Table 1: the plan review
 Table 2: cases from the second review
 -------------------------------------
 
-Case 1 is fixed in the design of mu_c2_1 and mu_c2b_1. Cases 2 to 5 are not built yet, because
-fifo4 and its margin bench do not exist, and no margin has been measured. Case 6 is partly built:
-mu_cplat_1 has the Cd output that the rule needs. The rule of each case is carried into the
-margin bench's description and stands as a row of the pending list (signoff/pending) under the
-project's own key until the margin issue lands.
+S1 is fixed in the design of mu_c2_1 and mu_c2b_1. fifo4 is built with the rout matched delay
+of S5 and the Cd ordering of S6, but no margin has been measured, because the margin bench does
+not exist yet. The rule of each of S2 to S6 is carried into the margin bench's description and
+stands as a row of the pending list (signoff/pending, review:S2 to review:S6) until the margin
+issue lands.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 16 30 26 22
 
-   * - case
+   * - id
      - where
      - failing case
      - status
      - covered by
-   * - 1
+   * - S1
      - Mutrim architecture, section 1 (mu_c2_1, mu_c2b_1, mu_c3_1) and section 4.3 (the sizing
        figures)
      - In a stalled stage, a C-element that copies A while A = B keeps its pass gate on as A
@@ -248,7 +260,7 @@ project's own key until the margin issue lands.
        cell bench holds each of its four hold states under 50 ps and 1.5 ns edges at the five
        corners, and the long-hold check holds them for 1 ms. mu_c3_1: the rule written into the
        cell description of the issue that builds it.
-   * - 2
+   * - S2
      - Mutrim architecture, section 6 (Bundling margin)
      - Presetting alternate stages full starts the bench in a state that is not stable. The
        internal transfers then have no launching event, and their data have settled before the
@@ -256,35 +268,38 @@ project's own key until the margin issue lands.
      - not built yet
      - The margin issue. Rule: start from the cleared pipeline, send words in from rin and din,
        and fail a run whose launching edge or data transition is missing.
-   * - 3
+   * - S3
      - Mutrim architecture, section 6 (Bundling margin), locked row bundling_margin
      - Two-phase signalling alternates control edges and latch halves. A bench that fires each
        stage once measures one of the two phases and can pass a stage whose other edge fails.
      - not built yet
      - The margin issue. Rule: fire every stage on both control edges, with rising and falling
        data and both changes of the select, and report the least margin.
-   * - 4
+   * - S4
      - Mutrim architecture, section 6 (Bundling margin, the data delay)
      - Settling "within 10 % of its final level" counts a bit that never switches as settled, so
        a stuck bit passes.
      - not built yet
      - The margin issue. Rule: settle within 10 % of the expected rail, and compare every
        captured word with the word sent.
-   * - 5
+   * - S5
      - Mutrim architecture, section 6 (Bundling margin)
      - The margin leaves out the output channel, where dout must settle before rout arrives.
-     - not built yet
-     - The margin issue. Rule: include rout's arrival minus the last dout bit's settling, with
-       the pipeline empty and full, and add a matched delay to rout as needed.
-   * - 6
+     - partly built: rout has a matched delay, chosen from the transistor-level run of the
+       output segment (stage 4's latches and the Gray decode against rout) at ss_100C_1v60
+       in the matched-delay run of {DELAY_RUN}.
+     - The matched-delay run (``make fifo4-delays``). The margin issue: rout's arrival minus the
+       last dout bit's settling, with the pipeline empty and full.
+   * - S6
      - Mutrim architecture, section 6 (Bundling margin)
      - Nothing checks that a stage's old data stay until the next stage has captured them.
-     - partly built: mu_cplat_1 has the outputs Cd = !CN and Pd = !PN, inverter pairs of its
-       own. Cd is driven from CN, the net that switches the capture gates, so it moves one
-       inverter delay after them whatever the router puts on the capture net outside the cell.
-     - The margin issue. Rule: drive stage k's pass control from stage k+1's Cd, taken after its
-       capture pins, and add the hold margin to the least margin in every corner and sample. The
-       fifo4 issue wires it.
+     - built in fifo4, not measured: mu_cplat_1's Cd = !CN is driven from CN, the net that
+       switches its capture gates, so it moves one inverter delay after them whatever the router
+       puts on the capture net. fifo4/fifo4.v takes stage k's pass control from latch_{k+1}_0's
+       Cd, and the routed block keeps that wiring (signoff's routed LVS).
+     - fifo4/fifo4.v and signoff's routed check; the handshake test's fill and stall steps, where
+       every word held in a full pipeline arrives in order. The margin issue: the hold margin with
+       adjacent stages full, in every corner and sample.
 
 Table 3: found while building
 -----------------------------
@@ -444,3 +459,67 @@ neighbours. The figures in the failing cases are the review's.
        offsets (3, 4, 5 and 7 of the flipped row above, 0, 2, 3 and 7 of the flipped and
        mirrored one) and a notch 0.375 um wide, and pass one 0.38 um wide.
      - covered by an own check (pending row known:abutment_offsets)
+
+Table 5: review of the revised fifo4 section
+--------------------------------------------
+
+One reviewer read the revised section 6 of the plan, the budgets and the draft fifo4 work order,
+and worked cases with two small ngspice decks at ss_100C_1v60. The figures in the failing cases
+are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 29 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R4-1
+     - A word rippling through empty stages carries every upstream stage's slack and din's lead
+       over rin, so its margin looked +0.15 ns while a pass-launched transfer had -0.1 ns with the
+       same delays. The least margin stayed positive while a stream lost words.
+     - high
+     - din changes together with rin, and each stage has a rippled and a pass-launched transfer on
+       both control edges; a missing one fails the run (section 6, Bundling margin).
+     - The margin issue (pending row review:R4-1). The matched-delay run already times both
+       launches of every segment at ss_100C_1v60.
+     - open
+   * - R4-2
+     - The GDI node rose to 0.77 V only 628 ps after B rose at ss, and the restored output crossed
+       50 % after 1.46 ns, where Liberty and the SDF see 0.2 to 0.8 ns. A matched delay chosen
+       from Liberty is 0.6 to 1.2 ns short, and the SDF test still passes.
+     - high
+     - The GDI stage's matched delay comes from a transistor-level run with the restoring input
+       and the routed wire; the SDF test claims no timing for that path (section 6).
+     - {R4_2_COVER}
+     - covered for the choice of delays; the margin bench is to confirm them over corners and
+       samples
+   * - R4-3
+     - A margin deck that instantiates cells gets each cell's own extraction and no routed wire;
+       3 fF more on the GDI node added 0.53 ns at ss.
+     - medium
+     - fifo4 is listed as a cell that is not a row cell, with the routed GDS as its layout, so the
+       margin deck runs on the block as extracted with its wires (section 6).
+     - The margin issue (pending row review:R4-3). The routed GDS exists: build/fifo4/6_final.gds.
+     - open
+   * - R4-4
+     - At 3.5 s of run time per simulated ns, 40 runs of a 38 ns bench take 32 to 135 min on two
+       cores, while the other stages' low estimates add 38 min.
+     - medium
+     - One stream of at most 15 ns at ss; tmax from the accuracy test; every stage at or under its
+       low estimate, shrunk by design, never by a dropped check or sample (sections 6 and 8).
+     - The margin issue (pending row review:R4-4). The fifo4 issue's CI stages are timed in its
+       closing note.
+     - open
+   * - R4-5
+     - clr forces each C-element to its copy condition within about 0.3 ns, but a request already
+       inside a 1.5 ns matched delay still arrives. If clr falls first, stage 3 fires on a phantom
+       word while every stage output reads 0.
+     - high
+     - Every matched delay's output, rout and ain must be 0 before clr falls; clr has a stated
+       least width (section 6).
+     - {R4_5_COVER}
+     - covered

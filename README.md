@@ -10,15 +10,17 @@ This step of the library holds the five central cells, drawn, with their schemat
 models and LEF views, a cell bench at the five locked corners and a long-hold check, both on the
 netlists that `signoff extract` writes, the swing bench of the GDI select, Mutrim's DRC frame, the
 one-session corner switch, `mutrim views`, which characterises each cell and writes its CDL, LEF,
-Liberty, Verilog views and one-page datasheet, and a bench of the held-input disturbance. Sizing
-(`mutrim size`) and the proof block fifo4 are not built yet. signoff/pending lists everything
-that is still open.
+Liberty, Verilog views and one-page datasheet, and a bench of the held-input disturbance. It also
+holds fifo4, the routed proof block that uses every cell, with its master clear, its matched
+delays and its handshake test. Sizing (`mutrim size`) and fifo4's margin bench are not built yet.
+signoff/pending lists everything that is still open.
 
 ## The two commands
 
-You need a machine where Magic 8.3, ngspice 45, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT` and the sign-off command `signoff` are installed, and `$PYTHON_EXE` names a Python
-that imports KLayout's `klayout` module, which draws the datasheets' layout pictures.
+You need a machine where Magic 8.3, ngspice 45, Netgen, KLayout, OpenROAD with OpenSTA (`sta`),
+Icarus Verilog 13, Python 3.11, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME` and the sign-off command `signoff` are installed, and `$PYTHON_EXE` names a Python
+that imports KLayout's `klayout` module, which draws the layout pictures.
 
 | command | what it does |
 |---|---|
@@ -26,17 +28,22 @@ that imports KLayout's `klayout` module, which draws the datasheets' layout pict
 | `make ci` | the tests: every stage below, each timed, ending with a whole signoff run |
 
 Both start with `make setup`, which installs the Debian package `tcl` when tclsh is missing and
-checks that `tcltest` loads. The project installs no Python package. CI runs `bash .ci/run`, which
-installs `make` when it is missing and then runs `make ci`. `make ci` runs these stages:
+checks that `tcltest` loads. The handshake test's Python packages go into build/venv from PyPI,
+pinned in fifo4/requirements.txt (cocotb 2.1.0 and pytest 9.2.0 with their dependencies), by
+`make fifo4-setup`, which `make fifo4-test` runs; pip keeps no cache, so an empty HOME serves.
+CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `make ci`.
+`make ci` runs these stages:
 
 | stage | what it runs |
 |---|---|
 | setup | `make setup` |
-| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, the kit's Magic rc file and `$PYTHON_EXE` with the `klayout` module are there |
+| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, openroad, sta, iverilog, vvp, python3, the kit's Magic rc file, `$FLOW_HOME` and `$PYTHON_EXE` with the `klayout` module are there |
 | build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
 | extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
 | disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, which the datasheets read |
 | views | `make views-all`: `mutrim views` for every cell, two at a time on two processors, and the merged Liberty in build/lib, which signoff's liberty, arcs and rebuilt checks read |
+| fifo4 | `make fifo4`: fifo4 placed and routed by ORFS into build/fifo4, with the block's picture |
+| handshake | `make fifo4-test`: the reference FIFO's tests, the SDF at tt and ss, and the handshake test at each |
 | test | `make test`: the project's own tcltest cases |
 | bench | `tclsh benches/cells/run.tcl`: the cell bench at the five locked corners, on the extracted netlists and the schematics |
 | hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
@@ -309,6 +316,11 @@ Weaknesses of the checks themselves:
 | benches/disturb/ | the held-input disturbance; reports/disturbance.md is its last run, and build/disturb/disturbance.dict its figures for the datasheets |
 | benches/gdiswing.sp | the swing bench of mu_gdimux2_1, run by signoff for the locked rows gdimux_vol_* and gdimux_voh_* |
 | tests/faults/ | the planted faults of the [[fault]] entries in signoff/mutrim.toml, patches whose first lines say they are deliberate test bugs |
+| fifo4/fifo4.v, fifo4/config.mk, fifo4/fifo4.sdc, fifo4/keep.tcl | fifo4's netlist, its ORFS settings, its constraints (no clock) and the instance guard that ORFS sources after the power grid |
+| fifo4/block.tcl | `make fifo4`'s checks: the cells' views before the flow, the kept instances after it, the block's figures |
+| fifo4/sdf.tcl, fifo4/annotation.py, fifo4/fifo4_top.v, fifo4/handshake.py, fifo4/run_handshake.py, fifo4/reference.py | the handshake test: the SDF writer, the annotation proof, the test bench top, the cocotb test, its runner and the reference FIFO |
+| tests/test_reference.py, tests/test_annotation.py | the reference FIFO's and the annotation proof's pytest cases, on tests/cases/fifo4 |
+| build/fifo4/ | the routed block (6_final.odb, .gds, .def, .spef, .v), its picture fifo4.png, the SDFs and the handshake runs; the flow's own files are in build/fifo4/flow |
 | doc/design_review.rst | the project's review table |
 
 `make layout CELL=mu_c2_1` builds one cell in about 10 s, most of it the DRC frame below. A
@@ -958,10 +970,10 @@ compares.
 | mu_c2_1 | control_2, control_4 | stage control of stages 2 and 4, with the acknowledge inverted by the kit nor2 that also clears it | every transfer beyond stage 1: rout never moves |
 | mu_cplat_1 | latch_1_0 to latch_4_3 | the 16 data latches, capture on C, pass on P; latch_k_0's Cd and Pd are the stage's request out and its acknowledge | fill: four words held with the receiver stalled, then drained in order; every word's value |
 | mu_exor2_1 | encode_2, encode_1, encode_0; decode_2, decode_10, decode_1, decode_0 | Gray encode after stage 1, and Gray decode after stage 4 in two levels: dout[1] = g3 ^ g2 ^ g1 and dout[0] = (g3 ^ g2) ^ (g1 ^ g0) | toggling words (0000 and 1111, 0101 and 1010) and every random word: a wrong XOR changes dout |
-| mu_gdimux2_1 | swap_0, swap_1; unswap_0, unswap_1 | swap bits 0 and 1 of the Gray word while bit 3 is 1 between stages 2 and 3, and swap them back between stages 3 and 4, each followed by a kit buf_1 as its restoring input | every word with bit 3 = 1 whose Gray bits 0 and 1 differ, such as 1001 and 1101 among the random words |
+| mu_gdimux2_1 | swap_0, swap_1; unswap_0, unswap_1 | swap bits 0 and 1 of the Gray word while bit 3 is 1 between stages 2 and 3, and swap them back between stages 3 and 4, each followed by a kit inv_1 as its restoring input, so that the bits are inverted twice | every word with bit 3 = 1 whose Gray bits 0 and 1 differ, such as 1001 and 1101 among the random words |
 
 The kit cells are sky130_fd_sc_hd__and2b_1 (request_gate_k), or2_1 and nor2_1 (ack_gate_k),
-buf_1 (swap_restore_b and unswap_restore_b) and the delay cells of the matched delays.
+inv_1 (swap_restore_b and unswap_restore_b) and the delay cells of the matched delays.
 
 ### Master clear
 
@@ -1009,3 +1021,41 @@ access point on mu_c2_1's A; the LEFs now carry every shape, and tcl/lef.tcl add
 mcon and via1 cuts to OBS, without which the router put its vias too close to the cells' own
 (mcon.2 and via.1a in signoff's routed check). mu_c2_1's and mu_c2b_1's Y crossed over A in
 met1, which left A's pad with no way out; Y's two met1 pads are now joined in met2.
+
+### Handshake test
+
+    make fifo4-test
+
+runs after `make fifo4`. It first runs the reference FIFO's and the annotation proof's pytest
+cases, then, at tt_025C_1v80 and at ss_100C_1v60:
+
+1. fifo4/sdf.tcl in OpenSTA reads the kit's and Mutrim's Liberty at the corner, the routed
+   netlist and SPEF, and writes build/fifo4/fifo4__CORNER.sdf. OpenSTA cuts one arc of each
+   handshake loop and writes it as 0, so the script fills those C-element arcs from its delay
+   calculator. Where Liberty times one pin pair twice (mu_cplat_1's C to Q, mu_gdimux2_1's S
+   to Y), Icarus keeps only the last IOPATH, so the script writes one at the slower arc.
+2. Icarus compiles the routed netlist with the cells' Verilog models (build/views/CELL/CELL.v,
+   the kit's models with their specify blocks) under `-gspecify`, and the top
+   fifo4/fifo4_top.v annotates the SDF with `$sdf_annotate`.
+3. The cocotb test drives both channels and records every event, and fifo4/reference.py checks
+   the trace.
+
+| step | what it checks |
+|---|---|
+| annotation | every INTERCONNECT entry of the SDF is applied, no SDF error, and a measured rin-to-ain delay equals the SDF's sum within 5 ps |
+| clear from unknown | with no initial value, every stage net (capture_k, Cd, Pd, the delays' outputs, rout, ain) is X at 1 ps; after 30 ns of clr all are 0 and stay 0 for 10 ns after clr falls |
+| fill and drain | four words are acknowledged with the receiver stalled, a fifth is not, and all five then arrive in order |
+| toggling words | 0000 and 1111, 0101 and 1010, so that every bit rises and falls through every stage |
+| stalled receiver | a 60 ns stall in the middle of a stream |
+| random words | 48 words from a fixed seed, 20261221 |
+| protocol | on both channels, request and acknowledge events alternate, data stay still from request to acknowledge, and no more than four words are held |
+
+The reference FIFO reads the trace of both channels. A dropped word, a repeated word, a word out of
+order, a request while the previous one is unacknowledged, a data change between request and
+acknowledge, and a missing or garbled trace each fail tests/test_reference.py, and a correct trace
+passes.
+
+The test makes no timing claim for the GDI path, whose Liberty understates the slow approach to
+its swing ("Design review of the Mutrim plan", R4-2), and Icarus applies no timing check, so
+mu_cplat_1's setup and hold are not judged here (pending row known:icarus_timing_checks). Both
+are the margin bench's to measure.
