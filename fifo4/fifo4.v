@@ -8,10 +8,9 @@
 // Cd and stage 4's pass control is aout.
 //
 // The datapath leaves each word unchanged end to end. Between stages 1 and 2 the word is Gray
-// encoded by mu_exor2_1, between stages 2 and 3 bits 0 and 1 swap places while bit 3 is 1 and
-// are inverted, by mu_gdimux2_1 with a kit inv_1 as the restoring input, between stages 3 and 4
-// they swap back and are inverted again, and after stage 4 mu_exor2_1 decodes the Gray word
-// onto dout.
+// encoded by mu_exor2_1, between stages 2 and 3 bits 0 and 1 swap places while bit 3 is 1, by
+// mu_gdimux2_1 with a kit inv_1 as the restoring input, between stages 3 and 4 they swap back,
+// and after stage 4 mu_exor2_1 decodes the Gray word onto dout.
 //
 // Master clear: while clr is high the kit gates in front of each C-element hold it in its own
 // copy condition (mu_c2b_1: A = 0, B = 1; mu_c2_1: A = B = 0), so every stage output falls to 0.
@@ -40,7 +39,7 @@ module fifo4 (
     wire [2:0] q4;
     wire [2:0] gray_in;
     wire [1:0] swapped, unswapped;
-    wire [1:0] swap_level, unswap_level;
+    wire [1:0] swap_level, unswap_level, swap_inverse, unswap_inverse;
     wire       parity_10;
 
     // Gate each request with clr
@@ -80,16 +79,17 @@ module fifo4 (
     mu_cplat_1 latch_2_2 (.C(capture_2), .P(capture_done_3), .D(gray_in[2]), .Q(q2[2]), .Cd(), .Pd());
     mu_cplat_1 latch_2_3 (.C(capture_2), .P(capture_done_3), .D(q1[3]), .Q(q2[3]), .Cd(), .Pd());
 
-    // Swap and invert bits 0 and 1 while bit 3 is 1
+    // Swap bits 0 and 1 while bit 3 is 1
     // mu_gdimux2_1 gives Y = S ? B : A with a reduced swing, so a kit inv_1, the receiver that
-    // its stated swing is measured with, restores each bit. With a buf_1 there, a swapped bit
-    // stayed at 1.8 V at sf_025C_1v80 when it should have fallen (the matched-delay run of
-    // 2026-12-21 06:02 UTC). Stage 3 thus holds bits 0 and 1 inverted, and the swap back
-    // inverts them again.
+    // its stated swing is measured with, restores each bit, and a second inv_1 gives back
+    // its sense. With a buf_1 there, a swapped bit stayed at 1.8 V at sf_025C_1v80 when it
+    // should have fallen (the matched-delay run of 2026-12-21 06:02 UTC).
     mu_gdimux2_1 swap_0 (.A(q2[0]), .B(q2[1]), .S(q2[3]), .Y(swap_level[0]));
     mu_gdimux2_1 swap_1 (.A(q2[1]), .B(q2[0]), .S(q2[3]), .Y(swap_level[1]));
-    sky130_fd_sc_hd__inv_1 swap_restore_0 (.A(swap_level[0]), .Y(swapped[0]));
-    sky130_fd_sc_hd__inv_1 swap_restore_1 (.A(swap_level[1]), .Y(swapped[1]));
+    sky130_fd_sc_hd__inv_1 swap_restore_0 (.A(swap_level[0]), .Y(swap_inverse[0]));
+    sky130_fd_sc_hd__inv_1 swap_restore_1 (.A(swap_level[1]), .Y(swap_inverse[1]));
+    sky130_fd_sc_hd__inv_1 swap_drive_0 (.A(swap_inverse[0]), .Y(swapped[0]));
+    sky130_fd_sc_hd__inv_1 swap_drive_1 (.A(swap_inverse[1]), .Y(swapped[1]));
 
     // Latch stage 3 from the swapped word
     mu_cplat_1 latch_3_0 (.C(capture_3), .P(capture_done_4), .D(swapped[0]), .Q(q3[0]), .Cd(capture_done_3), .Pd(pass_done_3));
@@ -97,11 +97,13 @@ module fifo4 (
     mu_cplat_1 latch_3_2 (.C(capture_3), .P(capture_done_4), .D(q2[2]), .Q(q3[2]), .Cd(), .Pd());
     mu_cplat_1 latch_3_3 (.C(capture_3), .P(capture_done_4), .D(q2[3]), .Q(q3[3]), .Cd(), .Pd());
 
-    // Swap and invert bits 0 and 1 back
+    // Swap bits 0 and 1 back
     mu_gdimux2_1 unswap_0 (.A(q3[0]), .B(q3[1]), .S(q3[3]), .Y(unswap_level[0]));
     mu_gdimux2_1 unswap_1 (.A(q3[1]), .B(q3[0]), .S(q3[3]), .Y(unswap_level[1]));
-    sky130_fd_sc_hd__inv_1 unswap_restore_0 (.A(unswap_level[0]), .Y(unswapped[0]));
-    sky130_fd_sc_hd__inv_1 unswap_restore_1 (.A(unswap_level[1]), .Y(unswapped[1]));
+    sky130_fd_sc_hd__inv_1 unswap_restore_0 (.A(unswap_level[0]), .Y(unswap_inverse[0]));
+    sky130_fd_sc_hd__inv_1 unswap_restore_1 (.A(unswap_level[1]), .Y(unswap_inverse[1]));
+    sky130_fd_sc_hd__inv_1 unswap_drive_0 (.A(unswap_inverse[0]), .Y(unswapped[0]));
+    sky130_fd_sc_hd__inv_1 unswap_drive_1 (.A(unswap_inverse[1]), .Y(unswapped[1]));
 
     // Latch stage 4 from the unswapped word
     mu_cplat_1 latch_4_0 (.C(capture_4), .P(aout), .D(unswapped[0]), .Q(q4[0]), .Cd(capture_done_4), .Pd(pass_done_4));

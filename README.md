@@ -970,10 +970,10 @@ compares.
 | mu_c2_1 | control_2, control_4 | stage control of stages 2 and 4, with the acknowledge inverted by the kit nor2 that also clears it | every transfer beyond stage 1: rout never moves |
 | mu_cplat_1 | latch_1_0 to latch_4_3 | the 16 data latches, capture on C, pass on P; latch_k_0's Cd and Pd are the stage's request out and its acknowledge | fill: four words held with the receiver stalled, then drained in order; every word's value |
 | mu_exor2_1 | encode_2, encode_1, encode_0; decode_2, decode_10, decode_1, decode_0 | Gray encode after stage 1, and Gray decode after stage 4 in two levels: dout[1] = g3 ^ g2 ^ g1 and dout[0] = (g3 ^ g2) ^ (g1 ^ g0) | toggling words (0000 and 1111, 0101 and 1010) and every random word: a wrong XOR changes dout |
-| mu_gdimux2_1 | swap_0, swap_1; unswap_0, unswap_1 | swap bits 0 and 1 of the Gray word while bit 3 is 1 between stages 2 and 3, and swap them back between stages 3 and 4, each followed by a kit inv_1 as its restoring input, so that the bits are inverted twice | every word with bit 3 = 1 whose Gray bits 0 and 1 differ, such as 1001 and 1101 among the random words |
+| mu_gdimux2_1 | swap_0, swap_1; unswap_0, unswap_1 | swap bits 0 and 1 of the Gray word while bit 3 is 1 between stages 2 and 3, and swap them back between stages 3 and 4, each followed by a kit inv_1 as its restoring input and a second inv_1 that gives back the bit's sense | every word with bit 3 = 1 whose Gray bits 0 and 1 differ, such as 1001 and 1101 among the random words |
 
 The kit cells are sky130_fd_sc_hd__and2b_1 (request_gate_k), or2_1 and nor2_1 (ack_gate_k),
-inv_1 (swap_restore_b and unswap_restore_b) and the delay cells of the matched delays.
+inv_1 (swap_restore_b, swap_drive_b, unswap_restore_b and unswap_drive_b) and the delay cells of the matched delays.
 
 ### Master clear
 
