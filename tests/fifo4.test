@@ -1,0 +1,323 @@
+# fifo4 bench tests
+#
+# The routed netlist generator must fail on a missing input and on a port-order mismatch, and
+# give each net its SPEF capacitance as a hand sum gives it. The SPEF reader must fail a
+# garbled capacitor and a net whose total disagrees with its capacitors. The clear check must
+# fail a net just past 10 % of the supply and pass one just inside, before clr falls and
+# after it. Every pick of a worst, least or greatest must hold in both orders. The matched-delay
+# run's figures must match a hand calculation on made-up waveforms, and one delay cell's delay
+# must match a lone-cell deck written apart from the bench. The generator runs OpenROAD on the
+# routed block in build/fifo4, so build/ must hold the snapshot that the benches read.
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set fifo4_cases [file join $cases fifo4]
+set bench [file join $project_root benches fifo4]
+
+# Load a bench
+# Each bench gets an interpreter of its own, with argv0 set apart so that it stops after its
+# procedures.
+proc load_bench {name} {
+    set interp [interp create]
+    $interp eval [list set argv {}]
+    $interp eval [list set argv0 test]
+    $interp eval [list source [file join $::bench $name]]
+    return $interp
+}
+set delays [load_bench delays.tcl]
+set clear [load_bench clear.tcl]
+
+# Write the netlist into a temporary folder
+proc generate {args} {
+    set folder [exec mktemp -d]
+    set result [run_in $::project_root tclsh benches/fifo4/netlist.tcl -out $folder {*}$args]
+    return [list $folder {*}$result]
+}
+
+# Make waveforms from ramps
+# Each node is {first {end_time level} ...}: it starts at first (1 for vdd) and each change
+# ramps linearly over 100 ps, ending at end_time. Points every 10 ps up to stop.
+proc ramps {nodes vdd stop} {
+    set waves [dict create time {}]
+    set count [expr {int(round($stop / 10e-12))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        dict lappend waves time [expr {$index * 10e-12}]
+    }
+    dict for {node spec} $nodes {
+        set changes [lrange $spec 1 end]
+        set values {}
+        foreach time [dict get $waves time] {
+            set level [expr {[lindex $spec 0] * $vdd}]
+            foreach change $changes {
+                lassign $change end next
+                set begin [expr {$end - 100e-12}]
+                set target [expr {$next * $vdd}]
+                if {$time >= $end} {
+                    set level $target
+                } elseif {$time > $begin} {
+                    set level [expr {$level + ($target - $level) * ($time - $begin) / 100e-12}]
+                    break
+                } else {
+                    break
+                }
+            }
+            lappend values $level
+        }
+        dict set waves [string tolower $node] $values
+    }
+    return $waves
+}
+
+# Run the generator once
+lassign [generate] netlist_folder netlist_status netlist_output
+puts "fifo4 test: netlist written to $netlist_folder with status $netlist_status"
+
+check fifo4-netlist "the generator writes every instance but the taps, and one capacitor a routed net" -body {
+    set text [read_text $netlist_folder fifo4.spice]
+    list $netlist_status [llength [regexp -all -line -inline {^X} $text]] \
+        [llength [regexp -all -line -inline {^Cnet_} $text]] [string match *tap* $text]
+} -result {0 51 66 0}
+
+check fifo4-net-cap "ain's capacitor is the hand sum of its 13 SPEF capacitors, ground and coupling" -body {
+    # The *CAP lines of net ain in build/fifo4/6_final.spef, in pF
+    set ground {0.00026711 0.000241642 5.68268e-05 0.000565579}
+    set coupling {4.10489e-05 0.000393143 1.93659e-05 0 0.000139177 0.000154976 0.00011818 1.20478e-05 1.4249e-05}
+    set hand [expr {([tcl::mathop::+ {*}$ground] + [tcl::mathop::+ {*}$coupling]) * 1e-12}]
+    regexp -line {^Cnet_ain ain VSS (\S+)$} [read_text $netlist_folder fifo4.spice] -> written
+    puts "    ain: written [format %.6g $written] F, hand sum [format %.6g $hand] F"
+    expr {abs($written - $hand) < 1e-4 * $hand}
+} -result 1
+
+check fifo4-missing-spef "a missing SPEF fails naming it" -body {
+    lassign [generate -spef /nonexistent/6_final.spef] folder status output
+    list $status [string match "*SPEF /nonexistent/6_final.spef is missing*" $output]
+} -result {1 1}
+
+check fifo4-missing-odb "a missing routed block fails naming it" -body {
+    lassign [generate -odb /nonexistent/6_final.odb] folder status output
+    list $status [string match "*routed block /nonexistent/6_final.odb is missing*" $output]
+} -result {1 1}
+
+check fifo4-missing-cell "a missing extracted netlist fails naming it" -body {
+    set extracted [exec mktemp -d]
+    foreach path [glob [file join $project_root build extracted *.spice]] {
+        if {[file tail $path] ne "mu_exor2_1.spice"} {
+            file copy $path $extracted
+        }
+    }
+    lassign [generate -extracted $extracted] folder status output
+    list $status [string match "*extracted netlist of mu_exor2_1*mu_exor2_1.spice is missing*" $output]
+} -result {1 1}
+
+check fifo4-port-order "an extracted netlist with A and B swapped fails as a port-order mismatch" -body {
+    set extracted [exec mktemp -d]
+    foreach path [glob [file join $project_root build extracted *.spice]] {
+        file copy $path $extracted
+    }
+    file copy -force [file join $fifo4_cases mu_exor2_1.swapped.spice] [file join $extracted mu_exor2_1.spice]
+    lassign [generate -extracted $extracted] folder status output
+    list $status [string match "*port order mismatch of mu_exor2_1*{A B VGND VNB VPB VPWR Y}*{B A VGND VNB VPB VPWR Y}*" $output]
+} -result {1 1}
+
+check fifo4-spef-hand "a coupling capacitor counts in full in both of its nets" -body {
+    set caps [$delays eval [list mutrim::fifo4::read_spef [file join $fifo4_cases good.spef]]]
+    list [format %.4g [dict get $caps left]] [format %.4g [dict get $caps right]]
+} -result {3.5e-15 4e-15}
+
+check fifo4-spef-garbled "a capacitor that is not a number fails naming its line" -body {
+    catch {$delays eval [list mutrim::fifo4::read_spef [file join $fifo4_cases garbled.spef]]} message
+    string match "*line 20: cannot read the capacitor*" $message
+} -result 1
+
+check fifo4-spef-total "a net whose total disagrees with its capacitors fails" -body {
+    catch {$delays eval [list mutrim::fifo4::read_spef [file join $fifo4_cases total.spef]]} message
+    string match "*net right totals 8e-15 F*sum to 4e-15 F*" $message
+} -result 1
+
+# Judge a made-up clear
+# One net falls to its level before clr falls at 3 ns, then moves to the peak at 4 ns.
+proc clear_case {level peak} {
+    set waves [ramps [list clr {1 {3.1e-9 0}} n {1 {1.5e-9 0}}] 1.6 6e-9]
+    set values {}
+    foreach time [dict get $waves time] value [dict get $waves n] {
+        if {$time >= 2e-9 && $time < 3.5e-9} {
+            set value $level
+        } elseif {$time >= 3.5e-9} {
+            set value [expr {$time >= 3.995e-9 && $time < 4.195e-9 ? $peak : $level}]
+        }
+        lappend values $value
+    }
+    dict set waves n $values
+    return [$::clear eval [list judge_clear $waves n 1.6 3e-9 6e-9]]
+}
+
+check fifo4-clear-inside "a net at 159 mV when clr falls, 1 mV inside 10 % of 1.6 V, passes" -body {
+    llength [dict get [clear_case 0.159 0.159] failures]
+} -result 0
+
+check fifo4-clear-past "a net at 161 mV when clr falls, 1 mV past 10 %, fails" -body {
+    string match "n is at 0.161 V when clr falls*" [lindex [dict get [clear_case 0.161 0.161] failures] 0]
+} -result 1
+
+check fifo4-phantom-inside "a net rising to 159 mV after clr falls passes" -body {
+    llength [dict get [clear_case 0.0 0.159] failures]
+} -result 0
+
+check fifo4-phantom-past "a net rising to 161 mV after clr falls fails as a phantom event" -body {
+    set failures [dict get [clear_case 0.0 0.161] failures]
+    puts "    $failures"
+    string match "n rises to 0.161 V at 1.000 ns after clr falls: a phantom event" [lindex $failures 0]
+} -result 1
+
+check fifo4-clear-hand "the clear time of a linear fall is the hand value" -body {
+    # n falls from 1.6 V to 0 over 100 ps ending at 1.5 ns, so it enters 0.16 V at 1.49 ns
+    format %.2f [expr {[dict get [clear_case 0.0 0.0] clear_time] * 1e12}]
+} -result 1490.00
+
+check fifo4-least-width "clr's least width is the greatest clear time in both orders" -body {
+    set a [dict create clear_time 2.1e-9 last_net rout]
+    set b [dict create clear_time 2.2e-9 last_net request_4]
+    list [lrange [$clear eval [list least_width [list x $a y $b]]] 1 2] \
+        [lrange [$clear eval [list least_width [list y $b x $a]]] 1 2]
+} -result {{y request_4} {y request_4}}
+
+check fifo4-worst-transfer "the worst transfer is the least slack in both orders" -body {
+    set a [dict create transfer one slack 10e-12]
+    set b [dict create transfer two slack -5e-12]
+    list [dict get [$delays eval [list worst_transfer [list $a $b]]] transfer] \
+        [dict get [$delays eval [list worst_transfer [list $b $a]]] transfer]
+} -result {two two}
+
+check fifo4-setup "the setup time is the greatest of the D against C setup tables in both orders, holds left out" -body {
+    list [$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_first.lib]]] \
+        [$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_last.lib]]]
+} -result {0.30000 0.30000}
+
+check fifo4-setup-garbled "a setup value that is not a number fails" -body {
+    catch {$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_garbled.lib]]} message
+    string match "*setup value '0.1OOOO' is not a number*" $message
+} -result 1
+
+check fifo4-chain-choice "the chain is the fewest cells that meet 15 %, then the shortest of them" -body {
+    # Made-up delays: a 100 ps and a 300 ps cell, the same at every place and edge
+    set cells [dict create]
+    foreach cell [$delays eval {set candidates}] delay {100e-12 300e-12 1 1 1 1} {
+        foreach position {mid last} {
+            dict set cells 1 $cell $position [list $delay $delay]
+        }
+    }
+    set saved [$delays eval {set candidates}]
+    $delays eval {set candidates [lrange $candidates 0 1]}
+    set fast [lindex [$delays eval {set candidates}] 0]
+    set slow [lindex [$delays eval {set candidates}] 1]
+    # Data 1 ns, setup 0 and 1.1 ns without the line: 150 ps of margin needs 50 ps of line,
+    # which the single fast cell gives
+    set result [dict create transfer rippled_rise data 1e-9 setup 0 without 1.1e-9]
+    set short [$delays eval [list choose_chain $cells 1 [list $result]]]
+    # 1.0 ns without the line against 1.45 ns data needs 0.6675 ns of line: no one or two
+    # cells give it, and 300 + 300 + 100 ps is the shortest of three that does
+    dict set result data 1.45e-9
+    dict set result without 1e-9
+    set long [$delays eval [list choose_chain $cells 1 [list $result]]]
+    $delays eval [list set candidates $saved]
+    list [expr {$short eq [list $fast] ? "fast" : $short}] [expr {$long eq [list $slow $slow $fast] ? "slow slow fast" : $long}]
+} -result {fast {slow slow fast}}
+
+check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand values" -body {
+    $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
+    set corner [dict create name ss_100C_1v60 process ss vdd 1.6 temp 100]
+    set chain {sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlygate4sd3_1}
+
+    # Build segment 1's ramps from its four transfers
+    # Each launch crosses 50 % 41.65 ps after its start, as the deck's 83.3 ps ramp does; ain, delay_1_mid, request_2 and
+    # capture_2 cross 50 % at 1.0, 1.4, 1.8 and 2.5 ns after it, and the data bits enter
+    # their band at 0.8 (q1_3), 1.0, 1.1 and 1.3 ns (gray_in_2), 90 ps into each 100 ps ramp.
+    set nodes [dict create src_r_1 0 src_p_1 0 ain 0 delay_1_mid 0 request_2 0 capture_2 0 \
+        q1_3 0 gray_in_0 0 gray_in_1 0 gray_in_2 0]
+    foreach transfer [lrange [$delays eval [list transfers 1 0 1.0]] 0 3] {
+        set start [dict get $transfer start]
+        set launch [expr {$start + 41.65e-12}]
+        set level [dict get $transfer level]
+        set control [expr {[dict get $transfer control] eq "rise"}]
+        set source [dict get $transfer launch]
+        dict lappend nodes $source [list [expr {$launch + 50e-12}] [expr {[dict get $transfer edge] eq "rise"}]]
+        foreach node {ain delay_1_mid request_2 capture_2} offset {1.0e-9 1.4e-9 1.8e-9 2.5e-9} {
+            dict lappend nodes $node [list [expr {$launch + $offset + 50e-12}] $control]
+        }
+        foreach node {q1_3 gray_in_0 gray_in_1 gray_in_2} offset {0.8e-9 1.0e-9 1.1e-9 1.3e-9} {
+            dict lappend nodes $node [list [expr {$launch + $offset + 10e-12}] $level]
+        }
+    }
+
+    # Move the request and pass sources between transfers as the deck does
+    set times [lindex [$delays eval [list transfers 1 0 1.0]] end]
+    dict lappend nodes src_r_1 [list [expr {[dict get $times prep1] + 91.65e-12}] 0]
+    dict lappend nodes src_r_1 [list [expr {[dict get $times prep2] + 91.65e-12}] 1]
+    dict lappend nodes src_p_1 [list [expr {[dict get $times prep3] + 91.65e-12}] 1]
+    dict for {node spec} $nodes {
+        dict set nodes $node [concat [lindex $spec 0] [lsort -real -index 0 [lrange $spec 1 end]]]
+    }
+    set waves [ramps $nodes 1.6 [dict get $times end]]
+    set results [$delays eval [list measure_segment $waves 1 0 $corner $chain 163.33e-12]]
+    set shown {}
+    foreach result $results {
+        set figures [list [dict get $result transfer] [dict get $result data_net]]
+        foreach key {data control without margin required} {
+            lappend figures [format %.1f [expr {[dict get $result $key] * 1e12}]]
+        }
+        lappend figures [lmap value [dict get $result cells] {format %.1f [expr {$value * 1e12}]}]
+        puts "    $figures"
+        lappend shown $figures
+    }
+    lsort -unique [lmap figures $shown {lrange $figures 1 end}]
+} -result {{gray_in_2 1300.0 2500.0 1700.0 1036.7 195.0 {400.0 400.0}}}
+
+check fifo4-cell-delay "dlygate4sd3_1's delay in the bench's cell deck matches a lone-cell deck on the kit's whole ss section" -body {
+    set folder [exec mktemp -d]
+    $delays eval [list set netlist_dir $netlist_folder]
+    $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
+    set corner [dict create name ss_100C_1v60 process ss vdd 1.60 temp 100]
+    $delays eval [list write_cell_deck $corner [file join $folder cells]]
+
+    # Write the lone-cell deck
+    # buf_1 drives dlygate4sd3_1, which drives a copy of itself and segment 1's routed mid net,
+    # 0.3805386 fF, with the kit's ss section loaded whole and ngspice's own measure.
+    file mkdir [file join $folder lone]
+    file copy [file join $folder cells .spiceinit] [file join $folder lone]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    write_text $folder lone/lone.sp [join [list \
+        "* Lone dlygate4sd3_1 at ss_100C_1v60, written by tests/fifo4.test" \
+        ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" ss" \
+        ".temp 100" \
+        [$delays eval [list mutrim::fifo4::subckt_text $kit sky130_fd_sc_hd__buf_1]] \
+        [$delays eval [list mutrim::fifo4::subckt_text $kit sky130_fd_sc_hd__dlygate4sd3_1]] \
+        "Vvdd VDD 0 1.6" "Vvss VSS 0 0" \
+        "Vin a 0 PWL(0 0 1n 0 1.0833n 1.6 5n 1.6 5.0833n 0)" \
+        "Xdrive a VSS VSS VDD VDD in sky130_fd_sc_hd__buf_1" \
+        "Xcell in VSS VSS VDD VDD out sky130_fd_sc_hd__dlygate4sd3_1" \
+        "Xload out VSS VSS VDD VDD spare sky130_fd_sc_hd__dlygate4sd3_1" \
+        "Cwire out VSS 0.3805386f" \
+        ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 klu" \
+        ".control" "tran 10p 9n 0 50p" \
+        "meas tran rise_delay trig v(in) val=0.8 rise=1 targ v(out) val=0.8 rise=1" \
+        "meas tran fall_delay trig v(in) val=0.8 fall=1 targ v(out) val=0.8 fall=1" \
+        ".endc" ".end"] \n]\n
+
+    # Run both decks at once
+    exec sh -c "cd [file join $folder lone] && ngspice -b lone.sp > lone.log 2>&1; echo \$? > lone.status" &
+    lassign [run_in [file join $folder cells] ngspice -b deck.sp] status_cells
+    while {![file exists [file join $folder lone lone.status]]} {
+        after 200
+    }
+    set status_lone [string trim [read_text $folder lone/lone.status]]
+    set output_lone [read_text $folder lone/lone.log]
+    set bench_delays [$delays eval [list measure_cells [$delays eval [list mutrim::fifo4::read_waves [file join $folder cells waves.txt]]] $corner]]
+    lassign [dict get $bench_delays 1 sky130_fd_sc_hd__dlygate4sd3_1 mid] bench_rise bench_fall
+    regexp -line {rise_delay\s*=\s*(\S+)} $output_lone -> lone_rise
+    regexp -line {fall_delay\s*=\s*(\S+)} $output_lone -> lone_fall
+    puts [format "    rise: bench %.2f ps, lone %.2f ps; fall: bench %.2f ps, lone %.2f ps" \
+        [expr {$bench_rise * 1e12}] [expr {$lone_rise * 1e12}] [expr {$bench_fall * 1e12}] [expr {$lone_fall * 1e12}]]
+    list $status_cells $status_lone [expr {abs($bench_rise - $lone_rise) < 2e-12}] [expr {abs($bench_fall - $lone_fall) < 2e-12}]
+} -result {0 0 1 1}
+
+tcltest::cleanupTests
