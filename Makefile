@@ -8,6 +8,8 @@
 #   make views CELL=mu_exor2_1    after make extract and make disturb: build/views/CELL, by bin/mutrim views
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
 #   make lib                      build, extract, disturb and views-all, then the views copied to lib/
+#   make fifo4-delays             the matched-delay run of fifo4 on the routed block, build/fifo4/delays.md
+#   make fifo4-clear              the master clear run of fifo4 on the routed block, build/fifo4/clear.md
 #   make test                     the project's own tests
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
@@ -33,7 +35,7 @@ BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 GDI_CELLS := mu_gdimux2_1
 ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
 
-.PHONY: setup layout build views views-all lib extract disturb test signoff ci FORCE
+.PHONY: setup layout build views views-all lib extract disturb fifo4-delays fifo4-clear test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -152,6 +154,19 @@ extract:
 # datasheets read the figures it writes to build/disturb.
 disturb:
 	tclsh benches/disturb/run.tcl $(BENCH_JOBS)
+
+# Run fifo4's matched-delay run
+#
+# Writes the routed block's netlist from build/fifo4/6_final.odb and its SPEF,
+# then chooses and checks the delay cells at the five locked corners.
+fifo4-delays:
+	tclsh benches/fifo4/netlist.tcl
+	tclsh benches/fifo4/delays.tcl $(BENCH_JOBS)
+
+# Run fifo4's master clear
+fifo4-clear:
+	tclsh benches/fifo4/netlist.tcl
+	tclsh benches/fifo4/clear.tcl $(BENCH_JOBS)
 
 # Run the project's own tests
 test:
