@@ -223,42 +223,49 @@ check fifo4-chain-choice "the chain is the fewest cells that meet 15 %, then the
     list [expr {$short eq [list $fast] ? "fast" : $short}] [expr {$long eq [list $slow $slow $fast] ? "slow slow fast" : $long}]
 } -result {fast {slow slow fast}}
 
-check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand values" -body {
-    $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
-    set corner [dict create name ss_100C_1v60 process ss vdd 1.6 temp 100]
-    set chain {sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlygate4sd3_1}
-
-    # Build segment 1's ramps from its four transfers
-    # Each launch crosses 50 % 41.65 ps after its start, as the deck's 83.3 ps ramp does; ain, delay_1_mid, request_2 and
-    # capture_2 cross 50 % at 1.0, 1.4, 1.8 and 2.5 ns after it, and the data bits enter
-    # their band at 0.8 (q1_3), 1.0, 1.1 and 1.3 ns (gray_in_2), 90 ps into each 100 ps ramp.
+# Build segment 1's made-up ramps
+# Each launch crosses 50 % 41.65 ps after its start, as the deck's 83.3 ps ramp does; ain,
+# delay_1_mid, request_2 and capture_2 cross 50 % at 1.0, 1.4, 1.8 and 2.5 ns after it, and
+# the data bits enter their band at 0.8 (q1_3), 1.0, 1.1 and 1.3 ns (gray_in_2), 90 ps into
+# each 100 ps ramp. A bit named in stuck never makes its second change.
+proc segment_one_waves {stuck} {
     set nodes [dict create src_r_1 0 src_p_1 0 ain 0 delay_1_mid 0 request_2 0 capture_2 0 \
         q1_3 0 gray_in_0 0 gray_in_1 0 gray_in_2 0]
-    foreach transfer [lrange [$delays eval [list transfers 1 0 1.0]] 0 3] {
+    set index 0
+    foreach transfer [lrange [$::delays eval [list transfers 1 0 1.0]] 0 3] {
+        incr index
         set start [dict get $transfer start]
         set launch [expr {$start + 41.65e-12}]
         set level [dict get $transfer level]
         set control [expr {[dict get $transfer control] eq "rise"}]
-        set source [dict get $transfer launch]
-        dict lappend nodes $source [list [expr {$launch + 50e-12}] [expr {[dict get $transfer edge] eq "rise"}]]
+        dict lappend nodes [dict get $transfer launch] [list [expr {$launch + 50e-12}] [expr {[dict get $transfer edge] eq "rise"}]]
         foreach node {ain delay_1_mid request_2 capture_2} offset {1.0e-9 1.4e-9 1.8e-9 2.5e-9} {
             dict lappend nodes $node [list [expr {$launch + $offset + 50e-12}] $control]
         }
         foreach node {q1_3 gray_in_0 gray_in_1 gray_in_2} offset {0.8e-9 1.0e-9 1.1e-9 1.3e-9} {
-            dict lappend nodes $node [list [expr {$launch + $offset + 10e-12}] $level]
+            if {$node ne $stuck || $index < 2} {
+                dict lappend nodes $node [list [expr {$launch + $offset + 10e-12}] $level]
+            }
         }
     }
 
     # Move the request and pass sources between transfers as the deck does
-    set times [lindex [$delays eval [list transfers 1 0 1.0]] end]
+    set times [lindex [$::delays eval [list transfers 1 0 1.0]] end]
     dict lappend nodes src_r_1 [list [expr {[dict get $times prep1] + 91.65e-12}] 0]
     dict lappend nodes src_r_1 [list [expr {[dict get $times prep2] + 91.65e-12}] 1]
     dict lappend nodes src_p_1 [list [expr {[dict get $times prep3] + 91.65e-12}] 1]
     dict for {node spec} $nodes {
         dict set nodes $node [concat [lindex $spec 0] [lsort -real -index 0 [lrange $spec 1 end]]]
     }
-    set waves [ramps $nodes 1.6 [dict get $times end]]
-    set results [$delays eval [list measure_segment $waves 1 0 $corner $chain 163.33e-12]]
+    return [ramps $nodes 1.6 [dict get $times end]]
+}
+
+set chain {sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlygate4sd3_1}
+set ss_corner [dict create name ss_100C_1v60 process ss vdd 1.6 temp 100]
+$delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
+
+check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand values" -body {
+    set results [$delays eval [list measure_segment [segment_one_waves ""] 1 0 $ss_corner $chain 163.33e-12]]
     set shown {}
     foreach result $results {
         set figures [list [dict get $result transfer] [dict get $result data_net]]
@@ -271,6 +278,13 @@ check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand v
     }
     lsort -unique [lmap figures $shown {lrange $figures 1 end}]
 } -result {{gray_in_2 1300.0 2500.0 1700.0 1036.7 195.0 {400.0 400.0}}}
+
+check fifo4-stuck-bit "a bit that never reaches its rail is the segment's worst transfer, named" -body {
+    set results [$delays eval [list measure_segment [segment_one_waves gray_in_1] 1 0 $ss_corner $chain 163.33e-12]]
+    set worst [$delays eval [list worst_transfer $results]]
+    puts "    [dict get $worst transfer]: [dict get $worst problem]"
+    list [dict get $worst transfer] [string match "gray_in_1 stays at 1.600 V, outside 10 % of 0 V*" [dict get $worst problem]]
+} -result {pass_fall 1}
 
 check fifo4-cell-delay "dlygate4sd3_1's delay in the bench's cell deck matches a lone-cell deck on the kit's whole ss section" -body {
     set folder [exec mktemp -d]

@@ -98,7 +98,7 @@ proc judge_clear {waves nets vdd clr_fall window_end} {
         # Time the clear
         set settled [mutrim::fifo4::settle_time $waves $net 0 $vdd $band_fraction 0.0 $clr_fall]
         if {$settled eq ""} {
-            set level [value_at $waves $net $clr_fall]
+            set level [mutrim::fifo4::value_at $waves $net $clr_fall]
             lappend failures "$net is at [format %.3f $level] V when clr falls, outside [expr {int($band_fraction * 100)}] % of the supply from 0 V"
         } else {
             lappend entries [list $settled $net]
@@ -122,25 +122,6 @@ proc judge_clear {waves nets vdd clr_fall window_end} {
     }
     set last [mutrim::spice::greatest $entries]
     return [dict create clear_time [lindex $last 0] last_net [lindex $last 1] failures $failures peaks $peaks]
-}
-
-# Read a node's value at a time
-proc value_at {waves node time} {
-    set times [dict get $waves time]
-    set values [mutrim::fifo4::wave $waves $node]
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach t $times v $values {
-        if {$t >= $time} {
-            if {$t == $previous_time} {
-                return $v
-            }
-            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    return $previous_value
 }
 
 # Give a state's initial conditions

@@ -340,26 +340,29 @@ proc measure_segment {waves number lag corner chain setup} {
         }
 
         # Time the control
+        # A control net that never crosses, or a bit that never reaches its rail, is a failure
+        # of the design at that corner, kept as the transfer's problem so that the table shows it.
+        set problem ""
         set times {}
         set from $launched
         foreach node $line {
             set time [mutrim::fifo4::crossing $waves $node $half $control $from $end]
             if {$time eq ""} {
-                mutrim::fifo4::fail "$label: $node does not cross 50 % ([expr {$control eq "rise" ? "rising" : "falling"}]) before the transfer ends"
+                set problem "$node does not cross 50 % ([expr {$control eq "rise" ? "rising" : "falling"}]) within the transfer"
+                break
             }
             lappend times $time
             set from $time
         }
-        if {[dict get $nets arrival] ne [lindex $line end]} {
+        set arrived ""
+        if {$problem eq "" && [dict get $nets arrival] ne [lindex $line end]} {
             set arrived [mutrim::fifo4::crossing $waves [dict get $nets arrival] $half $control [lindex $times end] $end]
             if {$arrived eq ""} {
-                mutrim::fifo4::fail "$label: [dict get $nets arrival] does not cross 50 % before the transfer ends"
+                set problem "[dict get $nets arrival] does not cross 50 % within the transfer"
+            } elseif {[mutrim::fifo4::settle_time $waves [dict get $nets arrival] [expr {$control eq "rise"}] $vdd $settle_fraction $arrived $end] eq ""} {
+                set problem "[dict get $nets arrival] does not reach its rail within the transfer"
             }
-            set settled [mutrim::fifo4::settle_time $waves [dict get $nets arrival] [expr {$control eq "rise"}] $vdd $settle_fraction $arrived $end]
-            if {$settled eq ""} {
-                mutrim::fifo4::fail "$label: [dict get $nets arrival] does not settle at its rail before the transfer ends"
-            }
-        } else {
+        } elseif {$problem eq ""} {
             set arrived [lindex $times end]
         }
 
@@ -370,18 +373,27 @@ proc measure_segment {waves number lag corner chain setup} {
         # negative margin.
         set slowest {}
         foreach output [dict get $nets outputs] {
-            set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $arrived]
+            set settled ""
+            if {$arrived ne ""} {
+                set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $arrived]
+            }
             if {$settled eq ""} {
                 set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $end]
             }
             if {$settled eq ""} {
-                mutrim::fifo4::fail "$label: $output is not within [expr {int($settle_fraction * 100)}] % of\
-                    [expr {$level ? "vdd" : "0 V"}] at the end of the transfer"
+                set stuck [mutrim::fifo4::value_at $waves $output $end]
+                set problem [string trimleft "$problem; $output stays at [format %.3f $stuck] V, outside\
+                    [expr {int($settle_fraction * 100)}] % of [expr {$level ? "vdd" : "0 V"}], to the end of the transfer" "; "]
+                continue
             }
             lappend slowest [list [expr {$settled - $launched}] $output]
         }
+        set result [dict create segment $number transfer $name kind $kind problem $problem setup $setup]
+        if {$problem ne ""} {
+            lappend results $result
+            continue
+        }
         lassign [mutrim::spice::greatest $slowest] data data_net
-
         set cells {}
         for {set index 1} {$index < [llength $times]} {incr index} {
             lappend cells [expr {[lindex $times $index] - [lindex $times $index-1]}]
@@ -389,17 +401,23 @@ proc measure_segment {waves number lag corner chain setup} {
         set control_path [expr {$arrived - $launched}]
         set line_delay [expr {[lindex $times end] - [lindex $times 0]}]
         set margin [expr {$control_path - $data - $setup}]
-        lappend results [dict create segment $number transfer $name kind $kind \
+        lappend results [dict merge $result [dict create \
             data $data data_net $data_net control $control_path without [expr {$control_path - $line_delay}] \
-            cells $cells setup $setup margin $margin required [expr {$margin_fraction * $data}] \
-            slack [expr {$margin - $margin_fraction * $data}]]
+            cells $cells margin $margin required [expr {$margin_fraction * $data}] \
+            slack [expr {$margin - $margin_fraction * $data}]]]
     }
     return $results
 }
 
 # Pick a segment's worst transfer
-# The transfer with the least slack, margin less its 15 % requirement.
+# The first transfer with a problem, else the one with the least slack, margin less its 15 %
+# requirement.
 proc worst_transfer {results} {
+    foreach result $results {
+        if {[dict exists $result problem] && [dict get $result problem] ne ""} {
+            return $result
+        }
+    }
     set items [lmap result $results {list [dict get $result slack] $result}]
     return [lindex [mutrim::spice::least $items] 1]
 }
@@ -681,21 +699,29 @@ if {[catch {
 }
 
 # Choose each segment's chain
+# A segment with a transfer that fails outright with the routed line keeps the routed line,
+# since no chain mends a bit that never arrives.
 set chosen [dict create]
+set notes {}
 foreach number [dict keys $segments] {
+    set worst [worst_transfer [dict get $first $number]]
+    if {[dict get $worst problem] ne ""} {
+        dict set chosen $number [dict get $routed $number]
+        lappend notes "segment $number fails at $choice_corner with the routed line ([dict get $worst transfer]): [dict get $worst problem]; it keeps the routed line"
+        continue
+    }
     if {[catch {choose_chain $cell_delays $number [dict get $first $number]} chain]} {
         stop $chain
     }
     dict set chosen $number $chain
-    set worst [worst_transfer [dict get $first $number]]
     puts "delays: segment $number: data [ps [dict get $worst data]] ps, control without the line\
         [ps [dict get $worst without]] ps, chosen [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]"
 }
 
 # Check the chains at every corner
-# A segment short at some corner takes the next longer chain, and the corners run again.
+# A segment short at some corner takes the next longer chain, and the corners run again. A
+# segment whose transfer fails outright at some corner is a failure that no chain mends.
 set rounds 0
-set notes {}
 while 1 {
     incr rounds
     if {[catch {
@@ -729,9 +755,12 @@ while 1 {
     foreach number [dict keys $segments] {
         foreach corner $corners {
             set worst [worst_transfer [dict get $checked $number [dict get $corner name]]]
-            if {[dict get $worst slack] < 0} {
+            set cells [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]
+            if {[dict get $worst problem] ne ""} {
+                lappend notes "round $rounds: segment $number with $cells fails at [dict get $corner name] ([dict get $worst transfer]): [dict get $worst problem]"
+            } elseif {[dict get $worst slack] < 0} {
                 lappend short $number
-                lappend notes "round $rounds: segment $number with [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
+                lappend notes "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
             }
         }
     }
@@ -771,6 +800,11 @@ foreach number [dict keys $segments] {
     foreach corner $corners {
         set name [dict get $corner name]
         set worst [worst_transfer [dict get $checked $number $name]]
+        if {[dict get $worst problem] ne ""} {
+            set failed 1
+            lappend lines "| $number, [dict get $segments $number title] | $name | [dict get $worst transfer] | none | | | | [ps [dict get $worst setup]] | none | | fails: [dict get $worst problem] |"
+            continue
+        }
         set verdict [expr {[dict get $worst slack] >= 0 ? "meets" : "short"}]
         if {$verdict eq "short"} {
             set failed 1
@@ -787,6 +821,10 @@ lappend lines "" "## Every transfer" "" "| segment | corner | transfer | data (p
 foreach number [dict keys $segments] {
     foreach corner $corners {
         foreach result [dict get $checked $number [dict get $corner name]] {
+            if {[dict get $result problem] ne ""} {
+                lappend lines "| $number | [dict get $corner name] | [dict get $result transfer] | fails: [dict get $result problem] | | | | |"
+                continue
+            }
             lappend lines "| $number | [dict get $corner name] | [dict get $result transfer] | [ps [dict get $result data]] | [ps [dict get $result control]] | [ps [dict get $result without]] | [ps [dict get $result margin]] | [ps [dict get $result required]] |"
         }
     }
@@ -795,6 +833,10 @@ lappend lines "" "## The routed lines at $choice_corner" "" "The run that chose 
     "| segment | transfer | data (ps) | control (ps) | without the line (ps) | margin (ps) |" "|---|---|---|---|---|---|"
 foreach number [dict keys $segments] {
     foreach result [dict get $first $number] {
+        if {[dict get $result problem] ne ""} {
+            lappend lines "| $number | [dict get $result transfer] | fails: [dict get $result problem] | | | |"
+            continue
+        }
         lappend lines "| $number | [dict get $result transfer] | [ps [dict get $result data]] | [ps [dict get $result control]] | [ps [dict get $result without]] | [ps [dict get $result margin]] |"
     }
 }
@@ -841,5 +883,5 @@ foreach number [dict keys $segments] {
 }
 lappend lines "```"
 mutrim::fifo4::write_file [dict get $options -report] "[join $lines \n]\n"
-puts "delays: [expr {$failed ? "FAILED: a segment is short at some corner" : "every segment meets its margin"}] in [format %.0f $elapsed] s, table in [mutrim::spice::shown $root [dict get $options -report]]"
+puts "delays: [expr {$failed ? "FAILED: a segment fails or is short at some corner" : "every segment meets its margin"}] in [format %.0f $elapsed] s, table in [mutrim::spice::shown $root [dict get $options -report]]"
 exit $failed

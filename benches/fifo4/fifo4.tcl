@@ -568,6 +568,26 @@ proc mutrim::fifo4::settle_time {waves node rail vdd fraction from to} {
     return $entry
 }
 
+# Read a node's value at a time
+# By linear interpolation, or the last value after the waveform's end.
+proc mutrim::fifo4::value_at {waves node time} {
+    set times [dict get $waves time]
+    set values [wave $waves $node]
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach t $times v $values {
+        if {$t >= $time} {
+            if {$t == $previous_time} {
+                return $v
+            }
+            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return $previous_value
+}
+
 # Read mu_cplat_1's setup time
 #
 # The greatest value of every rise and fall constraint table of D's setup_rising and
