@@ -71,6 +71,7 @@ proc ramps {nodes vdd stop} {
 # Run the generator once
 lassign [generate] netlist_folder netlist_status netlist_output
 puts "fifo4 test: netlist written to $netlist_folder with status $netlist_status"
+$delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
 
 check fifo4-netlist "the generator writes every instance but the taps, and one capacitor a routed net" -body {
     set text [read_text $netlist_folder fifo4.spice]
@@ -174,6 +175,28 @@ check fifo4-clear-hand "the clear time of a linear fall is the hand value" -body
     format %.2f [expr {[dict get [clear_case 0.0 0.0] clear_time] * 1e12}]
 } -result 1490.00
 
+# Judge a recorded clear run
+# The waveforms of make fifo4-clear's run (tests/fixtures/fifo4), judged again: clr's fall
+# starts half its 83.3 ps ramp before it crosses 50 %, and the window ends with the run.
+proc recorded_clear {name} {
+    set waves [$::delays eval [list mutrim::fifo4::read_waves [file join $::project_root tests fixtures fifo4 $name]]]
+    set fall [expr {[$::delays eval [list mutrim::fifo4::crossing $waves clr 0.8 fall 0 1]] - 41.65e-12}]
+    set nets [$::clear eval [list checked_nets [$::delays eval {set netlist}]]]
+    return [$::clear eval [list judge_clear $waves $nets 1.6 $fall [lindex [dict get $waves time] end]]]
+}
+
+check fifo4-clear-recorded "the recorded clear from state 1111 with clr 4 ns wide passes, last net rout" -body {
+    set result [recorded_clear clear_1111.waves]
+    puts [format "    clear time %.1f ps, last net %s" [expr {[dict get $result clear_time] * 1e12}] [dict get $result last_net]]
+    list [llength [dict get $result failures]] [dict get $result last_net]
+} -result {0 rout}
+
+check fifo4-clear-negative "the recorded clear from state 1111 with clr a quarter of the least width fails" -body {
+    set failures [dict get [recorded_clear clear_negative_1111.waves] failures]
+    puts "    [llength $failures] failures, the first: [lindex $failures 0]"
+    expr {[llength $failures] > 0}
+} -result 1
+
 check fifo4-least-width "clr's least width is the greatest clear time in both orders" -body {
     set a [dict create clear_time 2.1e-9 last_net rout]
     set b [dict create clear_time 2.2e-9 last_net request_4]
@@ -262,7 +285,6 @@ proc segment_one_waves {stuck} {
 
 set chain {sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlygate4sd3_1}
 set ss_corner [dict create name ss_100C_1v60 process ss vdd 1.6 temp 100]
-$delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
 
 check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand values" -body {
     set results [$delays eval [list measure_segment [segment_one_waves ""] 1 0 $ss_corner $chain 163.33e-12]]
