@@ -540,31 +540,29 @@ proc chain_delay {delays number chain edge} {
     return $total
 }
 
-# Choose a segment's chain
-# The first candidate chain whose estimated margin meets 15 % of the data path in every
-# transfer. Returns {chain estimates}, or fails when none of them does.
-proc choose_chain {delays number results {after {}}} {
+# Estimate a chain's slack
+# The least, over the transfers measured with the routed line, of the margin that the chain
+# would give less 15 % of the data path: the control path without the line plus the chain's
+# estimated delay on the transfer's control edge, less data and setup.
+proc estimated_slack {delays number results chain} {
     global margin_fraction
-    set skipping [expr {[llength $after] > 0}]
+    set items {}
+    foreach result $results {
+        set edge [expr {[string match *rise [dict get $result transfer]] ? "rise" : "fall"}]
+        set margin [expr {[dict get $result without] + [chain_delay $delays $number $chain $edge]
+            - [dict get $result data] - [dict get $result setup]}]
+        lappend items [list [expr {$margin - $margin_fraction * [dict get $result data]}]]
+    }
+    return [lindex [mutrim::spice::least $items] 0]
+}
+
+# Choose a segment's chain
+# The first candidate chain whose estimated slack is at least extra seconds. Returns the
+# chain, or fails when none of them does.
+proc choose_chain {delays number results {extra 0.0}} {
     foreach item [candidate_chains $delays $number] {
-        lassign $item total chain
-        if {$skipping} {
-            if {$chain eq $after} {
-                set skipping 0
-            }
-            continue
-        }
-        set ok 1
-        foreach result $results {
-            set edge [expr {[string match *rise [dict get $result transfer]] ? "rise" : "fall"}]
-            set margin [expr {[dict get $result without] + [chain_delay $delays $number $chain $edge]
-                - [dict get $result data] - [dict get $result setup]}]
-            if {$margin < $margin_fraction * [dict get $result data]} {
-                set ok 0
-                break
-            }
-        }
-        if {$ok} {
+        set chain [lindex $item 1]
+        if {[estimated_slack $delays $number $results $chain] >= $extra} {
             return $chain
         }
     }
@@ -719,28 +717,30 @@ foreach number [dict keys $segments] {
 }
 
 # Check the chains at every corner
-# A segment short at some corner takes the next longer chain, and the corners run again. A
-# segment whose transfer fails outright at some corner is a failure that no chain mends.
+# A segment short at some corner takes the next longer chain, and the corners of its deck run
+# again. A segment whose transfer fails outright at some corner is a failure that no chain
+# mends.
 set rounds 0
+set rerun [dict keys $decks]
+set checked [dict create]
 while 1 {
     incr rounds
     if {[catch {
         set jobs {}
         foreach corner $corners {
-            foreach deck [dict keys $decks] {
+            foreach deck $rerun {
                 lappend jobs [write_deck $deck $corner $chosen [file join $runs_dir chosen $deck [dict get $corner name]]]
             }
         }
     } message]} {
         stop $message
     }
-    puts "delays: round $rounds, the chosen lines at [llength $corners] corners, [llength $jobs] runs"
+    puts "delays: round $rounds, the chosen lines of deck [join $rerun { and }] at [llength $corners] corners, [llength $jobs] runs"
     run_set $jobs
-    set checked [dict create]
     if {[catch {
         foreach corner $corners {
             set name [dict get $corner name]
-            foreach deck [dict keys $decks] {
+            foreach deck $rerun {
                 set waves [mutrim::fifo4::read_waves [file join $runs_dir chosen $deck $name waves.txt]]
                 foreach number [dict get $decks $deck] lag {0 1} {
                     dict set checked $number $name [measure_segment $waves $number $lag $corner \
@@ -751,16 +751,28 @@ while 1 {
     } message]} {
         stop $message
     }
+    # Find the short segments
+    # Each short corner's shortfall is scaled to ss_100C_1v60 by the ratio of the line's
+    # delays, so that the next chain makes up the worst corner's shortfall.
     set short {}
-    foreach number [dict keys $segments] {
-        foreach corner $corners {
-            set worst [worst_transfer [dict get $checked $number [dict get $corner name]]]
-            set cells [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]
-            if {[dict get $worst problem] ne ""} {
-                lappend notes "round $rounds: segment $number with $cells fails at [dict get $corner name] ([dict get $worst transfer]): [dict get $worst problem]"
-            } elseif {[dict get $worst slack] < 0} {
-                lappend short $number
-                lappend notes "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
+    set extra [dict create]
+    foreach deck $rerun {
+        foreach number [dict get $decks $deck] {
+            set line_ss [tcl::mathop::+ {*}[dict get [worst_transfer [dict get $checked $number $choice_corner]] cells]]
+            foreach corner $corners {
+                set worst [worst_transfer [dict get $checked $number [dict get $corner name]]]
+                set cells [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]
+                if {[dict get $worst problem] ne ""} {
+                    lappend notes "round $rounds: segment $number with $cells fails at [dict get $corner name] ([dict get $worst transfer]): [dict get $worst problem]"
+                } elseif {[dict get $worst slack] < 0} {
+                    lappend short $number
+                    lappend notes "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
+                    set scaled [expr {[estimated_slack $cell_delays $number [dict get $first $number] [dict get $chosen $number]]
+                        - [dict get $worst slack] * $line_ss / [tcl::mathop::+ {*}[dict get $worst cells]]}]
+                    if {![dict exists $extra $number] || $scaled > [dict get $extra $number]} {
+                        dict set extra $number $scaled
+                    }
+                }
             }
         }
     }
@@ -768,11 +780,19 @@ while 1 {
     if {[llength $short] == 0 || $rounds >= 3} {
         break
     }
+    set rerun {}
+    dict for {deck numbers} $decks {
+        foreach number $short {
+            if {$number in $numbers && $deck ni $rerun} {
+                lappend rerun $deck
+            }
+        }
+    }
     foreach number $short {
-        if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $chosen $number]} chain]} {
+        if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $extra $number]} chain]} {
             stop $chain
         }
-        lappend notes "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner"
+        lappend notes "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
         dict set chosen $number $chain
     }
 }
