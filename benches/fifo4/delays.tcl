@@ -614,6 +614,14 @@ proc corner_named {name} {
     stop "no corner $name"
 }
 
+# Note a finding of the run
+# Printed at once and listed in the table.
+proc note {text} {
+    global notes
+    lappend notes $text
+    puts "delays: $text"
+}
+
 # Show seconds as ps
 proc ps {value} {
     return [format %.1f [expr {$value * 1e12}]]
@@ -705,7 +713,7 @@ foreach number [dict keys $segments] {
     set worst [worst_transfer [dict get $first $number]]
     if {[dict get $worst problem] ne ""} {
         dict set chosen $number [dict get $routed $number]
-        lappend notes "segment $number fails at $choice_corner with the routed line ([dict get $worst transfer]): [dict get $worst problem]; it keeps the routed line"
+        note "segment $number fails at $choice_corner with the routed line ([dict get $worst transfer]): [dict get $worst problem]; it keeps the routed line"
         continue
     }
     if {[catch {choose_chain $cell_delays $number [dict get $first $number]} chain]} {
@@ -763,10 +771,10 @@ while 1 {
                 set worst [worst_transfer [dict get $checked $number [dict get $corner name]]]
                 set cells [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]
                 if {[dict get $worst problem] ne ""} {
-                    lappend notes "round $rounds: segment $number with $cells fails at [dict get $corner name] ([dict get $worst transfer]): [dict get $worst problem]"
+                    note "round $rounds: segment $number with $cells fails at [dict get $corner name] ([dict get $worst transfer]): [dict get $worst problem]"
                 } elseif {[dict get $worst slack] < 0} {
                     lappend short $number
-                    lappend notes "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
+                    note "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
                     set scaled [expr {[estimated_slack $cell_delays $number [dict get $first $number] [dict get $chosen $number]]
                         - [dict get $worst slack] * $line_ss / [tcl::mathop::+ {*}[dict get $worst cells]]}]
                     if {![dict exists $extra $number] || $scaled > [dict get $extra $number]} {
@@ -792,14 +800,11 @@ while 1 {
         if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $extra $number]} chain]} {
             stop $chain
         }
-        lappend notes "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
+        note "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
         dict set chosen $number $chain
     }
 }
 set elapsed [expr {([clock milliseconds] - $begin) / 1000.0}]
-foreach note $notes {
-    puts "delays: $note"
-}
 
 # Write the table
 set lines [list "# fifo4 matched delays" "" \
