@@ -431,8 +431,8 @@ proc mutrim::fifo4::write_netlist {options} {
 
     set omitted_count [tcl::mathop::+ 0 {*}[dict values $left_out]]
     return "[llength $kept] instances of [dict size $bound] masters, [llength $signal_nets] nets with\
-        their routed capacitance, $omitted_count tap and fill cells left out, in\
-        [mutrim::spice::shown [pwd] ${-out}]"
+        their routed capacitance, $omitted_count tap cells left out (write_cdl leaves out the fill\
+        cells), in [mutrim::spice::shown [pwd] ${-out}]"
 }
 
 # Read the generator's dict
