@@ -367,15 +367,24 @@ proc measure_segment {waves number lag corner chain setup} {
         }
 
         # Time the data
-        # A bit counts as settled when it last enters its band before the capture net crosses
-        # 50 %: the capture edge itself then disturbs the latch inputs, by design. A bit still
-        # outside its band then is timed to the end of the transfer, so a late bit shows as a
-        # negative margin.
+        # A bit counts as settled when it last enters its band before the capture net leaves
+        # 10 % of the supply from its rail: the capture edge itself then pulls the latch inputs
+        # through the latches' diffusion, by design (at sf_025C_1v80 down to 1.51 V before the
+        # capture net reached 50 %). A bit still outside its band then is timed to the end of
+        # the transfer, so a late bit shows as a negative margin.
         set slowest {}
+        set capturing $arrived
+        if {$arrived ne "" && [dict get $nets arrival] ne [lindex $line end]} {
+            set leaving [expr {$control eq "rise" ? $settle_fraction * $vdd : (1.0 - $settle_fraction) * $vdd}]
+            set capturing [mutrim::fifo4::crossing $waves [dict get $nets arrival] $leaving $control [lindex $times end] $arrived]
+            if {$capturing eq ""} {
+                set capturing $arrived
+            }
+        }
         foreach output [dict get $nets outputs] {
             set settled ""
-            if {$arrived ne ""} {
-                set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $arrived]
+            if {$capturing ne ""} {
+                set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $capturing]
             }
             if {$settled eq ""} {
                 set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $end]
@@ -788,6 +797,20 @@ while 1 {
     if {[llength $short] == 0 || $rounds >= 3} {
         break
     }
+    foreach number $short {
+        if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $extra $number]} chain]} {
+            note "round $rounds: segment $number: no chain of up to $longest_chain candidate cells gives an estimated slack of [ps [dict get $extra $number]] ps at $choice_corner; it keeps [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]"
+            set short [lsearch -all -inline -not -exact $short $number]
+            continue
+        }
+        note "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
+        dict set chosen $number $chain
+    }
+    if {[llength $short] == 0} {
+        break
+    }
+
+    # Run again the decks of the chains that changed
     set rerun {}
     dict for {deck numbers} $decks {
         foreach number $short {
@@ -795,13 +818,6 @@ while 1 {
                 lappend rerun $deck
             }
         }
-    }
-    foreach number $short {
-        if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $extra $number]} chain]} {
-            stop $chain
-        }
-        note "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
-        dict set chosen $number $chain
     }
 }
 set elapsed [expr {([clock milliseconds] - $begin) / 1000.0}]
