@@ -250,8 +250,10 @@ check fifo4-chain-choice "the chain is the fewest cells that meet 15 %, then the
 # Each launch crosses 50 % 41.65 ps after its start, as the deck's 83.3 ps ramp does; ain,
 # delay_1_mid, request_2 and capture_2 cross 50 % at 1.0, 1.4, 1.8 and 2.5 ns after it, and
 # the data bits enter their band at 0.8 (q1_3), 1.0, 1.1 and 1.3 ns (gray_in_2), 90 ps into
-# each 100 ps ramp. A bit named in stuck never makes its second change.
-proc segment_one_waves {stuck} {
+# each 100 ps ramp. A bit named in stuck never makes its second change. A dip moves gray_in_0
+# in the first transfer down to 80 % of the supply and back, each ramp 100 ps, the first
+# ending dip seconds after the launch.
+proc segment_one_waves {stuck {dip ""}} {
     set nodes [dict create src_r_1 0 src_p_1 0 ain 0 delay_1_mid 0 request_2 0 capture_2 0 \
         q1_3 0 gray_in_0 0 gray_in_1 0 gray_in_2 0]
     set index 0
@@ -269,6 +271,9 @@ proc segment_one_waves {stuck} {
             if {$node ne $stuck || $index < 2} {
                 dict lappend nodes $node [list [expr {$launch + $offset + 10e-12}] $level]
             }
+        }
+        if {$dip ne "" && $index == 1} {
+            dict lappend nodes gray_in_0 [list [expr {$launch + $dip}] 0.8] [list [expr {$launch + $dip + 100e-12}] 1]
         }
     }
 
@@ -300,6 +305,20 @@ check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand v
     }
     lsort -unique [lmap figures $shown {lrange $figures 1 end}]
 } -result {{gray_in_2 1300.0 2500.0 1700.0 1036.7 195.0 {400.0 400.0}}}
+
+check fifo4-capture-dip "a dip of a latch input that starts after the capture net leaves its rail does not count" -body {
+    # capture_2 leaves 10 % of the supply 40 ps before it crosses 50 % at 2.5 ns; the dip
+    # leaves the band 50 ps into its 100 ps ramp, 2.55 ns after the launch
+    set result [lindex [$delays eval [list measure_segment [segment_one_waves "" 2.6e-9] 1 0 $ss_corner $chain 163.33e-12]] 0]
+    list [dict get $result data_net] [format %.1f [expr {[dict get $result data] * 1e12}]]
+} -result {gray_in_2 1300.0}
+
+check fifo4-early-dip "a dip that ends before the capture edge counts: the bit settles when it comes back" -body {
+    # The dip's second ramp ends 2.1 ns after the launch and enters the band 50 ps before that
+    set result [lindex [$delays eval [list measure_segment [segment_one_waves "" 2.0e-9] 1 0 $ss_corner $chain 163.33e-12]] 0]
+    list [dict get $result data_net] [format %.1f [expr {[dict get $result data] * 1e12}]] \
+        [format %.2f [expr {[dict get $result margin] * 1e12}]]
+} -result {gray_in_0 2050.0 286.67}
 
 check fifo4-stuck-bit "a bit that never reaches its rail is the segment's worst transfer, named" -body {
     set results [$delays eval [list measure_segment [segment_one_waves gray_in_1] 1 0 $ss_corner $chain 163.33e-12]]
