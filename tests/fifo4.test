@@ -320,6 +320,15 @@ check fifo4-early-dip "a dip that ends before the capture edge counts: the bit s
         [format %.2f [expr {[dict get $result margin] * 1e12}]]
 } -result {gray_in_0 2050.0 286.67}
 
+check fifo4-late-bit "a bit that enters its band after the capture edge starts is late, timed at its first entry" -body {
+    # gray_in_0 dips in the first transfer with its second ramp ending 2.55 ns after the
+    # launch, so it is outside its band when capture_2 leaves its rail at 2.46 ns and first
+    # enters it again at 2.50 ns: 2.5 - 2.5 - 0.16333 ns of margin
+    set result [lindex [$delays eval [list measure_segment [segment_one_waves "" 2.45e-9] 1 0 $ss_corner $chain 163.33e-12]] 0]
+    list [dict get $result data_net] [format %.1f [expr {[dict get $result data] * 1e12}]] \
+        [format %.2f [expr {[dict get $result margin] * 1e12}]]
+} -result {gray_in_0 2500.0 -163.33}
+
 check fifo4-stuck-bit "a bit that never reaches its rail is the segment's worst transfer, named" -body {
     set results [$delays eval [list measure_segment [segment_one_waves gray_in_1] 1 0 $ss_corner $chain 163.33e-12]]
     set worst [$delays eval [list worst_transfer $results]]

@@ -370,8 +370,9 @@ proc measure_segment {waves number lag corner chain setup} {
         # A bit counts as settled when it last enters its band before the capture net leaves
         # 10 % of the supply from its rail: the capture edge itself then pulls the latch inputs
         # through the latches' diffusion, by design (at sf_025C_1v80 down to 1.51 V before the
-        # capture net reached 50 %). A bit still outside its band then is timed to the end of
-        # the transfer, so a late bit shows as a negative margin.
+        # capture net reached 50 %). A bit still outside its band then is late, and is timed
+        # where it first enters the band, since the capture edge's own pull would move a later
+        # entry; its margin comes out negative.
         set slowest {}
         set capturing $arrived
         if {$arrived ne "" && [dict get $nets arrival] ne [lindex $line end]} {
@@ -386,8 +387,9 @@ proc measure_segment {waves number lag corner chain setup} {
             if {$capturing ne ""} {
                 set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $capturing]
             }
-            if {$settled eq ""} {
-                set settled [mutrim::fifo4::settle_time $waves $output $level $vdd $settle_fraction $launched $end]
+            if {$settled eq "" && $capturing ne ""} {
+                set edge_level [expr {$level ? (1.0 - $settle_fraction) * $vdd : $settle_fraction * $vdd}]
+                set settled [mutrim::fifo4::crossing $waves $output $edge_level [expr {$level ? "rise" : "fall"}] $capturing $end]
             }
             if {$settled eq ""} {
                 set stuck [mutrim::fifo4::value_at $waves $output $end]
