@@ -242,9 +242,17 @@ check fifo4-chain-choice "the chain is the fewest cells that meet 15 %, then the
     dict set result data 1.45e-9
     dict set result without 1e-9
     set long [$delays eval [list choose_chain $cells 1 [list $result]]]
+    # A falling edge that needs 200 ps of estimated slack takes three slow cells (0.9 ns of
+    # line against 0.8675 ns needed), while the same asked of the rising edge, which has no
+    # transfer here, changes nothing
+    dict set result transfer rippled_fall
+    set by_edge [$delays eval [list choose_chain $cells 1 [list $result] {fall 0.2e-9}]]
+    set by_other_edge [$delays eval [list choose_chain $cells 1 [list $result] {rise 0.2e-9}]]
     $delays eval [list set candidates $saved]
-    list [expr {$short eq [list $fast] ? "fast" : $short}] [expr {$long eq [list $slow $slow $fast] ? "slow slow fast" : $long}]
-} -result {fast {slow slow fast}}
+    list [expr {$short eq [list $fast] ? "fast" : $short}] [expr {$long eq [list $slow $slow $fast] ? "slow slow fast" : $long}] \
+        [expr {$by_edge eq [list $slow $slow $slow] ? "slow slow slow" : $by_edge}] \
+        [expr {$by_other_edge eq [list $slow $slow $fast] ? "slow slow fast" : $by_other_edge}]
+} -result {fast {slow slow fast} {slow slow slow} {slow slow fast}}
 
 # Build segment 1's made-up ramps
 # Each launch crosses 50 % 41.65 ps after its start, as the deck's 83.3 ps ramp does; ain,

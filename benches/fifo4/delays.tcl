@@ -552,14 +552,16 @@ proc chain_delay {delays number chain edge} {
 }
 
 # Estimate a chain's slack
-# The least, over the transfers measured with the routed line, of the margin that the chain
-# would give less 15 % of the data path: the control path without the line plus the chain's
-# estimated delay on the transfer's control edge, less data and setup.
-proc estimated_slack {delays number results chain} {
+# The least, over the transfers measured with the routed line whose control edge is edge, of
+# the margin that the chain would give less 15 % of the data path: the control path without
+# the line plus the chain's estimated delay on that edge, less data and setup.
+proc estimated_slack {delays number results chain edge} {
     global margin_fraction
     set items {}
     foreach result $results {
-        set edge [expr {[string match *rise [dict get $result transfer]] ? "rise" : "fall"}]
+        if {![string match *$edge [dict get $result transfer]]} {
+            continue
+        }
         set margin [expr {[dict get $result without] + [chain_delay $delays $number $chain $edge]
             - [dict get $result data] - [dict get $result setup]}]
         lappend items [list [expr {$margin - $margin_fraction * [dict get $result data]}]]
@@ -568,12 +570,21 @@ proc estimated_slack {delays number results chain} {
 }
 
 # Choose a segment's chain
-# The first candidate chain whose estimated slack is at least extra seconds. Returns the
-# chain, or fails when none of them does.
-proc choose_chain {delays number results {extra 0.0}} {
+# The first candidate chain whose estimated slack on each control edge is at least that edge's
+# entry in extra, in seconds (0 where extra has none). Returns the chain, or fails when none of
+# them does.
+proc choose_chain {delays number results {extra {}}} {
     foreach item [candidate_chains $delays $number] {
         set chain [lindex $item 1]
-        if {[estimated_slack $delays $number $results $chain] >= $extra} {
+        set ok 1
+        foreach edge {rise fall} {
+            set needed [expr {[dict exists $extra $edge] ? [dict get $extra $edge] : 0.0}]
+            set slack [estimated_slack $delays $number $results $chain $edge]
+            if {$slack ne "" && $slack < $needed} {
+                set ok 0
+            }
+        }
+        if {$ok} {
             return $chain
         }
     }
@@ -771,13 +782,13 @@ while 1 {
         stop $message
     }
     # Find the short segments
-    # Each short corner's shortfall is scaled to ss_100C_1v60 by the ratio of the line's
-    # delays, so that the next chain makes up the worst corner's shortfall.
+    # Each short transfer's shortfall is scaled to ss_100C_1v60 by the ratio of the line's
+    # delays on its control edge, so that the next chain makes up the worst corner's shortfall
+    # on the edge that falls short.
     set short {}
     set extra [dict create]
     foreach deck $rerun {
         foreach number [dict get $decks $deck] {
-            set line_ss [tcl::mathop::+ {*}[dict get [worst_transfer [dict get $checked $number $choice_corner]] cells]]
             foreach corner $corners {
                 set worst [worst_transfer [dict get $checked $number [dict get $corner name]]]
                 set cells [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]
@@ -786,10 +797,20 @@ while 1 {
                 } elseif {[dict get $worst slack] < 0} {
                     lappend short $number
                     note "round $rounds: segment $number with $cells is short at [dict get $corner name] by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
-                    set scaled [expr {[estimated_slack $cell_delays $number [dict get $first $number] [dict get $chosen $number]]
+                    set edge [expr {[string match *rise [dict get $worst transfer]] ? "rise" : "fall"}]
+                    set line_ss ""
+                    foreach result [dict get $checked $number $choice_corner] {
+                        if {[dict get $result transfer] eq [dict get $worst transfer] && [dict get $result problem] eq ""} {
+                            set line_ss [tcl::mathop::+ {*}[dict get $result cells]]
+                        }
+                    }
+                    if {$line_ss eq ""} {
+                        set line_ss [tcl::mathop::+ {*}[dict get $worst cells]]
+                    }
+                    set scaled [expr {[estimated_slack $cell_delays $number [dict get $first $number] [dict get $chosen $number] $edge]
                         - [dict get $worst slack] * $line_ss / [tcl::mathop::+ {*}[dict get $worst cells]]}]
-                    if {![dict exists $extra $number] || $scaled > [dict get $extra $number]} {
-                        dict set extra $number $scaled
+                    if {![dict exists $extra $number $edge] || $scaled > [dict get $extra $number $edge]} {
+                        dict set extra $number $edge $scaled
                     }
                 }
             }
@@ -801,11 +822,11 @@ while 1 {
     }
     foreach number $short {
         if {[catch {choose_chain $cell_delays $number [dict get $first $number] [dict get $extra $number]} chain]} {
-            note "round $rounds: segment $number: no chain of up to $longest_chain candidate cells gives an estimated slack of [ps [dict get $extra $number]] ps at $choice_corner; it keeps [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]"
+            note "round $rounds: segment $number: no chain of up to $longest_chain candidate cells gives an estimated slack of [join [lmap {edge value} [dict get $extra $number] {string cat [ps $value] " ps on the " $edge}] { and }] at $choice_corner; it keeps [join [lmap cell [dict get $chosen $number] {string map {sky130_fd_sc_hd__ {}} $cell}] { + }]"
             set short [lsearch -all -inline -not -exact $short $number]
             continue
         }
-        note "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [ps [dict get $extra $number]] ps at $choice_corner"
+        note "round $rounds: segment $number takes [join [lmap cell $chain {string map {sky130_fd_sc_hd__ {}} $cell}] { + }] instead, by the worst corner: an estimated slack of at least [join [lmap {edge value} [dict get $extra $number] {string cat [ps $value] " ps on the " $edge}] { and }] at $choice_corner"
         dict set chosen $number $chain
     }
     if {[llength $short] == 0} {
@@ -919,6 +940,9 @@ foreach number [dict keys $segments] {
     set nets [segment_nets $netlist $number]
     lassign [chain_layout $number [dict get $chosen $number] $nets] names outputs
     set input [dict get $nets cd]
+    if {$number ne [lindex [dict keys $segments] 0]} {
+        lappend lines ""
+    }
     foreach name $names cell [dict get $chosen $number] output $outputs {
         lappend lines [format "    %-31s %-12s (.A(%s), .X(%s));" $cell $name $input $output]
         set input $output
