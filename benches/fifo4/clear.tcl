@@ -330,7 +330,7 @@ foreach state $states {
     set highest [mutrim::spice::greatest [lmap {net peak} [dict get $result peaks] {list [lindex $peak 1] $net}]]
     lappend lines "| $state | [format %.0f [expr {$width_ns * 1000}]] | [format %.1f [expr {[dict get $result clear_time] * 1e12}]] | [dict get $result last_net] | [format %.1f [expr {[lindex $highest 0] * 1000}]] mV on [lindex $highest 1] | [expr {[llength [dict get $result failures]] ? [join [dict get $result failures] {; }] : "clears"}] | [format %.1f [dict get $seconds_of $state]] |"
 }
-lappend lines "| $negative_state, negative case | [format %.1f [expr {$short_width * 1e12}]] | [expr {[dict get $negative clear_time] eq "" ? "none" : [format %.1f [expr {[dict get $negative clear_time] * 1e12}]]}] | [dict get $negative last_net] | | [expr {[llength [dict get $negative failures]] ? "fails as it must: [join [dict get $negative failures] {; }]" : "passes, which is wrong"}] | [format %.1f [dict get $seconds_of negative]] |"
+lappend lines "| $negative_state, negative case | [format %.1f [expr {$short_width * 1e12}]] | not cleared | | | [expr {[llength [dict get $negative failures]] ? "fails as it must: [join [dict get $negative failures] {; }]" : "passes, which is wrong"}] | [format %.1f [dict get $seconds_of negative]] |"
 lappend lines "" [format "clr's least width: %.1f ps, the clear time of state %s (last net %s)." [expr {$least_width * 1e12}] $worst_state $worst_net] "" \
     "## Parts of the clear in state $worst_state" "" "Each time from clr rising to the net crossing 50 %, in ps." "" \
     "| stage | capture net | Cd | delay line's end | C-element and capture net | latch (capture to Cd) | delay line |" "|---|---|---|---|---|---|---|"
