@@ -81,6 +81,7 @@ set decks {A {1 3} B {2 4}}
 # transfer that does not finish inside its step fails the run.
 set start_ns 1.0
 set step_ns 5.5
+set settle_ns 2.5
 set gap_ns 1.0
 set ramp_s 83.3e-12
 set corner_factor {ss_100C_1v60 1.0 tt_025C_1v80 0.75 ff_n40C_1v95 0.75 sf_025C_1v80 0.75 fs_025C_1v80 0.75}
@@ -135,12 +136,47 @@ proc segment_nets {netlist number} {
     return $result
 }
 
+# Give a segment's step
+# step_ns, or the deck's longer step where its chains need one (set_steps).
+proc step_of {number} {
+    global step_ns steps
+    if {[info exists steps] && [dict exists $steps $number]} {
+        return [dict get $steps $number]
+    }
+    return $step_ns
+}
+
+# Fit the steps to the chains
+# A transfer must hold the control path at ss_100C_1v60, estimated as the longest control path
+# without the line plus the chain's estimated delay, and settle_ns more for the capture net to
+# settle and the stages behind it to acknowledge. Both segments of a deck take the longer step.
+proc set_steps {chains} {
+    global decks step_ns steps first cell_delays settle_ns
+    set steps [dict create]
+    dict for {deck numbers} $decks {
+        set step $step_ns
+        foreach number $numbers {
+            foreach result [dict get $first $number] {
+                if {[dict get $result problem] ne ""} {
+                    continue
+                }
+                set edge [expr {[string match *rise [dict get $result transfer]] ? "rise" : "fall"}]
+                set control [expr {([dict get $result without] + [chain_delay $cell_delays $number [dict get $chains $number] $edge]) * 1e9}]
+                set step [expr {max($step, $control + $settle_ns)}]
+            }
+        }
+        foreach number $numbers {
+            dict set steps $number [format %.2f $step]
+        }
+    }
+}
+
 # Give a segment's transfers
 # Each transfer is a dict of name, kind, launch (source node), direction of the launch,
 # control direction, expected level at the outputs, start and end in seconds.
 proc transfers {number lag factor} {
-    global start_ns step_ns gap_ns
-    set step [expr {$step_ns * $factor * 1e-9}]
+    global start_ns gap_ns
+    set step [expr {[step_of $number] * $factor * 1e-9}]
     set gap [expr {$gap_ns * $factor * 1e-9}]
     set base [expr {$start_ns * 1e-9 + $lag * $step}]
     set r1 $base
@@ -756,6 +792,7 @@ set checked [dict create]
 while 1 {
     incr rounds
     if {[catch {
+        set_steps $chosen
         set jobs {}
         foreach corner $corners {
             foreach deck $rerun {
@@ -765,7 +802,7 @@ while 1 {
     } message]} {
         stop $message
     }
-    puts "delays: round $rounds, the chosen lines of deck [join $rerun { and }] at [llength $corners] corners, [llength $jobs] runs"
+    puts "delays: round $rounds, the chosen lines of deck [join $rerun { and }] at [llength $corners] corners, [llength $jobs] runs, steps of [join [lmap deck $rerun {string cat [step_of [lindex [dict get $decks $deck] 0]] " ns"}] { and }] at $choice_corner"
     run_set $jobs
     if {[catch {
         foreach corner $corners {
@@ -856,6 +893,7 @@ set lines [list "# fifo4 matched delays" "" \
     "| simulator | [dict get $tools version], one thread a run, $job_count runs at once |" \
     "| wall time | [format %.0f $elapsed] s, [expr {[llength $run_seconds]}] runs, the longest [format %.1f [tcl::mathfunc::max {*}[lmap item $run_seconds {lindex $item 1}]]] s |" \
     "| rule | margin = control - (data + setup), output segment rout - dout, at least [expr {int($margin_fraction * 100)}] % of the data path of the same corner |" \
+    "| transfer steps | [join [lmap {deck numbers} $decks {string cat "deck " $deck " (segments " [join $numbers { and }] ") " [step_of [lindex $numbers 0]] " ns"}] {, }] at $choice_corner, times [dict get $corner_factor tt_025C_1v80] at the other corners |" \
     "" "Each row is the segment's transfer with the least slack (margin less its requirement) at that corner. The cell delays are from the line's input net crossing 50 % to each cell's output crossing 50 %, in ps." "" \
     "| segment | corner | transfer | data path (ps) | slowest bit | control without the line (ps) | chosen cells' delays (ps) | setup (ps) | margin (ps) | needed (ps) | result |" \
     "|---|---|---|---|---|---|---|---|---|---|---|"]
