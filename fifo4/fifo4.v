@@ -32,7 +32,9 @@ module fifo4 (
     wire capture_1, capture_2, capture_3, capture_4;
     wire capture_done_2, capture_done_3, capture_done_4;
     wire pass_done_1, pass_done_2, pass_done_3, pass_done_4;
-    wire delay_1_mid, delay_2_mid, delay_3_mid, delay_out_mid;
+    wire delay_2_mid, delay_2_mid_b, delay_2_mid_c, delay_2_mid_d;
+    wire delay_3_mid, delay_3_mid_b, delay_3_mid_c, delay_3_mid_d, delay_3_mid_e, delay_3_mid_f;
+    wire delay_out_mid;
 
     // Words between the stages
     wire [3:0] q1, q2, q3;
@@ -119,12 +121,25 @@ module fifo4 (
     mu_exor2_1 decode_0  (.A(dout[2]), .B(parity_10), .Y(dout[0]));
 
     // Delay each request out by its matched delay
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_1_a   (.A(ain), .X(delay_1_mid));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_1_b   (.A(delay_1_mid), .X(request_2));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_2_a   (.A(capture_done_2), .X(delay_2_mid));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_2_b   (.A(delay_2_mid), .X(request_3));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_3_a   (.A(capture_done_3), .X(delay_3_mid));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_3_b   (.A(delay_3_mid), .X(request_4));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_out_a (.A(capture_done_4), .X(delay_out_mid));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_out_b (.A(delay_out_mid), .X(rout));
+    // Chosen by the matched-delay run of 2026-12-21 06:57 UTC at ss_100C_1v60 and checked at
+    // the other corners (user guide, fifo4, Matched delays). The swap and unswap lines are long
+    // because the GDI path slows down less than the delay cells at the faster corners.
+    sky130_fd_sc_hd__dlymetal6s2s_1 delay_1_a   (.A(ain), .X(request_2));
+
+    sky130_fd_sc_hd__dlymetal6s6s_1 delay_2_a   (.A(capture_done_2), .X(delay_2_mid));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_2_b   (.A(delay_2_mid), .X(delay_2_mid_b));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_2_c   (.A(delay_2_mid_b), .X(delay_2_mid_c));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_2_d   (.A(delay_2_mid_c), .X(delay_2_mid_d));
+    sky130_fd_sc_hd__dlygate4sd1_1  delay_2_e   (.A(delay_2_mid_d), .X(request_3));
+
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_a   (.A(capture_done_3), .X(delay_3_mid));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_b   (.A(delay_3_mid), .X(delay_3_mid_b));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_c   (.A(delay_3_mid_b), .X(delay_3_mid_c));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_d   (.A(delay_3_mid_c), .X(delay_3_mid_d));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_e   (.A(delay_3_mid_d), .X(delay_3_mid_e));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_f   (.A(delay_3_mid_e), .X(delay_3_mid_f));
+    sky130_fd_sc_hd__dlygate4sd3_1  delay_3_g   (.A(delay_3_mid_f), .X(request_4));
+
+    sky130_fd_sc_hd__dlygate4sd1_1  delay_out_a (.A(capture_done_4), .X(delay_out_mid));
+    sky130_fd_sc_hd__dlygate4sd1_1  delay_out_b (.A(delay_out_mid), .X(rout));
 endmodule

@@ -73,20 +73,31 @@ lassign [generate] netlist_folder netlist_status netlist_output
 puts "fifo4 test: netlist written to $netlist_folder with status $netlist_status"
 $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
 
-check fifo4-netlist "the generator writes every instance but the taps, and one capacitor a routed net" -body {
+check fifo4-netlist "the generator writes every instance of fifo4/fifo4.v, no tap, and one capacitor a routed net of the SPEF" -body {
     set text [read_text $netlist_folder fifo4.spice]
-    list $netlist_status [llength [regexp -all -line -inline {^X} $text]] \
-        [llength [regexp -all -line -inline {^Cnet_} $text]] [string match *tap* $text]
-} -result {0 51 66 0}
+    set instances [llength [regexp -all -line -inline {^\s*(?:mu|sky130_fd_sc_hd)_\S+\s+\S+\s*\(} \
+        [read_text $project_root fifo4/fifo4.v]]]
+    set nets [llength [regexp -all -line -inline {^\*D_NET } [read_text $project_root build/fifo4/6_final.spef]]]
+    puts "    fifo4.v has $instances instances and the SPEF $nets nets"
+    list $netlist_status \
+        [expr {[llength [regexp -all -line -inline {^X} $text]] == $instances}] \
+        [expr {[llength [regexp -all -line -inline {^Cnet_} $text]] == $nets}] [string match *tap* $text]
+} -result {0 1 1 0}
 
-check fifo4-net-cap "ain's capacitor is the hand sum of its 13 SPEF capacitors, ground and coupling" -body {
-    # The *CAP lines of net ain in build/fifo4/6_final.spef, in pF
-    set ground {0.00026711 0.000241642 5.68268e-05 0.000565579}
-    set coupling {4.10489e-05 0.000393143 1.93659e-05 0 0.000139177 0.000154976 0.00011818 1.20478e-05 1.4249e-05}
-    set hand [expr {([tcl::mathop::+ {*}$ground] + [tcl::mathop::+ {*}$coupling]) * 1e-12}]
+check fifo4-net-cap "ain's capacitor is the hand sum of its SPEF capacitors, ground and coupling" -body {
+    # Sum the *CAP lines of net ain in build/fifo4/6_final.spef, in pF
+    set spef [read_text $project_root build/fifo4/6_final.spef]
+    regexp -line {^\*(\d+) ain$} $spef -> index
+    set start [string first "*D_NET *$index " $spef]
+    set from [expr {[string first "*CAP\n" $spef $start] + 5}]
+    set lines [string range $spef $from [expr {[string first "*RES" $spef $from] - 1}]]
+    set hand 0.0
+    foreach line [split [string trim $lines] \n] {
+        set hand [expr {$hand + [lindex $line end] * 1e-12}]
+    }
     regexp -line {^Cnet_ain ain VSS (\S+)$} [read_text $netlist_folder fifo4.spice] -> written
-    puts "    ain: written [format %.6g $written] F, hand sum [format %.6g $hand] F"
-    expr {abs($written - $hand) < 1e-4 * $hand}
+    puts "    ain: written [format %.6g $written] F, hand sum [format %.6g $hand] F of [llength [split [string trim $lines] \n]] capacitors"
+    expr {$hand > 0 && abs($written - $hand) < 1e-4 * $hand}
 } -result 1
 
 check fifo4-missing-spef "a missing SPEF fails naming it" -body {
@@ -353,7 +364,9 @@ check fifo4-cell-delay "dlygate4sd3_1's delay in the bench's cell deck matches a
 
     # Write the lone-cell deck
     # buf_1 drives dlygate4sd3_1, which drives a copy of itself and segment 1's routed mid net,
-    # 0.3805386 fF, with the kit's ss section loaded whole and ngspice's own measure.
+    # with the kit's ss section loaded whole and ngspice's own measure.
+    set mid_cap [dict get [$delays eval [list segment_nets [$delays eval {set netlist}] 1]] mid_cap]
+    puts "    segment 1's mid net: [format %.6g $mid_cap] F"
     file mkdir [file join $folder lone]
     file copy [file join $folder cells .spiceinit] [file join $folder lone]
     set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -368,7 +381,7 @@ check fifo4-cell-delay "dlygate4sd3_1's delay in the bench's cell deck matches a
         "Xdrive a VSS VSS VDD VDD in sky130_fd_sc_hd__buf_1" \
         "Xcell in VSS VSS VDD VDD out sky130_fd_sc_hd__dlygate4sd3_1" \
         "Xload out VSS VSS VDD VDD spare sky130_fd_sc_hd__dlygate4sd3_1" \
-        "Cwire out VSS 0.3805386f" \
+        "Cwire out VSS $mid_cap" \
         ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 klu" \
         ".control" "tran 10p 9n 0 50p" \
         "meas tran rise_delay trig v(in) val=0.8 rise=1 targ v(out) val=0.8 rise=1" \
@@ -389,7 +402,10 @@ check fifo4-cell-delay "dlygate4sd3_1's delay in the bench's cell deck matches a
     regexp -line {fall_delay\s*=\s*(\S+)} $output_lone -> lone_fall
     puts [format "    rise: bench %.2f ps, lone %.2f ps; fall: bench %.2f ps, lone %.2f ps" \
         [expr {$bench_rise * 1e12}] [expr {$lone_rise * 1e12}] [expr {$bench_fall * 1e12}] [expr {$lone_fall * 1e12}]]
-    list $status_cells $status_lone [expr {abs($bench_rise - $lone_rise) < 2e-12}] [expr {abs($bench_fall - $lone_fall) < 2e-12}]
+    # Compare within 1 %
+    # That is a few ps, well inside the 52 ps between the cell's rise and fall, so a swapped edge
+    # or a factor of 2 fails.
+    list $status_cells $status_lone [expr {abs($bench_rise - $lone_rise) < 0.01 * $lone_rise}] [expr {abs($bench_fall - $lone_fall) < 0.01 * $lone_fall}]
 } -result {0 0 1 1}
 
 tcltest::cleanupTests

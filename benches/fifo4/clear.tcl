@@ -31,11 +31,11 @@ set command_line [join [concat tclsh benches/fifo4/clear.tcl $argv]]
 # Set the run
 # clr stays high for width_ns in the runs that set the least width, which must exceed every
 # clear time. The window after clr falls outlasts the longest matched delay at ss_100C_1v60
-# (about 0.8 ns for two dlygate4sd3_1) with a C-element, its capture net and Cd behind it, so
-# a request still inside a delay line when clr falls would show in it.
+# (about 2.7 ns for segment 3's seven dlygate4sd3_1) with a C-element, its capture net and Cd
+# behind it, so a request still inside a delay line when clr falls would show in it.
 set corner_name ss_100C_1v60
-set width_ns 4.0
-set after_ns 3.0
+set width_ns 6.0
+set after_ns 5.0
 set ramp_s 83.3e-12
 set band_fraction 0.1
 set negative_fraction 0.25

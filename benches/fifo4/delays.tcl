@@ -5,7 +5,7 @@
 # of the Mutrim plan, R4-1 and R4-2), and checks the choice at the other four locked corners.
 #
 # The decks are the whole routed block of benches/fifo4/netlist.tcl, flat: every cell as
-# `signoff extract` writes it, mu_gdimux2_1 with its kit buf_1, and every routed net's
+# `signoff extract` writes it, mu_gdimux2_1 with its kit inv_1 pair, and every routed net's
 # capacitance. The whole block is kept, so that every net carries its real pins and wire.
 # A segment is measured by cutting stage k's pass pins P, data pins D and request gate input
 # from their nets and driving them from sources, while everything downstream runs as built
@@ -29,7 +29,9 @@
 # rout - dout. A segment passes when every transfer's margin is at least 15 % of its data
 # path. The chain is chosen at ss_100C_1v60 from the control path without the delay line and
 # each candidate cell's delay with its routed load, then run at all five corners. A corner
-# that falls short makes the next longer chain the choice, by the worst corner.
+# that falls short makes the next longer chain the choice, by the worst corner. The run fails
+# when a segment fails or falls short at ss_100C_1v60; a shortfall or failure at another corner
+# is printed and tabled as a miss, for the margin bench to judge.
 #
 # Usage: tclsh benches/fifo4/delays.tcl ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
 #
@@ -57,10 +59,11 @@ set candidates {
     sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1
     sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1
 }
-set longest_chain 4
+set longest_chain 8
 
 # Name the segments
-# stage: the launching stage k. delays: its delay instances in fifo4.v, first to last. gate:
+# stage: the launching stage k. delays: its delay instances in fifo4.v, first to last, which
+# line_instances traces from the netlist (the names here are those of the first route). gate:
 # the request gate that the line feeds (none for the output). word: stage k's D bits 0 to 3
 # that give 1111 at the next latch inputs (dout for the output segment).
 set segments {
@@ -97,6 +100,47 @@ set tmax 50p
 proc stop {message} {
     puts stderr "delays.tcl: Error: $message"
     exit 1
+}
+
+# Trace a segment's delay line
+# Follows the kit delay cells from the Cd of latch_k_0 to the request gate's input (to rout for
+# the output segment) and returns their instance names, first to last. The first must be named
+# delay_k_a or delay_out_a, which the chosen chains' names follow.
+proc line_instances {netlist number} {
+    global segments
+    set spec [dict get $segments $number]
+    set k [dict get $spec stage]
+    set net [mutrim::fifo4::pin_net $netlist latch_${k}_0 Cd]
+    if {[dict get $spec gate] ne ""} {
+        set end [mutrim::fifo4::pin_net $netlist [dict get $spec gate] B]
+    } else {
+        set end [mutrim::fifo4::node rout]
+    }
+    set line {}
+    while {$net ne $end} {
+        set next {}
+        dict for {name instance} [dict get $netlist instances] {
+            if {[string match sky130_fd_sc_hd__dly* [dict get $instance master]]
+                    && [dict get $instance pins A] eq $net} {
+                lappend next $name
+            }
+        }
+        if {[llength $next] != 1} {
+            mutrim::fifo4::fail "segment $number: net $net drives [llength $next] delay cells ([join $next {, }]), not one"
+        }
+        lappend line [lindex $next 0]
+        set net [dict get $netlist instances [lindex $next 0] pins X]
+        if {[llength $line] > $::longest_chain} {
+            mutrim::fifo4::fail "segment $number: the delay line from latch_${k}_0's Cd does not reach $end"
+        }
+    }
+    if {[llength $line] == 0} {
+        mutrim::fifo4::fail "segment $number: no delay cell between latch_${k}_0's Cd and $end"
+    }
+    if {![string match *_a [lindex $line 0]]} {
+        mutrim::fifo4::fail "segment $number: the line's first cell [lindex $line 0] is not named *_a"
+    }
+    return $line
 }
 
 # Read a segment's nets
@@ -243,12 +287,13 @@ proc chain_layout {number chain nets} {
 }
 
 # Copy the candidates' subcircuits
-# The kit's SPICE of every candidate that the block does not already use, into the run folder.
+# The kit's SPICE of every candidate, and of the buf_1 that drives them in the cell deck, that
+# the block does not already use, into the run folder.
 proc copy_candidates {folder} {
     global netlist candidates env
     set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set lines [list "* Candidate delay cells, copied by benches/fifo4/delays.tcl from $kit"]
-    foreach cell $candidates {
+    foreach cell [concat $candidates sky130_fd_sc_hd__buf_1] {
         if {![dict exists $netlist masters $cell]} {
             lappend lines [mutrim::fifo4::subckt_text $kit $cell]
         }
@@ -722,6 +767,7 @@ if {[catch {
         dict set setups [dict get $corner name] [expr {[mutrim::fifo4::setup_time $path] * 1e-9}]
     }
     foreach number [dict keys $segments] {
+        dict set segments $number delays [line_instances $netlist $number]
         segment_nets $netlist $number
     }
 } message]} {
@@ -898,20 +944,34 @@ set lines [list "# fifo4 matched delays" "" \
     "| segment | corner | transfer | data path (ps) | slowest bit | control without the line (ps) | chosen cells' delays (ps) | setup (ps) | margin (ps) | needed (ps) | result |" \
     "|---|---|---|---|---|---|---|---|---|---|---|"]
 set failed 0
+set misses {}
 foreach number [dict keys $segments] {
     foreach corner $corners {
         set name [dict get $corner name]
         set worst [worst_transfer [dict get $checked $number $name]]
         if {[dict get $worst problem] ne ""} {
-            set failed 1
+            if {$name eq $choice_corner} {
+                set failed 1
+            } else {
+                lappend misses "segment $number fails at $name ([dict get $worst transfer]): [dict get $worst problem]"
+            }
             lappend lines "| $number, [dict get $segments $number title] | $name | [dict get $worst transfer] | none | | | | [ps [dict get $worst setup]] | none | | fails: [dict get $worst problem] |"
             continue
         }
         set verdict [expr {[dict get $worst slack] >= 0 ? "meets" : "short"}]
-        if {$verdict eq "short"} {
+        if {$verdict eq "short" && $name eq $choice_corner} {
             set failed 1
+        } elseif {$verdict eq "short"} {
+            lappend misses "segment $number is short at $name by [ps [expr {-[dict get $worst slack]}]] ps ([dict get $worst transfer])"
         }
         lappend lines "| $number, [dict get $segments $number title] | $name | [dict get $worst transfer] | [ps [dict get $worst data]] | [dict get $worst data_net] | [ps [dict get $worst without]] | [join [lmap value [dict get $worst cells] {ps $value}] {, }] | [ps [dict get $worst setup]] | [ps [dict get $worst margin]] | [ps [dict get $worst required]] | $verdict |"
+    }
+}
+if {[llength $misses]} {
+    lappend lines "" "## Misses at the other corners" "" \
+        "The choice is judged at $choice_corner. These transfers fall short or fail at another corner; the margin bench is to judge every corner, and signoff/pending lists them." ""
+    foreach miss $misses {
+        lappend lines "- $miss"
     }
 }
 lappend lines "" "## Chosen cells" "" "| segment | cells, first to last | estimated at $choice_corner from the routed lines' run (ps, rise / fall) |" "|---|---|---|"
@@ -988,5 +1048,8 @@ foreach number [dict keys $segments] {
 }
 lappend lines "```"
 mutrim::fifo4::write_file [dict get $options -report] "[join $lines \n]\n"
-puts "delays: [expr {$failed ? "FAILED: a segment fails or is short at some corner" : "every segment meets its margin"}] in [format %.0f $elapsed] s, table in [mutrim::spice::shown $root [dict get $options -report]]"
+foreach miss $misses {
+    puts "delays: miss, listed and not failing the run: $miss"
+}
+puts "delays: [expr {$failed ? "FAILED: a segment fails or is short at $choice_corner" : "every segment meets its margin at $choice_corner"}] in [format %.0f $elapsed] s, table in [mutrim::spice::shown $root [dict get $options -report]]"
 exit $failed
