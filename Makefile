@@ -9,7 +9,7 @@
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
 #   make lib                      build, extract, disturb and views-all, then the views copied to lib/
 #   make fifo4                    after make build and make views-all: fifo4 placed and routed into build/fifo4
-#   make fifo4-delays             the matched-delay run of fifo4 on the routed block, build/fifo4/delays.md
+#   make fifo4-delays             the matched-delay run of fifo4 on the routed block, build/fifo4/delays.md (MODE=check: the lines as routed)
 #   make fifo4-clear              the master clear run of fifo4 on the routed block, build/fifo4/clear.md
 #   make test                     the project's own tests
 #   make fifo4-setup              build/venv with the pinned Python packages of fifo4/requirements.txt
@@ -190,7 +190,7 @@ disturb:
 # then chooses and checks the delay cells at the five locked corners.
 fifo4-delays:
 	tclsh benches/fifo4/netlist.tcl
-	tclsh benches/fifo4/delays.tcl $(BENCH_JOBS)
+	tclsh benches/fifo4/delays.tcl $(if $(MODE),-mode $(MODE)) $(BENCH_JOBS)
 
 # Run fifo4's master clear
 fifo4-clear:
@@ -297,6 +297,8 @@ ci:
 	stage views $(MAKE) views-all JOBS=$(or $(JOBS),$(shell nproc)); \
 	stage fifo4 $(MAKE) fifo4; \
 	stage handshake $(MAKE) fifo4-test; \
+	stage delays $(MAKE) fifo4-delays MODE=check; \
+	stage clear $(MAKE) fifo4-clear; \
 	stage test $(MAKE) test; \
 	stage bench tclsh benches/cells/run.tcl $(BENCH_JOBS); \
 	stage hold tclsh benches/hold/run.tcl $(BENCH_JOBS); \

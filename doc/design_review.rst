@@ -86,12 +86,13 @@ Table 1: the plan review
      - high
      - While clr is high, kit gates hold each C-element in its own copy condition: A = B = 0 for
        mu_c2_*, A = B = C = 0 for mu_c3_1, and A = 0, B = 1 for mu_c2b_1 (section 6).
-     - The fifo4 issue: a test that starts every C-element at X in Verilog and at both power-up
-       states in SPICE, and checks that every stage output is 0 before clr falls.
-     - open (partly covered): mu_c2b_1 is drawn. It copies A only while A differs from B, so
-       A = 0, B = 1 is its copy condition during clr. Its Verilog model starts unknown, and
-       signoff's logic check finds its transistors doing what the model says at all five
-       corners. The clear test comes with the fifo4 issue.
+     - fifo4's clear gates (and2b_1 on each request, or2_1 before mu_c2b_1 and nor2_1 before
+       mu_c2_1 on each acknowledge). The handshake test starts every C-element at X in Verilog,
+       whose models stay unknown while an input is unknown, and finds every stage net X at 1 ps
+       and 0 after 30 ns of clr, at tt and ss (run of 2026-12-21 07:09 UTC). The master clear
+       run does the same at transistor level at ss_100C_1v60 from four power-up states (table 5,
+       R4-5).
+     - covered
    * - R1-2, R2-3
      - The two-transistor select cannot reach the old GDI rows (VOL at most 0.45 V, VOH at least
        0.85 V) or the kit's 20 % and 80 % slew thresholds. VOL drifts for hundreds of ns, so a
@@ -145,8 +146,8 @@ Table 1: the plan review
        routed netlist with the cells' Verilog models and the SDF that OpenSTA writes from the
        routed SPEF and the tt or ss Liberty, with -gspecify and $sdf_annotate. It checks that
        every INTERCONNECT entry is applied and that a measured rin-to-ain delay equals the SDF's
-       sum: 1874 ps against 1874 ps at ss_100C_1v60 in the run of {HANDSHAKE_RUN}. 78 transfers
-       pass the reference FIFO at each corner.
+       sum within 5 ps: 1891 ps measured against 1890 ps at ss_100C_1v60 in the run of
+       2026-12-21 07:09 UTC. 78 transfers pass the reference FIFO at each corner.
      - covered; Icarus applies no timing check, so setup and hold are left to the margin bench
        (pending row known:icarus_timing_checks)
    * - R2-1
@@ -181,7 +182,7 @@ Table 1: the plan review
      - medium
      - A short bench of at most 10 ns at ss_100C_1v60, with KLU. The locked row runs 8 samples a
        corner, and ``mutrim margin fifo4`` runs the mc32 set (section 6).
-     - The margin issue: the bench's measured time. Cases 2 and 3 of table 2 change the bench.
+     - The margin issue: the bench's measured time. S2 and S3 of table 2 change the bench.
      - open
    * - R3-2
      - Liberty at five corners, re-scored sizes, signoff's arcs and the drawn checks add up to 50
@@ -191,9 +192,10 @@ Table 1: the plan review
        sizes only in a short sizing run. Each issue measures its stages (sections 5 and 8).
      - ``make ci`` stage times, with the views stage: one session a cell, two cells side by side
        on two processors. The sizing issue: the short sizing run.
-     - open (partly covered): the views stage and signoff's liberty and arcs checks are built and
-       timed (the closing note of the views issue). The sizing, fifo4 and margin stages are not
-       built yet.
+     - open (partly covered): the views stage, signoff's liberty and arcs checks and the fifo4
+       stages (place and route, handshake, delays in check mode, clear) are built and timed (the
+       closing notes of the views and fifo4 issues). The sizing and margin stages are not built
+       yet.
    * - R3-3
      - Committing the output of ``make corners`` would make CI characterise and judge 19 corners,
        53 to 144 min.
@@ -287,7 +289,9 @@ issue lands.
      - The margin leaves out the output channel, where dout must settle before rout arrives.
      - partly built: rout has a matched delay, chosen from the transistor-level run of the
        output segment (stage 4's latches and the Gray decode against rout) at ss_100C_1v60
-       in the matched-delay run of {DELAY_RUN}.
+       in the matched-delay run of 2026-12-21 06:57 UTC,
+       confirmed on the final route by the check run of 07:10 UTC: rout comes 387.7 ps after the
+       last dout bit settles at ss_100C_1v60, against 251.9 ps needed.
      - The matched-delay run (``make fifo4-delays``). The margin issue: rout's arrival minus the
        last dout bit's settling, with the pipeline empty and full.
    * - S6
@@ -494,9 +498,15 @@ are the review's.
      - high
      - The GDI stage's matched delay comes from a transistor-level run with the restoring input
        and the routed wire; the SDF test claims no timing for that path (section 6).
-     - {R4_2_COVER}
-     - covered for the choice of delays; the margin bench is to confirm them over corners and
-       samples
+     - The matched-delay run (``make fifo4-delays``, benches/fifo4/delays.tcl) on the routed
+       block as extracted cells, kit cells and routed net capacitance: the swap and unswap data
+       paths through mu_gdimux2_1 and its inv_1 pair take 2682.1 and 2794.9 ps at ss_100C_1v60
+       and still 2157.3 and 2204.7 ps at tt_025C_1v80, so their chains are five and seven cells
+       long (run of 2026-12-21 06:57 UTC, check run of 07:10 UTC). The handshake test claims no
+       timing for this path. The run also found that at sf_025C_1v80 no kit receiver sees the
+       GDI's low level (pending row known:gdi_receiver_sf).
+     - covered for the choice of delays at ss, tt, ff and fs; fails at sf (known:gdi_receiver_sf);
+       the margin bench is to confirm them over corners and samples
    * - R4-3
      - A margin deck that instantiates cells gets each cell's own extraction and no routed wire;
        3 fF more on the GDI node added 0.53 ns at ss.
@@ -521,5 +531,11 @@ are the review's.
      - high
      - Every matched delay's output, rout and ain must be 0 before clr falls; clr has a stated
        least width (section 6).
-     - {R4_5_COVER}
+     - The master clear run (``make fifo4-clear``, CI stage clear): the routed block at
+       ss_100C_1v60 from four power-up states of the C-elements brings every stage net, every
+       delay line node, rout and ain within 10 % of 0 V before clr falls, with none leaving it
+       in the 5 ns after. clr's least width is 4126.8 ps, stage 3's C-element and capture net,
+       latch and seven-cell line; a clr of a quarter of it leaves 22 nets high and fires
+       capture_3 and capture_4 after clr falls, and the run requires that failure (run of
+       2026-12-21 07:08 UTC).
      - covered

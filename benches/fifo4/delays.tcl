@@ -33,8 +33,10 @@
 # when a segment fails or falls short at ss_100C_1v60; a shortfall or failure at another corner
 # is printed and tabled as a miss, for the margin bench to judge.
 #
-# Usage: tclsh benches/fifo4/delays.tcl ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
+# Usage: tclsh benches/fifo4/delays.tcl ?-mode choose|check? ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
 #
+#   -mode check    keep the lines as routed and run them at the five corners, for CI, instead
+#                  of choosing chains (the default, choose)
 #   -netlist DIR   the generator's folder (default build/fifo4/netlist)
 #   -lib DIR       Mutrim's merged Liberty (default build/lib)
 #   -runs DIR      the run folders (default build/fifo4/delays)
@@ -84,6 +86,7 @@ set decks {A {1 3} B {2 4}}
 # transfer that does not finish inside its step fails the run.
 set start_ns 1.0
 set step_ns 5.5
+set cell_allowance_ns 0.45
 set settle_ns 2.5
 set gap_ns 1.0
 set ramp_s 83.3e-12
@@ -736,9 +739,10 @@ if {[info script] ne $::argv0} {
 }
 
 # Read the options
-set usage "usage: tclsh benches/fifo4/delays.tcl ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?"
+set usage "usage: tclsh benches/fifo4/delays.tcl ?-mode choose|check? ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?"
 set options [dict create -netlist [file join $root build fifo4 netlist] -lib [file join $root build lib] \
-    -runs [file join $root build fifo4 delays] -report [file join $root build fifo4 delays.md] -jobs 2]
+    -runs [file join $root build fifo4 delays] -report [file join $root build fifo4 delays.md] -jobs 2 \
+    -mode choose]
 if {[llength $argv] % 2} {
     stop $usage
 }
@@ -746,7 +750,10 @@ foreach {option value} $argv {
     if {![dict exists $options $option]} {
         stop $usage
     }
-    dict set options $option [expr {$option eq "-jobs" ? $value : [file normalize $value]}]
+    dict set options $option [expr {$option in {-jobs -mode} ? $value : [file normalize $value]}]
+}
+if {[dict get $options -mode] ni {choose check}} {
+    stop "-mode is choose or check, not '[dict get $options -mode]'"
 }
 set job_count [dict get $options -jobs]
 if {![string is integer -strict $job_count] || $job_count < 1} {
@@ -784,6 +791,19 @@ set routed [dict create]
 foreach number [dict keys $segments] {
     dict set routed $number [lmap name [dict get $segments $number delays] {dict get $netlist instances $name master}]
 }
+# Lengthen the first run's step for long routed lines
+# The cells' delays are not measured yet, so each routed cell past two adds cell_allowance_ns,
+# about the slowest candidate's fall at ss_100C_1v60.
+set steps [dict create]
+dict for {deck numbers} $decks {
+    set step $step_ns
+    foreach number $numbers {
+        set step [expr {max($step, $step_ns + $cell_allowance_ns * max(0, [llength [dict get $routed $number]] - 2))}]
+    }
+    foreach number $numbers {
+        dict set steps $number [format %.2f $step]
+    }
+}
 if {[catch {
     set jobs [list [write_cell_deck $ss [file join $runs_dir cells $choice_corner]]]
     foreach deck [dict keys $decks] {
@@ -815,6 +835,10 @@ set chosen [dict create]
 set notes {}
 foreach number [dict keys $segments] {
     set worst [worst_transfer [dict get $first $number]]
+    if {[dict get $options -mode] eq "check"} {
+        dict set chosen $number [dict get $routed $number]
+        continue
+    }
     if {[dict get $worst problem] ne ""} {
         dict set chosen $number [dict get $routed $number]
         note "segment $number fails at $choice_corner with the routed line ([dict get $worst transfer]): [dict get $worst problem]; it keeps the routed line"
@@ -900,7 +924,7 @@ while 1 {
         }
     }
     set short [lsort -unique $short]
-    if {[llength $short] == 0 || $rounds >= 3} {
+    if {[llength $short] == 0 || $rounds >= 3 || [dict get $options -mode] eq "check"} {
         break
     }
     foreach number $short {

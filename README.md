@@ -44,6 +44,8 @@ CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `
 | views | `make views-all`: `mutrim views` for every cell, two at a time on two processors, and the merged Liberty in build/lib, which signoff's liberty, arcs and rebuilt checks read |
 | fifo4 | `make fifo4`: fifo4 placed and routed by ORFS into build/fifo4, with the block's picture |
 | handshake | `make fifo4-test`: the reference FIFO's tests, the SDF at tt and ss, and the handshake test at each |
+| delays | `make fifo4-delays MODE=check`: the matched delays as routed, at the five corners |
+| clear | `make fifo4-clear`: the master clear from four power-up states at ss_100C_1v60 |
 | test | `make test`: the project's own tcltest cases |
 | bench | `tclsh benches/cells/run.tcl`: the cell bench at the five locked corners, on the extracted netlists and the schematics |
 | hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
@@ -320,6 +322,7 @@ Weaknesses of the checks themselves:
 | fifo4/block.tcl | `make fifo4`'s checks: the cells' views before the flow, the kept instances after it, the block's figures |
 | fifo4/sdf.tcl, fifo4/annotation.py, fifo4/fifo4_top.v, fifo4/handshake.py, fifo4/run_handshake.py, fifo4/reference.py | the handshake test: the SDF writer, the annotation proof, the test bench top, the cocotb test, its runner and the reference FIFO |
 | tests/test_reference.py, tests/test_annotation.py | the reference FIFO's and the annotation proof's pytest cases, on tests/cases/fifo4 |
+| benches/fifo4/ | the routed block's SPICE netlist (netlist.tcl), the matched-delay run (delays.tcl) and the master clear run (clear.tcl), with their shared procedures (fifo4.tcl); their reports go to build/fifo4/delays.md and clear.md |
 | build/fifo4/ | the routed block (6_final.odb, .gds, .def, .spef, .v), its picture fifo4.png, the SDFs and the handshake runs; the flow's own files are in build/fifo4/flow |
 | doc/design_review.rst | the project's review table |
 
@@ -987,8 +990,69 @@ of the Mutrim plan", R1-1 and R2-2):
 
 Every capture net then falls to 0, so every Cd and Pd, every matched delay's output, rout and ain
 follow. The environment must hold rin and aout at 0 during clr. clr must stay high for its least
-width, given below, because a request still inside a delay line when clr falls would fire the
-next stage on a phantom word (R4-5).
+width, because a request still inside a delay line when clr falls would fire the next stage on a
+phantom word (R4-5).
+
+**clr's least width is 4.13 ns at ss_100C_1v60**, from the master clear run of 2026-12-21
+07:08 UTC (`make fifo4-clear`, build/fifo4/clear.md). It is the longest matched delay at ss plus
+a C-element's and a latch's clear time. In the slowest state, stage 3's C-element and capture
+net take 661.4 ps, its latch 601.5 ps to Cd, and its seven-cell delay line 2838.3 ps, to 50 %.
+
+The run simulates the whole routed block at ss_100C_1v60 with rin = aout = din = 0 and clr high
+from time 0, from four power-up states set by `.ic` on each C-element's storage node X and on
+every latch's storage nodes. Each must bring every stage net within 10 % of 0 V before clr falls,
+and none may leave that band in the 5 ns after.
+
+| state (Y of control_1 to control_4) | clear time (ps) | last net | highest net after clr falls |
+|---|---|---|---|
+| 1111 | 4074.2 | request_4 | 6.1 mV |
+| 0000 | 0.0 | ain | 6.1 mV |
+| 1010 | 4126.8 | request_4 | 6.0 mV |
+| 0101 | 3160.5 | request_3 | 6.1 mV |
+
+A negative case runs clr for a quarter of the least width from state 1111 and must fail: 22
+nets are still high when clr falls, and capture_3 and capture_4 rise 2.85 and 3.63 ns after it,
+the phantom word of R4-5. The clear and negative states each run in 10 to 18 s.
+
+### Matched delays
+
+Each stage's request out goes through a chain of kit delay cells, chosen from transistor-level
+runs of the routed block, never from Liberty: mu_gdimux2_1's output approaches its swing slowly,
+and a kit receiver's Liberty assumes a full ramp (R4-2).
+
+    make fifo4-delays              # choose the chains at ss_100C_1v60 and check them at every corner
+    make fifo4-delays MODE=check   # run the lines as routed at the five corners, as CI does
+
+benches/fifo4/netlist.tcl writes the routed block as a SPICE netlist: OpenROAD's write_cdl of
+build/fifo4/6_final.odb, each Mutrim cell bound to the netlist that `signoff extract` writes and
+each kit cell to the kit's SPICE, port orders checked, and each routed net's capacitance from
+the SPEF as one capacitor to ground, its coupling capacitors counted in full. benches/fifo4/delays.tcl
+cuts each segment's launching pins from their nets and drives them, while the rest of the
+block runs as built. Each segment makes four transfers: rippled and pass-launched, on both
+control edges, every bit rising and falling. The data path runs from the launching edge to the
+last bit at the next latches' D (at dout for the output) within 10 % of its rail, and the control
+path to the next capture net (to rout) crossing 50 %. A chain meets when control minus data
+minus mu_cplat_1's setup from the corner's Liberty is at least 15 % of the data path.
+
+The chains were chosen by the run of 2026-12-21 06:57 UTC (choice at ss_100C_1v60, then the worst
+corner), and the check run of 07:10 UTC on the final route confirms them. Each margin is that of
+the segment's transfer with the least slack at the corner.
+
+| segment | data path | chain | data path at ss (ps) | chain at ss (ps) | margin at ss (ps), needed | least margin over tt, ff, fs (ps), needed |
+|---|---|---|---|---|---|---|
+| 1, stage 1 to 2 | Gray encode | dlymetal6s2s_1 | 1350.5 | 172.5 | 859.8, 202.6 | 346.1 at ff, 78.9 |
+| 2, stage 2 to 3 | swap, inv_1 pair | dlymetal6s6s_1, 3 dlygate4sd3_1, dlygate4sd1_1 | 2682.1 | 1901.0 | 1354.7, 402.3 | 516.9 at ff, 215.0 |
+| 3, stage 3 to 4 | unswap, inv_1 pair | 7 dlygate4sd3_1 | 2794.9 | 2838.2 | 2203.6, 419.2 | 1284.1 at ff, 216.1 |
+| 4, stage 4 to rout | Gray decode | 2 dlygate4sd1_1 | 1679.2 | 565.0 | 387.7, 251.9 | 179.3 at ff, 98.9 |
+
+The swap and unswap lines are long because the GDI path slows down less than the delay cells
+from ss to the faster corners: at tt its data path is still 2.2 ns. At sf_025C_1v80 both fail
+outright, whatever the chain: mu_gdimux2_1's low level stays at 0.81 to 0.87 V, inside its locked
+bound, while the inv_1 that restores it switches at 0.70 V (a DC sweep on the kit's sf section,
+a probe not kept in the project), so a falling bit never falls (pending row
+known:gdi_receiver_sf). The run judges ss_100C_1v60, the issue's corner, and prints and
+tables every other corner's shortfall as a miss. The margin bench is to judge every corner and
+mismatch sample.
 
 ### Place and route
 
@@ -1014,6 +1078,18 @@ and 6_final.gds (the [routed] section of signoff/mutrim.toml).
 
 The kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1 stands every 14 um, as the platform places it.
 The flow's own `make lvs` fails as installed; signoff's routed check does the LVS.
+
+The route of 2026-12-21 07:08 UTC (the netlist of commit 7642261, `make fifo4`, 1 min 57 s on six processors):
+
+| figure | value |
+|---|---|
+| cells | 62 placed by hand: 16 mu_cplat_1, 7 mu_exor2_1, 4 mu_gdimux2_1, 2 mu_c2b_1, 2 mu_c2_1, 8 inv_1, 4 and2b_1, 2 or2_1, 2 nor2_1 and 15 delay cells; and 30 tap cells |
+| cell area | 1184.9 um2, taps included |
+| core, die | 2387.3 um2 (48.76 by 48.96 um), 60 by 60 um |
+| utilisation | 49.6 % |
+
+signoff's routed check passes it: the block uses every row cell as now drawn, and its GDS passes
+DRC and LVS.
 
 Two changes to the cells came from routing the block. Magic's `lef write -hide` cut each li1 pin
 down to the part around its label, 0.08 um tall on a poly-contact pad, and the router found no
