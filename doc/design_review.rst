@@ -58,7 +58,7 @@ What is built so far
   Verilog with specify delays and a one-page datasheet; the committed libraries pass signoff's
   liberty, arcs and rebuilt checks at all five corners (R1-3 in part, R2-1, R5-2). The hand
   check of mu_gdimux2_1's energy (R1-4) and the held-input disturbance bench (part of R5-2).
-- fifo4, the routed proof block: its hand-written netlist of every Mutrim cell and kit cells,
+- fifo4, the routed proof block: its structural netlist of every Mutrim cell and kit cells,
   placed and routed by ORFS with ``make fifo4`` and passing signoff's routed check (DRC and LVS of
   the block, every row cell used as now drawn), its master clear from kit gates, its matched
   delays chosen from transistor-level runs, and the cocotb handshake test on Icarus with the

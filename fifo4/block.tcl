@@ -6,7 +6,7 @@
 #
 # inputs checks that every Mutrim cell that the netlist uses has its LEF, GDS and tt
 # Liberty in build/, before the flow starts. kept checks that the routed netlist holds
-# exactly the hand-written instances, each with its own cell. summary prints the cell
+# exactly the netlist's instances, each with its own cell. summary prints the cell
 # count, area and utilisation from the flow's final report. Each ends with status 1
 # and a message on any failure.
 

@@ -1,9 +1,9 @@
 # LEF writer tests: contact cuts in OBS
 #
 # tcl/lef.tcl's cut reader and OBS writer are plain Tcl, so these run in tclsh on
-# the cases in tests/cases/lef. The cut rectangles below are worked out from the
-# case layout by hand: an mcon is drawn as its cut, and a via1 is drawn 0.055 um
-# larger than its 0.15 um cut on every side.
+# the cases in tests/cases/lef. The expected cut rectangles are the case layout's
+# contacts in um, each mcon as drawn and each via1 shrunk by 0.055 um on every side
+# to its 0.15 um cut.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl lef.tcl]

@@ -1,4 +1,4 @@
-// chain: two buffers in a row, written by hand for the annotation tests
+// chain: two buffers in a row, written for the annotation tests
 module chain (a,
     y);
  input a;

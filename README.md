@@ -929,7 +929,8 @@ smaller by more than 2 mV.
 fifo4 is the library's proof block: a four-stage two-phase micropipeline (Figures 10, 15 and 17
 of "Micropipelines") with a 4-bit datapath, built from every Mutrim cell and from kit cells and
 placed and routed by OpenROAD through ORFS ("Mutrim architecture", section 6). Its netlist,
-fifo4/fifo4.v, is written by hand and goes into the flow as it stands.
+fifo4/fifo4.v, is a structural netlist of library cells, not synthesised, and goes into the flow
+as it stands.
 
 | port | direction | use |
 |---|---|---|
@@ -1062,7 +1063,7 @@ needs `make build` and `make views-all` first. It checks that every Mutrim cell 
 netlist uses has build/lef/CELL.lef, build/gds/CELL.gds and a cell group in the tt Liberty,
 and stops naming the first missing file. It then runs ORFS (`$FLOW_HOME`, platform sky130hd) in
 build/fifo4/flow, copies the routed database, GDS, DEF, SPEF and netlist to build/fifo4/6_final.*,
-checks that the routed netlist holds every hand-written instance with its own cell and nothing
+checks that the routed netlist holds every instance of fifo4/fifo4.v with its own cell and nothing
 more, prints the block's figures and draws build/fifo4/fifo4.png with KLayout (met1 to met3,
 without the power straps on met4 and met5). signoff's routed check reads build/fifo4/6_final.odb
 and 6_final.gds (the [routed] section of signoff/mutrim.toml).
@@ -1083,7 +1084,7 @@ The route of 2026-12-21 07:08 UTC (the netlist of commit 7642261, `make fifo4`, 
 
 | figure | value |
 |---|---|
-| cells | 62 placed by hand: 16 mu_cplat_1, 7 mu_exor2_1, 4 mu_gdimux2_1, 2 mu_c2b_1, 2 mu_c2_1, 8 inv_1, 4 and2b_1, 2 or2_1, 2 nor2_1 and 15 delay cells; and 30 tap cells |
+| cells | 62 of the netlist: 16 mu_cplat_1, 7 mu_exor2_1, 4 mu_gdimux2_1, 2 mu_c2b_1, 2 mu_c2_1, 8 inv_1, 4 and2b_1, 2 or2_1, 2 nor2_1 and 15 delay cells; and 30 tap cells |
 | cell area | 1184.9 um2, taps included |
 | core, die | 2387.3 um2 (48.76 by 48.96 um), 60 by 60 um |
 | utilisation | 49.6 % |

@@ -10,7 +10,7 @@ platform sky130hd, 1 min 57 s.
 
 | figure | value |
 |---|---|
-| cells placed by hand | 62: 16 mu_cplat_1, 7 mu_exor2_1, 4 mu_gdimux2_1, 2 mu_c2b_1, 2 mu_c2_1, 8 inv_1, 4 and2b_1, 2 or2_1, 2 nor2_1, 15 delay cells |
+| cells of the netlist | 62: 16 mu_cplat_1, 7 mu_exor2_1, 4 mu_gdimux2_1, 2 mu_c2b_1, 2 mu_c2_1, 8 inv_1, 4 and2b_1, 2 or2_1, 2 nor2_1, 15 delay cells |
 | tap cells | 30 sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | cells with taps | 92 |
 | cell area | 1184.9 um2 |
