@@ -1127,6 +1127,11 @@ cases, then, at tt_025C_1v80 and at ss_100C_1v60:
 | random words | 48 words from a fixed seed, 20261221 |
 | protocol | on both channels, request and acknowledge events alternate, data stay still from request to acknowledge, and no more than four words are held |
 
+The C-elements' Verilog models (cells/mu_c2_1.v, cells/mu_c2b_1.v) keep their state unknown
+while an input is unknown, unless a known input already equals the state, so a stage that clr
+does not reach stays X in this test. An earlier mu_c2b_1 model took an unknown B as unequal to A
+and copied A, which hid a missing clear.
+
 The reference FIFO reads the trace of both channels. A dropped word, a repeated word, a word out of
 order, a request while the previous one is unacknowledged, a data change between request and
 acknowledge, and a missing or garbled trace each fail tests/test_reference.py, and a correct trace
