@@ -42,8 +42,9 @@ proc mutrim::lef::write {path header layout} {
 
 # List the contact cuts of a saved layout
 #
-# Returns LAYER RECT pairs in um, one rectangle for each drawn contact, which covers
-# every cut that Magic makes of it.
+# Returns LAYER RECT pairs in um, one rectangle for each drawn contact, which covers every
+# cut that Magic makes of it, sorted by contact type, bottom and left. Magic saves a via1 stacked
+# on an mcon as several tiles, so touching tiles of one type are joined into one contact first.
 proc mutrim::lef::cut_rects {layout} {
     variable cuts
     if {![file isfile $layout]} {
@@ -64,8 +65,8 @@ proc mutrim::lef::cut_rects {layout} {
         return -code error -errorcode {MUTRIM BUILD} "$layout: no magscale line, so its units are unknown"
     }
 
-    # Collect each contact type's rectangles
-    set result {}
+    # Collect each contact type's tiles
+    set tiles [dict create]
     set type {}
     foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> type]} {
@@ -77,14 +78,58 @@ proc mutrim::lef::cut_rects {layout} {
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             return -code error -errorcode {MUTRIM BUILD} "$layout: unreadable $type line '$line'"
         }
+        dict lappend tiles $type [list $x1 $y1 $x2 $y2]
+    }
+
+    # Join touching tiles and shrink each contact to its cuts
+    set result {}
+    foreach type [lsort [dict keys $tiles]] {
         lassign [dict get $cuts $type] layer border
-        set rect {}
-        foreach value [list $x1 $y1 $x2 $y2] sign {1 1 -1 -1} {
-            lappend rect [format %.3f [expr {$value * $unit + $sign * $border}]]
+        foreach box [lsort -command mutrim::lef::compare_boxes [join_tiles [dict get $tiles $type]]] {
+            set rect {}
+            foreach value $box sign {1 1 -1 -1} {
+                lappend rect [format %.3f [expr {$value * $unit + $sign * $border}]]
+            }
+            if {[lindex $rect 2] <= [lindex $rect 0] || [lindex $rect 3] <= [lindex $rect 1]} {
+                return -code error -errorcode {MUTRIM BUILD} "$layout: a $type contact of [join $box { }] is smaller than its cut"
+            }
+            lappend result $layer $rect
         }
-        lappend result $layer $rect
     }
     return $result
+}
+
+# Join touching tiles
+# Returns the bounding box of each group of tiles that touch or overlap. A box grown by one
+# join can reach a box that it missed before, so the joins go on until none touch.
+proc mutrim::lef::join_tiles {boxes} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set count [llength $boxes]
+        for {set i 0} {$i < $count && !$changed} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count && !$changed} {incr j} {
+                lassign [lindex $boxes $i] x1 y1 x2 y2
+                lassign [lindex $boxes $j] u1 v1 u2 v2
+                if {$x1 <= $u2 && $u1 <= $x2 && $y1 <= $v2 && $v1 <= $y2} {
+                    set merged [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+                    set boxes [lreplace [lreplace $boxes $j $j] $i $i $merged]
+                    set changed 1
+                }
+            }
+        }
+    }
+    return $boxes
+}
+
+# Order boxes by bottom, then left
+proc mutrim::lef::compare_boxes {first second} {
+    lassign $first x1 y1
+    lassign $second u1 v1
+    if {$y1 != $v1} {
+        return [expr {$y1 < $v1 ? -1 : 1}]
+    }
+    return [expr {$x1 < $u1 ? -1 : ($x1 > $u1 ? 1 : 0)}]
 }
 
 # Add cut rectangles to a LEF macro's obstructions

@@ -72,6 +72,11 @@ proc ramps {nodes vdd stop} {
 lassign [generate] netlist_folder netlist_status netlist_output
 puts "fifo4 test: netlist written to $netlist_folder with status $netlist_status"
 $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
+$delays eval {
+    foreach number [dict keys $segments] {
+        dict set segments $number delays [line_instances $netlist $number]
+    }
+}
 
 check fifo4-netlist "the generator writes every instance of fifo4/fifo4.v, no tap, and one capacitor a routed net of the SPEF" -body {
     set text [read_text $netlist_folder fifo4.spice]
@@ -192,7 +197,9 @@ check fifo4-clear-hand "the clear time of a linear fall is the hand value" -body
 proc recorded_clear {name} {
     set waves [$::delays eval [list mutrim::fifo4::read_waves [file join $::project_root tests fixtures fifo4 $name]]]
     set fall [expr {[$::delays eval [list mutrim::fifo4::crossing $waves clr 0.8 fall 0 1]] - 41.65e-12}]
-    set nets [$::clear eval [list checked_nets [$::delays eval {set netlist}]]]
+    # Judge the nets that the recording holds
+    # The fixture comes from the route of its day, whose delay lines had other nodes.
+    set nets [lsearch -all -inline -not -regexp [dict keys $waves] {^(time|clr)$}]
     return [$::clear eval [list judge_clear $waves $nets 1.6 $fall [lindex [dict get $waves time] end]]]
 }
 
@@ -307,7 +314,11 @@ proc segment_one_waves {stuck {dip ""}} {
     return [ramps $nodes 1.6 [dict get $times end]]
 }
 
-set chain {sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlygate4sd3_1}
+# Take segment 1's line as routed
+# fifo4.v gives it one cell, dlymetal6s2s_1, from ain to request_2, so the made-up ramps' ain
+# to request_2, 800 ps, is that cell's delay.
+set chain [$delays eval {lmap name [dict get $segments 1 delays] {dict get $netlist instances $name master}}]
+puts "fifo4 test: segment 1's line is $chain"
 set ss_corner [dict create name ss_100C_1v60 process ss vdd 1.6 temp 100]
 
 check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand values" -body {
@@ -323,7 +334,7 @@ check fifo4-margin-hand "each transfer's figures on made-up ramps are the hand v
         lappend shown $figures
     }
     lsort -unique [lmap figures $shown {lrange $figures 1 end}]
-} -result {{gray_in_2 1300.0 2500.0 1700.0 1036.7 195.0 {400.0 400.0}}}
+} -result {{gray_in_2 1300.0 2500.0 1700.0 1036.7 195.0 800.0}}
 
 check fifo4-capture-dip "a dip of a latch input that starts after the capture net leaves its rail does not count" -body {
     # capture_2 leaves 10 % of the supply 40 ps before it crosses 50 % at 2.5 ns; the dip

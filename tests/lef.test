@@ -18,7 +18,32 @@ proc error_of {args} {
 
 check lef-cut-rects "the case layout's two mcon and one via1 contacts give their cuts in um" -body {
     mutrim::lef::cut_rects [file join $cases lef cuts.mag]
-} -result {mcon {0.145 -0.085 0.315 0.085} mcon {0.500 1.000 0.670 1.170} via {3.685 1.310 3.835 1.460}}
+} -result {via {3.685 1.310 3.835 1.460} mcon {0.145 -0.085 0.315 0.085} mcon {0.500 1.000 0.670 1.170}}
+
+check lef-cut-split "a via1 that Magic saved as five tiles around a stacked mcon is one cut, as in mu_c2_1" -setup {
+    set folder [exec mktemp -d]
+    set path [file join $folder cuts.mag]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"rect 726 251 778 303\n" "rect 726 300 778 303\nrect 726 266 735 300\nrect 735 266 769 300\nrect 769 266 778 300\nrect 726 251 778 266\n"} \
+        [read_text $cases lef/cuts.mag]]
+    close $channel
+} -body {
+    lrange [mutrim::lef::cut_rects $path] 0 1
+} -cleanup {
+    file delete -force $folder
+} -result {via {3.685 1.310 3.835 1.460}}
+
+check lef-cut-too-small "a via1 smaller than its cut fails naming it" -setup {
+    set folder [exec mktemp -d]
+    set path [file join $folder cuts.mag]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"rect 726 251 778 303" "rect 726 251 778 270"} [read_text $cases lef/cuts.mag]]
+    close $channel
+} -body {
+    error_of mutrim::lef::cut_rects $path
+} -cleanup {
+    file delete -force $folder
+} -match glob -result "*cuts.mag: a via1 contact of 726 251 778 270 is smaller than its cut"
 
 check lef-cut-missing "a missing layout fails naming it" -body {
     error_of mutrim::lef::cut_rects [file join $cases lef nothing.mag]
