@@ -89,7 +89,7 @@ Table 1: the plan review
      - fifo4's clear gates (and2b_1 on each request, or2_1 before mu_c2b_1 and nor2_1 before
        mu_c2_1 on each acknowledge). The handshake test starts every C-element at X in Verilog,
        whose models stay unknown while an input is unknown, and finds every stage net X at 1 ps
-       and 0 after 30 ns of clr, at tt and ss (run of 2026-12-21 07:09 UTC). The master clear
+       and 0 after 30 ns of clr, at tt and ss (run of 2026-12-21 07:30 UTC). The master clear
        run does the same at transistor level at ss_100C_1v60 from four power-up states (table 5,
        R4-5).
      - covered
@@ -147,7 +147,7 @@ Table 1: the plan review
        routed SPEF and the tt or ss Liberty, with -gspecify and $sdf_annotate. It checks that
        every INTERCONNECT entry is applied and that a measured rin-to-ain delay equals the SDF's
        sum within 5 ps: 1891 ps measured against 1890 ps at ss_100C_1v60 in the run of
-       2026-12-21 07:09 UTC. 78 transfers pass the reference FIFO at each corner.
+       2026-12-21 07:30 UTC. 78 transfers pass the reference FIFO at each corner.
      - covered; Icarus applies no timing check, so setup and hold are left to the margin bench
        (pending row known:icarus_timing_checks)
    * - R2-1
@@ -290,7 +290,7 @@ issue lands.
      - partly built: rout has a matched delay, chosen from the transistor-level run of the
        output segment (stage 4's latches and the Gray decode against rout) at ss_100C_1v60
        in the matched-delay run of 2026-12-21 06:57 UTC,
-       confirmed on the final route by the check run of 07:10 UTC: rout comes 387.7 ps after the
+       confirmed on the final route by the check run of 07:30 UTC: rout comes 387.7 ps after the
        last dout bit settles at ss_100C_1v60, against 251.9 ps needed.
      - The matched-delay run (``make fifo4-delays``). The margin issue: rout's arrival minus the
        last dout bit's settling, with the pipeline empty and full.
@@ -502,7 +502,7 @@ are the review's.
        block as extracted cells, kit cells and routed net capacitance: the swap and unswap data
        paths through mu_gdimux2_1 and its inv_1 pair take 2682.1 and 2794.9 ps at ss_100C_1v60
        and still 2157.3 and 2204.7 ps at tt_025C_1v80, so their chains are five and seven cells
-       long (run of 2026-12-21 06:57 UTC, check run of 07:10 UTC). The handshake test claims no
+       long (run of 2026-12-21 06:57 UTC, check run of 07:30 UTC). The handshake test claims no
        timing for this path. The run also found that at sf_025C_1v80 no kit receiver sees the
        GDI's low level (pending row known:gdi_receiver_sf).
      - covered for the choice of delays at ss, tt, ff and fs; fails at sf (known:gdi_receiver_sf);
@@ -537,5 +537,5 @@ are the review's.
        in the 5 ns after. clr's least width is 4126.8 ps, stage 3's C-element and capture net,
        latch and seven-cell line; a clr of a quarter of it leaves 22 nets high and fires
        capture_3 and capture_4 after clr falls, and the run requires that failure (run of
-       2026-12-21 07:08 UTC).
+       2026-12-21 07:31 UTC).
      - covered

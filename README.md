@@ -995,7 +995,7 @@ width, because a request still inside a delay line when clr falls would fire the
 phantom word (R4-5).
 
 **clr's least width is 4.13 ns at ss_100C_1v60**, from the master clear run of 2026-12-21
-07:08 UTC (`make fifo4-clear`, build/fifo4/clear.md). It is the longest matched delay at ss plus
+07:31 UTC (`make fifo4-clear`, build/fifo4/clear.md). It is the longest matched delay at ss plus
 a C-element's and a latch's clear time. In the slowest state, stage 3's C-element and capture
 net take 661.4 ps, its latch 601.5 ps to Cd, and its seven-cell delay line 2838.3 ps, to 50 %.
 
@@ -1036,7 +1036,7 @@ path to the next capture net (to rout) crossing 50 %. A chain meets when control
 minus mu_cplat_1's setup from the corner's Liberty is at least 15 % of the data path.
 
 The chains were chosen by the run of 2026-12-21 06:57 UTC (choice at ss_100C_1v60, then the worst
-corner), and the check run of 07:10 UTC on the final route confirms them. Each margin is that of
+corner), and the check run of 07:30 UTC on the final route confirms them. Each margin is that of
 the segment's transfer with the least slack at the corner.
 
 | segment | data path | chain | data path at ss (ps) | chain at ss (ps) | margin at ss (ps), needed | least margin over tt, ff, fs (ps), needed |
@@ -1080,7 +1080,7 @@ and 6_final.gds (the [routed] section of signoff/mutrim.toml).
 The kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1 stands every 14 um, as the platform places it.
 The flow's own `make lvs` fails as installed; signoff's routed check does the LVS.
 
-The route of 2026-12-21 07:08 UTC (the netlist of commit 7642261, `make fifo4`, 1 min 57 s on six processors):
+The route of 2026-12-21 07:30 UTC (`make fifo4` at commit 9699a24, 1 min 48 s on eight processors):
 
 | figure | value |
 |---|---|

@@ -5,8 +5,8 @@ figure names its run. The user guide's fifo4 section describes the block and the
 
 ## Place and route
 
-Run: `make fifo4`, 2026-12-21 07:08 UTC, on the netlist fifo4/fifo4.v of commit 7642261, ORFS
-platform sky130hd, 1 min 57 s.
+Run: `make fifo4`, 2026-12-21 07:30 UTC, at commit 9699a24, ORFS platform sky130hd, 1 min 48 s on
+eight processors.
 
 | figure | value |
 |---|---|
@@ -24,7 +24,7 @@ DRC and LVS.
 
 ## Handshake test
 
-Run: `make fifo4-test`, 2026-12-21 07:09 UTC, on the route above.
+Run: `make fifo4-test`, 2026-12-21 07:30 UTC, on the route above.
 
 | corner | SDF | transfers checked | rin to ain, measured and SDF (ps) | result |
 |---|---|---|---|---|
@@ -38,14 +38,14 @@ passed, 55 cases. Icarus applied none of the SDF's 16 timing checks.
 
 ## Master clear
 
-Run: `make fifo4-clear`, 2026-12-21 07:08 UTC, ss_100C_1v60, 47 s. clr's least width is
+Run: `make fifo4-clear`, 2026-12-21 07:31 UTC, ss_100C_1v60, 45 s. clr's least width is
 4126.8 ps, from the state 1010 of the four C-elements. All four states clear; a clr of a quarter
 of the least width fails as it must, with a phantom capture on stages 3 and 4.
 
 ## Matched delays
 
 Choice: `make fifo4-delays`, 2026-12-21 06:57 UTC. Check on the route above:
-`tclsh benches/fifo4/delays.tcl -mode check -jobs 6`, 2026-12-21 07:10 UTC, 248 s.
+`tclsh benches/fifo4/delays.tcl -mode check -jobs 4`, 2026-12-21 07:30 UTC, 284 s.
 
 | segment | chain | least margin at ss, tt, ff, fs (ps) | sf_025C_1v80 |
 |---|---|---|---|
