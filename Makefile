@@ -29,7 +29,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 VIEWS_ORDER = $(filter $(CELLS),$(basename $(notdir $(shell ls -S build/extracted/*.spice 2>/dev/null)))) \
     $(filter-out $(basename $(notdir $(wildcard build/extracted/*.spice))),$(CELLS))
-CI_TOOLS := magic ngspice netgen klayout signoff tclsh openroad sta iverilog vvp python3
+CI_TOOLS := magic ngspice netgen klayout signoff tclsh openroad sta iverilog vvp stdbuf python3
 SIGNOFF_RUN = signoff run signoff/mutrim.toml
 # make ci JOBS=4 runs at most 4 ngspice runs at once; the default is one a processor
 BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))

@@ -106,17 +106,27 @@ def environment(corner, files, run):
 
 
 def simulate(corner, files, run):
-    """Run vvp with cocotb, show its lines as they come and keep them all in sim.log."""
-    command = ["vvp", "-m", cocotb_tools.config.lib_entry("vpi", "icarus"),
+    """Run vvp with cocotb, show its lines as they come and keep them all in sim.log.
+
+    vvp runs under stdbuf with line-buffered output, because its block-buffered SDF warnings
+    and cocotb's log broke into each other mid-line on the shared pipe, and a broken warning
+    then failed the run. Standard error goes to a file of its own and joins the lines after.
+    """
+    command = ["stdbuf", "-oL", "-eL", "vvp", "-m", cocotb_tools.config.lib_entry("vpi", "icarus"),
                str(run / "fifo4.vvp"), f"+sdf={files['sdf']}", "-sdf-verbose", "-none"]
     print("handshake: simulating: " + " ".join(command), flush=True)
     lines = []
-    with subprocess.Popen(command, cwd=run, env=environment(corner, files, run),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
-        for line in process.stdout:
-            lines.append(line.rstrip("\n"))
-            if not line.startswith("SDF INFO") and not KNOWN_SDF_WARNING.search(line):
-                print(line, end="", flush=True)
+    with open(run / "sim.stderr", "w") as errors:
+        with subprocess.Popen(command, cwd=run, env=environment(corner, files, run),
+                              stdout=subprocess.PIPE, stderr=errors, text=True) as process:
+            for line in process.stdout:
+                lines.append(line.rstrip("\n"))
+                if not line.startswith("SDF INFO") and not KNOWN_SDF_WARNING.search(line):
+                    print(line, end="", flush=True)
+    for line in (run / "sim.stderr").read_text().splitlines():
+        lines.append(line)
+        if not line.startswith("SDF INFO") and not KNOWN_SDF_WARNING.search(line):
+            print(line, flush=True)
     (run / "sim.log").write_text("\n".join(lines) + "\n")
     return process.returncode, lines
 

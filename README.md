@@ -37,7 +37,7 @@ CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `
 | stage | what it runs |
 |---|---|
 | setup | `make setup` |
-| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, openroad, sta, iverilog, vvp, python3, the kit's Magic rc file, `$FLOW_HOME` and `$PYTHON_EXE` with the `klayout` module are there |
+| tools | checks that magic, ngspice, netgen, klayout, signoff, tclsh, openroad, sta, iverilog, vvp, stdbuf, python3, the kit's Magic rc file, `$FLOW_HOME` and `$PYTHON_EXE` with the `klayout` module are there |
 | build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
 | extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
 | disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, which the datasheets read |
