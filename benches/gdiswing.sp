@@ -1,43 +1,8 @@
-* gdiswing: the swing of mu_gdimux2_1, 6 ns after each input event
-* The bench of the locked spec rows gdimux_vol_* and gdimux_voh_* (Mutrim architecture,
-* section 1). signoff supplies the models, the temperature, the parameter vdd and the cells
-* mu_gdimux2_1 and sky130_fd_sc_hd__inv_1.
-*
-* The inputs walk an Euler circuit of the cube of (A, B, S): every single-input change
-* between the eight input states, 24 directed changes, each state held 6 ns, the logic
-* check's step. Event k starts at 6k ns and ramps over 80 ps. Y is sampled 6 ns after
-* each event starts, as the next edge starts, into yKK. Y = S ? B : A.
-*
-*  event  time    input   A B S  Y
-*  0      0 ns    start   0 0 0  0 (not sampled)
-*  1      6 ns    A rise  1 0 0  1
-*  2      12 ns   A fall  0 0 0  0
-*  3      18 ns   B rise  0 1 0  0
-*  4      24 ns   A rise  1 1 0  1
-*  5      30 ns   A fall  0 1 0  0
-*  6      36 ns   B fall  0 0 0  0
-*  7      42 ns   S rise  0 0 1  0
-*  8      48 ns   A rise  1 0 1  0
-*  9      54 ns   A fall  0 0 1  0
-*  10     60 ns   B rise  0 1 1  1
-*  11     66 ns   A rise  1 1 1  1
-*  12     72 ns   B fall  1 0 1  0
-*  13     78 ns   B rise  1 1 1  1
-*  14     84 ns   S fall  1 1 0  1
-*  15     90 ns   B fall  1 0 0  1
-*  16     96 ns   S rise  1 0 1  0
-*  17     102 ns  S fall  1 0 0  1
-*  18     108 ns  B rise  1 1 0  1
-*  19     114 ns  S rise  1 1 1  1
-*  20     120 ns  A fall  0 1 1  1
-*  21     126 ns  S fall  0 1 0  0
-*  22     132 ns  S rise  0 1 1  1
-*  23     138 ns  B fall  0 0 1  0
-*  24     144 ns  S fall  0 0 0  0
-*
-* vol_v is the highest sample where Y is 0 and voh_v the lowest where Y is 1.
+* gdiswing: swing bench of mu_gdimux2_1
 
 * Drive the supply and the inputs
+* signoff supplies the models, the temperature, the parameter vdd and the cells mu_gdimux2_1
+* and sky130_fd_sc_hd__inv_1. Event k starts at 6k ns and ramps over 80 ps.
 VPWR vpwr 0 {vdd}
 VA a 0 PWL(0 0
 + 6n 0 6.08n {vdd} 12n {vdd} 12.08n 0
@@ -67,6 +32,7 @@ CLOAD y 0 2f
 run
 
 * Sample Y 6 ns after each event
+* Each sample yKK is taken as the next edge starts.
 meas tran y01 find v(y) at=12n
 meas tran y02 find v(y) at=18n
 meas tran y03 find v(y) at=24n

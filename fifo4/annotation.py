@@ -1,11 +1,4 @@
-"""fifo4 annotation proof
-
-Reads the routed netlist and an SDF written by fifo4/sdf.tcl, and from them gives what the
-handshake test needs to show that the SDF was annotated: the instances that the SDF and
-the netlist share, and the delay of a path of positive-unate arcs from one port to
-another as the sum of its INTERCONNECT and IOPATH entries. The simulation is compiled to
-take the maximum of each SDF triple, so the sums take it too.
-"""
+"""fifo4 annotation proof"""
 
 import re
 from dataclasses import dataclass, field
@@ -89,6 +82,8 @@ def read_netlist(path):
     return netlist
 
 
+# Take the maximum of a triple
+# The simulation is compiled to take the maximum of each SDF triple, so the sums take it too.
 def _maximum(triple, where):
     values = [value for value in triple.split(":") if value]
     if not values:

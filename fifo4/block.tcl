@@ -1,14 +1,4 @@
 # fifo4 block checks
-#
-# Usage: tclsh fifo4/block.tcl inputs NETLIST
-#        tclsh fifo4/block.tcl kept NETLIST ROUTED
-#        tclsh fifo4/block.tcl summary REPORT
-#
-# inputs checks that every Mutrim cell that the netlist uses has its LEF, GDS and tt
-# Liberty in build/, before the flow starts. kept checks that the routed netlist holds
-# exactly the netlist's instances, each with its own cell. summary prints the cell
-# count, area and utilisation from the flow's final report. Each ends with status 1
-# and a message on any failure.
 
 namespace eval fifo4 {
     variable liberty {build/lib/mutrim__tt_025C_1v80.lib build/lib/mutrim_gdi__tt_025C_1v80.lib}

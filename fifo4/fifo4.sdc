@@ -1,5 +1,6 @@
 # fifo4 constraints
-#
+
+# Set the ports' drive and load
 # fifo4 has no clock: its stages are timed by their matched delays, which the
 # transistor-level runs choose. The SDC only names the design and the drive and load
 # of its ports, so that the flow's reports have a setting.

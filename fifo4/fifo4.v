@@ -1,21 +1,4 @@
 // fifo4: four-stage two-phase micropipeline
-//
-// A structural netlist of Mutrim cells and kit cells (Micropipelines, Figures 10, 15 and 17).
-// Each stage k has a C-element control_k, four capture-pass latches latch_k_0 to latch_k_3 and
-// a matched delay on its request out. Stage k's pass control is stage k+1's Cd, taken from
-// latch_{k+1}_0 after the capture net has reached it, and the C-element's acknowledge is the
-// Pd of latch_k_0, so a stage captures again only once its latches have passed. ain is stage 1's
-// Cd and stage 4's pass control is aout.
-//
-// The datapath leaves each word unchanged end to end. Between stages 1 and 2 the word is Gray
-// encoded by mu_exor2_1, between stages 2 and 3 bits 0 and 1 swap places while bit 3 is 1, by
-// mu_gdimux2_1 with a kit inv_1 as the restoring input, between stages 3 and 4 they swap back,
-// and after stage 4 mu_exor2_1 decodes the Gray word onto dout.
-//
-// Master clear: while clr is high the kit gates in front of each C-element hold it in its own
-// copy condition (mu_c2b_1: A = 0, B = 1; mu_c2_1: A = B = 0), so every stage output falls to 0.
-// The matched delays are chosen from a transistor-level run of each stage's slowest data path
-// at ss_100C_1v60 (user guide, section fifo4).
 module fifo4 (
     input        rin,
     output       ain,

@@ -1,7 +1,4 @@
 // fifo4_top: handshake test top
-//
-// Wraps the routed fifo4 for the cocotb handshake test and annotates it with the SDF
-// named by +sdf=PATH. A run without +sdf stops at once, so that no test passes unannotated.
 `timescale 1ns / 1ps
 module fifo4_top (
     input        rin,
@@ -17,6 +14,7 @@ module fifo4_top (
     fifo4 fifo4 (.rin(rin), .ain(ain), .din(din), .rout(rout), .aout(aout), .dout(dout), .clr(clr));
 
     // Annotate the SDF before time advances
+    // A run without +sdf stops at once, so that no test passes unannotated.
     initial begin
         if (!$value$plusargs("sdf=%s", sdf_path))
             $fatal(1, "fifo4_top: no SDF named; run with +sdf=PATH");

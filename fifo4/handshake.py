@@ -1,19 +1,4 @@
-"""fifo4 handshake test
-
-cocotb test of the routed fifo4 with its cells' Verilog models and one corner's SDF, run
-by fifo4/run_handshake.py. A sender drives din, then toggles rin after a bundling lead
-and waits for ain's toggle before the next word. A receiver reads dout on each rout
-toggle and toggles aout, at once or after a stall. Every event of both channels goes into
-a trace, and the reference FIFO checks the whole trace: protocol, data held from request
-to acknowledge, and every word in order and value.
-
-The run starts from the models' unknown state and shows that clr brings every stage's
-handshake net to 0 before clr falls. It then fills the FIFO with the receiver stalled and
-drains it, sends words that toggle every bit both ways, stalls the receiver mid-stream,
-and sends random words from a fixed seed. The SDF's rin-to-ain rise delay is compared
-with the one measured, to show that the annotation took. Timing of the GDI path is not
-claimed here.
-"""
+"""fifo4 handshake test"""
 
 import os
 import random

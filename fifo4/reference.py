@@ -1,22 +1,4 @@
-"""fifo4 reference FIFO
-
-Checks a trace of fifo4's two channels against the two-phase protocol and a FIFO of
-words. The input channel is rin (request), ain (acknowledge) and din (data); the output
-channel is rout, aout and dout. Every transition of a request or acknowledge wire is one
-event, both wires start at 0 as after a master clear, and on each channel the events
-alternate: a request, then its acknowledge. Data must hold from a request to its
-acknowledge, and the words received must be the words sent, in order and value.
-
-A trace file has one record a line, "TIME SIGNAL VALUE": TIME in integer picoseconds, never
-going back, SIGNAL one of the six names, VALUE 0, 1 or x for the handshake wires and four
-binary digits (most significant first, x for an unknown bit) for din and dout. Lines that
-begin with # are comments. The trace lists changes only; records at the same time are
-taken in file order.
-
-Run as a script, it checks one trace file and prints its summary:
-
-    python3 fifo4/reference.py TRACE
-"""
+"""fifo4 reference FIFO"""
 
 import sys
 from dataclasses import dataclass, field

@@ -1,16 +1,4 @@
-"""fifo4 handshake test runner
-
-Compiles the routed fifo4 with Icarus, with the cells' Verilog models and their specify
-blocks, and runs the cocotb handshake test (fifo4/handshake.py) annotated with one
-corner's SDF from fifo4/sdf.tcl:
-
-    build/venv/bin/python fifo4/run_handshake.py tt_025C_1v80
-
-The run folder is build/fifo4/handshake_CORNER. The run fails on a missing input, a
-compile error, any SDF error or warning from the simulator other than its unsupported
-timing checks, an SDF INTERCONNECT entry that was not annotated, or a failed or missing
-cocotb result.
-"""
+"""fifo4 handshake test runner"""
 
 import os
 import re

@@ -1,12 +1,4 @@
 # fifo4 SDF writer
-#
-# Writes build/fifo4/fifo4__CORNER.sdf from the routed netlist and its parasitics at one
-# corner, for the handshake test. Run from the project root:
-#
-#   FIFO4_CORNER=tt_025C_1v80 sta -no_init -exit fifo4/sdf.tcl
-#
-# The kit's Liberty comes from PDK_ROOT. Mutrim's two Liberty files, the routed netlist and
-# its SPEF come from build/. The SDC gives the ports' drive and load as in the flow.
 
 # Stop with a message and a failing status
 proc fail {message} {

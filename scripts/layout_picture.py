@@ -1,21 +1,11 @@
 # Layout picture of a cell
-#
-# Renders one cell of a GDS to a PNG, with the kit's KLayout layer colours (sky130A.lyp)
-# for diff, poly, li1, met1 to met3 with their contacts, nwell and the pin labels, and
-# every other layer hidden. tcl/datasheet.tcl runs it for each datasheet and make fifo4
-# for the routed block, with $PYTHON_EXE, which has the klayout module. met4 and met5 are
-# hidden because the block's power straps on them would cover the routing.
-#
-# Usage: $PYTHON_EXE scripts/layout_picture.py GDS CELL PNG [WIDTH_PX]
-#
-# A missing GDS or layer file, a GDS without the cell, a cell with no shape on the shown
-# layers and a PNG that is not written each end the script with status 1 and a message.
 
 import os
 import sys
 
 # Name the shown layers
-# Drawing layers of the picture, then the label layers that carry the pin names.
+# Drawing layers of the picture, then the label layers that carry the pin names. met4 and met5
+# are hidden because the block's power straps on them would cover the routing.
 DRAWN = {
     (64, 20): "nwell",
     (65, 20): "diff",

@@ -1,9 +1,4 @@
 # Cell sources: schematic and sizes
-#
-# Reads cells/CELL.spice and sizes/CELL.sizes for the schematic and layout
-# builds. Every error names its file and line. Paths are relative to the
-# project root, the folder the build runs in. Widths are held as integers in
-# nm so that grid checks are exact.
 
 namespace eval mutrim::cell {
     # Least drawn width in nm of each model in a standard cell (Mutrim
@@ -46,6 +41,7 @@ proc mutrim::cell::read_lines {path} {
 }
 
 # Parse a width into nm
+# Widths are held as integers in nm so that grid checks are exact.
 proc mutrim::cell::parse_width {text path line what} {
     variable grid_nm
     if {![regexp {^([0-9]*)(?:\.([0-9]+))?$} $text -> whole fraction]

@@ -1,13 +1,4 @@
 # Mutrim DRC frame
-#
-# Runs inside Magic on a loaded cell. The frame holds the cell in rows of
-# the hd template beside itself in every flip, beside the kit's tap and one
-# kit cell, and under and over rows of its own copies at every site offset
-# (Mutrim architecture, section 4.1, step 2). A double-height cell on the
-# site unithddbl gets its own set of frames (frames_double). Magic's full DRC
-# runs on a flat copy of the frames and the kit's KLayout deck on their GDS.
-# Every error is named with its rule, its frame and its place in the cell's
-# own um, and any error fails the run.
 
 namespace eval mutrim::frame {
     # Template in Magic internal units of 0.005 um

@@ -1,12 +1,4 @@
 # Stretch handles of a loaded cell
-#
-# Runs inside Magic. A handle is a label on the comment layer named
-# h.DEVICE.n or h.DEVICE.s: DEVICE is the schematic device without its
-# leading X, and n or s is the way the inner diffusion edge moves to widen
-# the device (Mutrim architecture, section 3, Sources and the build). In
-# the lower row an nfet's edge moves up (n) and a pfet's down (s). The
-# upper row of a double-height cell is mirrored, so there an nfet's edge
-# moves down (s) and a pfet's up (n).
 
 namespace eval mutrim::handles {}
 

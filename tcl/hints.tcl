@@ -1,20 +1,13 @@
 # Mask hints of a loaded cell
-#
-# Runs inside Magic. The implants nsdm, psdm and hvtp are drawn as mask
-# hints, properties MASKHINTS_LAYER holding rectangles x1 y1 x2 y2 in the
-# file's units. Magic 8.3.629 reads a hint's complete groups of four and
-# drops a trailing partial group without a distinct warning. It prints
-# "Mask-hint property number of values is not divisible by four.  Truncated."
-# once for every complete group it reads, so the message cannot tell a good
-# hint from a cut one. This check reads the file itself and compares the
-# rectangles with the ones Magic holds after loading.
 
 namespace eval mutrim::hints {}
 
 # Read the hint lines of a .mag file
 #
 # Returns a dict of property name -> {line values}. A hint whose values are
-# not integers in groups of four is an error naming the line.
+# not integers in groups of four is an error naming the line. Magic 8.3.629
+# drops a trailing partial group without a message of its own, so the check
+# reads the file itself.
 proc mutrim::hints::read_file {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]

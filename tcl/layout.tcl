@@ -1,16 +1,4 @@
 # Mutrim layout build
-#
-# Runs inside Magic in batch mode, from the project root, with the cell
-# named by the environment variable MUTRIM_CELL (the Makefile's layout
-# target sets it). Loads cells/CELL.mag, checks its stretch handles against
-# cells/CELL.spice, saves build/mag/CELL.mag, writes build/lef/CELL.lef and
-# build/gds/CELL.gds, and checks the cell in Mutrim's DRC frame, whose files go
-# to build/frame/CELL.
-#
-# Magic exits 0 even when a script fails, so the outcome is written to
-# build/log/CELL.layout.status: the report lines, then a last line
-# "layout CELL: ok" or "layout CELL: error: ...". The Makefile fails unless
-# it finds the ok line.
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder cell.tcl]
@@ -139,6 +127,8 @@ if {[catch {build $cell} message options]} {
 puts [join $report \n]
 
 # Write the status file
+# Magic exits 0 even when a script fails, so the Makefile reads the outcome from this
+# file and fails unless its last line is the ok line.
 file mkdir build/log
 set channel [open build/log/$cell.layout.status w]
 puts $channel [join $report \n]

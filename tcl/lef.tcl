@@ -1,8 +1,4 @@
 # Mutrim LEF writer
-#
-# Runs inside Magic. Writes the LEF of the cell in the layout window with Magic's lef
-# write, as tcl/layout.tcl and mutrim views both need it, adds the cell's contact cuts to
-# its obstructions and heads it with a line that names its generator.
 
 namespace eval mutrim::lef {
     # Magic's drawn contact types and the LEF cut layers that they make

@@ -1,16 +1,4 @@
 # Mutrim Liberty reader
-#
-# Reads a Liberty file into a tree of groups and attributes, keeping each item's line and
-# place in the text, so that the Verilog writer can read a cell's delay tables and the merge
-# can copy cell groups as written. Names may be quoted or not. Every error names the file
-# and line and is raised with the error code {MUTRIM INPUT}.
-#
-# An item is one of
-#   attr NAME VALUE LINE                      simple attribute, NAME : VALUE ;
-#   complex NAME ARGUMENTS LINE               complex attribute, NAME (ARG, ...) ;
-#   group NAME ARGUMENTS LINE ITEMS START END group, NAME (ARG, ...) { ITEMS }
-# START is the offset of the group's name in the text and END the offset just past its
-# closing brace.
 
 namespace eval mutrim::liberty {}
 
@@ -104,7 +92,12 @@ proc mutrim::liberty::tokens {path text} {
 # Read a Liberty file
 #
 # Returns a dict of path, text, tokens and library, the library group item. The file must
-# hold one library group and nothing after it.
+# hold one library group and nothing after it. An item is one of
+#   attr NAME VALUE LINE                      simple attribute, NAME : VALUE ;
+#   complex NAME ARGUMENTS LINE               complex attribute, NAME (ARG, ...) ;
+#   group NAME ARGUMENTS LINE ITEMS START END group, NAME (ARG, ...) { ITEMS }
+# START is the offset of the group's name in the text and END the offset just past its
+# closing brace, so that the merge can copy cell groups as written.
 proc mutrim::liberty::parse {path} {
     set text [read_text $path]
     set tokens [tokens $path $text]

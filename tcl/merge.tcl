@@ -1,10 +1,4 @@
 # Mutrim library merge
-#
-# Usage, from the project root: tclsh tcl/merge.tcl NAME CELL...
-#
-# For each locked corner of signoff/mutrim.limits.toml, merges the single-cell libraries
-# build/views/CELL/CELL__CORNER.lib that mutrim views wrote into build/lib/NAME__CORNER.lib,
-# with the cells in the order given.
 
 set script_folder [file dirname [file normalize [info script]]]
 foreach package {spice liberty views} {

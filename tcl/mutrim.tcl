@@ -1,13 +1,4 @@
 # Mutrim command entry
-#
-# Runs inside Magic in batch mode, from the project root; bin/mutrim starts it. The
-# command's words come in the environment variable MUTRIM_ARGS, one word a line, and the
-# path of the status file in MUTRIM_STATUS.
-#
-# Magic exits 0 even when a script fails, so the outcome is written to the status file:
-# the run's progress lines, then a last line "mutrim COMMAND CELL: ok" or
-# "mutrim COMMAND CELL: error: ..." (where the command names no cell, the label is
-# "mutrim COMMAND"). bin/mutrim fails unless it finds the ok line.
 
 set script_folder [file dirname [file normalize [info script]]]
 foreach package {cell spice model session liberty liberty_writer datasheet characterise lef cdl verilog views} {
@@ -74,6 +65,8 @@ if {[catch {run_command $words} message options]} {
 }
 
 # Write the status file
+# Magic exits 0 even when a script fails, so bin/mutrim reads the outcome from this file
+# and fails unless its last line is the ok line.
 file mkdir [file dirname $env(MUTRIM_STATUS)]
 set channel [open $env(MUTRIM_STATUS) w]
 puts $channel [join [concat $mutrim::views::report $lines] \n]

@@ -1,10 +1,4 @@
 # Mutrim schematic build
-#
-# Usage, from the project root: tclsh tcl/schematic.tcl CELL
-#
-# Writes build/cells/CELL.spice: the subcircuit of cells/CELL.spice with its
-# width parameters removed and each {w_DEVICE} replaced by the width from
-# sizes/CELL.sizes, or by the start width where sizes/ gives none.
 
 source [file join [file dirname [file normalize [info script]]] cell.tcl]
 

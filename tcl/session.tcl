@@ -1,15 +1,4 @@
 # Mutrim one-session corners
-#
-# A cell is characterised in one ngspice session that loads the kit's MOS models once and
-# switches corners with `alterparam` and `reset` (Mutrim architecture, section 4.2). The
-# session loads only what MOS cells need from the kit's combined models: one process's FET
-# parameters, the nominal resistor parameters that models_global.spice reads,
-# models_global.spice and models_fet.spice, with mismatch off. Each corner has a run-time
-# copy, a file of alterparam lines written into the run folder, never the repository.
-# `reset` drops `option temp` and any `alter` of a source (Design review of the Mutrim plan,
-# R2-1), so temperature and supply are parameters, changed only by alterparam. Every run
-# prints its corner, temperature, supply and one corner parameter, and verify holds them to
-# the corners asked for. Every error is raised with the error code {MUTRIM INPUT}.
 
 if {[info commands mutrim::spice::fail] eq ""} {
     source [file join [file dirname [file normalize [info script]]] spice.tcl]

@@ -1,10 +1,4 @@
 # Mutrim ngspice runs and checks
-#
-# The job runner, the log reader and the judge that every bench shares, and that mutrim views
-# and mutrim size build on. A job is one ngspice run in a folder of its own that holds
-# everything needed to repeat it: `ngspice -b DECK` in that folder repeats the run, and
-# ngspice.log there holds its standard output and then its standard error. Every error is
-# raised with the error code {MUTRIM INPUT}, so that a runner can print it and stop.
 
 namespace eval mutrim::spice {
     # Levels, holds and dips must stay within this fraction of the supply from their rail

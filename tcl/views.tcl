@@ -1,11 +1,4 @@
 # Mutrim views
-#
-# mutrim views CELL writes the cell's views into build/views/CELL: CELL.cdl from the sized
-# schematic, CELL.lef from the built layout, one Liberty a corner, CELL__CORNER.lib, from
-# the characteriser, and CELL.v, the behavioural model with the tt Liberty's delays. run
-# needs Magic for the LEF; merge runs in any Tcl. Paths are relative to the project root,
-# the folder the tool runs in. Every input error is raised with the error code
-# {MUTRIM INPUT}.
 
 namespace eval mutrim::views {
     variable usage "usage: mutrim views CELL \[-corners tt_025C_1v80,ss_100C_1v60,...\] \[-jobs N\]"

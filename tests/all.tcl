@@ -1,8 +1,4 @@
 # Mutrim test runner
-#
-# Runs every tests/*.test in a process of its own and ends with the line
-# "N passed, N failed". tcltest exits 0 even when tests fail, so the counts
-# are taken here and the exit status is set from them.
 
 package require tcltest
 tcltest::configure -testdir [file dirname [file normalize [info script]]] \
@@ -10,6 +6,8 @@ tcltest::configure -testdir [file dirname [file normalize [info script]]] \
 tcltest::configure {*}$argv
 
 # Keep totals before reset
+# tcltest exits 0 even when tests fail, so the counts are taken here and the exit status
+# is set from them.
 proc tcltest::cleanupTestsHook {} {
     variable numTests
     set ::passed $numTests(Passed)

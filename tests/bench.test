@@ -1,12 +1,4 @@
 # Cell bench tests
-#
-# The cell bench's checks must pass a figure just inside each limit and fail one just past
-# it, and fail a log with a missing, garbled or erroring figure, naming it. Its decks, run
-# the way the bench runs them, must measure on fake cells the delays, levels, holds and dips
-# that the fakes are built to have. A missing or stale extracted netlist must stop it, and
-# its options must run another folder of extracted netlists at a subset of corners, with
-# every schematic figure labelled as one. The study of mu_cplat_1 with C and P swapped must
-# fail unless Q shows a stale value after the capture, just past 90 % of the supply.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,14 +1,4 @@
 # Characteriser tests
-#
-# tcl/characterise.tcl and tcl/liberty_writer.tcl run here on figures made by hand, with no
-# ngspice run. The thresholds must be the row library's fractions, or lie the inset inside
-# each corner's locked swing. An output level must pass at its limit and fail 1 mV past it.
-# collect must take the greatest delay, slew, charge and datasheet delay whichever event
-# gives it, work out energy and leakage as the hand figures below do, and fail on a missing
-# or garbled figure or an output on the wrong rail. The written Liberty, read back, must
-# hold every table on its slew and load indices, the LEF's area and the library's name.
-# Each cell's kit neighbour must give a node for every port. The cases are in
-# tests/cases/characterise.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 foreach package {spice session model characterise liberty liberty_writer} {

@@ -1,12 +1,4 @@
 # Held-input disturbance tests
-#
-# benches/disturb/run.tcl must drive each input through an inverter with the inverse of its
-# walk, judge a log's corner and output levels with the limits just past them failing, and
-# fail a missing, garbled or erroring figure. Its worst excursion must be the greatest in
-# either order, with the side of the rail kept. A second simulation written apart from the
-# bench, mu_exor2_1 with B held at each level while A rises and falls, must give the bench's
-# worst figures of B within 2 mV, from the same edge. A missing netlist, a garbled views file
-# and a deck template without one of its fields must stop the runner.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl spice.tcl]

@@ -1,26 +1,4 @@
 # Energy hand check of mu_gdimux2_1
-#
-# The characteriser's energy counts every source, the input drivers included (Design review
-# of the Mutrim plan, R1-4). mu_gdimux2_1 has no supply path to Y: when S falls with A = 1 and
-# B = 0, MNB turns off and MPA passes A's level onto Y, which rises from the 0 V that MNB
-# passed from B. The charge that lifts Y comes through MPA from A's driver, so A's driver
-# delivers about C·V·ΔV, with V the supply, ΔV Y's rise and C what Y carries: the 2 fF load,
-# the wiring of the extracted netlist, and the drain junctions and overlaps of MPA and MNB.
-# The test runs the characteriser at tt_025C_1v80, works C out by hand with each term
-# printed, and holds A's driver energy of that event within 25 % of C·V·ΔV, which a factor of
-# 2 would leave. On the opposite edge, S rising with A = 1 and B = 0, Y falls to B through
-# MNB and A's driver delivers almost nothing, so the same comparison must fail there: taking
-# the wrong edge fails the check.
-#
-# The hand figure leaves out MPA's channel charge, which also comes from A (about 0.5 fF of
-# gate over 1.3 V of overdrive), and S's own edge, which couples into Y through the overlaps
-# and the S to Y wiring. Together they make most of the rest: A's driver delivers about
-# 17 % more than C·V·ΔV.
-#
-# ΔV comes from a tiny check of the test's own: one session deck on the same netlist with
-# ideal sources, the same 2 fF, the same edge and the same step, which reads Y just before
-# S falls and at the end of the step, and again after S rises. The characteriser prints
-# levels only at its reference point (0.5 fF), so its own figures cannot give ΔV at 2 fF.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 foreach file {spice model characterise liberty liberty_writer session} {
@@ -162,7 +140,9 @@ proc events_of {figures pin edge inputs} {
 # Run the tiny level check
 # One session deck at the corner: A at vdd, B at 0 V, S falls at 1 ns and rises one step
 # later, each over the datasheet point's ramp, with the point's load on Y. Returns a dict of
-# y_before, y_risen and y_fallen in V, read 10 ps before each edge and before the end.
+# y_before, y_risen and y_fallen in V, read 10 ps before each edge and before the end. The
+# characteriser prints levels only at its reference point (0.5 fF), so its own figures cannot
+# give ΔV at 2 fF.
 proc level_check {corner point} {
     global runs netlist
     set folder [file join $runs levels]

@@ -1,8 +1,4 @@
 # fifo4 block check tests
-#
-# fifo4/block.tcl checks the views before the flow, the routed instances after it, and
-# reads the flow's final figures. Each case runs on a copy with the case netlist of
-# tests/cases/fifo4, and stand-in views where the check only looks for the files.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,14 +1,4 @@
 # DRC frame tests
-#
-# make layout runs Mutrim's DRC frame on the built cell. Every cell must
-# pass it, the double-height mu_cplat_1 in frames of its own. A cell whose
-# hvtp hole reaches the top edge, a hole narrower than hvtp.2 allows, a
-# diffusion too near the side edge and, in mu_cplat_1, a diffusion too near
-# the top edge must fail, naming rule, frame and place; a hole at the least
-# spacing must pass; a cell off the template by one unit of height either
-# way, a missing kit cell, a missing or failing KLayout and a missing, cut
-# or garbled KLayout report must fail. The report cases run the report
-# reader in tclsh on hand-written reports.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl frame.tcl]

@@ -1,10 +1,4 @@
 # gdiswing deck tests
-#
-# The swing deck of mu_gdimux2_1 must walk every single-input change between the eight
-# input states and sample Y 6 ns after each, sorted by Y = S ? B : A. Run in plain ngspice
-# on stand-ins that need no kit models, it must give the known levels of a resistive divider
-# within 1 mV whichever state the extreme sits in, give a stuck output figures that fail the
-# locked rows, and print no figure for a missing or garbled output or a cut netlist.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl spice.tcl]

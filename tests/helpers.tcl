@@ -1,7 +1,4 @@
 # Test helpers: project copies and builds
-#
-# Every build under test runs on a copy of the project's build inputs in a
-# temporary folder, so the real tree's sizes/ and build/ are never touched.
 
 package require tcltest
 tcltest::configure -verbose {body pass error}
@@ -17,6 +14,8 @@ proc check {name description args} {
 
 # Copy the build inputs
 # More files or folders of the project, such as benches, may be named; each keeps its path.
+# Every build under test runs on such a copy in a temporary folder, so the real tree's sizes/
+# and build/ are never touched.
 proc project_copy {args} {
     set folder [exec mktemp -d]
     foreach item [concat {Makefile tcl cells} $args] {

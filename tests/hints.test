@@ -1,8 +1,4 @@
 # Mask-hint and threshold checks
-#
-# The standard-Vt gate check of tcl/hints.tcl must pass a gate exactly 0.18 um from the hvtp
-# hint and 0.36 um from a high-Vt gate, and fail one 0.005 um closer, or under the hint. It
-# reads the .mag files itself, so these cases run in plain tclsh.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl hints.tcl]

@@ -1,11 +1,4 @@
 # Long-hold check tests
-#
-# The long-hold check must pass a node just inside 10 % of the supply from its rail and fail
-# one just past it, on both sides of both rails, naming the node, and fail a log with a
-# missing, garbled or erroring figure, for mu_c2_1, mu_c2b_1 and mu_cplat_1. Each cell's
-# table of hold states must follow from its logic, and its deck must measure a stand-in's known
-# levels or inputs. On the schematics it must pass the clean cells and fail the copy of mu_c2_1
-# without XMPNY, naming ND. A missing extracted netlist must stop it.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,9 +1,4 @@
-# LEF writer tests: contact cuts in OBS
-#
-# tcl/lef.tcl's cut reader and OBS writer are plain Tcl, so these run in tclsh on
-# the cases in tests/cases/lef. The expected cut rectangles are the case layout's
-# contacts in um, each mcon as drawn and each via1 shrunk by 0.055 um on every side
-# to its 0.15 um cut.
+# LEF writer tests
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl lef.tcl]
@@ -16,6 +11,8 @@ proc error_of {args} {
     return "no error"
 }
 
+# The expected cuts are each mcon as drawn and each via1 shrunk by 0.055 um on every side to
+# its 0.15 um cut.
 check lef-cut-rects "the case layout's two mcon and one via1 contacts give their cuts in um" -body {
     mutrim::lef::cut_rects [file join $cases lef cuts.mag]
 } -result {via {3.685 1.310 3.835 1.460} mcon {0.145 -0.085 0.315 0.085} mcon {0.500 1.000 0.670 1.170}}

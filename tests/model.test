@@ -1,12 +1,4 @@
 # Cell model tests
-#
-# tcl/model.tcl must refuse a views file that is garbled, has an unknown, repeated or
-# missing key, a library other than row or gdi, an output without an expression or Liberty
-# attributes, a start without a value, leakage on a pin the cell lacks, or an edges bench on
-# a model with state. The walk of each cell must take every transition that is reachable
-# from start, each event agreeing with the model's step, and an edges bench must measure each
-# transition once. A prelude that changes other than one input at a time, or ends away from
-# start's inputs, must fail. The cases are in tests/cases/characterise.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl model.tcl]

@@ -1,7 +1,4 @@
 # Schematic build tests
-#
-# tcl/schematic.tcl must refuse every bad schematic or sizes file with a
-# message that names the file and line, and the build must stop there.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

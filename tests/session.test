@@ -1,11 +1,4 @@
 # One-session corner tests
-#
-# tcl/session.tcl must read the kit's corner values, switch one ngspice session between
-# corners with alterparam and reset, and give delays equal to the kit's whole sections in
-# either order. A run-time copy with a misspelt parameter, a garbled value or no temperature
-# line must fail its log's check, and so must a log with a missing, extra or misplaced corner
-# section, an error line or a figure just past its tolerance. A netlist with no devices or
-# with a device the session cannot load must fail, and so must a garbled parameter file.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl spice.tcl]

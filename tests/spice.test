@@ -1,9 +1,4 @@
 # ngspice package tests
-#
-# tcl/spice.tcl must read whole-line figures, Error lines and the exit status from a log,
-# judge each rule, pick corners and the greatest or least of scored items in either order,
-# fail a missing or garbled limits file, and run its jobs each in its own folder with one
-# thread, no more than the given number at once, with standard error after the output.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl spice.tcl]

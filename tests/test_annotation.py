@@ -1,8 +1,4 @@
-"""fifo4 annotation proof tests
-
-Short tests of fifo4/annotation.py on a two-buffer chain, and of fifo4/sdf.tcl's refusal
-of a missing input or a bad corner. Run with pytest from the project root.
-"""
+"""fifo4 annotation proof tests"""
 
 import os
 import subprocess

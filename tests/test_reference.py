@@ -1,9 +1,4 @@
-"""fifo4 reference FIFO tests
-
-Short tests of fifo4/reference.py: a correct trace passes, and each kind of violation,
-a depth just past its limit and a missing or garbled trace fail with a message that
-names it. Run with pytest from the project root.
-"""
+"""fifo4 reference FIFO tests"""
 
 import subprocess
 import sys

@@ -1,11 +1,4 @@
 # mutrim views tests
-#
-# bin/mutrim views must fail with a clear message on each input error, and write a cell's
-# CDL, LEF, Liberty and Verilog views with the characteriser replaced by the stand-in
-# tests/cases/views/characterise.tcl. The CDL, Verilog and merge steps also run here in
-# plain Tcl on case files from tests/cases/views. The runs of bin/mutrim stand a copy of
-# cells/CELL.mag in build/mag and the schematic in build/extracted in place of make layout
-# and make extract, which would take a minute, so their views say nothing of those steps.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 foreach package {cell spice liberty cdl verilog views} {

@@ -1,39 +1,9 @@
-* mu_c2b_1 cell bench: switching, holds and slow-edge holds
-* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
-* kit's model section, .param vdd, .temp and the subcircuit dut (the cell as extracted or as
-* its schematic). Ports of dut: A B VGND VNB VPB VPWR Y.
-*
-* The events are those of the mu_c2_1 deck with B inverted: B starts high, and each of its
-* rises there is a fall here. Y = C(A, !B) copies A when A differs from B and holds while
-* A = B, so the same Y results and every hold state comes once with a fast edge and once
-* with a slow one. Events are 6 ns apart, the logic check's step (Mutrim architecture,
-* section 1), and start at 1 ns. Normal edges ramp over 50 ps from 20 to 80 %, slow edges
-* over 1.5 ns.
-*
-*  event  time   input    Y          figure
-*  1      1 ns   A rise   holds 0    c2b_hold_a_rise_v
-*  2      7 ns   B fall   rises      c2b_delay_b_fall_y_rise_ps, c2b_level_b_fall_y_rise_v
-*  3      13 ns  A fall   holds 1    c2b_hold_a_fall_v
-*  4      19 ns  B rise   falls      c2b_delay_b_rise_y_fall_ps, c2b_level_b_rise_y_fall_v
-*  5      25 ns  B fall   holds 0    c2b_hold_b_fall_v
-*  6      31 ns  A rise   rises      c2b_delay_a_rise_y_rise_ps, c2b_level_a_rise_y_rise_v
-*  7      37 ns  B rise   holds 1    c2b_hold_b_rise_v
-*  8      43 ns  A fall   falls      c2b_delay_a_fall_y_fall_ps, c2b_level_a_fall_y_fall_v
-*  9      49 ns  A rise   holds 0    c2b_hold_dip_a_rise_v (slow edge)
-*  10     55 ns  A fall   stays 0
-*  11     61 ns  B fall   holds 0    c2b_hold_dip_b_fall_v (slow edge)
-*  12     67 ns  B rise   stays 0
-*  13     73 ns  A rise   holds 0
-*  14     79 ns  B fall   rises
-*  15     85 ns  A fall   holds 1    c2b_hold_dip_a_fall_v (slow edge)
-*  16     91 ns  A rise   stays 1
-*  17     97 ns  B rise   holds 1    c2b_hold_dip_b_rise_v (slow edge)
-*
-* A level is Y 3 ns after its event. A dip is the farthest Y moves towards the other rail
-* between a slow edge's start and the next event. A delay runs from the input's 50 % crossing
-* to Y's. Crossings are counted from time zero, so a Y edge that came early makes the delay
-* negative or longer than a step.
+* mu_c2b_1 cell bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp
+* and the subcircuit dut (the cell as extracted or as its schematic), so that one deck serves
+* every corner and netlist.
 .include bench.inc
 
 * Set the full ramp times
@@ -42,7 +12,9 @@
 .param tslow={1.5n/0.6}
 
 * Drive the supply and the inputs
-* A = 0 and B = 1 at the start copy A, so Y starts at 0.
+* A = 0 and B = 1 at the start copy A, so Y starts at 0. The events are those of the
+* mu_c2_1 deck with B inverted, so every hold state comes once with a fast edge and once
+* with a slow one.
 VPWR vpwr 0 {vdd}
 VA a 0 PWL(0 0
 + 1n 0 {1n+tfast} {vdd}
@@ -88,6 +60,8 @@ print step_ps
 
 * Time the switching arcs
 * B starts high, so its first fall is at 7 ns and its first rise at 19 ns.
+* Crossings are counted from time zero, so a Y edge that came early makes the delay negative
+* or longer than a step.
 meas tran d2 trig v(b) val=$&half fall=1 targ v(y) val=$&half rise=1
 meas tran d4 trig v(b) val=$&half rise=1 targ v(y) val=$&half fall=1
 meas tran d6 trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=2

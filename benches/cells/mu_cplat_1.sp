@@ -1,41 +1,9 @@
-* mu_cplat_1 cell bench: capture on C, pass on P, holds of both latches
-* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
-* kit's model section, .param vdd, .temp and the subcircuit dut (the cell as extracted or as
-* its schematic, or the cell with C and P swapped at the instance).
-* Ports of dut: C D P VGND VNB VPB VPWR Cd Pd Q.
-*
-* Events are 6 ns apart, the logic check's step (Mutrim architecture, section 1), and start
-* at 1 ns. Edges ramp over 50 ps from 20 to 80 %. Q, Cd and Pd each drive 5 fF. The first
-* four events capture and pass D = 0 through both latches, so that both hold 0 and C = P = 0
-* when the measured events begin. Q = P ? L : U, where latch U follows D while C = 0 and
-* latch L follows D while C = 1.
-*
-*  event  time    input    Q                     figure
-*  p1     1 ns    C rise   stays 0               (L follows D = 0)
-*  p2     7 ns    P rise   stays 0
-*  p3     13 ns   C fall   stays 0               (L holds 0, U follows D = 0)
-*  p4     19 ns   P fall   stays 0
-*  1      25 ns   D rise   rises through U       cplat_delay_d_rise_q_rise_u_ps, cplat_level_d_rise_q_rise_u_v
-*  2      31 ns   C rise   holds 1               cplat_delay_c_rise_cd_rise_ps, cplat_hold_c_rise_q1_v
-*  3      37 ns   D fall   holds 1 (U holds 1)   cplat_hold_d_fall_u_v
-*  4      43 ns   P rise   falls to L = 0        cplat_delay_p_rise_q_fall_ps, cplat_delay_p_rise_pd_rise_ps, cplat_level_p_rise_q_fall_v
-*  5      49 ns   D rise   rises through L       cplat_delay_d_rise_q_rise_l_ps, cplat_level_d_rise_q_rise_l_v
-*  6      55 ns   C fall   holds 1               cplat_delay_c_fall_cd_fall_ps, cplat_hold_c_fall_q1_v
-*  7      61 ns   D fall   holds 1 (L holds 1)   cplat_hold_d_fall_l_v
-*  8      67 ns   P fall   falls to U = 0        cplat_delay_p_fall_q_fall_ps, cplat_delay_p_fall_pd_fall_ps, cplat_level_p_fall_q_fall_v
-*  9      73 ns   C rise   holds 0               cplat_hold_c_rise_q0_v
-*  10     79 ns   D rise   holds 0 (U holds 0)   cplat_hold_d_rise_u_v
-*  11     85 ns   P rise   rises to L = 1        cplat_delay_p_rise_q_rise_ps, cplat_level_p_rise_q_rise_v
-*  12     91 ns   D fall   falls through L       cplat_delay_d_fall_q_fall_l_ps, cplat_level_d_fall_q_fall_l_v
-*  13     97 ns   C fall   holds 0               cplat_hold_c_fall_q0_v
-*  14     103 ns  D rise   holds 0 (L holds 0)   cplat_hold_d_rise_l_v
-*  15     109 ns  P fall   rises to U = 1        cplat_delay_p_fall_q_rise_ps, cplat_level_p_fall_q_rise_v
-*  16     115 ns  D fall   falls through U       cplat_delay_d_fall_q_fall_u_ps, cplat_level_d_fall_q_fall_u_v
-*
-* A level or a hold is Q 3 ns after its event. A delay runs from the input's 50 % crossing to
-* the output's. Crossings are counted from time zero, so an output edge that came early or
-* went missing makes a delay negative or longer than a step.
+* mu_cplat_1 cell bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp
+* and the subcircuit dut (the cell as extracted or as its schematic, or the cell with C and P
+* swapped at the instance), so that one deck serves every corner and netlist.
 .include bench.inc
 
 * Set the full ramp time
@@ -43,6 +11,8 @@
 .param tfast={50p/0.6}
 
 * Drive the supply and the inputs
+* The first four events capture and pass D = 0 through both latches, so that both hold 0
+* and C = P = 0 when the measured events begin.
 VPWR vpwr 0 {vdd}
 VC c 0 PWL(0 0
 + 1n 0 {1n+tfast} {vdd}
@@ -93,6 +63,8 @@ print temp_c
 print step_ps
 
 * Time the arcs to Q
+* Crossings are counted from time zero, so an output edge that came early or went missing
+* makes a delay negative or longer than a step.
 meas tran d1 trig v(d) val=$&half rise=1 targ v(q) val=$&half rise=1
 meas tran d4 trig v(p) val=$&half rise=2 targ v(q) val=$&half fall=1
 meas tran d5 trig v(d) val=$&half rise=2 targ v(q) val=$&half rise=2

@@ -1,27 +1,9 @@
-* mu_exor2_1 cell bench: Y changes on every input event
-* One deck serves every corner and netlist. The runner writes bench.inc beside it with the
-* kit's model section, .param vdd, .temp and the subcircuit dut, the cell as extracted or as
-* its schematic.
-* Ports of dut: A B VGND VNB VPB VPWR Y.
-*
-* Events are 6 ns apart, the logic check's step (Mutrim architecture, section 1), and start
-* at 1 ns. Edges ramp over 50 ps from 20 to 80 %. Events 1 to 4 move A first, events 5 to 8
-* move B first, so each input's edge meets both levels of the other.
-*
-*  event  time   input    Y       arc
-*  1      1 ns   A rise   rises   a_rise_y_rise
-*  2      7 ns   B rise   falls   b_rise_y_fall
-*  3      13 ns  A fall   rises   a_fall_y_rise
-*  4      19 ns  B fall   falls   b_fall_y_fall
-*  5      25 ns  B rise   rises   b_rise_y_rise
-*  6      31 ns  A rise   falls   a_rise_y_fall
-*  7      37 ns  B fall   rises   b_fall_y_rise
-*  8      43 ns  A fall   falls   a_fall_y_fall
-*
-* Each arc gives xor_delay_ARC_ps, from the input's 50 % crossing to Y's, and
-* xor_level_ARC_v, Y 3 ns after the event. Crossings are counted from time zero, so a Y
-* edge that came early or went missing makes a delay negative or longer than a step.
+* mu_exor2_1 cell bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp
+* and the subcircuit dut (the cell as extracted or as its schematic), so that one deck serves
+* every corner and netlist.
 .include bench.inc
 
 * Set the full ramp time
@@ -29,6 +11,8 @@
 .param tfast={50p/0.6}
 
 * Drive the supply and the inputs
+* Events 1 to 4 move A first and events 5 to 8 move B first, so each input's edge meets both
+* levels of the other.
 VPWR vpwr 0 {vdd}
 VA a 0 PWL(0 0
 + 1n 0 {1n+tfast} {vdd}
@@ -64,6 +48,8 @@ print temp_c
 print step_ps
 
 * Time every arc
+* Crossings are counted from time zero, so a Y edge that came early or went missing makes a
+* delay negative or longer than a step.
 meas tran d1 trig v(a) val=$&half rise=1 targ v(y) val=$&half rise=1
 meas tran d2 trig v(b) val=$&half rise=1 targ v(y) val=$&half fall=1
 meas tran d3 trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=2

@@ -1,11 +1,6 @@
-* plan_c2: the plan's first form of the C-element, for the hold study
-* A transmission gate copies A onto the storage node S while A = B. Its enable E is
-* XNOR(A, B), built as an AOI22 of the inputs and their complements, and EB = !E.
-* While A and B differ the gate is off and a weak feedback inverter (the keeper, L = 1 um)
-* holds S. SB = !S, and the restoring output inverter gives Y = !SB = S.
-* Every device is 0.42 um wide and every pfet is pfet_01v8_hvt, as in the library's cells.
-* The cell is not sized.
+* plan_c2: the plan's first C-element
 .subckt plan_c2 A B VGND VNB VPB VPWR Y
+* Every device is 0.42 um wide and every pfet is pfet_01v8_hvt: the cell is not sized.
 
 * Invert the inputs
 XMNIA AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -32,6 +27,7 @@ XMNT S E A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPT S EB A VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * Store S with a keeper
+* While A and B differ the gate is off and the weak keeper (L = 1 um) holds S.
 XMNS SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPS SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNK S SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1

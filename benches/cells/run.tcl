@@ -1,20 +1,4 @@
 # Cell bench runner
-#
-# Runs the decks of mu_c2_1, mu_c2b_1, mu_exor2_1 and mu_cplat_1 at the locked corners on the
-# netlists that `signoff extract` writes, by which the cells are judged, and on their schematics,
-# puts the two C-element studies (plan_c2, c2_state_select) through the mu_c2_1 deck on their
-# schematics, and runs mu_cplat_1's schematic with C and P swapped (cplat_swapped). Each run
-# has its own folder, RUNS/RUN/NETLIST/CORNER, holding everything needed to repeat it. The
-# runner checks every figure, writes the report and exits 1 if any check fails or cannot run.
-#
-# Usage: tclsh benches/cells/run.tcl ?-jobs N? ?-extracted DIR? ?-corners NAME,NAME?
-#            ?-report PATH? ?-runs DIR?
-#
-#   -jobs N         ngspice runs at once (default: the machine's processors)
-#   -extracted DIR  folder of extracted netlists CELL.spice (default build/extracted)
-#   -corners LIST   locked corners to run, comma-separated (default: all five)
-#   -report PATH    report to write (default reports/cell_bench.md)
-#   -runs DIR       folder of the run folders (default build/bench)
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]

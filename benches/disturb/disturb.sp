@@ -1,28 +1,4 @@
 * Held-input disturbance bench
-*
-* One deck a cell and corner, on the netlist that `signoff extract` writes. Every input of
-* the cell is driven by the kit's sky130_fd_sc_hd__inv_1, as a gate of the library would
-* drive it, and each inverter's own input takes an ideal ramp of 83.3 ps (50 ps from 20 to
-* 80 %). The inputs walk the cell's model (cells/CELL.views): one input edge an event,
-* events EVENT_NS apart. While one input switches, every other input is held by its
-* inverter, and the deck gives the least and greatest value of each held pin over the
-* event, so the runner can tell how far the switching input pushed it from its rail.
-*
-* benches/disturb/run.tcl fills each field below, written in the deck between at signs:
-*
-*   CELL, CORNER      the cell and the locked corner
-*   MODELS, PROCESS   the kit's combined sky130.lib.spice and its whole section of the corner
-*   VDD, TEMP         the corner's supply (V) and temperature (C)
-*   KIT_CELLS         the kit's sky130_fd_sc_hd.spice, for sky130_fd_sc_hd__inv_1
-*   NETLIST           the extracted netlist, copied into the run folder
-*   DRIVERS           a PWL source and an inv_1 for each input
-*   INSTANCE          the cell, each port on the node of its lower-case name
-*   LOADS             a capacitor on each output
-*   FIRST_NS          the start of the first event, in ns
-*   EVENT_NS          the time from one event to the next, in ns
-*   STOP              the end of the walk, in ns
-*   MEASURES          for each event, the range of every held input and each output's level
-*                     at the end of the event
 
 * @CELL@ held-input disturbance at @CORNER@, written by benches/disturb/run.tcl
 * The first event starts at @FIRST_NS@ ns and each next one @EVENT_NS@ ns later.

@@ -1,26 +1,4 @@
 # Held-input disturbance runner
-#
-# Measures how far a switching input pushes a held input of the same cell (Mutrim
-# architecture, section 5; Design review of the Mutrim plan, R5-2). A diffusion input such
-# as mu_exor2_1's A drives a source or drain, so its edge reaches the other inputs through
-# the cell's devices and wiring, and the gate that holds them must absorb it. Every input is
-# driven by the kit's sky130_fd_sc_hd__inv_1, the outputs carry 5 fF (2 fF for the gdi
-# library), and the inputs walk the cell's model. For each input held at each level the
-# runner reports the largest excursion from its rail and the edge that caused it. The runs
-# go on the netlists that `signoff extract` writes, one deck a cell and corner with the
-# kit's whole section of that corner, each in its own folder RUNS/CELL/CORNER. The runner
-# writes the report, and the figures that datasheets read, and exits 1 if any run fails.
-#
-# Usage: tclsh benches/disturb/run.tcl ?-cells NAME,NAME? ?-corners NAME,NAME? ?-extracted DIR?
-#            ?-report PATH? ?-figures PATH? ?-runs DIR? ?-jobs N?
-#
-#   -cells LIST     cells to run, comma-separated (default every cell of cells/)
-#   -corners LIST   locked corners to run, comma-separated (default tt_025C_1v80,ss_100C_1v60)
-#   -extracted DIR  folder of extracted netlists CELL.spice (default build/extracted)
-#   -report PATH    report to write (default reports/disturbance.md)
-#   -figures PATH   figures for the datasheets (default build/disturb/disturbance.dict)
-#   -runs DIR       folder of the run folders (default build/disturb)
-#   -jobs N         ngspice runs at once (default: the machine's processors)
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]

@@ -1,26 +1,4 @@
 # fifo4 master clear run
-#
-# Runs the whole routed block at ss_100C_1v60 with rin = aout = din = 0 and clr high from
-# time 0, from power-up states set on the extracted cells' storage nodes (Mutrim
-# architecture, section 6; Design review of the Mutrim plan, R4-5). Every stage output, every
-# Cd and Pd net in use, every matched delay's output and mid net, rout and ain must be within
-# 10 % of the supply from 0 V when clr starts to fall, and none of them may leave that band in
-# the window after it (no phantom word). The clear time is the time from clr rising, at time
-# 0, to the last of those nets entering the band, and clr's least width is the worst clear
-# time over the states. A negative case then runs the state with every C-element at 1 with
-# clr a quarter of that width, and its check must fail.
-#
-# A C-element's storage node X holds !Y, so a state is named by the outputs Y of control_1 to
-# control_4: 1111 sets every X to 0. Each latch's U and L, with their inverses and feedback
-# nodes, are set to the inverse of their stage's Y. The states are .ic values: ngspice holds
-# them during the operating point and releases them at time 0, while clr is already high.
-#
-# Usage: tclsh benches/fifo4/clear.tcl ?-netlist DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
-#
-#   -netlist DIR   the generator's folder (default build/fifo4/netlist)
-#   -runs DIR      the run folders (default build/fifo4/clear)
-#   -report PATH   the report (default build/fifo4/clear.md)
-#   -jobs N        ngspice runs at once (default 2)
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]
@@ -125,6 +103,10 @@ proc judge_clear {waves nets vdd clr_fall window_end} {
 }
 
 # Give a state's initial conditions
+# A C-element's storage node X holds !Y, so a state is named by the outputs Y of control_1 to
+# control_4: 1111 sets every X to 0. Each latch's U and L, with their inverses and feedback
+# nodes, are set to the inverse of their stage's Y. ngspice holds the .ic values during the
+# operating point and releases them at time 0, while clr is already high.
 proc state_conditions {netlist state vdd} {
     global controls
     set conditions {}

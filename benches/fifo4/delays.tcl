@@ -1,47 +1,4 @@
 # fifo4 matched-delay run
-#
-# Chooses the kit delay cells on each stage's request out from transistor-level runs of the
-# routed block at ss_100C_1v60 (Mutrim architecture, section 6, "Bundling margin"; Design review
-# of the Mutrim plan, R4-1 and R4-2), and checks the choice at the other four locked corners.
-#
-# The decks are the whole routed block of benches/fifo4/netlist.tcl, flat: every cell as
-# `signoff extract` writes it, mu_gdimux2_1 with its kit inv_1 pair, and every routed net's
-# capacitance. The whole block is kept, so that every net carries its real pins and wire.
-# A segment is measured by cutting stage k's pass pins P, data pins D and request gate input
-# from their nets and driving them from sources, while everything downstream runs as built
-# and the receiver acknowledges at once (aout follows rout). Each segment makes four
-# transfers, 0000 -> 1111 -> 0000 -> 1111 -> 0000 at stage k+1's latch inputs (at dout for
-# the output segment), so that each bit rises and falls in each kind:
-#
-#   rippled, control rising    stage k transparent, D and its request rise together
-#   pass-launched, falling     stage k holds the word, P rises, D has the next word
-#   pass-launched, rising      the same with P falling
-#   rippled, control falling   stage k transparent again, D and its request fall together
-#
-# Two segments share a deck: 1 with 3 and 2 with 4. The second runs one step behind the first,
-# so that its stage captures just when the first segment's stage k+1 needs its acknowledge.
-#
-# The data path is the time from the launching edge (P, or the request) crossing 50 % to the
-# last bit at stage k+1's latch inputs settled within 10 % of its expected rail. The control
-# path runs from the same edge to stage k+1's capture net crossing 50 % (to rout for the
-# output segment). The margin is control - (data + setup), with mu_cplat_1's setup from the
-# corner's Liberty (the greatest of its D against C tables), and for the output segment
-# rout - dout. A segment passes when every transfer's margin is at least 15 % of its data
-# path. The chain is chosen at ss_100C_1v60 from the control path without the delay line and
-# each candidate cell's delay with its routed load, then run at all five corners. A corner
-# that falls short makes the next longer chain the choice, by the worst corner. The run fails
-# when a segment fails or falls short at ss_100C_1v60; a shortfall or failure at another corner
-# is printed and tabled as a miss, for the margin bench to judge.
-#
-# Usage: tclsh benches/fifo4/delays.tcl ?-mode choose|check? ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
-#
-#   -mode check    keep the lines as routed and run them at the five corners, for CI, instead
-#                  of choosing chains (the default, choose)
-#   -netlist DIR   the generator's folder (default build/fifo4/netlist)
-#   -lib DIR       Mutrim's merged Liberty (default build/lib)
-#   -runs DIR      the run folders (default build/fifo4/delays)
-#   -report PATH   the table (default build/fifo4/delays.md)
-#   -jobs N        ngspice runs at once (default 2)
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]
@@ -78,6 +35,10 @@ set segments {
     4 {title "stage 4 to dout, Gray decode" stage 4 delays {delay_out_a delay_out_b} gate ""
        control "" word {0 0 0 1} ends {}}
 }
+
+# Pair the segments in decks
+# The second segment of a deck runs one step behind the first, so that its stage captures
+# just when the first segment's stage k+1 needs its acknowledge.
 set decks {A {1 3} B {2 4}}
 
 # Set the deck timing

@@ -1,19 +1,10 @@
-* mu_c2_1 long-hold bench: one hold state kept for 1 ms
-* One deck serves every hold state, corner and netlist. The runner writes bench.inc beside
-* it with the kit's model section, .param vdd, .temp, the cell's netlist and the state:
-* y_set, the level both inputs take first, and a_hold and b_hold, the inputs in the hold
-* (each 0 or 1).
-*
-*  time          inputs                               Y
-*  0             both at !y_set
-*  1 ns          both move to y_set (50 ps edges)     switches to y_set
-*  7 ns          one input moves alone (50 ps edge)   holds y_set
-*  7 ns + 1 ms   end of the hold
-*
-* Each storage node X, ND and NR, and Y, gives its least and greatest value over the hold
-* window, from 10 ns (3 ns after the edge) to the end: NODE_min_v and NODE_max_v. The runner
-* judges them against the state's rails. hold_us is the simulated time after the edge.
+* mu_c2_1 long-hold bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp,
+* the cell's netlist and the hold state, so that one deck serves every state, corner and
+* netlist. The state is y_set, the level both inputs take first, and a_hold and b_hold,
+* the inputs in the hold, each 0 or 1.
 .include bench.inc
 
 * Set the full ramp time

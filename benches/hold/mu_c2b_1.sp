@@ -1,21 +1,10 @@
-* mu_c2b_1 long-hold bench: one hold state kept for 1 ms
-* One deck serves every hold state, corner and netlist. The runner writes bench.inc beside
-* it with the kit's model section, .param vdd, .temp, the cell's netlist and the state:
-* y_set, the Y that the inputs set first, and a_hold and b_hold, the inputs in the hold
-* (each 0 or 1).
-*
-* mu_c2b_1 copies A while A differs from B, so A takes y_set and B its inverse to set Y.
-*
-*  time          inputs                                    Y
-*  0             A at !y_set, B at y_set
-*  1 ns          A moves to y_set, B to !y_set (50 ps)     switches to y_set
-*  7 ns          one input moves alone (50 ps edge)        holds y_set
-*  7 ns + 1 ms   end of the hold
-*
-* Each storage node X, ND and NR, and Y, gives its least and greatest value over the hold
-* window, from 10 ns (3 ns after the edge) to the end: NODE_min_v and NODE_max_v. The runner
-* judges them against the state's rails. hold_us is the simulated time after the edge.
+* mu_c2b_1 long-hold bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp,
+* the cell's netlist and the hold state, so that one deck serves every state, corner and
+* netlist. The state is y_set, the Y that the inputs set first, and a_hold and b_hold,
+* the inputs in the hold, each 0 or 1.
 .include bench.inc
 
 * Set the full ramp time
@@ -23,6 +12,7 @@
 .param tfast={50p/0.6}
 
 * Drive the supply and the inputs
+* mu_c2b_1 copies A while A differs from B, so A takes y_set and B its inverse to set Y.
 VPWR vpwr 0 {vdd}
 VA a 0 PWL(0 {(1-y_set)*vdd} 1n {(1-y_set)*vdd} {1n+tfast} {y_set*vdd}
 + 7n {y_set*vdd} {7n+tfast} {a_hold*vdd})

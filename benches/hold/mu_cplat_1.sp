@@ -1,21 +1,11 @@
-* mu_cplat_1 long-hold bench: one latch holds one level for 1 ms
-* One deck serves every hold state, corner and netlist. The runner writes bench.inc beside
-* it with the kit's model section, .param vdd, .temp, the cell's netlist and the state:
-* c_hold, the level of C in the hold (1 closes latch U, 0 closes latch L), d_set, the level
-* the closed latch captures, and p_hold, the level of P, which picks the latch that Q shows
-* (each 0 or 1).
-*
-*  time          inputs                                      latches
-*  0             C = !c_hold, D = d_set, P = p_hold          the latch to close follows D
-*  1 ns          C moves to c_hold (50 ps edge)              it captures d_set
-*  7 ns          D moves to !d_set (50 ps edge)              the open latch follows D
-*  7 ns + 1 ms   end of the hold
-*
-* Each storage node U, UB, UF, L, LB and LF, the select node M and Q give their least and
-* greatest value over the hold window, from 10 ns (3 ns after the edge) to the end:
-* NODE_min_v and NODE_max_v. The runner judges them against the state's rails. hold_us is
-* the simulated time after the edge.
+* mu_cplat_1 long-hold bench
 
+* Read the runner's settings
+* The runner writes bench.inc beside the deck with the kit's model section, .param vdd, .temp,
+* the cell's netlist and the hold state, so that one deck serves every state, corner and
+* netlist. The state is c_hold, the level of C in the hold (1 closes latch U, 0 closes
+* latch L), d_set, the level that the closed latch captures, and p_hold, the level of P, which
+* picks the latch that Q shows, each 0 or 1.
 .include bench.inc
 
 * Set the full ramp time

@@ -1,25 +1,4 @@
 # Long-hold runner
-#
-# Holds each hold state of every state-holding cell for 1 ms at ss_100C_1v60 and
-# sf_025C_1v80, and checks that every storage node, and the output, stays within 10 % of the
-# supply from its rail for the whole hold (Mutrim architecture, section 1). The runs go on
-# the netlists that `signoff extract` writes, or with -netlist schematic on the schematics,
-# whose figures are then labelled as schematic figures. Each run has its own folder,
-# RUNS/CELL/STATE/CORNER. The runner writes the report and exits 1 if any check fails or
-# cannot run.
-#
-# Usage: tclsh benches/hold/run.tcl ?-netlist extracted|schematic? ?-cells NAME,NAME? ?-extracted DIR?
-#            ?-corners NAME,NAME? ?-report PATH? ?-runs DIR? ?-jobs N?
-#
-#   -netlist NAME   extracted (default) or schematic (build/cells/CELL.spice)
-#   -cells LIST     state-holding cells to run, comma-separated (default all); the report
-#                   then covers only those
-#   -extracted DIR  folder of extracted netlists CELL.spice (default build/extracted)
-#   -corners LIST   locked corners to run, comma-separated (default ss_100C_1v60,sf_025C_1v80)
-#   -report PATH    report to write (default reports/long_hold.md, or
-#                   reports/long_hold_schematic.md on the schematic)
-#   -runs DIR       folder of the run folders (default build/hold/NETLIST)
-#   -jobs N         ngspice runs at once (default: the machine's processors)
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]
