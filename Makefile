@@ -8,6 +8,7 @@
 #   make views CELL=mu_exor2_1    after make extract and make disturb: build/views/CELL, by bin/mutrim views
 #   make views-all                make views for every cell, then the merged Liberty in build/lib
 #   make lib                      build, extract, disturb and views-all, then the views copied to lib/
+#   make lib-copy                 after make views-all: the views copied to lib/
 #   make fifo4                    after make build and make views-all: fifo4 placed and routed into build/fifo4
 #   make fifo4-delays             the matched-delay run of fifo4 on the routed block, build/fifo4/delays.md (MODE=check: the lines as routed)
 #   make fifo4-clear              the master clear run of fifo4 on the routed block, build/fifo4/clear.md
@@ -17,7 +18,8 @@
 #   make signoff                  signoff run signoff/mutrim.toml, whole
 #   make ci                       every stage that CI runs, timed (JOBS=N: ngspice runs at once)
 #
-# JOBS=N gives make views -jobs N and runs N cells side by side in make views-all and make lib.
+# JOBS=N gives make views -jobs N, and runs N cells side by side in make views-all and make lib,
+# each with -jobs N.
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -ec
@@ -38,7 +40,7 @@ BENCH_JOBS = $(if $(JOBS),-jobs $(JOBS))
 GDI_CELLS := mu_gdimux2_1
 ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
 
-.PHONY: setup layout build views views-all lib fifo4 extract disturb fifo4-delays fifo4-clear test signoff ci FORCE
+.PHONY: setup layout build views views-all lib lib-copy fifo4 extract disturb fifo4-delays fifo4-clear test signoff ci FORCE
 
 # Install missing Debian packages
 #
@@ -118,7 +120,7 @@ views-all:
 	@tclsh tcl/merge.tcl mutrim_gdi $(GDI_CELLS)
 
 $(CELLS:%=views-cell-%): views-cell-%: FORCE
-	@bin/mutrim views $*
+	@bin/mutrim views $* $(if $(JOBS),-jobs $(JOBS))
 
 # Build the library
 #
@@ -130,6 +132,10 @@ lib: setup
 	@$(MAKE) extract
 	@$(MAKE) disturb
 	@$(MAKE) views-all
+	@$(MAKE) lib-copy
+
+# Copy the built views to lib/
+lib-copy:
 	@mkdir -p lib/lef lib/cdl lib/verilog doc/datasheets
 	@for cell in $(CELLS); do \
 	    cp build/lef/$$cell.lef lib/lef/$$cell.lef; \

@@ -7,7 +7,8 @@ builds them into a library that abuts sky130_fd_sc_hd. Its plan is "Mutrim archi
 operation, R2 at limits, errors and mode changes, R3 against the budgets. A second review of the
 plan then raised six cases, S1 to S6, about the C-element and fifo4's bundling margin, and a
 review of the revised fifo4 section (R4) followed. A review of the first two cells (R5) came once
-mu_c2_1 and mu_exor2_1 were drawn.
+mu_c2_1 and mu_exor2_1 were drawn, and a review after fifo4 (R6) used the views as a user's own
+flow reads them.
 
 This table is the project's record of each finding and of what covers it. Look up a finding to
 see what the plan now says, what covers it and whether that cover exists yet. Each issue that lands
@@ -18,7 +19,8 @@ Reading the table
 
 Table 1 keeps the design review's rows, paired ids included. Table 2 has a row for each case of
 the second review, S1 to S6. Table 3 lists what was found while building, table 4 the review of the
-first two cells, and table 5 the review of the revised fifo4 section.
+first two cells, table 5 the review of the revised fifo4 section, and table 6 the review after
+fifo4.
 
 - **Severity**: high is wrong silicon or a false pass, medium is a failing run or an overrun, low
   is anything else. No finding here is low.
@@ -538,4 +540,43 @@ are the review's.
        latch and seven-cell line; a clr of a quarter of it leaves 22 nets high and fires
        capture_3 and capture_4 after clr falls, and the run requires that failure (run of
        2026-12-21 07:31 UTC).
+     - covered
+
+Table 6: review after fifo4
+---------------------------
+
+A review read the five cells' views as a user's own flow does (OpenSTA, Yosys and ABC as ORFS
+runs them, OpenROAD, Icarus). The figures in the failing case are the review's. The other
+findings of that review, R6-1 and R6-3 to R6-5, belong to the receiver, stretch and CI-time
+issues and get their rows there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 29 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R6-2
+     - The views pass signoff but stop a user's flow: Yosys reading the libraries as ORFS does
+       prints ``Can't resolve wire name IQ in mu_c2_1``; ABC maps every 2:1 mux onto
+       mu_gdimux2_1; mu_cplat_1 has combinational C to Q arcs and 1 x 1 constraints, so a clock
+       on C travels through it; the GDI select's power report totals -7.8e-10 W at 8 fF;
+       leakage runs at the default gmin, 10 to 20 times a small cell's own at tt.
+     - high
+     - state_function over statetable pins, a dont-use list, the latch modelled as the kit's,
+       no negative internal energy where the supplies do not charge the load, leakage at
+       gmin = 1e-15 S (section 5).
+     - tests/flow.test: Yosys and ABC read all ten libraries as ORFS does, and a copy in the old
+       form fails both; a 4-bit ``s ? b : a`` maps onto 4 mu_gdimux2_1 without lib/dont_use.mk
+       and onto 4 sky130_fd_sc_hd__mux2_1 with it. tests/latch.test: mu_cplat_1's clock pin,
+       edge arcs and 3 x 3 tables at every corner, copies without them failing, and OpenSTA
+       starting the path to a kit flop at the latch. tests/gdipower.test: OpenSTA's
+       report_power against a transistor run of the same events, a copy with negative tables
+       failing. tests/leakage.test: mu_exor2_1's leakage against a hand-run operating point at
+       gmin = 1e-15 S, a doubled figure failing. signoff's arcs check simulates the new setup,
+       hold and pulse widths again and takes the leakage and the GDI energy.
      - covered

@@ -1,15 +1,15 @@
-# fifo4 place and route: ORFS configuration
-#
-# make fifo4 passes MUTRIM_ROOT, the project's root, and WORK_HOME, build/fifo4/flow.
+# fifo4 ORFS configuration
 
 export DESIGN_NAME = fifo4
 export PLATFORM    = sky130hd
 
+# Read the netlist from the project
+# make fifo4 passes MUTRIM_ROOT, the project's root, and WORK_HOME, build/fifo4/flow.
 export VERILOG_FILES = $(MUTRIM_ROOT)/fifo4/fifo4.v
 
 # Take the netlist as it stands, without synthesis
-# It is already a netlist of library cells, and Yosys's whitebox read of the Liberty
-# cannot resolve a statetable's internal node.
+# It is already a netlist of library cells, each Mutrim cell placed by name, so
+# synthesis has nothing to map.
 export SYNTH_NETLIST_FILES = $(MUTRIM_ROOT)/fifo4/fifo4.v
 export SDC_FILE      = $(MUTRIM_ROOT)/fifo4/fifo4.sdc
 

@@ -1,12 +1,4 @@
 # Mutrim characterisation
-#
-# Characterises one cell on the netlist that `signoff extract` writes, in one ngspice
-# session that loads the models once and switches corners with alterparam and reset
-# (Mutrim architecture, section 4.2). The bench walks the cell's model (cells/CELL.views)
-# through every transition, once for each input slew and output load of the tables, and
-# measures each output edge, the energy from the supplies, the charge from each input's
-# own source and the leakage at the end of each step. tcl/liberty_writer.tcl turns the figures
-# into one Liberty file a corner.
 
 namespace eval mutrim::characterise {
     # Table indices of the row library: input slews (20 to 80 %) in ns, loads in pF
@@ -32,20 +24,33 @@ namespace eval mutrim::characterise {
     # Start the first event after the operating point has settled
     variable first_event_ns 1.0
 
-    # Bisect setup and hold over this window in ns, this many times
-    # The window's late end must store the level and its early end must not. Eleven
-    # halvings of 2.5 ns leave about 1.2 ps.
-    variable bisection_window_ns {-1.0 1.5}
-    variable bisection_steps 11
+    # Index the setup, hold and pulse-width tables by these slews in ns, as the kit does
+    variable constraint_slews_ns {0.01 0.5 1.5}
 
-    # Time the related pin's edge and end each constraint transient
-    variable constraint_edge_ns 2.0
-    variable constraint_stop_ns 6.0
+    # Bisect a constraint over this window in ns, widened by the two ramps
+    # The window's late end must store the new level and its early end must keep the old.
+    variable bisection_window_ns {-0.5 1.0}
+
+    # Bisect down to this resolution in ns
+    variable bisection_resolution_ns 0.00125
+
+    # Give each bisection trial this long after its last edge, in ns
+    variable settle_ns 1.0
+
+    # Try pulses up to this much longer than the full ramp, in ns
+    variable pulse_window_ns 2.0
 
     # Compare levels with this much slack in V
     # A bound such as vdd/2 + 0.05 is 0.9500000000000001 in floating point, so a level
     # printed as 0.95 would fail against it.
     variable level_tolerance_v 1e-9
+
+    # Take the leakage operating points at this gmin in S
+    # ngspice's default gmin of 1e-12 S across every junction adds a few pA a state,
+    # ten to twenty times a small cell's own leakage at tt. The deck sets the default
+    # back after them.
+    variable leakage_gmin 1e-15
+    variable default_gmin 1e-12
 
     # Simulator settings of every run
     variable options "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu"
@@ -487,9 +492,11 @@ proc mutrim::characterise::leakage_states {model events} {
 # Measure the leakage states
 #
 # One operating point a state, with the inputs at their DC levels and the outputs
-# node-set to their stored values, at the simulator's own gmin. Prints each source's
+# node-set to their stored values, at gmin = leakage_gmin. Prints each source's
 # current as PREFIXoINDEX_SOURCE.
 proc mutrim::characterise::leakage_lines {model events corner prefix} {
+    variable leakage_gmin
+    variable default_gmin
     set vdd [dict get $corner vdd]
     set lines {}
     set index 0
@@ -502,12 +509,13 @@ proc mutrim::characterise::leakage_lines {model events corner prefix} {
             lappend lines "alterparam ns_[string tolower $pin] = [expr {[dict get $event after $pin] * $vdd}]"
         }
         lappend lines {*}[state_lines $model [dict get $event state] $vdd alterparam]
-        lappend lines reset op
+        lappend lines reset "option gmin=$leakage_gmin" op
         foreach source [concat {vpwr vpb} [lmap pin [dict get $model inputs] {string tolower $pin}]] {
             lappend lines "let ${prefix}o${index}_$source = i(v$source)" "print ${prefix}o${index}_$source"
         }
         incr index
     }
+    lappend lines "option gmin=$default_gmin"
     return $lines
 }
 
@@ -566,7 +574,7 @@ proc mutrim::characterise::write_deck {cell model events corners netlist folder 
         }
         lappend lines "cload_$node $node 0 1f" ".nodeset v($node)={ns_$node}"
     }
-    if {[dict exists $model nodes] && ![dict exists $dut section]} {
+    if {[dict exists $model nodes]} {
         set text [read_text $netlist]
         dict for {variable node} [dict get $model nodes] {
             if {$variable ni [dict get $model state]} {
@@ -615,6 +623,9 @@ proc mutrim::characterise::write_deck {cell model events corners netlist folder 
         }
         if {[llength [constraints $model]] > 0} {
             lappend lines {*}[constraint_lines $model $corner [datasheet_point $points] "c${corner_index}"]
+        }
+        if {[llength [pulses $model]] > 0} {
+            lappend lines {*}[pulse_lines $model $corner [datasheet_point $points] "c${corner_index}"]
         }
         lappend lines {*}[leakage_lines $model $events $corner "c${corner_index}"]
         incr corner_index
@@ -682,6 +693,24 @@ proc mutrim::characterise::level_passes {model output expected level vdd} {
     return [expr {abs($level - $rail) <= $mutrim::spice::rail_fraction * $vdd + $level_tolerance_v}]
 }
 
+# List the outputs that the inputs charge
+proc mutrim::characterise::charged_by_inputs {model} {
+    return [expr {[dict exists $model charged_by_inputs] ? [dict get $model charged_by_inputs] : {}}]
+}
+
+# Name an arc's sense
+#
+# An arc from the clock pin of the views file's clock key to one of its outputs is an
+# edge arc, named by the clock's edge. Any other arc is unate in the direction of its
+# edges.
+proc mutrim::characterise::arc_sense {model pin output edge out_edge} {
+    if {[dict exists $model clock] && [dict get $model clock pin] eq $pin
+            && $output in [dict get $model clock outputs]} {
+        return [expr {$edge eq "rise" ? "rising_edge" : "falling_edge"}]
+    }
+    return [expr {$out_edge eq $edge ? "positive_unate" : "negative_unate"}]
+}
+
 # Collect one corner's figures
 #
 # Takes the log's values and returns a dict of
@@ -721,27 +750,9 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
         incr index
     }
 
-    # Read the setup and hold times
-    set constraint_values {}
-    set number 0
-    foreach constraint [constraints $model] {
-        lassign $constraint pin related edge
-        foreach kind {setup hold} {
-            foreach data_edge {rise fall} {
-                set what "$cell at $name, $kind of $pin $data_edge at $related $edge"
-                set name_prefix "c${corner_index}k$number"
-                if {[figure $values ${name_prefix}_late $what] != 1} {
-                    fail "$what: the late end of the bisection window does not store the level, so the window is too short"
-                }
-                if {[figure $values ${name_prefix}_early $what] != 0} {
-                    fail "$what: the early end of the bisection window stores the level, so the window is too short"
-                }
-                lappend constraint_values [list $pin $related $edge $kind $data_edge \
-                    [expr {[figure $values $name_prefix $what] * 1e9}]]
-                incr number
-            }
-        }
-    }
+    # Read the setup and hold times and the pulse widths
+    set constraint_values [read_constraints $model $corner_index $values "$cell at $name"]
+    set pulse_values [read_pulses $model $corner_index $values "$cell at $name"]
 
     # Check levels and read charges at the reference point
     set charges [dict create]
@@ -794,7 +805,7 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
                 }
                 set out [string tolower $output]
                 set out_edge [expr {[dict get $event after $output] ? "rise" : "fall"}]
-                set sense [expr {$out_edge eq $edge ? "positive_unate" : "negative_unate"}]
+                set sense [arc_sense $model $pin $output $edge $out_edge]
                 set delay [expr {[figure $values ${prefix}d${index}_$out $what] * 1e9}]
                 set slew [expr {[figure $values ${prefix}s${index}_$out $what] * 1e9}]
                 if {$slew <= 0 || $delay >= [step_ns $point]} {
@@ -808,7 +819,7 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
                     }
                 }
                 lappend moving [list $output $out_edge]
-                if {$out_edge eq "rise"} {
+                if {$out_edge eq "rise" && $output ni [charged_by_inputs $model]} {
                     incr rising
                 }
             }
@@ -906,6 +917,11 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     set datasheet [dict create point [lindex $points $datasheet_point] delay_ps [expr {$worst * 1e3}] \
         energy_fj [expr {$sequence_energy * 1e15}] events $event_energies]
 
+    # Share the supplies' energy over each edge pair
+    if {[llength [charged_by_inputs $model]] > 0} {
+        lassign [share_pairs $model $power_tables $hidden_lists] power_tables hidden_lists
+    }
+
     if {$full} {
         set timing_tables [tables $timing]
         set power_tables [tables $power_tables]
@@ -915,7 +931,117 @@ proc mutrim::characterise::collect {cell model events corner plan corner_index v
     }
     return [dict create timing $timing_tables power $power_tables hidden $hidden_lists \
         leakage $leakage capacitance $capacitance threshold [dict get $plan $name threshold] points $points \
-        datasheet $datasheet constraints $constraint_values]
+        datasheet $datasheet constraints $constraint_values pulses $pulse_values]
+}
+
+# Read the setup and hold times
+#
+# Takes the values of one corner's deck, whose constraints carry the prefix
+# cCORNER_INDEX. Returns a list of {pin related edge kind data_edge table}, kind setup or
+# hold, each table a list of rows over the related pin's slews, each a list over the data
+# pin's slews, in ns. what names the cell and corner in a message.
+proc mutrim::characterise::read_constraints {model corner_index values what} {
+    variable constraint_slews_ns
+    set constraint_values {}
+    set number 0
+    foreach constraint [constraints $model] {
+        lassign $constraint pin related edge
+        foreach data_edge {rise fall} {
+            set setup {}
+            set hold {}
+            for {set row 0} {$row < [llength $constraint_slews_ns]} {incr row} {
+                set setup_row {}
+                set hold_row {}
+                for {set column 0} {$column < [llength $constraint_slews_ns]} {incr column} {
+                    set place "$what, $pin $data_edge at $related $edge, slews\
+                        [lindex $constraint_slews_ns $row] and [lindex $constraint_slews_ns $column] ns"
+                    set name_prefix "c${corner_index}k${number}r${row}c${column}"
+                    if {[figure $values ${name_prefix}_late $place] != 1} {
+                        fail "$place: the late end of the bisection window does not store the new level, so the window is too short"
+                    }
+                    if {[figure $values ${name_prefix}_early $place] != 0} {
+                        fail "$place: the early end of the bisection window stores the new level, so the window is too short"
+                    }
+                    lappend setup_row [expr {[figure $values ${name_prefix}_hi $place] * 1e9}]
+                    lappend hold_row [expr {-[figure $values ${name_prefix}_lo $place] * 1e9}]
+                }
+                lappend setup $setup_row
+                lappend hold $hold_row
+            }
+            lappend constraint_values [list $pin $related $edge setup $data_edge $setup] \
+                [list $pin $related $edge hold $data_edge $hold]
+            incr number
+        }
+    }
+    return $constraint_values
+}
+
+# Read the least pulse widths
+#
+# Returns a dict of pin -> rise|fall -> list over the related slews in ns. A pulse to 1
+# is the high pulse of Liberty's rise_constraint, and a pulse to 0 the low pulse of its
+# fall_constraint. Each is the greater over the two data levels.
+proc mutrim::characterise::read_pulses {model corner_index values what} {
+    variable constraint_slews_ns
+    set pulse_values [dict create]
+    set number 0
+    foreach pulse [pulses $model] {
+        lassign $pulse pin level
+        set widths {}
+        for {set row 0} {$row < [llength $constraint_slews_ns]} {incr row} {
+            set ramp_ns [expr {[lindex $constraint_slews_ns $row] / 0.6}]
+            set least {}
+            foreach new {1 0} {
+                set place "$what, pulse of $pin to $level at slew [lindex $constraint_slews_ns $row] ns, data $new"
+                set name_prefix "c${corner_index}w${number}r${row}d$new"
+                if {[figure $values ${name_prefix}_floor $place] == 1} {
+                    lappend least $ramp_ns
+                    continue
+                }
+                if {[figure $values ${name_prefix}_late $place] != 1} {
+                    fail "$place: the longest pulse tried does not store the level, so the window is too short"
+                }
+                lappend least [expr {[figure $values $name_prefix $place] * 1e9}]
+            }
+            lappend widths [tcl::mathfunc::max {*}$least]
+        }
+        dict set pulse_values $pin [expr {$level ? "rise" : "fall"}] $widths
+        incr number
+    }
+    return $pulse_values
+}
+
+# Share the supplies' energy over each edge pair
+#
+# Where the inputs charge an output, as in the GDI select, the supplies only trade
+# junction charge with the wells: a rising edge gives back what a falling edge drew.
+# Each edge then carries half of its pair's sum, and a sum below zero, which is that
+# trade's remainder less the leakage, counts as none. Hidden energy of such a cell's
+# inputs is shared the same way. Takes and returns the power tables ({output pin} ->
+# edge -> row -> column -> pJ) and the hidden lists (pin -> edge -> list over slews).
+proc mutrim::characterise::share_pairs {model power_tables hidden_lists} {
+    dict for {key edges} $power_tables {
+        if {[lindex $key 0] ni [charged_by_inputs $model]} {
+            continue
+        }
+        dict for {row columns} [dict get $edges rise] {
+            dict for {column rise} $columns {
+                set shared [expr {max(0.0, ($rise + [dict get $edges fall $row $column]) / 2.0)}]
+                dict set power_tables $key rise $row $column $shared
+                dict set power_tables $key fall $row $column $shared
+            }
+        }
+    }
+    dict for {pin edges} $hidden_lists {
+        if {[dict exists $edges rise] && [dict exists $edges fall]} {
+            set shared [lmap rise [dict get $edges rise] fall [dict get $edges fall] {
+                expr {max(0.0, ($rise + $fall) / 2.0)}
+            }]
+            dict set hidden_lists $pin rise $shared
+            dict set hidden_lists $pin fall $shared
+        }
+    }
+    return [list $power_tables $hidden_lists]
 }
 
 # Turn nested cells into row lists
@@ -982,14 +1108,21 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
     set events [mutrim::model::events $model]
     set swing [locked_swing signoff/mutrim.limits.toml]
 
-    # Write the cell's session
-    set folder [file join $run_folder session]
-    mutrim::spice::make_folder $folder "mutrim views $cell"
-    set written [write_deck $cell $model $events $corners $netlist $folder $swing]
-    set jobs_list [list [dict create key session folder $folder deck characterise.sp]]
-    set decks [dict create session $written]
+    # Write the cell's sessions
+    # Each corner has a session of its own, which loads the models once, so that the
+    # workers share a cell's corners.
+    set jobs_list {}
+    set decks [dict create]
+    foreach corner $corners {
+        set key session-[dict get $corner name]
+        set folder [file join $run_folder $key]
+        mutrim::spice::make_folder $folder "mutrim views $cell"
+        set written [write_deck $cell $model $events [list $corner] $netlist $folder $swing]
+        lappend jobs_list [dict create key $key folder $folder deck characterise.sp]
+        dict set decks $key $written
+    }
     set measured [llength [lsearch -all -exact [lmap event $events {dict get $event measured}] 1]]
-    puts "mutrim views $cell: one ngspice session, [llength $corners] corners,\
+    puts "mutrim views $cell: one ngspice session a corner, [llength $corners] corners,\
         [llength [dict get [lindex [dict values [dict get $written plan]] 0] points]] points a corner, $measured events a point"
 
     # Write the kit cell's decks
@@ -1016,15 +1149,14 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
     }}]
 
     # Write each corner's Liberty
-    set values [session_values session $corners $run_folder]
     file mkdir $out_folder
     set libs [dict create]
     set figures [dict create]
     set kit_figures [dict create]
-    set index 0
     foreach corner $corners {
         set name [dict get $corner name]
-        set result [collect $cell $model $events $corner [dict get $decks session plan] $index $values]
+        set values [session_values session-$name [list $corner] $run_folder]
+        set result [collect $cell $model $events $corner [dict get $decks session-$name plan] 0 $values]
         set path [file join $out_folder ${cell}__$name.lib]
         mutrim::liberty::write $path $cell $model $corner $result build/lef/$cell.lef
         puts "mutrim views $cell: wrote $path"
@@ -1035,7 +1167,6 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
             dict set kit_figures $name [collect [dict get $neighbour dut subckt] $kit_model $kit_events $corner \
                 [dict get $decks kit-$name plan] 0 $kit_values]
         }
-        incr index
     }
     return [dict create libs $libs figures $figures neighbour $kit_figures \
         neighbour_cell [expr {[dict size $neighbour] ? [dict get $neighbour dut subckt] : ""}]]
@@ -1073,6 +1204,7 @@ proc mutrim::characterise::neighbour {model cell} {
     if {[dict exists $entry model]} {
         set kit_model [mutrim::model::read [dict get $entry model]]
     }
+    dict unset kit_model charged_by_inputs
     set netlist [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set dut [dict create section 1 subckt [dict get $entry cell] nodes [dict get $entry nodes] only 1]
     if {[dict exists $entry fixture]} {
@@ -1083,93 +1215,191 @@ proc mutrim::characterise::neighbour {model cell} {
 
 # Find the setup and hold times
 #
-# For each constraint of the views file, the deck finds by bisection inside the session
-# how early the data pin must move before the related pin's edge for the latch to store
-# its new level (setup), and how late it may move after the edge with the stored level
-# kept (hold), both for a rising and a falling data pin. Both pins ramp as at the point
-# given, with its load on every output. The bisection starts from a window whose late
-# end must pass and early end must fail, which the deck prints for the check, and
-# halves it bisection_steps times.
+# For each constraint of the views file, each data edge and each pair of related and
+# data slews of the tables, the deck bisects the time x by which the data pin's 50 %
+# crossing leads the related pin's. The latch stores the new level for x above a
+# boundary and keeps the old one below it, so one bisection gives both figures: setup is
+# the least lead tried that stored the new level, and hold is minus the greatest lead
+# tried that kept the old one. Every output carries the datasheet point's load. The deck
+# prints lo and hi, then checks each window end that the bisection never moved.
 proc mutrim::characterise::constraint_lines {model corner point prefix} {
-    variable bisection_steps
-    variable bisection_window_ns
-    variable constraint_edge_ns
-    variable constraint_stop_ns
+    variable constraint_slews_ns
     set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2.0}]
-    set ramp [expr {[dict get $point ramp] * 1e-9}]
-    set edge50 [expr {$constraint_edge_ns * 1e-9}]
     set lines {}
     set number 0
     foreach constraint [constraints $model] {
         lassign $constraint pin related edge side observe
         set related_before [expr {$edge eq "rise" ? 0 : 1}]
-        foreach kind {setup hold} {
-            foreach data_edge {rise fall} {
-                set new [expr {$data_edge eq "rise" ? 1 : 0}]
-                set old [expr {1 - $new}]
-                set expected [expr {$kind eq "setup" ? $new : $old}]
-                set name "${prefix}k${number}"
-                lappend lines "* $kind of $pin ${data_edge} at $related $edge"
-
-                # Start from the state before the edges
-                # The latch that the edge closes is transparent and holds the data pin's
-                # old level, and the node-set gives the other state variables that level too.
-                set inputs [dict merge $side [dict create $related $related_before $pin $old]]
-                set state [dict create]
-                foreach variable [dict get $model state] {
-                    dict set state $variable $old
+        foreach data_edge {rise fall} {
+            set new [expr {$data_edge eq "rise" ? 1 : 0}]
+            set old [expr {1 - $new}]
+            set row 0
+            foreach related_slew $constraint_slews_ns {
+                set column 0
+                foreach data_slew $constraint_slews_ns {
+                    set name "${prefix}k${number}r${row}c${column}"
+                    lappend lines "* $pin $data_edge at $related $edge, slews $related_slew and $data_slew ns"
+                    lappend lines {*}[start_levels $model [dict merge $side [dict create $related $related_before $pin $old]] \
+                        $old $vdd $point]
+                    lappend lines {*}[bisection_lines $name $pin $related $related_before $new $observe \
+                        [expr {$related_slew / 0.6e9}] [expr {$data_slew / 0.6e9}] $vdd]
+                    incr column
                 }
-                set outputs [dict get [mutrim::model::step $model $inputs $state] outputs]
-                foreach input [dict get $model inputs] {
-                    lappend lines "alterparam in_[string tolower $input] = [expr {[dict get $inputs $input] * $vdd}]"
-                }
-                foreach output [dict get $model outputs] {
-                    lappend lines "alterparam ns_[string tolower $output] = [expr {[dict get $outputs $output] * $vdd}]"
-                }
-                lappend lines {*}[state_lines $model $state $vdd alterparam]
-                lappend lines reset
-                foreach output [dict get $model outputs] {
-                    lappend lines "alter cload_[string tolower $output] = [dict get $point load]e-12"
-                }
-                set start [format %.6e [expr {$edge50 - $ramp / 2}]]
-                set end [format %.6e [expr {$edge50 + $ramp / 2}]]
-                set low [expr {$related_before * $vdd}]
-                set high [expr {(1 - $related_before) * $vdd}]
-                lappend lines "alter @v[string tolower $related]\[pwl\] = \[ 0 $low $start $low $end $high 1 $high \]"
-
-                # Bisect the data pin's time
-                # The data pin moves from its old level to the new, x before the edge in
-                # the setup and x after it in the hold, and the late end of the window
-                # passes: the new level stored, or in the hold the old level kept.
-                set from [expr {$old * $vdd}]
-                set to [expr {$new * $vdd}]
-                set sign [expr {$kind eq "setup" ? "-" : "+"}]
-                set test [expr {$expected ? "qend > $half" : "qend < $half"}]
-                lassign $bisection_window_ns window_low window_high
-                set window_low [expr {$window_low * 1e-9}]
-                set window_high [expr {$window_high * 1e-9}]
-                set stop [format %.6gn $constraint_stop_ns]
-                set at [format %.6gn [expr {$constraint_stop_ns - 0.05}]]
-                set node [string tolower $pin]
-                set watch [string tolower $observe]
-                set trial [list \
-                    "let dstart = $edge50 $sign x - [expr {$ramp / 2}]" \
-                    "let dend = dstart + $ramp" \
-                    "alter @v$node\[pwl\] = \[ 0 $from \$&dstart $from \$&dend $to 1 $to \]" \
-                    "tran 1p $stop 0 50p" \
-                    "meas tran qend find v($watch) at=$at"]
-                foreach {end_name value} [list late $window_high early $window_low] {
-                    lappend lines "let x = $value" {*}$trial
-                    lappend lines "if $test" "echo ${name}_${end_name} = 1" else "echo ${name}_${end_name} = 0" end
-                }
-                lappend lines "set lo = $window_low" "set hi = $window_high" "repeat $bisection_steps" \
-                    "let x = (\$lo + \$hi) / 2" {*}$trial "let x = (\$lo + \$hi) / 2" \
-                    "if $test" "set hi = \"\$&x\"" else "set lo = \"\$&x\"" end end \
-                    "echo $name = \$hi"
-                incr number
+                incr row
             }
+            incr number
         }
+    }
+    return $lines
+}
+
+# Set a trial's start levels
+#
+# The inputs take the given levels, every state variable the level given, and the
+# outputs what the model makes of both. Ends with reset and the point's load on every
+# output.
+proc mutrim::characterise::start_levels {model inputs level vdd point} {
+    set state [dict create]
+    foreach variable [dict get $model state] {
+        dict set state $variable $level
+    }
+    set result [mutrim::model::step $model $inputs $state]
+    set lines {}
+    foreach input [dict get $model inputs] {
+        lappend lines "alterparam in_[string tolower $input] = [expr {[dict get $inputs $input] * $vdd}]"
+    }
+    foreach output [dict get $model outputs] {
+        lappend lines "alterparam ns_[string tolower $output] = [expr {[dict get $result outputs $output] * $vdd}]"
+    }
+    lappend lines {*}[state_lines $model [dict get $result state] $vdd alterparam]
+    lappend lines reset
+    foreach output [dict get $model outputs] {
+        lappend lines "alter cload_[string tolower $output] = [dict get $point load]e-12"
+    }
+    return $lines
+}
+
+# Count a window's halvings
+proc mutrim::characterise::halvings {width} {
+    variable bisection_resolution_ns
+    return [expr {max(1, int(ceil(log($width / ($bisection_resolution_ns * 1e-9)) / log(2))))}]
+}
+
+# Bisect one data lead
+#
+# Ramps are full 0 to 100 % ramps in seconds. The related edge comes late enough that
+# both ramps start after 0.1 ns at every lead of the window, and each trial ends
+# settle_ns after the later of the two edges.
+proc mutrim::characterise::bisection_lines {name pin related related_before new observe related_ramp data_ramp vdd} {
+    variable bisection_window_ns
+    variable settle_ns
+    lassign $bisection_window_ns window_low window_high
+    set widen [expr {($related_ramp + $data_ramp) / 2.0}]
+    set low [expr {$window_low * 1e-9 - $widen}]
+    set high [expr {$window_high * 1e-9 + $widen}]
+    set edge50 [expr {1e-10 + max($high + $data_ramp / 2.0, $related_ramp / 2.0)}]
+    set stop [expr {max($edge50 + $related_ramp / 2.0, $edge50 - $low + $data_ramp / 2.0) + $settle_ns * 1e-9}]
+    set half [expr {$vdd / 2.0}]
+    set lines {}
+
+    # Ramp the related pin
+    set start [format %.6e [expr {$edge50 - $related_ramp / 2}]]
+    set end [format %.6e [expr {$edge50 + $related_ramp / 2}]]
+    set before [expr {$related_before * $vdd}]
+    set after [expr {(1 - $related_before) * $vdd}]
+    lappend lines "alter @v[string tolower $related]\[pwl\] = \[ 0 $before $start $before $end $after 1 $after \]"
+
+    # Bisect the data pin's lead
+    # At lead x the data pin crosses 50 % x before the related pin, and the trial passes
+    # when the observed output shows the new level.
+    set from [expr {(1 - $new) * $vdd}]
+    set to [expr {$new * $vdd}]
+    set test [expr {$new ? "qend > $half" : "qend < $half"}]
+    set trial [list \
+        "let dstart = $edge50 - x - [expr {$data_ramp / 2}]" \
+        "let dend = dstart + $data_ramp" \
+        "alter @v[string tolower $pin]\[pwl\] = \[ 0 $from \$&dstart $from \$&dend $to 1 $to \]" \
+        [format "tran 1p %.6gn 0 50p" [expr {$stop * 1e9}]] \
+        [format "meas tran qend find v(%s) at=%.6gn" [string tolower $observe] [expr {$stop * 1e9 - 0.05}]]]
+    lappend lines "set lo = $low" "set hi = $high" "repeat [halvings [expr {$high - $low}]]" \
+        "let x = (\$lo + \$hi) / 2" {*}$trial "let x = (\$lo + \$hi) / 2" \
+        "if $test" "set hi = \"\$&x\"" else "set lo = \"\$&x\"" end end \
+        "echo ${name}_hi = \$hi" "echo ${name}_lo = \$lo"
+    lappend lines {*}[window_checks $name x $trial $test [list late $high 1 early $low 0]]
+    return $lines
+}
+
+# Check a bisection's window ends
+#
+# An end that the bisection moved was tried there and passed or failed as its side
+# must. An end that it never moved is tried now, and the deck prints each end's result
+# as NAME_END = 1 where the trial stored the new level. ends lists each end's name,
+# value and the result it must give.
+proc mutrim::characterise::window_checks {name variable trial test ends} {
+    set lines {}
+    foreach {end_name value result} $ends {
+        set kept [expr {$result ? "hi" : "lo"}]
+        lappend lines "let moved = abs(\$$kept - ($value)) > [expr {abs($value) * 1e-9 + 1e-18}]" \
+            "if moved" "echo ${name}_${end_name} = $result" else \
+            "let $variable = $value" {*}$trial \
+            "if $test" "echo ${name}_${end_name} = 1" else "echo ${name}_${end_name} = 0" end end
+    }
+    return $lines
+}
+
+# Find the least pulse widths
+#
+# For each pulse of the views file and each related slew of the tables, the deck
+# bisects the width, 50 % to 50 %, of a pulse on the pin that still lets the latch that
+# it opens store the data pin's level, with the data pin at each level in turn. The
+# shortest pulse tried is the full ramp, the shortest that reaches the rail: where it
+# already stores the level, it is the figure, as in the kit's tables.
+proc mutrim::characterise::pulse_lines {model corner point prefix} {
+    variable constraint_slews_ns
+    variable pulse_window_ns
+    variable settle_ns
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set lines {}
+    set number 0
+    foreach pulse [pulses $model] {
+        lassign $pulse pin level side data observe
+        set base [expr {1 - $level}]
+        set row 0
+        foreach slew $constraint_slews_ns {
+            set ramp [expr {$slew / 0.6e9}]
+            foreach new {1 0} {
+                set name "${prefix}w${number}r${row}d$new"
+                lappend lines "* pulse of $pin to $level, slew $slew ns, $data at $new"
+
+                # Open the other latch first
+                # The pin rests at its base level with the data pin at its new level,
+                # which the latch that the pulse opens has not taken.
+                lappend lines {*}[start_levels $model [dict merge $side [dict create $pin $base $data $new]] \
+                    [expr {1 - $new}] $vdd $point]
+                set t0 [expr {5e-10 + $ramp / 2}]
+                set high [expr {$ramp + $pulse_window_ns * 1e-9}]
+                set stop [expr {$t0 + $high + $ramp / 2 + $settle_ns * 1e-9}]
+                set test [expr {$new ? "qend > $half" : "qend < $half"}]
+                set trial [list \
+                    "let p1 = [expr {$t0 - $ramp / 2}]" "let p2 = [expr {$t0 + $ramp / 2}]" \
+                    "let p3 = [expr {$t0 - $ramp / 2}] + w" "let p4 = [expr {$t0 + $ramp / 2}] + w" \
+                    "alter @v[string tolower $pin]\[pwl\] = \[ 0 [expr {$base * $vdd}] \$&p1 [expr {$base * $vdd}] \$&p2 [expr {$level * $vdd}] \$&p3 [expr {$level * $vdd}] \$&p4 [expr {$base * $vdd}] 1 [expr {$base * $vdd}] \]" \
+                    [format "tran 1p %.6gn 0 50p" [expr {$stop * 1e9}]] \
+                    [format "meas tran qend find v(%s) at=%.6gn" [string tolower $observe] [expr {$stop * 1e9 - 0.05}]]]
+
+                # Bisect only where the full ramp fails
+                lappend lines "let w = $ramp" {*}$trial
+                lappend lines "if $test" "echo ${name}_floor = 1" else "echo ${name}_floor = 0"
+                lappend lines "set lo = $ramp" "set hi = $high" "repeat [halvings [expr {$high - $ramp}]]" \
+                    "let w = (\$lo + \$hi) / 2" {*}$trial "let w = (\$lo + \$hi) / 2" \
+                    "if $test" "set hi = \"\$&w\"" else "set lo = \"\$&w\"" end end \
+                    "echo $name = \$hi"
+                lappend lines {*}[window_checks $name w $trial $test [list late $high 1]] end
+            }
+            incr row
+        }
+        incr number
     }
     return $lines
 }
@@ -1194,6 +1424,30 @@ proc mutrim::characterise::constraints {model} {
         }
         lappend result [list [dict get $entry pin] [dict get $entry related] [dict get $entry edge] \
             [dict get $entry side] [dict get $entry observe]]
+    }
+    return $result
+}
+
+# List a model's pulses
+#
+# Each is a list of the pin, the level that the pulse goes to, the side inputs (a dict),
+# the data pin and the output that shows the stored level.
+proc mutrim::characterise::pulses {model} {
+    if {![dict exists $model pulses]} {
+        return {}
+    }
+    set result {}
+    foreach entry [dict get $model pulses] {
+        foreach key {pin level side data observe} {
+            if {![dict exists $entry $key]} {
+                fail "[dict get $model path]: a pulse has no $key"
+            }
+        }
+        if {[dict get $entry level] ni {0 1}} {
+            fail "[dict get $model path]: a pulse's level must be 0 or 1"
+        }
+        lappend result [list [dict get $entry pin] [dict get $entry level] [dict get $entry side] \
+            [dict get $entry data] [dict get $entry observe]]
     }
     return $result
 }

@@ -1,14 +1,4 @@
 # Mutrim datasheets
-#
-# Writes a cell's one-page datasheet in Markdown (Mutrim architecture, section 5): its
-# function from the model's walk, its pins, a layout picture, its figures per corner beside
-# the nearest kit cell from the same run, and the held-input disturbance. The figures come
-# from mutrim::characterise::run on the netlist that `signoff extract` writes, and the
-# disturbance from benches/disturb/run.tcl. Paths are taken from the project root, which
-# must be the current folder, as the characteriser takes them. Every error is raised with
-# the error code {MUTRIM INPUT}.
-#
-# mutrim views writes the page beside the cell's other views, from the same run.
 
 # Load the packages it needs
 apply {{folder} {
@@ -505,6 +495,33 @@ proc mutrim::datasheet::held_text {model worst pin} {
         [mutrim::model::event_text $model [dict get $entry event] [dict get $entry state] $pin]"
 }
 
+# State the swing of a cell with levels
+# A cell whose outputs have levels of their own, such as the GDI select, gets the locked
+# swing of each corner and what must receive it.
+proc mutrim::datasheet::swing_section {model} {
+    set swing [mutrim::characterise::locked_swing signoff/mutrim.limits.toml]
+    set outputs [dict keys [dict get $model levels]]
+    set lines [list "## Swing" "" {*}[wrap "[listed $outputs] [expr {[llength $outputs] > 1 ? "have" : "has"}] no\
+        restoring inverter and [expr {[llength $outputs] > 1 ? "reach" : "reaches"}] the rails only slowly. The\
+        locked specification states the swing at each corner as the level 6 ns after each input event,\
+        with a kit inv_1 driving each input and 2 fF as load. signoff's swing bench holds the cell to\
+        it."] "" "| corner | VOL max (V) | VOH min (V) |" "|---|---|---|"]
+    foreach corner [mutrim::spice::read_corners signoff/mutrim.limits.toml] {
+        set name [dict get $corner name]
+        if {![dict exists $swing $name vol] || ![dict exists $swing $name voh]} {
+            fail "the locked rows give no swing at $name"
+        }
+        lappend lines [format "| %s | %.2f | %.2f |" $name [dict get $swing $name vol] [dict get $swing $name voh]]
+    }
+    lappend lines "" {*}[wrap "You receive the output with a gate whose trip point lies above VOL and below\
+        VOH at every corner, placed beside the cell. No fixed kit receiver does that. The kit's inv_1\
+        switches at about 0.70 V at sf_025C_1v80, below that corner's VOL, so a falling output is lost\
+        there, and kit receivers switch 0.17 to 0.19 V higher at fs_025C_1v80 than at sf (Design review\
+        of the Mutrim plan, review after fifo4, R6-1; pending row known:gdi_receiver_sf). The plan's\
+        receiver, mu_gdibuf_1, whose S input moves its trip point, is not built yet."] ""
+    return $lines
+}
+
 # Render the layout picture
 # Runs the picture script with $PYTHON_EXE. A missing GDS, interpreter or picture fails.
 proc mutrim::datasheet::render_picture {gds cell png} {
@@ -677,25 +694,19 @@ proc mutrim::datasheet::write {path cell model result} {
 
     lappend lines "## Layout" "" "!\[$cell layout\](../../build/views/$cell/$cell.png)" "" {*}[wrap "The picture shows\
         build/extracted/$cell.gds of [file_date build/extracted/$cell.gds], which `signoff extract`\
-        writes, with diff, poly, li1, mcon, met1 and nwell in the kit's colours and the pin labels.\
+        writes, with nwell, diff, poly, li1, met1 to met3 and their contacts in the kit's colours and\
+        the pin labels.\
         mutrim views draws it as build/views/$cell/$cell.png, which is not committed, so the link\
         shows it from doc/datasheets once you have run make lib."] ""
 
     lappend lines "## Figures" ""
     set measures "The delay is the greatest arc delay there, the energy is what every source delivers\
         over the walk (the supplies and the input drivers, the load included) and the leakage is the\
-        mean over the walk's leakage states. All come from $run_text. The leakage operating points\
-        run at ngspice's default gmin of 1e-12 S, which adds up to a few pA a state and can exceed a\
-        small cell's own leakage at tt_025C_1v80 (pending row known:leakage_gmin)."
-    set holders [lmap item [list [list $cell $model] [list [expr {$has_kit ? $kit : ""}] [kit_model $model]]] {
-        lassign $item name holder_model
-        expr {$name ne "" && [llength [dict get $holder_model state]] > 0 ? $name : [continue]}
-    }]
-    if {[llength $holders] > 0} {
-        append measures " [listed $holders] [expr {[llength $holders] > 1 ? "hold" : "holds"}] state, and a leakage\
-            operating point sets only the outputs, so a storage node that the outputs do not show can\
-            settle between the rails and draw hundreds of nW or more (pending row known:leakage_state)."
-    }
+        mean over the walk's leakage states. All come from $run_text. The leakage is the cell's own:\
+        its operating points run at gmin = 1e-15 S, as signoff's leakage deck also evaluates it, since\
+        ngspice's default of 1e-12 S across every junction adds a few pA a state. Each operating point\
+        node-sets the outputs and every storage node that the views file names, so a latch that holds\
+        state settles at its stored level and not between the rails."
     if {$has_kit} {
         lappend lines {*}[wrap "You compare $cell with its nearest kit cell, $kit, measured in the same\
             run. Both run at the datasheet point, $point_text. $measures"] "" \
@@ -710,6 +721,10 @@ proc mutrim::datasheet::write {path cell model result} {
             point, $point_text. $measures"] "" \
             "| corner | slowest arc | delay (ps) | energy (fJ) | leakage (pW) |" "|---|---|---|---|---|" \
             {*}$rows "" {*}[wrap [format "The area is %.2f um^2, from %s of %s." $area $lef [file_date $lef]]] ""
+    }
+
+    if {[dict exists $model levels]} {
+        lappend lines {*}[swing_section $model]
     }
 
     lappend lines "## Held-input disturbance" "" {*}[wrap "An input edge reaches the cell's other inputs\

@@ -1,9 +1,4 @@
 # Mutrim Liberty writer
-#
-# Writes one corner's Liberty file for one cell from the figures that
-# tcl/characterise.tcl collects, in the kit's form and units: ns, pF, V, mA, nW, and pJ
-# for internal energy. The library name is the merged library's (mutrim__CORNER, or
-# mutrim_gdi__CORNER for the gdi library), so that merging only joins cell groups.
 
 namespace eval mutrim::liberty {}
 
@@ -91,7 +86,7 @@ proc mutrim::liberty::header {name corner threshold points} {
     set upper [format %g [expr {100.0 * [dict get $threshold upper]}]]
     set delay [format %g [expr {100.0 * [dict get $threshold delay]}]]
     set slew_text [numbers $slews %.6g]
-    set constraint_text [format %.6g [dict get [mutrim::characterise::datasheet_point $points] slew]]
+    set constraint_text [numbers $mutrim::characterise::constraint_slews_ns %.6g]
     set load_text [numbers $loads %.6g]
     return [string map [list @NAME@ $name @CORNER@ [dict get $corner name] @VDD@ $vdd @TEMP@ $temp \
         @LOWER@ $lower @UPPER@ $upper @DELAY@ $delay @SLEWS@ $slew_text @LOADS@ $load_text @CONSTRAINT@ $constraint_text \
@@ -151,6 +146,10 @@ proc mutrim::liberty::header {name corner threshold points} {
         index_1 ("@CONSTRAINT@");
         index_2 ("@CONSTRAINT@");
     }
+    lu_table_template ("pulse_template") {
+        variable_1 : related_pin_transition;
+        index_1 ("@CONSTRAINT@");
+    }
     power_lut_template ("input_energy_template") {
         variable_1 : input_transition_time;
         index_1 ("@SLEWS@");
@@ -190,15 +189,16 @@ proc mutrim::liberty::write {path cell model corner figures lef} {
     }
 
     # Add the function groups
-    foreach line [split [string trim [dict get $model liberty]] \n] {
+    # The views file indents them by four spaces, which the cell group's eight replace.
+    foreach line [split [string trim [dict get $model liberty] \n] \n] {
         if {[string trim $line] ne ""} {
-            lappend lines "        [string trim $line]"
+            lappend lines "        [regsub {^    } [string trimright $line] {}]"
         }
     }
 
     # Describe each input
     foreach pin [dict get $model inputs] {
-        lappend lines {*}[input_pin $pin $figures]
+        lappend lines {*}[input_pin $pin $model $figures]
     }
 
     # Describe each output
@@ -213,7 +213,7 @@ proc mutrim::liberty::write {path cell model corner figures lef} {
 }
 
 # Describe an input pin
-proc mutrim::liberty::input_pin {pin figures} {
+proc mutrim::liberty::input_pin {pin model figures} {
     set capacitance [dict get $figures capacitance]
     if {![dict exists $capacitance $pin rise] || ![dict exists $capacitance $pin fall]} {
         mutrim::characterise::fail "input $pin has no rising and falling charge"
@@ -225,6 +225,9 @@ proc mutrim::liberty::input_pin {pin figures} {
         "            capacitance : [format %.6f [expr {max($rise, $fall)}]];" \
         "            rise_capacitance : [format %.6f $rise];" \
         "            fall_capacitance : [format %.6f $fall];"]
+    if {[dict exists $model clock] && [dict get $model clock pin] eq $pin} {
+        lappend lines "            clock : true;"
+    }
     if {[dict exists $figures hidden $pin]} {
         lappend lines "            internal_power () \{"
         foreach edge {rise fall} {
@@ -250,18 +253,28 @@ proc mutrim::liberty::input_pin {pin figures} {
             "                timing_type : $type;"
         foreach data_edge {rise fall} {
             lappend lines [table 16 ${data_edge}_constraint constraint_template \
-                [list [list [constraint_slew $figures]] [list [constraint_slew $figures]]] \
-                [list [list [dict get $edges $data_edge]]] %.5f]
+                [list $mutrim::characterise::constraint_slews_ns $mutrim::characterise::constraint_slews_ns] \
+                [dict get $edges $data_edge] %.5f]
+        }
+        lappend lines "            \}"
+    }
+
+    # State the least pulse widths
+    # A high pulse is Liberty's rise_constraint and a low pulse its fall_constraint.
+    if {[dict exists $figures pulses $pin]} {
+        lappend lines "            timing () \{" "                related_pin : \"$pin\";" \
+            "                timing_type : min_pulse_width;"
+        foreach edge {rise fall} {
+            if {![dict exists $figures pulses $pin $edge]} {
+                mutrim::characterise::fail "pin $pin has no least [expr {$edge eq "rise" ? "high" : "low"}] pulse width"
+            }
+            lappend lines [table 16 ${edge}_constraint pulse_template [list $mutrim::characterise::constraint_slews_ns] \
+                [list [dict get $figures pulses $pin $edge]] %.5f]
         }
         lappend lines "            \}"
     }
     lappend lines "        \}"
     return $lines
-}
-
-# Give the constraint tables' slew
-proc mutrim::liberty::constraint_slew {figures} {
-    return [dict get [mutrim::characterise::datasheet_point [dict get $figures points]] slew]
 }
 
 # Describe an output pin
@@ -295,8 +308,15 @@ proc mutrim::liberty::output_pin {pin model figures} {
         if {$output ne $pin} {
             continue
         }
-        lappend lines "            timing () \{" "                related_pin : \"$related\";" \
-            "                timing_sense : $sense;" "                timing_type : combinational;"
+        if {$sense in {rising_edge falling_edge}} {
+            set when [dict get $model clock when [expr {$sense eq "rising_edge" ? "rise" : "fall"}]]
+            lappend lines "            timing () \{" "                related_pin : \"$related\";" \
+                "                timing_sense : non_unate;" "                timing_type : $sense;" \
+                "                when : \"$when\";"
+        } else {
+            lappend lines "            timing () \{" "                related_pin : \"$related\";" \
+                "                timing_sense : $sense;" "                timing_type : combinational;"
+        }
         foreach edge {rise fall} {
             if {![dict exists $edges $edge]} {
                 mutrim::characterise::fail "the $sense arc from $related to $pin has no $edge edge"

@@ -1,13 +1,9 @@
 # Cell models for characterisation
-#
-# Reads cells/CELL.views, the function of a cell as a small state machine, and walks it:
-# every transition that one input edge can make from every reachable state, in a fixed
-# order, so that a bench built on the walk meets each arc in each of its side states.
 
 namespace eval mutrim::model {
     # Keys that a views file must give, and those it may give
     variable required {library inputs outputs start next output leakage liberty pins}
-    variable optional {prelude levels neighbour bench constraints nodes summary}
+    variable optional {prelude levels neighbour bench constraints pulses clock charged_by_inputs nodes summary}
 }
 
 # Fail with a message

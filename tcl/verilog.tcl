@@ -1,8 +1,4 @@
 # Mutrim Verilog view
-#
-# Reads a cell's behavioural model, cells/CELL.v, for its port directions, and writes the
-# Verilog view: the same module with a specify block whose path delays come from the tt
-# Liberty. Every error is raised with the error code {MUTRIM INPUT} and names its file.
 
 namespace eval mutrim::verilog {
     # Grid point of the specify delays: input transition in ns and load in pF
@@ -13,7 +9,7 @@ namespace eval mutrim::verilog {
     variable table_variables {input_net_transition total_output_net_capacitance}
 
     # Timing types that describe a delay path, and those of a setup and hold check
-    variable path_types {combinational}
+    variable path_types {combinational rising_edge falling_edge}
     variable check_types {setup_rising hold_rising setup_falling hold_falling}
 }
 
@@ -269,7 +265,7 @@ proc mutrim::verilog::delays {liberty_path cell} {
                 mutrim::liberty::fail $liberty_path $line "the timing group of pin $output needs one related_pin"
             }
             set types [mutrim::liberty::attributes [lindex $timing 4] timing_type]
-            if {[llength $types] > 0 && [lindex $types 0 2] in $mutrim::verilog::check_types} {
+            if {[llength $types] > 0 && [lindex $types 0 2] in [concat $mutrim::verilog::check_types min_pulse_width]} {
                 continue
             }
             if {[llength $types] > 0 && [lindex $types 0 2] ni $path_types} {
@@ -302,10 +298,11 @@ proc mutrim::verilog::delays {liberty_path cell} {
 #
 # Returns a list of checks {pin related related_edge data_edge setup hold}, one for each
 # data pin, related pin, related edge and data edge that the cell's setup_* and hold_*
-# groups give, in ns. A constraint table's greatest value stands for it, and a setup
-# without its hold, or a hold without its setup, fails.
+# groups give, in ns. A constraint table's value at the grid point nearest transition_ns on
+# both pins stands for it, and a setup without its hold, or a hold without its setup, fails.
 proc mutrim::verilog::checks {liberty_path cell} {
     variable check_types
+    variable transition_ns
     set liberty [mutrim::liberty::parse $liberty_path]
     set found [dict create]
     foreach group [mutrim::liberty::cells $liberty] {
@@ -331,12 +328,26 @@ proc mutrim::verilog::checks {liberty_path cell} {
                     if {[llength $values] != 1} {
                         mutrim::liberty::fail $liberty_path [lindex $groups 0 3] "$table needs one values list"
                     }
-                    set numbers {}
+                    set rows {}
                     foreach row [lindex $values 0 2] {
-                        lappend numbers {*}[numbers $liberty_path [lindex $values 0 3] $table values $row]
+                        lappend rows [numbers $liberty_path [lindex $values 0 3] $table values $row]
                     }
-                    dict set found [list $data $related $related_edge $data_edge] $kind \
-                        [tcl::mathfunc::max {*}$numbers]
+
+                    # Take the grid point nearest the delays' transition on both pins
+                    set place {}
+                    foreach index {index_1 index_2} {
+                        set found_index [mutrim::liberty::complexes [lindex $groups 0 4] $index]
+                        if {[llength $found_index] != 1} {
+                            mutrim::liberty::fail $liberty_path [lindex $groups 0 3] "$table needs one $index"
+                        }
+                        lappend place [nearest [numbers $liberty_path [lindex $found_index 0 3] $table $index \
+                            [join [lindex $found_index 0 2] ,]] $transition_ns]
+                    }
+                    set value [lindex $rows {*}$place]
+                    if {$value eq ""} {
+                        mutrim::liberty::fail $liberty_path [lindex $values 0 3] "$table has no value at its grid point $place"
+                    }
+                    dict set found [list $data $related $related_edge $data_edge] $kind $value
                 }
             }
         }
@@ -405,7 +416,8 @@ proc mutrim::verilog::write {cell model_path liberty_path target} {
     }
     set checks [checks $liberty_path $cell]
     if {[llength $checks] > 0} {
-        lappend block "        // Setup and hold in ns from the constraint tables, their greatest value"
+        lappend block "        // Setup and hold in ns from the constraint tables, at the grid point nearest" \
+            "        // [format %g $transition_ns] ns on both pins"
     }
     foreach check $checks {
         lassign $check data related related_edge data_edge setup hold

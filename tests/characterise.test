@@ -699,4 +699,108 @@ check characterise-neighbour-bad "a neighbour with no nodes or no cell fails, an
     [list MUTRIM "$kit_netlist: no node is given for sky130_fd_sc_hd__buf_1's port VNB"] \
     {} {}]
 
+# Set up the latch case
+# A transparent latch with one constraint, D against C's fall, and one pulse, C high.
+set latch [mutrim::model::read [case latch_c.views]]
+
+# Give a latch's bisection figures
+# Each table point's window ends pass and its bisection ends at hi = 0.1 + 0.01 ROW + 0.001
+# COLUMN ns and lo 1 ps below, so that setup and hold read on swapped axes show. The
+# pulse's full ramp fails and its bisection ends at 0.2 + 0.01 ROW ns, with data 1, and
+# 0.3 + 0.01 ROW ns with data 0. changes sets figures, or drops them with the word none.
+proc latch_values {{changes {}}} {
+    set values [dict create]
+    foreach data_edge {0 1} {
+        for {set row 0} {$row < 3} {incr row} {
+            for {set column 0} {$column < 3} {incr column} {
+                set name c0k${data_edge}r${row}c${column}
+                set hi [expr {(0.1 + 0.01 * $row + 0.001 * $column) * 1e-9}]
+                dict set values ${name}_late 1
+                dict set values ${name}_early 0
+                dict set values ${name}_hi $hi
+                dict set values ${name}_lo [expr {$hi - 1e-12}]
+            }
+        }
+    }
+    for {set row 0} {$row < 3} {incr row} {
+        foreach new {1 0} base {0.2 0.3} {
+            set name c0w0r${row}d$new
+            dict set values ${name}_floor 0
+            dict set values ${name}_late 1
+            dict set values $name [expr {($base + 0.01 * $row) * 1e-9}]
+        }
+    }
+    dict for {name value} $changes {
+        if {$value eq "none"} {
+            set values [dict remove $values $name]
+        } else {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Round a table to picoseconds
+proc in_ps {table} {
+    lmap row $table {lmap value $row {format %.0f [expr {$value * 1000}]}}
+}
+
+check characterise-constraints-tables "one bisection gives each point's setup as hi and hold as minus lo, rows over C's slews and columns over D's" -body {
+    set found [mutrim::characterise::read_constraints $latch 0 [latch_values] case]
+    lmap item $found {
+        lassign $item pin related edge kind data_edge table
+        list $pin $related $edge $kind $data_edge [in_ps $table]
+    }
+} -result {{D C fall setup rise {{100 101 102} {110 111 112} {120 121 122}}} {D C fall hold rise {{-99 -100 -101} {-109 -110 -111} {-119 -120 -121}}} {D C fall setup fall {{100 101 102} {110 111 112} {120 121 122}}} {D C fall hold fall {{-99 -100 -101} {-109 -110 -111} {-119 -120 -121}}}}
+
+check characterise-constraints-window "a window whose late end kept the old level, or whose early end stored the new one, fails naming the point; a missing end fails" -body {
+    list [outcome {mutrim::characterise::read_constraints $latch 0 [latch_values {c0k1r2c0_late 0}] case}] \
+        [outcome {mutrim::characterise::read_constraints $latch 0 [latch_values {c0k0r0c1_early 1}] case}] \
+        [outcome {mutrim::characterise::read_constraints $latch 0 [latch_values {c0k0r1c1_hi none}] case}]
+} -result {{fails: case, D fall at C fall, slews 1.5 and 0.01 ns: the late end of the bisection window does not store the new level, so the window is too short} {fails: case, D rise at C fall, slews 0.01 and 0.5 ns: the early end of the bisection window stores the new level, so the window is too short} {fails: case, D rise at C fall, slews 0.5 and 0.5 ns: ngspice gave no c0k0r1c1_hi}}
+
+check characterise-pulses-greater "the least pulse width is the greater over the two data levels, in both orders" -body {
+    set first [dict get [mutrim::characterise::read_pulses $latch 0 [latch_values] case] C rise]
+    set swapped [latch_values {c0w0r0d1 0.3e-9 c0w0r0d0 0.2e-9 c0w0r1d1 0.31e-9 c0w0r1d0 0.21e-9 c0w0r2d1 0.32e-9 c0w0r2d0 0.22e-9}]
+    set second [dict get [mutrim::characterise::read_pulses $latch 0 $swapped case] C rise]
+    list [lmap value $first {format %.3f $value}] [lmap value $second {format %.3f $value}]
+} -result {{0.300 0.310 0.320} {0.300 0.310 0.320}}
+
+# By hand, the full ramp of a 0.5 ns slew between 20 and 80 % is 0.5 / 0.6 = 0.8333 ns.
+check characterise-pulses-floor "a full ramp that already stores the level is the figure, 0.8333 ns at 0.5 ns, and the other level's longer bisection still wins" -body {
+    set both [dict get [mutrim::characterise::read_pulses $latch 0 [latch_values {c0w0r1d1_floor 1 c0w0r1d0_floor 1}] case] C rise]
+    set one [dict get [mutrim::characterise::read_pulses $latch 0 [latch_values {c0w0r2d1_floor 1 c0w0r2d0 3.0e-9}] case] C rise]
+    list [format %.4f [lindex $both 1]] [format %.4f [lindex $one 2]]
+} -result {0.8333 3.0000}
+
+check characterise-pulses-window "a pulse whose longest trial kept the old level fails; a missing floor fails" -body {
+    list [outcome {mutrim::characterise::read_pulses $latch 0 [latch_values {c0w0r0d0_late 0}] case}] \
+        [outcome {mutrim::characterise::read_pulses $latch 0 [latch_values {c0w0r2d1_floor none}] case}]
+} -result {{fails: case, pulse of C to 1 at slew 0.01 ns, data 0: the longest pulse tried does not store the level, so the window is too short} {fails: case, pulse of C to 1 at slew 1.5 ns, data 1: ngspice gave no c0w0r2d1_floor}}
+
+check characterise-arc-sense "the clock's arcs to its outputs are edge arcs by the clock's edge, and every other arc is unate" -body {
+    list [mutrim::characterise::arc_sense $latch C Q rise fall] [mutrim::characterise::arc_sense $latch C Q fall fall] \
+        [mutrim::characterise::arc_sense $latch D Q rise rise] [mutrim::characterise::arc_sense $latch D Q fall rise] \
+        [mutrim::characterise::arc_sense $follow A Y rise rise]
+} -result {rising_edge falling_edge positive_unate negative_unate positive_unate}
+
+# By hand: a rise of -3 fJ and a fall of 1 fJ share -1 fJ each, which counts as none, and a
+# rise of -1 fJ and a fall of 3 fJ share 1 fJ each. Values are in pJ.
+check characterise-share-pairs "an output that the inputs charge gets half its pair's sum on each edge, none below zero, in both orders, and its hidden energy likewise" -body {
+    set model [dict create charged_by_inputs Y]
+    set power [dict create {Y A} [dict create rise {0 {0 -0.003 1 -0.001}} fall {0 {0 0.001 1 0.003}}] \
+        {Y S} [dict create rise {0 {0 0.001 1 0.003}} fall {0 {0 -0.003 1 -0.001}}]]
+    set hidden [dict create S [dict create rise {-0.004 0.002} fall {0.002 -0.004}]]
+    lassign [mutrim::characterise::share_pairs $model $power $hidden] shared_power shared_hidden
+    list [dict get $shared_power {Y A} rise 0] [dict get $shared_power {Y A} fall 0] \
+        [dict get $shared_power {Y S} rise 0] [dict get $shared_power {Y S} fall 0] \
+        [dict get $shared_hidden S rise] [dict get $shared_hidden S fall]
+} -result {{0 0.0 1 0.001} {0 0.0 1 0.001} {0 0.0 1 0.001} {0 0.0 1 0.001} {0.0 0.0} {0.0 0.0}}
+
+check characterise-share-row-output "an output that the supplies charge keeps its own rise and fall" -body {
+    set model [dict create charged_by_inputs Z]
+    set power [dict create {Y A} [dict create rise {0 {0 -0.003}} fall {0 {0 0.001}}]]
+    lindex [mutrim::characterise::share_pairs $model $power {}] 0
+} -result {{Y A} {rise {0 {0 -0.003}} fall {0 {0 0.001}}}}
+
 tcltest::cleanupTests

@@ -1,13 +1,4 @@
 # Datasheet tests
-#
-# tcl/datasheet.tcl must write every section of a cell's page from a hand-made result
-# (tests/cases/datasheet): the function from the model's walk, the pins, the layout
-# picture, the figures per corner beside the kit cell with its notes, and the held-input
-# disturbance. A missing corner, a missing or garbled figure, a missing layout or a failed
-# picture, stale or missing disturbance figures and a corner that is not locked must fail.
-# The slowest arc, the mean leakage and the worst held excursion must come out right for
-# unequal values in either order, and the delay check must pass just inside its 0.01 ps and
-# fail just past it.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root tcl datasheet.tcl]
@@ -126,13 +117,28 @@ check datasheet-pins "the pin table gives the capacitance at tt in fF to 2 decim
     file delete -force $folder
 } -result {{| A | input | 2.45 | 1.32 | |} {| B | input | 1.50 | 1.56 | |} {| VPWR | power | | | |} {| Y | output | | | `(A^B)` |}}
 
-check datasheet-state-note "a kit cell that holds state gets the note on its leakage operating points, and one that holds none does not" -body {
+check datasheet-leakage-note "every page states the leakage at gmin = 1e-15 S with its storage nodes node-set, a kit latch beside it or not" -body {
     set plain [lindex [page_with {}] 1]
     set latch [lindex [page_with {file copy -force [file join $::project_root benches kit sky130_fd_sc_hd__dlxtp_1.views] \
         [file join $folder cells case_kit.views]}] 1]
-    list [string match "*known:leakage_state*" $plain] \
-        [regexp {sky130_fd_sc_hd__xor2_1\s+holds\s+state,\s+and\s+a\s+leakage\s+operating\s+point\s+sets\s+only\s+the\s+outputs} $latch]
-} -result {0 1}
+    lmap text [list $plain $latch] {
+        list [regexp {gmin\s+=\s+1e-15\s+S} $text] [regexp {node-sets\s+the\s+outputs\s+and\s+every\s+storage\s+node} $text] \
+            [string match "*known:leakage_*" $text]
+    }
+} -result {{1 1 0} {1 1 0}}
+
+check datasheet-swing "a cell with levels gets the locked swing of every corner, and one without gets no swing section" -body {
+    set plain [lindex [page_with {}] 1]
+    set levelled [lindex [page_with {
+        set path [file join $folder cells case_xor2.views]
+        set channel [open $path a]
+        puts $channel {levels {Y {"vdd/2 - 0.02" "vdd/2 + 0.05"}}}
+        close $channel
+    }] 1]
+    list [string match "*## Swing*" $plain] [regexp -all -line {^\| \w+ \| [0-9.]+ \| [0-9.]+ \|$} $levelled] \
+        [regexp -line {^\| tt_025C_1v80 \| 0\.75 \| 1\.07 \|$} $levelled] [regexp -line {^\| sf_025C_1v80 \| 0\.87 \| 1\.17 \|$} $levelled] \
+        [string match "*known:gdi_receiver_sf*" $levelled]
+} -result {0 5 1 1 1}
 
 check datasheet-leakage-orders "the mean leakage is the same for unequal states in either order" -body {
     list [format %.4f [mutrim::datasheet::mean_leakage {a 0.010 b 0.030 c 0.080} case]] \

@@ -1,13 +1,4 @@
 # fifo4 bench tests
-#
-# The routed netlist generator must fail on a missing input and on a port-order mismatch, and
-# give each net its SPEF capacitance as a hand sum gives it. The SPEF reader must fail a
-# garbled capacitor and a net whose total disagrees with its capacitors. The clear check must
-# fail a net just past 10 % of the supply and pass one just inside, before clr falls and
-# after it. Every pick of a worst, least or greatest must hold in both orders. The matched-delay
-# run's figures must match a hand calculation on made-up waveforms, and one delay cell's delay
-# must match a lone-cell deck written apart from the bench. The generator runs OpenROAD on the
-# routed block in build/fifo4, so build/ must hold the snapshot that the benches read.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -69,6 +60,8 @@ proc ramps {nodes vdd stop} {
 }
 
 # Run the generator once
+# It runs OpenROAD on the routed block in build/fifo4, so build/ must hold the snapshot that
+# the benches read.
 lassign [generate] netlist_folder netlist_status netlist_output
 puts "fifo4 test: netlist written to $netlist_folder with status $netlist_status"
 $delays eval [list set netlist [$delays eval [list mutrim::fifo4::read_netlist $netlist_folder]]]
@@ -233,6 +226,12 @@ check fifo4-setup "the setup time is the greatest of the D against C setup table
     list [$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_first.lib]]] \
         [$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_last.lib]]]
 } -result {0.30000 0.30000}
+
+# By hand: at 0.05 ns the weight of the second point is (0.05 - 0.01) / (0.5 - 0.01) = 0.0816327,
+# so the rows give 0.108163, 0.216327 and 0.324490, and between the first two 0.116993.
+check fifo4-setup-table "a 3 x 3 setup table is read at 50 ps on both pins, as the hand figure gives" -body {
+    $delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_table.lib]]
+} -result 0.11699
 
 check fifo4-setup-garbled "a setup value that is not a number fails" -body {
     catch {$delays eval [list mutrim::fifo4::setup_time [file join $fifo4_cases setup_garbled.lib]]} message

@@ -435,4 +435,10 @@ check merge-garbled "a library cut short, one of two cells and a cell given twic
     file delete -force $folder
 } -result {{failed as expected} {failed as expected} {failed as expected}}
 
+# The fall table's indexes are out of order on purpose: 0.05 ns is the row nearest 0.1 ns and
+# 0.09 ns the column, which picks 0.52 where the first point would give 0.41.
+check verilog-checks-grid "setup and hold take each table's value at the grid point nearest 0.1 ns on both pins" -body {
+    mutrim::verilog::checks [file join $views_cases latch_checks.lib] case_latch
+} -result {{D C negedge posedge 0.11 -0.11} {D C negedge negedge 0.52 -0.41}}
+
 tcltest::cleanupTests

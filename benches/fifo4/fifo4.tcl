@@ -1,8 +1,4 @@
 # fifo4 bench procedures
-#
-# The netlist generator, the waveform reader and the timing figures that the fifo4 benches
-# share: benches/fifo4/netlist.tcl, delays.tcl and clear.tcl. Every error is raised with the
-# error code {MUTRIM INPUT}, so that a runner can print it and stop.
 
 if {[info commands mutrim::spice::fail] eq ""} {
     source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl spice.tcl]
@@ -20,6 +16,11 @@ namespace eval mutrim::fifo4 {
 
     # Nets of the block's supplies in write_cdl's netlist
     variable supplies {VSS VDD}
+
+    # Read mu_cplat_1's setup tables at this slew on D and C, in ns
+    # It is the point at which the views of the first release stated a single setup
+    # time, and the routed block's latch inputs and capture pins switch about as fast.
+    variable setup_slew_ns 0.05
 
     # Relative tolerance of a SPEF net's total against the sum of its capacitors
     variable spef_tolerance 1e-4
@@ -590,11 +591,12 @@ proc mutrim::fifo4::value_at {waves node time} {
 
 # Read mu_cplat_1's setup time
 #
-# The greatest value of every rise and fall constraint table of D's setup_rising and
-# setup_falling groups against C, in ns, from a merged Liberty. Fails on a missing cell, pin or
-# group, or a value that is not a number.
+# The greatest over D's setup_rising and setup_falling groups against C, rise and fall
+# tables alike, each read at setup_slew_ns on both pins, in ns, from a merged Liberty.
+# Fails on a missing cell, pin, group or index, or a value that is not a number.
 proc mutrim::fifo4::setup_time {path} {
-    if {[info commands mutrim::liberty::parse] eq ""} {
+    variable setup_slew_ns
+    if {[info commands ::mutrim::liberty::parse] eq ""} {
         source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl liberty.tcl]
     }
     set liberty [mutrim::liberty::parse $path]
@@ -625,23 +627,69 @@ proc mutrim::fifo4::setup_time {path} {
         }
         foreach table [concat [mutrim::liberty::groups [lindex $timing 4] rise_constraint] \
                 [mutrim::liberty::groups [lindex $timing 4] fall_constraint]] {
-            foreach item [mutrim::liberty::complexes [lindex $table 4] values] {
-                foreach row [lindex $item 2] {
-                    foreach value [split $row ,] {
-                        set value [string trim $value]
-                        if {![mutrim::spice::is_number $value]} {
-                            fail "$path line [lindex $item 3]: setup value '$value' is not a number"
-                        }
-                        lappend values [list $value]
-                    }
-                }
-            }
+            lappend values [list [table_at $path $table $setup_slew_ns $setup_slew_ns]]
         }
     }
     if {[llength $values] == 0} {
         fail "$path: mu_cplat_1's D has no setup table against C"
     }
-    return [lindex [mutrim::spice::greatest $values] 0]
+    return [format %.5f [lindex [mutrim::spice::greatest $values] 0]]
+}
+
+# Read a table at a point
+#
+# Interpolates linearly along each index, holding the end value beyond the index's
+# range, as OpenSTA does within a table. A one-point index is a constant.
+proc mutrim::fifo4::table_at {path table first second} {
+    set items [lindex $table 4]
+    set indexes {}
+    foreach name {index_1 index_2} {
+        set found [mutrim::liberty::complexes $items $name]
+        if {[llength $found] != 1} {
+            fail "$path line [lindex $table 3]: the setup table needs one $name"
+        }
+        lappend indexes [numbers_of $path [lindex $found 0 3] [join [lindex $found 0 2] ,]]
+    }
+    set found [mutrim::liberty::complexes $items values]
+    if {[llength $found] != 1} {
+        fail "$path line [lindex $table 3]: the setup table needs one values list"
+    }
+    set rows [lmap row [lindex $found 0 2] {numbers_of $path [lindex $found 0 3] $row}]
+    lassign $indexes rows_index columns_index
+    if {[llength $rows] != [llength $rows_index]
+            || [llength [lsearch -all -not -exact [lmap row $rows {llength $row}] [llength $columns_index]]] > 0} {
+        fail "$path line [lindex $found 0 3]: the setup table's values do not fill its indexes"
+    }
+    set along [lmap row $rows {interpolate $columns_index $row $second}]
+    return [interpolate $rows_index $along $first]
+}
+
+# Read numbers from a Liberty list
+proc mutrim::fifo4::numbers_of {path line text} {
+    set numbers {}
+    foreach value [split $text ,] {
+        set value [string trim $value]
+        if {![mutrim::spice::is_number $value]} {
+            fail "$path line $line: setup value '$value' is not a number"
+        }
+        lappend numbers $value
+    }
+    return $numbers
+}
+
+# Interpolate along one index
+proc mutrim::fifo4::interpolate {index values point} {
+    if {[llength $index] == 1 || $point <= [lindex $index 0]} {
+        return [lindex $values 0]
+    }
+    if {$point >= [lindex $index end]} {
+        return [lindex $values end]
+    }
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] left [lrange $values 0 end-1] right [lrange $values 1 end] {
+        if {$point <= $high} {
+            return [expr {$left + ($right - $left) * ($point - $low) / double($high - $low)}]
+        }
+    }
 }
 
 # Give the block's lines for a flat deck

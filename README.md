@@ -52,6 +52,11 @@ CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `
 | signoff | `signoff run signoff/mutrim.toml`, whole |
 | pending | prints signoff/pending |
 
+`make test` runs every tests/*.test in a process of its own and ends with the line
+`N passed, N failed`. It exits 1 when a test fails, when a test file stops before it reports its
+totals, and when no test runs. The fifo4 bench tests run OpenROAD on the routed block in
+build/fifo4, so you run `make test` after `make fifo4`.
+
 ## Sign-off
 
 The project's sign-off is the command `signoff`, which the project needs and does not contain.
@@ -279,10 +284,9 @@ Weaknesses of the checks themselves:
 | DRC frame | KLayout runs with no time-out, so a hung KLayout hangs the build |
 | benches | ngspice runs have no step or time limit, so a hung run hangs the bench (pending row plan:test:ngspice_crash) |
 | benches | an extracted netlist counts as stale only against build/mag/CELL.mag, so an edited cells/CELL.mag that is not built yet goes unseen |
-| characterisation | mu_cplat_1's session takes about 10 minutes on one processor and sets the views stage's length (pending row known:views_time) |
+| characterisation | mu_cplat_1's five sessions, with their 3 x 3 setup and hold tables and pulse widths, are most of the views stage's work (pending row known:views_time) |
 | characterisation | mu_cplat_1's Q moves only together with Cd when C moves it, so its internal energy from C counts Cd's share too (pending row known:cplat_energy) |
-| characterisation | leakage operating points run at ngspice's default gmin, as signoff compares them, which overstates a leakage of a few pA (pending row known:leakage_gmin); a kit cell's storage nodes are not node-set (pending row known:leakage_state) |
-| characterisation | the tables are 5 by 5 and the setup and hold tables one point each, at a 50 ps edge into 5 fF; signoff's arcs check holds one grid point and each sharp bend, not every point |
+| characterisation | the delay tables are 5 by 5 and the setup and hold tables 3 by 3; signoff's arcs check holds one grid point and each sharp bend, not every point |
 
 ## Sources and the build
 
@@ -332,6 +336,20 @@ below the kit's least, and a garbled line each fail with a message naming the fi
 a .mag that does not start with `magic` or end with `<< end >>`, and a standard-Vt gate nearer
 than 0.18 um to the hvtp hint or 0.36 um to a high-Vt gate. Magic's own hvtp.4 rule compares
 device types only and never sees the hint, so the build checks that itself.
+
+`make layout` writes the sized schematic first. You can write it alone from the project root:
+
+    tclsh tcl/schematic.tcl CELL
+
+It drops the subcircuit's width parameters and gives each `{w_DEVICE}` the width from
+sizes/CELL.sizes, or the start width where sizes/ gives none.
+
+Magic exits 0 even when a script fails, so `make layout` reads the outcome from
+build/log/CELL.layout.status. The file holds the build's report lines, then a last line
+`layout CELL: ok` or an error. `make layout` fails unless it finds the ok line.
+
+Every ngspice run of the benches and of `mutrim views` has a folder of its own that holds
+everything needed to repeat it. You repeat a run with `ngspice -b DECK` in that folder.
 
 ### DRC frame
 
@@ -481,9 +499,10 @@ must declare `timescale 1ns and hold no specify block of its own.
 ### Characterisation
 
 `mutrim views` characterises the cell on the netlist that `signoff extract` writes, in one ngspice
-session that loads the models once and switches corners as described in "One-session corners"
-below (Mutrim architecture, sections 4.2 and 5). The session's runs go to
-build/runs/views-CELL/session.
+session a corner, each loading the models once at its corner as described in "One-session
+corners" below (Mutrim architecture, sections 4.2 and 5). The sessions' runs go to
+build/runs/views-CELL/session-CORNER. -jobs N runs N sessions and kit decks at once, and
+`make views-all JOBS=N` gives each cell -jobs N, so the workers share one cell's corners.
 
 The bench is a walk of the cell's model, cells/CELL.views: the next state and the outputs as Tcl
 expressions of the inputs and the state. From the start state the walk takes every input edge
@@ -502,9 +521,9 @@ mu_gdimux2_1's output level depends on what came before, so its transitions are 
 an operating point (`bench edges`), as signoff's arcs check times them. The other cells restore
 their outputs to the rails, so the walk's history does not change their figures.
 
-Each corner runs one transient a table point. The corner changes by `alterparam` and `reset`;
-the point changes by `alter` of the input sources' waveforms and of the load capacitors, which
-needs no `reset`, so a point costs only its transient. The grid is the same for every corner:
+Each corner runs one transient a table point. The point changes by `alter` of the input
+sources' waveforms and of the load capacitors, which needs no `reset`, so a point costs only its
+transient. The grid is the same for every corner:
 
 | index | row library (mutrim__CORNER) | gdi library (mutrim_gdi__CORNER) |
 |---|---|---|
@@ -518,14 +537,19 @@ The figures come from these measurements:
 |---|---|
 | cell_rise, cell_fall | 50 % of the input to 50 % of the output, the greatest over the arc's events, which are its side states |
 | rise_transition, fall_transition | between the library's slew thresholds, the greatest over the arc's events |
-| output internal_power | energy from VPWR and VPB over the event's step, less the leakage over the step and less C·V² of the load for each rising output, the mean over the events where the output is the only one to move; where it never moves alone (mu_cplat_1's Q moves only with Cd when C moves it), the mean over its events, each counted whole, as signoff's arcs check counts them |
+| output internal_power | energy from VPWR and VPB over the event's step, less the leakage over the step and less C·V² of the load for each rising output that the supplies charge, the mean over the events where the output is the only one to move; where it never moves alone (mu_cplat_1's Q moves only with Cd when C moves it), the mean over its events, each counted whole, as signoff's arcs check counts them |
 | input internal_power | the same energy, for input edges that move no output, at the smallest load |
 | capacitance, rise_capacitance, fall_capacitance | the charge from the input's own source over the step, divided by the supply, the greatest over the pin's edges, at 50 ps and the smallest load |
-| leakage_power | the power from every source at an operating point with the inputs held and the outputs node-set to the stored state, one point a state of the leakage pins |
-| setup and hold (mu_cplat_1's D against C) | bisection inside the session, 11 halvings of a 2.5 ns window, at 50 ps edges into 5 fF |
+| leakage_power | the power from every source at an operating point at gmin = 1e-15 S, with the inputs held and the outputs and the views file's storage nodes node-set to the stored state, one point a state of the leakage pins |
+| setup and hold (mu_cplat_1's D against C) | one bisection inside the session for each data edge and each pair of C and D slews of the 3 x 3 table, into 5 fF |
+| min_pulse_width (mu_cplat_1's C) | one bisection for each C slew of the table and each level of D, the greater of the two |
 
-A gdi output is charged by an input, not by a supply, so its output internal_power is below zero:
-that is Liberty's internal energy as signoff's arcs check defines it. The row library's slew
+mu_gdimux2_1's Y is charged through A or B by their drivers, never by a supply (`charged_by_inputs`
+in its views file). Its supplies only trade junction charge with the wells: a rising edge gives
+back what a falling edge drew. Each of Y's edges therefore carries half of its pair's energy, and a
+pair that sums below zero counts as none, so no internal energy is negative. The charge that
+moves Y appears in A's and B's pin capacitance and in the switching power of Y's net. S's hidden
+energy is shared the same way. The row library's slew
 thresholds are 20 and 80 % of the supply. The gdi library's lie 30 % of the locked swing inside
 it at each corner, and both libraries time delays at 50 %:
 
@@ -537,12 +561,23 @@ it at each corner, and both libraries time delays at 50 %:
 | sf_025C_1v80 | 0.87, 1.17 | 53.3, 60.0 |
 | fs_025C_1v80 | 0.59, 0.96 | 38.9, 47.2 |
 
-Each setup and hold bisection first checks the ends of its window: D moving 1.5 ns on the safe
-side must store the level (or keep it, in the hold) and D moving 1 ns on the other side must not.
-A window too short for either fails the run.
+The latch stores D's new level when D's 50 % crossing leads C's by more than a boundary and
+keeps the old one when it leads by less, so one bisection finds both figures. Setup is the least
+lead tried that stored the new level, and hold is minus the greatest lead tried that kept the
+old one, so the two differ by the bisection's resolution, 1.25 ps. The window runs from 0.5 ns
+after C to 1 ns before it, widened on each side by half of the two full ramps. The bisection
+halves it to the resolution, and each window end that it never moved is tried after it: the late
+end must store the new level and the early end must keep the old. A window too short for either
+fails the run. The table's slews are the kit's, 0.01, 0.5 and 1.5 ns on both pins.
 
-The session runs with `method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu` and a
-largest step of 50 ps. Every point also checks each output's level at the end of its step, against
+The least pulse width on C is the shortest pulse, 50 % to 50 %, after which the latch that it
+opens holds D, with D at its new level long before. A high pulse opens L and is Liberty's
+rise_constraint, and a low pulse opens U and is the fall_constraint. The shortest pulse tried is
+the full 0 to 100 % ramp, the shortest that reaches the rail: where it already stores the level,
+it is the figure, as in the kit's tables of dlxtp_1.
+
+The sessions run with `method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1 klu` and a
+largest step of 50 ps. Each bisection trial ends 1 ns after the later of its two edges. Every point also checks each output's level at the end of its step, against
 10 % of the rail for a row cell and against the cell's `levels` for mu_gdimux2_1, and the session's
 log must pass the corner check of "One-session corners".
 
@@ -572,6 +607,8 @@ signoff's run of 2026-12-21 02:22 UTC on those views passes logic (71 of 71 item
 of 150), arcs (948 of 948: every delay and slew table at its grid point and sharp bends,
 capacitance, energy, leakage, setup and hold) and rebuilt (25 of 25) at all five corners.
 
+Each single-cell Liberty uses the kit's units: ns, pF, V, mA and nW, and pJ for internal energy.
+
 ### Merged Liberty
 
 `make views-all` runs `mutrim views` for every cell, JOBS=N cells side by side, and then
@@ -592,6 +629,78 @@ Liberty.
 tests/views.test runs the command with a stand-in for the characteriser
 (tests/cases/views/characterise.tcl) that writes a made-up case Liberty, and runs the CDL,
 Verilog and merge steps on case files.
+
+You can run the merge alone from the project root with `tclsh tcl/merge.tcl NAME CELL...`. It
+merges build/views/CELL/CELL__CORNER.lib into build/lib/NAME__CORNER.lib for each locked corner.
+
+### Using the library in your own flow
+
+The merged Liberty reads in the tools that ORFS runs, not only in signoff:
+
+| item | how the library states it |
+|---|---|
+| a C-element's Y, mu_cplat_1's Q | `state_function` over internal pins of a statetable (IQ, or U and L), as the kit's dlclkp cells do, so Yosys and ABC find no unknown name |
+| state-holding cells | `dont_use : true` in the cell group: no tool may infer them, and ABC would stop at mu_cplat_1, whose Q has a state_function beside Cd's and Pd's functions |
+| mu_cplat_1's C | `clock : true`, a min_pulse_width group with high and low pulse tables over C's slew, and edge arcs to Q: rising_edge with `when : "P"` (C's rise opens L) and falling_edge with `when : "!P"` (C's fall opens U) |
+| mu_cplat_1's D | setup_rising, hold_rising, setup_falling and hold_falling against C, each a 3 x 3 table over C's and D's slews; D to Q and P to Q stay combinational |
+| mu_gdimux2_1's Y | internal energy that is never negative (see Characterisation) |
+| leakage | the cell's own, at gmin = 1e-15 S |
+
+When you synthesise with ORFS, add the dont-use list to your design's config.mk:
+
+    include $(MUTRIM_ROOT)/lib/dont_use.mk
+
+It adds mu_c2_1, mu_c2b_1, mu_cplat_1 and mu_gdimux2_1 to DONT_USE_CELLS, which ORFS passes to
+ABC and OpenROAD. Without it ABC maps every 2:1 multiplexer onto mu_gdimux2_1, which has no
+restoring output. mu_exor2_1 stays usable. You place the listed cells by name in your netlist,
+as fifo4 does.
+
+A Mutrim library only adds cells to the kit's. Read alone, ABC keeps one cell of each (mu_exor2_1
+or mu_gdimux2_1) and says that a library of one cell class cannot be used. Read after the kit's
+library, as Yosys's abc does with several -liberty files, it adds that cell to the kit's.
+
+The Verilog view's `$setuphold` takes each table's value at the grid point nearest 0.1 ns on
+both pins, like the specify paths. The edge arcs give `(C => Q)` the greater of the two edges.
+
+OpenSTA times mu_cplat_1 as an edge-triggered element on both edges of C: a path from its Q
+starts at the instance, clocked by the clock on C, and its D is checked against C's setup. It
+does not borrow time through the cell as it does through the kit's dlxtp_1, whose `latch` group
+names a single latch. A latch group cannot state Q = P ? L : U, so D to Q is timed as a plain
+combinational arc (pending row known:cplat_latch_sta).
+
+These tests read the views as your flow does:
+
+| test | what it holds |
+|---|---|
+| tests/flow.test | Yosys reads all ten libraries with ORFS's two read_liberty commands and ABC reads each after the kit's library of its corner (tt's for sf and fs), with no error; a copy in the old `function : "IQ"` form fails both; a 4-bit `s ? b : a` (tests/cases/flow/mux4.v) maps onto 4 mu_gdimux2_1 without the dont-use list and onto 4 sky130_fd_sc_hd__mux2_1 with it. Set MUTRIM_LIB_DIR=build/lib to run it on the views just built instead of lib/ |
+| tests/latch.test | mu_cplat_1's clock pin, edge arcs, 3 x 3 tables, pulse widths and state_function at every corner, with copies lacking each failing; OpenSTA starts the path to a kit flop's D at the latch, and at `c (clock source 'c')` on a copy in the old form |
+| tests/leakage.test | mu_exor2_1's four leakage states at tt against an operating point deck of its own at gmin = 1e-15 S on the kit's whole tt section, within 10 % or 0.5 pW; a doubled or missing state fails |
+| tests/gdipower.test | the GDI power comparison below |
+
+### GDI power comparison
+
+benches/gdipower/run.tcl compares OpenSTA's report_power with a transistor-level run of the same
+events. Three kit inv_1 drive A, B and S of mu_gdimux2_1, whose Y drives 8 fF, at tt_025C_1v80.
+Fourteen events, one every 6 ns, take the A and B paths both ways and S with A and B equal and
+unequal. The inverters' inputs ramp with 50 ps edges. ngspice runs the kit's inv_1 netlist and
+the extracted select, and counts the energy of every source. OpenSTA gets each pin's toggles by
+set_power_activity, and the script checks its switching power against a hand count.
+
+    tclsh benches/gdipower/run.tcl
+    tclsh benches/gdipower/run.tcl -lib build/lib/mutrim_gdi__tt_025C_1v80.lib -runs build/gdipower
+
+The comparison asks the two totals to agree within 25 %. It does not yet:
+
+| library | report_power (uW) | ngspice (uW) | ratio |
+|---|---|---|---|
+| mu_gdimux2_1's internal energy shared over each edge pair, never negative | 2.447 | 1.684 | 1.453 |
+| the old tables, less C·V² of the load on each rise | 0.904 | 1.684 | 0.537 |
+
+OpenSTA charges each of Y's 10 edges a full-swing C·V², 1.543 uW in all, where the drivers give
+Y's load 1.089 uW, because Y moves only through its stated swing. The kit's inv_1 netlist has no
+junction areas, so ngspice gives the three inverters about 0.25 uW less than their Liberty. The
+failing comparison stays in tests/gdipower.test as a listed miss that expects the failure
+(pending row known:gdi_power_swing).
 
 ### Magic's clock command
 
@@ -655,9 +764,115 @@ names it and `make extract`.
 | -runs DIR | build/bench | puts the run folders in DIR |
 | -jobs N | one per processor | runs N ngspice runs at once |
 
+Each run has its own folder, build/bench/RUN/NETLIST/CORNER (RUN is the cell or the study,
+NETLIST is extracted or schematic), with copies of the deck and the netlist and the bench.inc
+that sets the corner. The bench exits 1 when any check fails or a run cannot run.
+
 To compare two drawings, run the bench on the older drawing's extracted netlists with
 `-extracted`, `-report` and `-runs`, and again on the new ones. reports/redraw_arcs.md was made
 that way and names both runs. `make ci JOBS=N` passes `-jobs N` to both benches.
+
+### Bench events
+
+Every deck starts its events at 1 ns and spaces them one step apart, the logic check's step. A
+slow edge ramps over 1.5 ns from 20 to 80 %. The figures are measured as follows:
+
+| figure | measured as |
+|---|---|
+| level | the output 3 ns after its event |
+| hold | the output 3 ns after its event, while it must hold |
+| dip | the farthest the output moves towards the other rail between a slow edge's start and the next event |
+| delay | from the input's 50 % crossing to the output's |
+
+Crossings are counted from time zero, so an output edge that came early or went missing makes
+a delay negative or longer than a step.
+
+mu_c2_1 (the C-element studies plan_c2 and c2_state_select run on this deck too):
+
+| event | time | input | Y | figure |
+|---|---|---|---|---|
+| 1 | 1 ns | A rise | holds 0 | c2_hold_a_rise_v |
+| 2 | 7 ns | B rise | rises | c2_delay_b_rise_y_rise_ps, c2_level_b_rise_y_rise_v |
+| 3 | 13 ns | A fall | holds 1 | c2_hold_a_fall_v |
+| 4 | 19 ns | B fall | falls | c2_delay_b_fall_y_fall_ps, c2_level_b_fall_y_fall_v |
+| 5 | 25 ns | B rise | holds 0 | c2_hold_b_rise_v |
+| 6 | 31 ns | A rise | rises | c2_delay_a_rise_y_rise_ps, c2_level_a_rise_y_rise_v |
+| 7 | 37 ns | B fall | holds 1 | c2_hold_b_fall_v |
+| 8 | 43 ns | A fall | falls | c2_delay_a_fall_y_fall_ps, c2_level_a_fall_y_fall_v |
+| 9 | 49 ns | A rise | holds 0 | c2_hold_dip_a_rise_v (slow edge) |
+| 10 | 55 ns | A fall | stays 0 | |
+| 11 | 61 ns | B rise | holds 0 | c2_hold_dip_b_rise_v (slow edge) |
+| 12 | 67 ns | B fall | stays 0 | |
+| 13 | 73 ns | A rise | holds 0 | |
+| 14 | 79 ns | B rise | rises | |
+| 15 | 85 ns | A fall | holds 1 | c2_hold_dip_a_fall_v (slow edge) |
+| 16 | 91 ns | A rise | stays 1 | |
+| 17 | 97 ns | B fall | holds 1 | c2_hold_dip_b_fall_v (slow edge) |
+
+mu_c2b_1 runs the same events with B inverted: B starts high, and each B rise of the mu_c2_1
+deck is a B fall here. Y therefore does the same as in the mu_c2_1 deck, and every hold state
+comes once with a fast edge and once with a slow one.
+
+| event | time | input | Y | figure |
+|---|---|---|---|---|
+| 1 | 1 ns | A rise | holds 0 | c2b_hold_a_rise_v |
+| 2 | 7 ns | B fall | rises | c2b_delay_b_fall_y_rise_ps, c2b_level_b_fall_y_rise_v |
+| 3 | 13 ns | A fall | holds 1 | c2b_hold_a_fall_v |
+| 4 | 19 ns | B rise | falls | c2b_delay_b_rise_y_fall_ps, c2b_level_b_rise_y_fall_v |
+| 5 | 25 ns | B fall | holds 0 | c2b_hold_b_fall_v |
+| 6 | 31 ns | A rise | rises | c2b_delay_a_rise_y_rise_ps, c2b_level_a_rise_y_rise_v |
+| 7 | 37 ns | B rise | holds 1 | c2b_hold_b_rise_v |
+| 8 | 43 ns | A fall | falls | c2b_delay_a_fall_y_fall_ps, c2b_level_a_fall_y_fall_v |
+| 9 | 49 ns | A rise | holds 0 | c2b_hold_dip_a_rise_v (slow edge) |
+| 10 | 55 ns | A fall | stays 0 | |
+| 11 | 61 ns | B fall | holds 0 | c2b_hold_dip_b_fall_v (slow edge) |
+| 12 | 67 ns | B rise | stays 0 | |
+| 13 | 73 ns | A rise | holds 0 | |
+| 14 | 79 ns | B fall | rises | |
+| 15 | 85 ns | A fall | holds 1 | c2b_hold_dip_a_fall_v (slow edge) |
+| 16 | 91 ns | A rise | stays 1 | |
+| 17 | 97 ns | B rise | holds 1 | c2b_hold_dip_b_rise_v (slow edge) |
+
+mu_exor2_1 moves A first in events 1 to 4 and B first in events 5 to 8, so each input's edge
+meets both levels of the other. Each arc gives xor_delay_ARC_ps and xor_level_ARC_v.
+
+| event | time | input | Y | arc |
+|---|---|---|---|---|
+| 1 | 1 ns | A rise | rises | a_rise_y_rise |
+| 2 | 7 ns | B rise | falls | b_rise_y_fall |
+| 3 | 13 ns | A fall | rises | a_fall_y_rise |
+| 4 | 19 ns | B fall | falls | b_fall_y_fall |
+| 5 | 25 ns | B rise | rises | b_rise_y_rise |
+| 6 | 31 ns | A rise | falls | a_rise_y_fall |
+| 7 | 37 ns | B fall | rises | b_fall_y_rise |
+| 8 | 43 ns | A fall | falls | a_fall_y_fall |
+
+mu_cplat_1 (cplat_swapped runs on this deck too): its first four events, p1 to p4, capture and
+pass D = 0 through both latches, so that both hold 0 and C = P = 0 when the measured events
+begin.
+
+| event | time | input | Q | figure |
+|---|---|---|---|---|
+| p1 | 1 ns | C rise | stays 0 (L follows D = 0) | |
+| p2 | 7 ns | P rise | stays 0 | |
+| p3 | 13 ns | C fall | stays 0 (L holds 0, U follows D = 0) | |
+| p4 | 19 ns | P fall | stays 0 | |
+| 1 | 25 ns | D rise | rises through U | cplat_delay_d_rise_q_rise_u_ps, cplat_level_d_rise_q_rise_u_v |
+| 2 | 31 ns | C rise | holds 1 | cplat_delay_c_rise_cd_rise_ps, cplat_hold_c_rise_q1_v |
+| 3 | 37 ns | D fall | holds 1 (U holds 1) | cplat_hold_d_fall_u_v |
+| 4 | 43 ns | P rise | falls to L = 0 | cplat_delay_p_rise_q_fall_ps, cplat_delay_p_rise_pd_rise_ps, cplat_level_p_rise_q_fall_v |
+| 5 | 49 ns | D rise | rises through L | cplat_delay_d_rise_q_rise_l_ps, cplat_level_d_rise_q_rise_l_v |
+| 6 | 55 ns | C fall | holds 1 | cplat_delay_c_fall_cd_fall_ps, cplat_hold_c_fall_q1_v |
+| 7 | 61 ns | D fall | holds 1 (L holds 1) | cplat_hold_d_fall_l_v |
+| 8 | 67 ns | P fall | falls to U = 0 | cplat_delay_p_fall_q_fall_ps, cplat_delay_p_fall_pd_fall_ps, cplat_level_p_fall_q_fall_v |
+| 9 | 73 ns | C rise | holds 0 | cplat_hold_c_rise_q0_v |
+| 10 | 79 ns | D rise | holds 0 (U holds 0) | cplat_hold_d_rise_u_v |
+| 11 | 85 ns | P rise | rises to L = 1 | cplat_delay_p_rise_q_rise_ps, cplat_level_p_rise_q_rise_v |
+| 12 | 91 ns | D fall | falls through L | cplat_delay_d_fall_q_fall_l_ps, cplat_level_d_fall_q_fall_l_v |
+| 13 | 97 ns | C fall | holds 0 | cplat_hold_c_fall_q0_v |
+| 14 | 103 ns | D rise | holds 0 (L holds 0) | cplat_hold_d_rise_l_v |
+| 15 | 109 ns | P fall | rises to U = 1 | cplat_delay_p_fall_q_rise_ps, cplat_level_p_fall_q_rise_v |
+| 16 | 115 ns | D fall | falls through U | cplat_delay_d_fall_q_fall_u_ps, cplat_level_d_fall_q_fall_u_v |
 
 ## Long holds
 
@@ -683,16 +898,64 @@ of 2026-12-20 22:59 UTC (reports/long_hold.md) no node came further than 1.5 mV 
 | mu_c2b_1 | X, 1.5 mV | ND, 0.2 mV |
 | mu_cplat_1 | UB, 0.3 mV | M, 0.4 mV |
 
-| option | effect |
-|---|---|
-| -netlist schematic | runs the same check on the schematics and writes reports/long_hold_schematic.md, where every figure is labelled as a schematic figure |
-| -cells LIST | runs only the named state-holding cells, comma-separated; the report then covers only those |
+| option | default | effect |
+|---|---|---|
+| -netlist schematic | the extracted netlists | runs the same check on the schematics, where every figure is labelled as a schematic figure |
+| -cells LIST | every state-holding cell | runs only the named state-holding cells, comma-separated, and the report covers only those |
+| -extracted DIR | build/extracted | reads CELL.spice from DIR, with no age check |
+| -corners LIST | ss_100C_1v60,sf_025C_1v80 | runs the named locked corners, comma-separated |
+| -report PATH | reports/long_hold.md, or reports/long_hold_schematic.md on the schematics | writes the report to PATH |
+| -runs DIR | build/hold/NETLIST | puts the run folders in DIR |
+| -jobs N | one per processor | runs N ngspice runs at once |
+
+Each run has its own folder, build/hold/NETLIST/CELL/STATE/CORNER. The runner exits 1 when any
+check fails or a run cannot run.
 
 The planted fault c2_no_mpny (tests/faults/c2_no_mpny.patch, a [[fault]] entry of
 signoff/mutrim.toml) deletes XMPNY so that ND floats in the hold A = 1, B = 0, Y = 0. The check
 on that schematic then fails naming ND, which sinks to 0.825 V at ss_100C_1v60 and 0.875 V at
 sf_025C_1v80 (schematic figures, from the run of 2026-12-20 22:53 UTC of
 `tclsh benches/hold/run.tcl -netlist schematic -cells mu_c2_1` on a copy with the patch applied).
+
+### Hold decks
+
+Each deck sets a hold state, then keeps it to the end of the run. The state's parameters are 0
+or 1, and input edges take 50 ps.
+
+In the mu_c2_1 deck, y_set is the level both inputs take first, and a_hold and b_hold are the
+inputs in the hold:
+
+| time | inputs | Y |
+|---|---|---|
+| 0 | both at !y_set | |
+| 1 ns | both move to y_set | switches to y_set |
+| 7 ns | one input moves alone | holds y_set |
+| 7 ns + 1 ms | end of the hold | |
+
+mu_c2b_1 copies A while A differs from B, so in its deck A takes y_set and B its inverse to set
+Y. y_set is the Y that the inputs set first, and a_hold and b_hold are the inputs in the hold:
+
+| time | inputs | Y |
+|---|---|---|
+| 0 | A at !y_set, B at y_set | |
+| 1 ns | A moves to y_set, B to !y_set | switches to y_set |
+| 7 ns | one input moves alone | holds y_set |
+| 7 ns + 1 ms | end of the hold | |
+
+In the mu_cplat_1 deck, c_hold is the level of C in the hold, where 1 closes latch U and 0
+closes latch L. d_set is the level that the closed latch captures, and p_hold the level of P,
+which picks the latch that Q shows:
+
+| time | inputs | latches |
+|---|---|---|
+| 0 | C = !c_hold, D = d_set, P = p_hold | the latch to close follows D |
+| 1 ns | C moves to c_hold | it captures d_set |
+| 7 ns | D moves to !d_set | the open latch follows D |
+| 7 ns + 1 ms | end of the hold | |
+
+Each deck prints the least and greatest value of each storage node and of the output over the
+hold window, as NODE_min_v and NODE_max_v, and hold_us, the simulated time after the edge at
+7 ns. The runner judges them against the state's rails.
 
 ## Swing bench
 
@@ -715,6 +978,38 @@ starts, just as the next edge starts, and prints vol_v, the highest sample where
 
 The highest 0 follows S's fall with A = 0 and B = 1, and the lowest 1 follows B's rise with
 S = 1 and A = 0.
+
+signoff supplies the deck's models, temperature, parameter vdd and the cells mu_gdimux2_1 and
+sky130_fd_sc_hd__inv_1. Event k starts at 6k ns, and the deck puts its sample into yKK. The
+samples follow this walk, where Y = S ? B : A:
+
+| event | time | input | A B S | Y |
+|---|---|---|---|---|
+| 0 | 0 ns | start | 0 0 0 | 0 (not sampled) |
+| 1 | 6 ns | A rise | 1 0 0 | 1 |
+| 2 | 12 ns | A fall | 0 0 0 | 0 |
+| 3 | 18 ns | B rise | 0 1 0 | 0 |
+| 4 | 24 ns | A rise | 1 1 0 | 1 |
+| 5 | 30 ns | A fall | 0 1 0 | 0 |
+| 6 | 36 ns | B fall | 0 0 0 | 0 |
+| 7 | 42 ns | S rise | 0 0 1 | 0 |
+| 8 | 48 ns | A rise | 1 0 1 | 0 |
+| 9 | 54 ns | A fall | 0 0 1 | 0 |
+| 10 | 60 ns | B rise | 0 1 1 | 1 |
+| 11 | 66 ns | A rise | 1 1 1 | 1 |
+| 12 | 72 ns | B fall | 1 0 1 | 0 |
+| 13 | 78 ns | B rise | 1 1 1 | 1 |
+| 14 | 84 ns | S fall | 1 1 0 | 1 |
+| 15 | 90 ns | B fall | 1 0 0 | 1 |
+| 16 | 96 ns | S rise | 1 0 1 | 0 |
+| 17 | 102 ns | S fall | 1 0 0 | 1 |
+| 18 | 108 ns | B rise | 1 1 0 | 1 |
+| 19 | 114 ns | S rise | 1 1 1 | 1 |
+| 20 | 120 ns | A fall | 0 1 1 | 1 |
+| 21 | 126 ns | S fall | 0 1 0 | 0 |
+| 22 | 132 ns | S rise | 0 1 1 | 1 |
+| 23 | 138 ns | B fall | 0 0 1 | 0 |
+| 24 | 144 ns | S fall | 0 0 0 | 0 |
 
 tests/gdiswing.test runs the deck in plain ngspice on stand-ins from tests/cases/gdiswing:
 
@@ -797,8 +1092,9 @@ from another netlist than build/extracted/CELL.spice.
 | title | the cell, its one-line function (`summary` in cells/CELL.views), and the run that made the page: its UTC time, its commit and the extracted netlist |
 | function | the distinct transitions of the model's walk: the inputs before, the edge, the outputs after, with a - where either level gives the same outputs or the cell never has the other level there, and a column for each state variable where the inputs alone do not tell the outputs (mu_cplat_1's U and L) |
 | pins | each port's direction, its rise and fall capacitance at tt_025C_1v80 in fF, and each output's function |
-| layout | CELL.png, drawn by scripts/layout_picture.py from build/extracted/CELL.gds, which `signoff extract` writes: diff, poly, li1, mcon, met1 and nwell in the kit's colours (sky130A.lyp) and the pin labels, 800 px wide |
+| layout | CELL.png, drawn by scripts/layout_picture.py from build/extracted/CELL.gds, which `signoff extract` writes: nwell, diff, poly, li1, met1 to met3 and their contacts in the kit's colours (sky130A.lyp) and the pin labels, 800 px wide |
 | figures | for each corner, the slowest arc and its delay at the datasheet point (50 ps edges into 5 fF, 2 fF for mu_gdimux2_1), the energy that every source delivers over the walk, input drivers included, and the mean leakage, each beside the kit cell's, then both areas from the LEFs |
+| swing | for a cell whose outputs have levels of their own (mu_gdimux2_1), the locked VOL and VOH of each corner and what must receive the output |
 | held-input disturbance | each input's worst excursion from its rail at tt_025C_1v80 and ss_100C_1v60, with the edge that caused it |
 
 At tt_025C_1v80 the datasheets in doc/datasheets/, from the views run of 2026-12-21 02:09 UTC,
@@ -827,11 +1123,10 @@ page says where the kit cell's bench differs from the cell's:
 
 The kit column is simulated, not read from the kit's Liberty, and the two differ in leakage: at
 ss_100C_1v60 the kit's Liberty gives sky130_fd_sc_hd__inv_1 4.03 nW, where its models in ngspice
-draw 4.4 pA from VPWR at 1.6 V with A = 0 (7 pW). Leakage operating points run at ngspice's
-default gmin of 1e-12 S, as signoff's arcs check compares them, which at tt_025C_1v80 can exceed
-a small cell's own leakage (pending row known:leakage_gmin). mu_cplat_1's storage nodes U and L
-are node-set at each operating point, but a kit cell's are not, so a kit latch can settle at its
-metastable point (pending row known:leakage_state).
+draw 4.4 pA from VPWR at 1.6 V with A = 0 (7 pW). Leakage operating points run at gmin = 1e-15 S,
+the cell's own leakage, for the kit cell as for the Mutrim cell. mu_cplat_1's storage nodes U and
+L and dlxtp_1's storage node a_560_47# (named in benches/kit/sky130_fd_sc_hd__dlxtp_1.views) are
+node-set at each operating point, so neither latch settles at its metastable point.
 
 tests/datasheet.test writes a page from a hand-made result (tests/cases/datasheet) and compares
 it with the expected page. It fails a missing corner or figure, a garbled leakage, a missing or
@@ -839,6 +1134,15 @@ unreadable GDS, disturbance figures that are missing or come from another netlis
 datasheet delay 0.011 ps from the timing tables' greatest. It checks the slowest arc, the mean
 leakage and the worse held level in both orders, and each cell's function table against every
 transition of its walk.
+
+`mutrim views` draws each page's picture, and `make fifo4` the block's, with
+
+    $PYTHON_EXE scripts/layout_picture.py GDS CELL PNG [WIDTH_PX]
+
+The script shows diff, poly, li1, met1 to met3 with their contacts, nwell and, for a single
+cell, the pin labels, and hides every other layer. It ends with status 1 and a message when
+PDK_ROOT is not set, the GDS or the kit's layer file is missing, the GDS has no such cell, the
+cell has no shape on the shown layers, or KLayout writes no picture.
 
 ### Energy hand check
 
@@ -916,6 +1220,8 @@ tt_025C_1v80.
 | -extracted DIR | build/extracted | reads CELL.spice from DIR, with no age check |
 | -report PATH, -figures PATH, -runs DIR | reports/disturbance.md, build/disturb/disturbance.dict, build/disturb | where the report, the figures and the run folders go |
 | -jobs N | one per processor | runs N ngspice runs at once |
+
+Each run has its own folder, build/disturb/CELL/CORNER. The runner exits 1 when any run fails.
 
 tests/disturb.test judges a recorded log of mu_exor2_1: an output 1 mV past 10 % of the supply
 from its rail fails, and so do a missing or garbled figure, an Error line and a failed exit. The
@@ -1004,6 +1310,12 @@ from time 0, from four power-up states set by `.ic` on each C-element's storage 
 every latch's storage nodes. Each must bring every stage net within 10 % of 0 V before clr falls,
 and none may leave that band in the 5 ns after.
 
+The checked stage nets are the C-elements' outputs, every Cd and Pd net in use, the output of
+every delay cell of the matched delays, rout and ain. A C-element's storage node X holds !Y, so
+state 1111 sets every X to 0, and each latch's U and L take the inverse of their stage's Y. A
+state's clear time runs from time 0 to the moment the last checked net enters the band, and clr's
+least width is the worst clear time over the states.
+
 | state (Y of control_1 to control_4) | clear time (ps) | last net | highest net after clr falls |
 |---|---|---|---|
 | 1111 | 4074.2 | request_4 | 6.1 mV |
@@ -1014,6 +1326,17 @@ and none may leave that band in the 5 ns after.
 A negative case runs clr for a quarter of the least width from state 1111 and must fail: 22
 nets are still high when clr falls, and capture_3 and capture_4 rise 2.85 and 3.63 ns after it,
 the phantom word of R4-5. The clear and negative states each run in 10 to 18 s.
+
+`make fifo4-clear` writes the routed netlist (see "Routed netlist") and then runs
+
+    tclsh benches/fifo4/clear.tcl ?-netlist DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
+
+| option | default | effect |
+|---|---|---|
+| -netlist DIR | build/fifo4/netlist | reads the routed netlist that benches/fifo4/netlist.tcl wrote |
+| -runs DIR | build/fifo4/clear | puts the run folders in DIR |
+| -report PATH | build/fifo4/clear.md | writes the report to PATH |
+| -jobs N | 2 | runs N ngspice runs at once |
 
 ### Matched delays
 
@@ -1029,11 +1352,26 @@ build/fifo4/6_final.odb, each Mutrim cell bound to the netlist that `signoff ext
 each kit cell to the kit's SPICE, port orders checked, and each routed net's capacitance from
 the SPEF as one capacitor to ground, its coupling capacitors counted in full. benches/fifo4/delays.tcl
 cuts each segment's launching pins from their nets and drives them, while the rest of the
-block runs as built. Each segment makes four transfers: rippled and pass-launched, on both
-control edges, every bit rising and falling. The data path runs from the launching edge to the
-last bit at the next latches' D (at dout for the output) within 10 % of its rail, and the control
-path to the next capture net (to rout) crossing 50 %. A chain meets when control minus data
-minus mu_cplat_1's setup from the corner's Liberty is at least 15 % of the data path.
+block runs as built and the receiver acknowledges at once (aout follows rout). Each segment
+makes four transfers, 0000 to 1111 to 0000 to 1111 to 0000 at the next latches' inputs, so that
+each bit rises and falls in each kind:
+
+| transfer | what launches it |
+|---|---|
+| rippled, control rising | stage k is transparent, and D and its request rise together |
+| pass-launched, falling | stage k holds the word, P rises, and D has the next word |
+| pass-launched, rising | the same, with P falling |
+| rippled, control falling | stage k is transparent again, and D and its request fall together |
+
+The data path runs from the launching edge to the last bit at the next latches' D (at dout for
+the output) within 10 % of its rail, and the control path to the next capture net (to rout)
+crossing 50 %. A chain meets when control minus data minus mu_cplat_1's setup from the corner's
+Liberty is at least 15 % of the data path. The setup is the greatest of mu_cplat_1's D against C
+tables, each read at 50 ps on both pins, where the views stated a single setup before the tables
+grew to 3 x 3, and the output segment's margin is rout less dout. The run chooses each chain at
+ss_100C_1v60 from the control path without the delay line and each candidate cell's delay with
+its routed load, then runs it at all five corners. A corner that falls short makes the next
+longer chain the choice.
 
 The chains were chosen by the run of 2026-12-21 06:57 UTC (choice at ss_100C_1v60, then the worst
 corner), and the check run of 07:30 UTC on the final route confirms them. Each margin is that of
@@ -1055,6 +1393,48 @@ known:gdi_receiver_sf). The run judges ss_100C_1v60, the issue's corner, and pri
 tables every other corner's shortfall as a miss. The margin bench is to judge every corner and
 mismatch sample.
 
+`make fifo4-delays` writes the routed netlist and then runs
+
+    tclsh benches/fifo4/delays.tcl ?-mode choose|check? ?-netlist DIR? ?-lib DIR? ?-runs DIR? ?-report PATH? ?-jobs N?
+
+| option | default | effect |
+|---|---|---|
+| -mode choose, check | choose | check runs the lines as routed instead of choosing chains |
+| -netlist DIR | build/fifo4/netlist | reads the routed netlist that benches/fifo4/netlist.tcl wrote |
+| -lib DIR | build/lib | reads Mutrim's merged Liberty |
+| -runs DIR | build/fifo4/delays | puts the run folders in DIR |
+| -report PATH | build/fifo4/delays.md | writes the table to PATH |
+| -jobs N | 2 | runs N ngspice runs at once |
+
+#### Routed netlist
+
+`make fifo4-delays` and `make fifo4-clear` read the routed block's SPICE netlist, which you can
+write alone:
+
+    tclsh benches/fifo4/netlist.tcl ?-odb PATH? ?-spef PATH? ?-extracted DIR? ?-views DIR? ?-kit DIR? ?-out DIR?
+
+| option | default | effect |
+|---|---|---|
+| -odb PATH | build/fifo4/6_final.odb | the routed block |
+| -spef PATH | build/fifo4/6_final.spef | its parasitics |
+| -extracted DIR | build/extracted | the extracted Mutrim cells, CELL.spice |
+| -views DIR | build/views | the Mutrim views, DIR/CELL/CELL.cdl |
+| -kit DIR | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd | the kit's cell library |
+| -out DIR | build/fifo4/netlist | where the netlist goes |
+
+It writes these files into the -out folder only:
+
+| file | contents |
+|---|---|
+| fifo4.cdl | write_cdl's netlist, as OpenROAD wrote it |
+| fifo4.spice | .subckt fifo4 with every instance and one capacitor a routed net |
+| cells.spice | the subcircuit of every master used, copied from the extracted netlists and the kit's SPICE |
+| fifo4.dict | the same netlist as a Tcl dict, which the fifo4 benches read |
+
+The netlist leaves out the kit's fill cells, which write_cdl drops, and the tap cells. The kit's
+SPICE of both holds no device, and each ties only the rails and wells, which the decks' supplies
+hold.
+
 ### Place and route
 
     make fifo4
@@ -1067,6 +1447,16 @@ checks that the routed netlist holds every instance of fifo4/fifo4.v with its ow
 more, prints the block's figures and draws build/fifo4/fifo4.png with KLayout (met1 to met3,
 without the power straps on met4 and met5). signoff's routed check reads build/fifo4/6_final.odb
 and 6_final.gds (the [routed] section of signoff/mutrim.toml).
+
+You can also run the block checks alone:
+
+    tclsh fifo4/block.tcl inputs NETLIST
+    tclsh fifo4/block.tcl kept NETLIST ROUTED
+    tclsh fifo4/block.tcl summary REPORT
+
+inputs runs the check of the cells' views before the flow, and kept the check of the routed
+netlist after it. summary prints the cell count, area and utilisation from the flow's final
+report. Each ends with status 1 and a message on any failure.
 
 | setting (fifo4/config.mk) | value | why |
 |---|---|---|
@@ -1117,6 +1507,17 @@ cases, then, at tt_025C_1v80 and at ss_100C_1v60:
 3. The cocotb test drives both channels and records every event, and fifo4/reference.py checks
    the trace.
 
+You can run each step alone from the project root:
+
+    build/venv/bin/python -m pytest -p no:cacheprovider -q tests/test_reference.py tests/test_annotation.py
+    FIFO4_CORNER=tt_025C_1v80 sta -no_init -no_splash -exit fifo4/sdf.tcl
+    build/venv/bin/python fifo4/run_handshake.py tt_025C_1v80
+
+sdf.tcl takes the kit's Liberty from PDK_ROOT, and Mutrim's Liberty, the routed netlist and its
+SPEF from build/. The handshake run's folder is build/fifo4/handshake_CORNER. Besides the
+annotation step below, the run fails on a missing input, a compile error, an SDF warning from
+the simulator other than its unsupported timing checks, and a failed or missing cocotb result.
+
 | step | what it checks |
 |---|---|
 | annotation | every INTERCONNECT entry of the SDF is applied, no SDF error, and a measured rin-to-ain delay equals the SDF's sum within 5 ps |
@@ -1136,6 +1537,22 @@ The reference FIFO reads the trace of both channels. A dropped word, a repeated 
 order, a request while the previous one is unacknowledged, a data change between request and
 acknowledge, and a missing or garbled trace each fail tests/test_reference.py, and a correct trace
 passes.
+
+You can check one trace file yourself:
+
+    python3 fifo4/reference.py TRACE
+
+It prints a summary of the transfers it checked, or the first violation. A trace file has one
+record a line, `TIME SIGNAL VALUE`:
+
+| field | values |
+|---|---|
+| TIME | integer picoseconds, never going back |
+| SIGNAL | rin, ain, din, rout, aout or dout |
+| VALUE | 0, 1 or x for the handshake wires, four binary digits for din and dout, x for an unknown bit |
+
+Lines that begin with # are comments. The trace lists changes only, and records at the same time
+are taken in file order. Both handshake wires of a channel start at 0, as after a master clear.
 
 The test makes no timing claim for the GDI path, whose Liberty understates the slow approach to
 its swing ("Design review of the Mutrim plan", R4-2), and Icarus applies no timing check, so

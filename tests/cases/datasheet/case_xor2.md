@@ -48,9 +48,9 @@ the swing, the greatest over the other inputs' states.
 ![case_xor2 layout](../../build/views/case_xor2/case_xor2.png)
 
 The picture shows build/extracted/case_xor2.gds of 2026-12-21 00:00 UTC, which `signoff extract`
-writes, with diff, poly, li1, mcon, met1 and nwell in the kit's colours and the pin labels.
-mutrim views draws it as build/views/case_xor2/case_xor2.png, which is not committed, so the
-link shows it from doc/datasheets once you have run make lib.
+writes, with nwell, diff, poly, li1, met1 to met3 and their contacts in the kit's colours and
+the pin labels. mutrim views draws it as build/views/case_xor2/case_xor2.png, which is not
+committed, so the link shows it from doc/datasheets once you have run make lib.
 
 ## Figures
 
@@ -59,9 +59,11 @@ run. Both run at the datasheet point, 50 ps input edges (20 to 80 %) into 5 fF o
 The delay is the greatest arc delay there, the energy is what every source delivers over the
 walk (the supplies and the input drivers, the load included) and the leakage is the mean over
 the walk's leakage states. All come from the characterisation run of 2026-12-21 02:00 UTC at
-commit 0123456789ab. The leakage operating points run at ngspice's default gmin of 1e-12 S,
-which adds up to a few pA a state and can exceed a small cell's own leakage at tt_025C_1v80
-(pending row known:leakage_gmin).
+commit 0123456789ab. The leakage is the cell's own: its operating points run at gmin = 1e-15 S,
+as signoff's leakage deck also evaluates it, since ngspice's default of 1e-12 S across every
+junction adds a few pA a state. Each operating point node-sets the outputs and every storage
+node that the views file names, so a latch that holds state settles at its stored level and not
+between the rails.
 
 | corner | slowest arc | delay (ps) | xor2_1 delay (ps) | energy (fJ) | xor2_1 energy (fJ) | leakage (pW) | xor2_1 leakage (pW) |
 |---|---|---|---|---|---|---|---|
