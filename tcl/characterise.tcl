@@ -527,7 +527,7 @@ proc mutrim::characterise::leakage_lines {model events corner prefix} {
 # (the node of each of its ports), fixture (extra SPICE lines) and only (just the
 # reference and datasheet points). Returns a dict of the deck's path and, for each
 # corner, its threshold and points.
-proc mutrim::characterise::write_deck {cell model events corners netlist folder swing {dut {}}} {
+proc mutrim::characterise::write_deck {cell model events corners netlist folder swing {dut {}} {parts {points constraints leakage}}} {
     variable options
     set first [lindex $corners 0]
     set lines [list "* $cell characterisation, written by mutrim views"]
@@ -611,23 +611,33 @@ proc mutrim::characterise::write_deck {cell model events corners netlist folder 
             lappend lines {*}[start_lines $model $corner alterparam]
             lappend lines {*}[mutrim::session::switch_lines $corner $folder]
         }
-        set point_index 0
-        foreach point $points {
-            lappend lines {*}[point_lines $model $events $point $corner $threshold \
-                "c${corner_index}p[dict get $point index]" [dict get $point reference] [dict get $point datasheet]]
-            if {$point_index == 0} {
-                lappend lines {*}[mutrim::session::check_lines $corner vpwr]
+        if {"points" in $parts} {
+            set point_index 0
+            foreach point $points {
+                lappend lines {*}[point_lines $model $events $point $corner $threshold \
+                    "c${corner_index}p[dict get $point index]" [dict get $point reference] [dict get $point datasheet]]
+                if {$point_index == 0} {
+                    lappend lines {*}[mutrim::session::check_lines $corner vpwr]
+                }
+                lappend lines "destroy all"
+                incr point_index
             }
-            lappend lines "destroy all"
-            incr point_index
+        } else {
+
+            # Check the corner in a short transient
+            # The check indexes its figures as vectors, which an operating point gives as
+            # scalars.
+            lappend lines "tran 1p 10p" {*}[mutrim::session::check_lines $corner vpwr] "destroy all"
         }
-        if {[llength [constraints $model]] > 0} {
+        if {"constraints" in $parts && [llength [constraints $model]] > 0} {
             lappend lines {*}[constraint_lines $model $corner [datasheet_point $points] "c${corner_index}"]
         }
-        if {[llength [pulses $model]] > 0} {
+        if {"constraints" in $parts && [llength [pulses $model]] > 0} {
             lappend lines {*}[pulse_lines $model $corner [datasheet_point $points] "c${corner_index}"]
         }
-        lappend lines {*}[leakage_lines $model $events $corner "c${corner_index}"]
+        if {"leakage" in $parts} {
+            lappend lines {*}[leakage_lines $model $events $corner "c${corner_index}"]
+        }
         incr corner_index
     }
     lappend lines quit .endc .end
@@ -1110,19 +1120,28 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
 
     # Write the cell's sessions
     # Each corner has a session of its own, which loads the models once, so that the
-    # workers share a cell's corners.
+    # workers share a cell's corners. A cell with setup, hold or pulse widths has a second
+    # session a corner for their bisections, which keeps every job short enough that no
+    # worker is left with a long one at the end.
     set jobs_list {}
     set decks [dict create]
-    foreach corner $corners {
-        set key session-[dict get $corner name]
-        set folder [file join $run_folder $key]
-        mutrim::spice::make_folder $folder "mutrim views $cell"
-        set written [write_deck $cell $model $events [list $corner] $netlist $folder $swing]
-        lappend jobs_list [dict create key $key folder $folder deck characterise.sp]
-        dict set decks $key $written
+    set timed [expr {[llength [constraints $model]] + [llength [pulses $model]] > 0}]
+    set kinds [dict create session {points constraints leakage}]
+    if {$timed} {
+        set kinds [dict create session {points leakage} constraints {constraints}]
+    }
+    dict for {kind parts} $kinds {
+        foreach corner $corners {
+            set key $kind-[dict get $corner name]
+            set folder [file join $run_folder $key]
+            mutrim::spice::make_folder $folder "mutrim views $cell"
+            set written [write_deck $cell $model $events [list $corner] $netlist $folder $swing {} $parts]
+            lappend jobs_list [dict create key $key folder $folder deck characterise.sp]
+            dict set decks $key $written
+        }
     }
     set measured [llength [lsearch -all -exact [lmap event $events {dict get $event measured}] 1]]
-    puts "mutrim views $cell: one ngspice session a corner, [llength $corners] corners,\
+    puts "mutrim views $cell: [dict size $kinds] ngspice [expr {$timed ? "sessions" : "session"}] a corner, [llength $corners] corners,\
         [llength [dict get [lindex [dict values [dict get $written plan]] 0] points]] points a corner, $measured events a point"
 
     # Write the kit cell's decks
@@ -1156,6 +1175,9 @@ proc mutrim::characterise::run {cell corners out_folder run_folder jobs} {
     foreach corner $corners {
         set name [dict get $corner name]
         set values [session_values session-$name [list $corner] $run_folder]
+        if {$timed} {
+            set values [dict merge $values [session_values constraints-$name [list $corner] $run_folder]]
+        }
         set result [collect $cell $model $events $corner [dict get $decks session-$name plan] 0 $values]
         set path [file join $out_folder ${cell}__$name.lib]
         mutrim::liberty::write $path $cell $model $corner $result build/lef/$cell.lef
