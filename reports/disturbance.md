@@ -24,14 +24,14 @@ deck a cell and corner, with the kit's whole section of the corner.
 
 | item | value |
 |---|---|
-| date | 2026-12-21 05:04 UTC |
+| date | 2026-12-21 11:50 UTC |
 | simulator | ngspice-45, batch mode, one thread a run |
-| command | `tclsh benches/disturb/run.tcl -jobs 2` |
-| commit | 5ae9abbbb716, with uncommitted changes |
-| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 05:02 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 05:02 UTC |
+| command | `tclsh benches/disturb/run.tcl` |
+| commit | fe42d59f9fef |
+| netlists | build/extracted/mu_c2_1.spice of 2026-12-21 11:49 UTC, build/extracted/mu_c2b_1.spice of 2026-12-21 11:49 UTC, build/extracted/mu_cplat_1.spice of 2026-12-21 11:49 UTC, build/extracted/mu_exor2_1.spice of 2026-12-21 11:49 UTC, build/extracted/mu_gdimux2_1.spice of 2026-12-21 11:49 UTC |
 | corners | tt_025C_1v80, ss_100C_1v60 |
-| runs | 10, 2 at once, each in build/disturb/CELL/CORNER |
-| wall time | 86 s, the longest run 40.5 s |
+| runs | 10, 6 at once, each in build/disturb/CELL/CORNER |
+| wall time | 27 s, the longest run 27.4 s |
 | result | Every run passes its checks. |
 
 You repeat the whole run with the command above. Each run folder holds its deck, its netlist
