@@ -40,10 +40,11 @@ module mu_cplat_1 (
         (P => Q) = (0.2801, 0.1817);
         (C => Cd) = (0.1862, 0.2071);
         (P => Pd) = (0.1735, 0.1739);
-        // Setup and hold in ns from the constraint tables, their greatest value
-        $setuphold(posedge C, posedge D, 0.0840, -0.0833);
-        $setuphold(posedge C, negedge D, 0.0938, -0.0918);
-        $setuphold(negedge C, posedge D, 0.0266, -0.0259);
-        $setuphold(negedge C, negedge D, 0.0950, -0.0942);
+        // Setup and hold in ns from the constraint tables, at the grid point nearest
+        // 0.1 ns on both pins
+        $setuphold(posedge C, posedge D, 0.0688, -0.0681);
+        $setuphold(posedge C, negedge D, 0.0935, -0.0928);
+        $setuphold(negedge C, posedge D, 0.0194, -0.0186);
+        $setuphold(negedge C, negedge D, 0.0853, -0.0845);
     endspecify
 endmodule
