@@ -162,7 +162,11 @@ proc mutrim::datasheet::slowest_arc {figures what} {
             if {![mutrim::spice::is_number $delay]} {
                 fail "$what: the $edge delay of $pin to $output at the datasheet point is not a number: '$delay'"
             }
-            set input_edge [expr {($sense eq "positive_unate") == ($edge eq "rise") ? "rises" : "falls"}]
+            switch -- $sense {
+                rising_edge {set input_edge rises}
+                falling_edge {set input_edge falls}
+                default {set input_edge [expr {($sense eq "positive_unate") == ($edge eq "rise") ? "rises" : "falls"}]}
+            }
             lappend items [list [expr {$delay * 1000.0}] "$pin $input_edge, $output [expr {$edge eq "rise" ? "rises" : "falls"}]"]
         }
     }

@@ -157,6 +157,19 @@ check datasheet-arc-orders "the slowest arc is the greatest delay at the datashe
     list [mutrim::datasheet::slowest_arc $figures case] [mutrim::datasheet::slowest_arc $swapped_figures case]
 } -result {{162.5 {B rises, Y falls}} {162.5 {B rises, Y falls}}}
 
+check datasheet-edge-arcs "an edge arc is named by its clock's edge whatever Q does: the falling edge's Q fall, then the rising edge's Q fall" -body {
+    set point [dict create row 0 column 0]
+    set table {{0.3}}
+    set slower {{0.4}}
+    set falling [dict create datasheet [dict create point $point delay_ps 400.0] timing [dict create \
+        {C Q rising_edge} [dict create rise [dict create delay $table] fall [dict create delay $table]] \
+        {C Q falling_edge} [dict create rise [dict create delay $table] fall [dict create delay $slower]]]]
+    set rising [dict create datasheet [dict create point $point delay_ps 400.0] timing [dict create \
+        {C Q rising_edge} [dict create rise [dict create delay $table] fall [dict create delay $slower]] \
+        {C Q falling_edge} [dict create rise [dict create delay $table] fall [dict create delay $table]]]]
+    list [mutrim::datasheet::slowest_arc $falling case] [mutrim::datasheet::slowest_arc $rising case]
+} -result {{400.0 {C falls, Q falls}} {400.0 {C rises, Q falls}}}
+
 check datasheet-held-orders "the worst held excursion is the greater level in either order, the first of equal ones level 0" -body {
     set corners {tt {A {0 {mv 50.0} 1 {mv 70.0}}} ss {A {0 {mv 70.0} 1 {mv 50.0}}} ff {A {0 {mv 60.0} 1 {mv 60.0}}}}
     lmap corner {tt ss ff} {lrange [mutrim::datasheet::worst_held $corners $corner A] 0 1}

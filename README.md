@@ -593,19 +593,27 @@ datasheet points only. Its decks go to build/runs/views-CELL/kit-CORNER:
 | mu_cplat_1 | sky130_fd_sc_hd__dlxtp_1 | a walk of its own model, benches/kit/sky130_fd_sc_hd__dlxtp_1.views, because its function differs |
 | mu_gdimux2_1 | sky130_fd_sc_hd__mux2_1 | the cell's own transitions and load |
 
-In the views run of 2026-12-21 02:09 UTC (`make views-all JOBS=2` on two processors, 692 s in
-all) the sessions took:
+You measure the views stage with `taskset -c 0,1 make views-all JOBS=2` on two processors with
+nothing else running. Two cells run side by side, each with two runs at once, so each run gets
+about half a processor while four share the two:
 
-| cell | session (s) | kit decks, one a corner (s each) |
+| run | commit | views stage (s) |
 |---|---|---|
-| mu_c2_1, mu_c2b_1 | 80 and 90 | 8 to 13 |
-| mu_exor2_1 | 24 | 8 to 13 |
-| mu_gdimux2_1 | 27 | 8 to 13 |
-| mu_cplat_1 | 633, with its 40 setup and hold bisections | 8 to 13 |
+| before 3 x 3 tables, one session a cell, 2026-12-21 10:47 UTC | 9d4881f | 445 |
+| with them, two sessions a corner for mu_cplat_1, 2026-12-21 12:06 UTC | 3386a4c | 480 |
 
-signoff's run of 2026-12-21 02:22 UTC on those views passes logic (71 of 71 items), liberty (150
-of 150), arcs (948 of 948: every delay and slew table at its grid point and sharp bends,
-capacitance, energy, leakage, setup and hold) and rebuilt (25 of 25) at all five corners.
+The stage grew by 7.9 %. In the second run each job took, wall time while sharing:
+
+| cell | sessions, one a corner (s each) | setup, hold and pulse sessions (s each) | kit decks (s each) |
+|---|---|---|---|
+| mu_c2_1, mu_c2b_1 | 17 to 25 | none | 13 to 16 |
+| mu_exor2_1 | 5 to 6 | none | 13 to 15 |
+| mu_gdimux2_1 | 5 to 6 | none | 12 to 15 |
+| mu_cplat_1 | 64 to 158 | 44 to 61 | 6 to 7 |
+
+Each corner's setup, hold and pulse bisections take about 55 s of one processor, against 9 s
+for the single points of before. The kit decks spend about 5 s each loading the kit's whole
+section.
 
 Each single-cell Liberty uses the kit's units: ns, pF, V, mA and nW, and pJ for internal energy.
 
