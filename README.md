@@ -697,7 +697,8 @@ set_power_activity, and the script checks its switching power against a hand cou
     tclsh benches/gdipower/run.tcl
     tclsh benches/gdipower/run.tcl -lib build/lib/mutrim_gdi__tt_025C_1v80.lib -runs build/gdipower
 
-The comparison asks the two totals to agree within 25 %. It does not yet:
+The comparison asks the two totals to agree within 25 %. It does not yet (run of 2026-12-21
+12:20 UTC on lib/mutrim_gdi__tt_025C_1v80.lib, and the old tables from tests/gdipower.test):
 
 | library | report_power (uW) | ngspice (uW) | ratio |
 |---|---|---|---|
@@ -1105,16 +1106,16 @@ from another netlist than build/extracted/CELL.spice.
 | swing | for a cell whose outputs have levels of their own (mu_gdimux2_1), the locked VOL and VOH of each corner and what must receive the output |
 | held-input disturbance | each input's worst excursion from its rail at tt_025C_1v80 and ss_100C_1v60, with the edge that caused it |
 
-At tt_025C_1v80 the datasheets in doc/datasheets/, from the views run of 2026-12-21 02:09 UTC,
-give, beside each kit cell:
+At tt_025C_1v80 the datasheets in doc/datasheets/, from the views run of 2026-12-21 12:19 UTC at
+commit 1d487f2, give, beside each kit cell:
 
-| cell | slowest arc | delay (ps) | kit delay (ps) | energy over the walk (fJ) | kit energy (fJ) | area (um^2) | kit area (um^2) |
-|---|---|---|---|---|---|---|---|
-| mu_c2_1 | A falls, Y falls | 315.3 | 262.9 | 239.83 | 116.64 | 17.52 | 10.01 |
-| mu_c2b_1 | B falls, Y rises | 321.6 | 262.9 | 247.52 | 108.68 | 17.52 | 10.01 |
-| mu_exor2_1 | A falls, Y falls | 291.7 | 153.2 | 176.21 | 145.01 | 10.01 | 8.76 |
-| mu_cplat_1 | C falls, Q falls | 448.1 | 260.0 | 1755.61 | 197.22 | 47.55 | 15.01 |
-| mu_gdimux2_1 | S falls, Y falls | 235.5 | 222.2 | 33.93 | 148.34 | 3.75 | 11.26 |
+| cell | slowest arc | delay (ps) | kit delay (ps) | energy over the walk (fJ) | kit energy (fJ) | leakage (pW) | kit leakage (pW) | area (um^2) | kit area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|
+| mu_c2_1 | A falls, Y falls | 314.5 | 262.9 | 239.71 | 116.64 | 17.9 | 6.4 | 17.52 | 10.01 |
+| mu_c2b_1 | B falls, Y rises | 320.6 | 262.9 | 247.50 | 108.68 | 17.9 | 8.0 | 17.52 | 10.01 |
+| mu_exor2_1 | A falls, Y falls | 291.7 | 153.2 | 176.21 | 145.01 | 26.9 | 2.5 | 10.01 | 8.76 |
+| mu_cplat_1 | C falls, Q falls | 448.1 | 260.0 | 1755.61 | 197.21 | 42.0 | 9.2 | 47.55 | 15.01 |
+| mu_gdimux2_1 | S falls, Y falls | 235.5 | 222.2 | 33.93 | 148.34 | 3.6 | 6.7 | 3.75 | 11.26 |
 
 The kit column comes from the kit cell that the views file names, simulated in the same run on
 the kit's SPICE netlist with the kit's whole section of each corner and mismatch off, at the
