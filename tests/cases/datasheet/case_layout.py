@@ -1,7 +1,4 @@
-# Stand-in layout of case_xor2 for tests/datasheet.test
-#
-# Writes a GDS with one box on each layer of the datasheet's picture and the pin labels.
-# Usage: $PYTHON_EXE case_layout.py GDS
+# Stand-in layout of case_xor2
 
 import sys
 

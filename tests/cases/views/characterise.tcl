@@ -1,13 +1,13 @@
 # Characteriser stand-in for the views tests
-#
+
+# Stand in for the characteriser and the datasheet writer
 # The views tests copy this file over tcl/characterise.tcl in a copy of the project. Its
 # run writes OUT_FOLDER/CELL__CORNER.lib for each corner from tests/cases/views/stub.lib,
 # with the cell's and the corner's names put in, and writes its arguments to
 # RUN_FOLDER/arguments. The pins come from cells/CELL.v: a pin group for each input, and
 # for each output one timing group a input, whose tables are those below with 0.001 ns
 # added for each input before it. A test may list corners in skip, whose Liberty it then
-# leaves out. It also stands in for the datasheet writer, below.
-
+# leaves out.
 namespace eval mutrim::characterise {
     variable skip {}
 
