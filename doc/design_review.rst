@@ -55,10 +55,11 @@ What is built so far
   gdimux_voh_* (R1-2, R2-3).
 - The planted faults c2_no_mpny (the long-hold check), cplat_swapped (signoff's logic check on
   mu_cplat_1) and c2b_bubble (signoff's logic check on mu_c2b_1).
-- ``mutrim views`` (bin/mutrim): each cell characterised in one ngspice session on its
+- ``mutrim views`` (bin/mutrim): each cell characterised in one ngspice session a corner on its
   extracted netlist, with its nearest kit cell beside it, into per-corner Liberty, CDL, LEF,
   Verilog with specify delays and a one-page datasheet; the committed libraries pass signoff's
-  liberty, arcs and rebuilt checks at all five corners (R1-3 in part, R2-1, R5-2). The hand
+  liberty, arcs and rebuilt checks at all five corners (R1-3 in part, R2-1, R5-2), and read in
+  Yosys, ABC and OpenSTA as ORFS runs them, with a dont-use list for ORFS (R6-2). The hand
   check of mu_gdimux2_1's energy (R1-4) and the held-input disturbance bench (part of R5-2).
 - fifo4, the routed proof block: its structural netlist of every Mutrim cell and kit cells,
   placed and routed by ORFS with ``make fifo4`` and passing signoff's routed check (DRC and LVS of
