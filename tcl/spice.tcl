@@ -464,6 +464,21 @@ proc mutrim::spice::pick {items beats} {
     return $best
 }
 
+# Check a run's corner figures
+# A run prints its supply as vdd_v and its temperature as temp_c. Returns a failure for
+# each one that is missing, not a number or away from the corner in context.
+proc mutrim::spice::corner_failures {values context} {
+    set failures {}
+    foreach {name rule} {vdd_v supply temp_c temperature} {
+        if {![dict exists $values $name] || ![mutrim::spice::is_number [dict get $values $name]]} {
+            lappend failures "$name is missing or not a number"
+        } elseif {![mutrim::spice::passes $rule [dict get $values $name] $context]} {
+            lappend failures "$name = [dict get $values $name], needs [mutrim::spice::rule_text $rule $context]"
+        }
+    }
+    return $failures
+}
+
 # Name the commit of a run
 # The commit of the checkout at root, with a note when files differ from it, or a note that
 # root is no git checkout.

@@ -177,13 +177,7 @@ proc judge_run {plan corner status text} {
     set failures [dict get $log errors]
 
     # Check the corner
-    foreach {name rule} {vdd_v supply temp_c temperature} {
-        if {![dict exists $values $name] || ![mutrim::spice::is_number [dict get $values $name]]} {
-            lappend failures "$name is missing or not a number"
-        } elseif {![mutrim::spice::passes $rule [dict get $values $name] $context]} {
-            lappend failures "$name = [dict get $values $name], needs [mutrim::spice::rule_text $rule $context]"
-        }
-    }
+    lappend failures {*}[mutrim::spice::corner_failures $values $context]
 
     # Read each figure
     set ranges [dict create]

@@ -296,13 +296,7 @@ proc judge_spice {model plan corner text status} {
     set failures [dict get $log errors]
 
     # Check the corner
-    foreach {name rule} {vdd_v supply temp_c temperature} {
-        if {![dict exists $values $name] || ![mutrim::spice::is_number [dict get $values $name]]} {
-            lappend failures "$name is missing or not a number"
-        } elseif {![mutrim::spice::passes $rule [dict get $values $name] $context]} {
-            lappend failures "$name = [dict get $values $name], needs [mutrim::spice::rule_text $rule $context]"
-        }
-    }
+    lappend failures {*}[mutrim::spice::corner_failures $values $context]
 
     # Read the figures
     set figure_names [concat [lmap item [source_list] {lindex $item 0}] y_load_charge]
