@@ -464,6 +464,21 @@ proc mutrim::spice::pick {items beats} {
     return $best
 }
 
+# Fill a deck template
+# Every field of the dict must stand in the template, and no @FIELD@ may be left after.
+proc mutrim::spice::fill_template {template fields} {
+    dict for {field value} $fields {
+        if {[string first $field $template] < 0} {
+            mutrim::spice::fail "the deck template has no field $field"
+        }
+    }
+    set text [string map $fields $template]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        mutrim::spice::fail "the deck template has a field $left that the runner does not fill"
+    }
+    return $text
+}
+
 # Check a run's corner figures
 # A run prints its supply as vdd_v and its temperature as temp_c. Returns a failure for
 # each one that is missing, not a number or away from the corner in context.

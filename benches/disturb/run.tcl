@@ -151,16 +151,7 @@ proc deck_text {template plan corner netlist_name tools kit_cells} {
         @INSTANCE@ "Xdut [join [lmap port [dict get $plan ports] {string tolower $port}]] $cell" \
         @LOADS@ [join $loads \n] @FIRST_NS@ [format %g $first_ns] @EVENT_NS@ [format %g $event_ns] \
         @STOP@ [format %g $stop] @MEASURES@ [join [measure_lines $plan] \n]]
-    dict for {field value} $fields {
-        if {[string first $field $template] < 0} {
-            mutrim::spice::fail "the deck template has no field $field"
-        }
-    }
-    set text [string map $fields $template]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-        mutrim::spice::fail "the deck template has a field $left that the runner does not fill"
-    }
-    return $text
+    return [mutrim::spice::fill_template $template $fields]
 }
 
 # Judge one run

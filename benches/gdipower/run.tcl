@@ -270,16 +270,7 @@ proc deck_text {template plan corner start models kit_cells netlist_name} {
         @OFFSET_NS@ [format %g $offset_ns] @PERIOD_NS@ [format %g $period_ns] @STOP_NS@ [format %g $stop_ns] \
         @SUPPLIES@ [join $supply_lines \n] @INPUTS@ [join $input_lines \n] @LOAD_FF@ [format %g $load_ff] \
         @ENERGIES@ [join $energy_lines \n] @LEVELS@ [join $level_lines \n]]
-    dict for {field value} $fields {
-        if {[string first $field $template] < 0} {
-            mutrim::spice::fail "the deck template has no field $field"
-        }
-    }
-    set text [string map $fields $template]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-        mutrim::spice::fail "the deck template has a field $left that the runner does not fill"
-    }
-    return $text
+    return [mutrim::spice::fill_template $template $fields]
 }
 
 # Judge the ngspice run
