@@ -41,7 +41,7 @@ CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `
 | build | `make build`: every cell into build/ only, each checked in the DRC frame, so that signoff compares lib/ with a fresh build |
 | extract | `make extract`: `signoff extract signoff/mutrim.toml` writes build/extracted/CELL.spice, the netlists that the benches run on |
 | disturb | `tclsh benches/disturb/run.tcl`: the held-input disturbance at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, which the datasheets read |
-| views | `make views-all`: `mutrim views` for every cell, two at a time on two processors, and the merged Liberty in build/lib, which signoff's liberty, arcs and rebuilt checks read |
+| views | `make views-all`: `mutrim views` for every cell, as many cells and runs of each at once as there are processors, and the merged Liberty in build/lib, which signoff's liberty, arcs and rebuilt checks read |
 | fifo4 | `make fifo4`: fifo4 placed and routed by ORFS into build/fifo4, with the block's picture |
 | handshake | `make fifo4-test`: the reference FIFO's tests, the SDF at tt and ss, and the handshake test at each |
 | delays | `make fifo4-delays MODE=check`: the matched delays as routed, at the five corners |
@@ -51,6 +51,17 @@ CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `
 | hold | `tclsh benches/hold/run.tcl`: the long-hold check at ss_100C_1v60 and sf_025C_1v80 on the extracted netlists |
 | signoff | `signoff run signoff/mutrim.toml`, whole |
 | pending | prints signoff/pending |
+
+On two processors (`taskset -c 0,1`) with an empty HOME, the CI run of 2026-12-21 12:18 UTC on a
+clean clone at commit 04aeb3a took 21 min 48 s:
+
+| stage | s | stage | s | stage | s |
+|---|---|---|---|---|---|
+| setup, tools | 0 | fifo4 | 53 | test | 291 |
+| build | 32 | handshake | 8 | bench | 125 |
+| extract | 4 | delays | 124 | hold | 84 |
+| disturb | 55 | clear | 16 | signoff | 158 |
+| views | 362 | | | | |
 
 `make test` runs every tests/*.test in a process of its own and ends with the line
 `N passed, N failed`. It exits 1 when a test fails, when a test file stops before it reports its
@@ -602,7 +613,8 @@ about half a processor while four share the two:
 | before 3 x 3 tables, one session a cell, 2026-12-21 10:47 UTC | 9d4881f | 445 |
 | with them, two sessions a corner for mu_cplat_1, 2026-12-21 12:06 UTC | 3386a4c | 480 |
 
-The stage grew by 7.9 %. In the second run each job took, wall time while sharing:
+The stage grew by 7.9 %. The same stage took 362 s in the CI run of 12:18 UTC, so runs on this
+machine vary by more than the growth. In the second run each job took, wall time while sharing:
 
 | cell | sessions, one a corner (s each) | setup, hold and pulse sessions (s each) | kit decks (s each) |
 |---|---|---|---|
@@ -614,6 +626,11 @@ The stage grew by 7.9 %. In the second run each job took, wall time while sharin
 Each corner's setup, hold and pulse bisections take about 55 s of one processor, against 9 s
 for the single points of before. The kit decks spend about 5 s each loading the kit's whole
 section.
+
+signoff's run in the CI run of 12:18 UTC passes liberty (150 of 150 items), arcs (950 of 950:
+every delay and slew table at its grid point and sharp bends, capacitance, energy, leakage at
+both gmin values, and mu_cplat_1's setup, hold and pulse widths, with the cell working at each
+figure and disturbed 30 % short of it) and rebuilt (25 of 25) at all five corners.
 
 Each single-cell Liberty uses the kit's units: ns, pF, V, mA and nW, and pJ for internal energy.
 
