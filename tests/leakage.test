@@ -105,7 +105,7 @@ proc state_power {figures a b} {
     return [expr {($supplies - $inputs) * 1e9}]
 }
 
-# Run one state by hand
+# Run one state in the second deck
 # Runs the deck in a folder of its own and returns the state's power in nW. Y must stand
 # within 10 % of the supply from its rail.
 proc run_state {when a b y gmin} {

@@ -510,7 +510,7 @@ proc read_sta {text status} {
     return [dict create total $total instances $rows failures $failures]
 }
 
-# Count switching power by hand
+# Count switching power from the edges
 # Each net switches half its capacitance times the supply squared at every edge. Returns
 # instance -> W: each inverter's net is the select's pin, the select's is the load.
 proc hand_switching {plan pin_caps vdd} {
