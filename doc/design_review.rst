@@ -193,8 +193,9 @@ Table 1: the plan review
      - medium
      - The limit is 60 min on 2 cores. Characterisation is one session a cell. CI re-scores
        sizes only in a short sizing run. Each issue measures its stages (sections 5 and 8).
-     - ``make ci`` stage times, with the views stage: one session a cell, two cells side by side
-       on two processors. The sizing issue: the short sizing run.
+     - ``make ci`` stage times, with the views stage: one session a corner, each loading the models
+       once, so that the workers share a cell's corners (a lever of section 8), and two cells side
+       by side. The sizing issue: the short sizing run.
      - open (partly covered): the views stage, signoff's liberty and arcs checks and the fifo4
        stages (place and route, handshake, delays in check mode, clear) are built and timed (the
        closing notes of the views and fifo4 issues). The sizing and margin stages are not built

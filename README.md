@@ -1051,7 +1051,9 @@ tests/gdiswing.test runs the deck in plain ngspice on stand-ins from tests/cases
 
 tcl/session.tcl runs a cell at several corners in one ngspice session that loads the kit's MOS
 models once and switches corners with `alterparam` and `reset` (Mutrim architecture, section
-4.2). The session loads one process's parameters, the kit's nominal resistor parameters, which
+4.2). `mutrim views` gives each corner a session of its own, which starts at its corner, so that
+the workers share a cell's corners. The switching serves decks that hold several corners, such as
+those of tests/session.test. The session loads one process's parameters, the kit's nominal resistor parameters, which
 models_global.spice reads, models_global.spice and models_fet.spice, with mismatch off. A corner is a
 locked corner as `mutrim::spice::read_corners` gives it. You build a session deck from these
 procedures in `mutrim::session`:
