@@ -102,6 +102,22 @@ proc mutrim::frame::kit_files {cell} {
     return $files
 }
 
+# Check the footprint's text before Magic loads it
+# Magic 8.3.629 crashes with a segmentation fault in about one load in six of a .mag
+# whose FIXED_BBOX holds fewer than four values, so the build reads that line itself
+# first and fails as footprint would.
+proc mutrim::frame::check_bbox_text {cell path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach {line values} [regexp -all -inline -line {^string FIXED_BBOX(.*)$} $text] {
+        set box [string trim $values]
+        if {![string is list $box] || [llength $box] != 4} {
+            fail $cell "the cell has no FIXED_BBOX property x1 y1 x2 y2, so its place in the row is unknown"
+        }
+    }
+}
+
 # Read the cell's footprint
 #
 # The cell must sit on the template: FIXED_BBOX from the origin, one row

@@ -58,6 +58,7 @@ proc build {cell} {
         return -code error -errorcode {MUTRIM INPUT} "$path: no such file"
     }
     check_complete $path
+    mutrim::frame::check_bbox_text $cell $path
     load $path
     if {[cellname list self] ne $cell} {
         return -code error -errorcode {MUTRIM INPUT} \

@@ -359,6 +359,11 @@ Magic exits 0 even when a script fails, so `make layout` reads the outcome from
 build/log/CELL.layout.status. The file holds the build's report lines, then a last line
 `layout CELL: ok` or an error. `make layout` fails unless it finds the ok line.
 
+Before Magic loads cells/CELL.mag, the build checks that the file is whole and that its
+FIXED_BBOX holds four values. Magic 8.3.629 crashed with a segmentation fault in one load in six
+of a FIXED_BBOX of three values (tests/frame.test, frame-bbox-cut, in the CI run of 2026-12-21
+13:16 UTC and in 1 of 6 runs of that case alone), where the test expects the frame's message.
+
 Every ngspice run of the benches and of `mutrim views` has a folder of its own that holds
 everything needed to repeat it. You repeat a run with `ngspice -b DECK` in that folder.
 
