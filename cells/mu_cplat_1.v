@@ -21,9 +21,12 @@ module mu_cplat_1 (
     reg lower;
 
     // Follow D in the open latch
-    always @(C or D) begin
+    // The block evaluates before its first wait, because a block that waits first sees no
+    // event from inputs that hold their values from time 0.
+    always begin
         if (C === 1'b0) upper = D;
         if (C === 1'b1) lower = D;
+        @(C or D);
     end
 
     assign Q = P ? lower : upper;

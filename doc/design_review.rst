@@ -377,6 +377,11 @@ Table 3: found while building
      - The hold decks integrate with Gear's method. In the run of 2026-12-20 22:59 UTC no node
        of the three state-holding cells comes further than 1.5 mV from its rail, and the planted
        fault c2_no_mpny still fails, naming ND at 0.825 V at ss_100C_1v60 (a schematic figure).
+   * - state-holding views unknown from time 0
+     - Under Icarus's ``-g2012``, inputs held from time 0 left mu_c2_1, mu_c2b_1 and mu_cplat_1
+       unknown, so fifo4 never cleared.
+     - fixed
+     - Each model evaluates before its first wait: tests/start.test, fault views_time0.
 
 Table 4: review of the first two cells
 --------------------------------------

@@ -19,11 +19,15 @@ module mu_c2b_1 (
     // Copy A while the inputs differ
     // An unknown input may or may not make the element copy, so the state goes unknown
     // unless A or the inverse of B, being known, already equals it.
-    always @(A or B)
+    // The block evaluates before its first wait, because a block that waits first sees no
+    // event from inputs that hold their values from time 0.
+    always begin
         if (A === 1'b0 && B === 1'b1) state = 1'b0;
         else if (A === 1'b1 && B === 1'b0) state = 1'b1;
         else if ((A !== 1'b0 && A !== 1'b1) || (B !== 1'b0 && B !== 1'b1))
             if (A !== state && !B !== state) state = 1'bx;
+        @(A or B);
+    end
 
     assign Y = state;
 

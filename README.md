@@ -698,6 +698,11 @@ does not borrow time through the cell as it does through the kit's dlxtp_1, whos
 names a single latch. A latch group cannot state Q = P ? L : U, so D to Q is timed as a plain
 combinational arc (pending row known:cplat_latch_sta).
 
+The Verilog views of mu_c2_1, mu_c2b_1 and mu_cplat_1 evaluate their inputs once at time 0 and
+then on every change. Inputs that hold their values from time 0, such as a `reg` declared with
+a value or a kit gate driven by one, therefore set their state in Icarus under `-g2005` and
+`-g2012` alike.
+
 These tests read the views as your flow does:
 
 | test | what it holds |
@@ -706,6 +711,7 @@ These tests read the views as your flow does:
 | tests/latch.test | mu_cplat_1's clock pin, edge arcs, 3 x 3 tables, pulse widths and state_function at every corner, with copies lacking each failing; OpenSTA starts the path to a kit flop's D at the latch, and at `c (clock source 'c')` on a copy in the old form |
 | tests/leakage.test | mu_exor2_1's four leakage states at tt against an operating point deck of its own at gmin = 1e-15 S on the kit's whole tt section, within 10 % or 0.5 pW; a doubled or missing state fails |
 | tests/gdipower.test | the GDI power comparison below |
+| tests/start.test | Icarus with the kit's functional models, under `-g2012` and `-g2005`: each view in lib/verilog, with its inputs held from time 0 (tests/cases/start/cells.v), shows its level at 5 ns, and fifo4 cleared by a clr held from time 0 (tests/cases/start/fifo4.v) is clear at 50 ns and then passes 66 words; a copy whose C-element and latch views evaluate only on an input event stays unknown under `-g2012`, and fifo4 on it stalls; a missing view and a cut, garbled or miscounted bench fail |
 
 ### GDI power comparison
 
