@@ -543,11 +543,11 @@ are the review's.
      - The master clear run (``make fifo4-clear``, CI stage clear): the routed block at
        ss_100C_1v60 from four power-up states of the C-elements brings every stage net, every
        delay line node, rout and ain within 10 % of 0 V before clr falls, with none leaving it
-       in the 5 ns after. clr's least width is 4126.8 ps, stage 3's C-element and capture net,
-       latch and seven-cell line; a clr of a quarter of it leaves 22 nets high and fires
-       capture_3 and capture_4 after clr falls, and the run requires that failure (run of
-       2026-12-21 07:31 UTC).
-     - covered
+       in the 5 ns after. With clr already high at the gates the stages clear in 4126.8 ps; a
+       clr of a quarter of that leaves 22 nets high and fires capture_3 and capture_4 after clr
+       falls, and the run requires that failure (run of 2026-12-21 07:31 UTC).
+     - open (partly covered): clr's least width at its pin, which adds clr's own delay to the
+       gates and mismatch, is not stated (pending row review:R4-5)
 
 Table 6: review after fifo4
 ---------------------------

@@ -523,6 +523,26 @@ proc mutrim::datasheet::swing_section {model} {
         there, and kit receivers switch 0.17 to 0.19 V higher at fs_025C_1v80 than at sf (Design review\
         of the Mutrim plan, review after fifo4, R6-1; pending row known:gdi_receiver_sf). The plan's\
         receiver, mu_gdibuf_1, whose S input moves its trip point, is not built yet."] ""
+
+    # State where the swing fails
+    lappend lines {*}[wrap "The cell is characterised and signed off at the five locked corners only, and\
+        no supply or temperature between them is specified. Between them, at -40 C and 1.6 V, the high\
+        level falls below the low level with tt and with ss transistors. With inv_1 pairs as its\
+        receivers, fifo4 delivers wrong words from its selects at sf_025C_1v80, with tt transistors at\
+        -40 C and 1.8 V and at -40 C and 1.6 V, with ss transistors at -40 C and 1.6 V and at 25 C and\
+        1.6 V, and in mismatch samples at fs_025C_1v80 and ss_100C_1v60. There the inv_1 reads as\
+        highs the lows that the select passes from A while S = 0. The project's benches run the five\
+        locked corners without mismatch and repeat none of the other conditions yet (pending rows\
+        known:gdi_receiver_sf and mutrim:spec:bundling_margin)."] ""
+
+    # State what the timing tables hold
+    lappend lines {*}[wrap "The delay and slew tables hold for an edge that starts from the settled level.\
+        In use the output starts wherever the last events left it, and a weak level keeps creeping\
+        while the output holds, so the same arc can be much slower or faster than its table, and the\
+        inputs can draw more charge than their pin capacitance. OpenSTA's delay from the select\
+        through a kit inv_1 is no bound either, because the receiver waits for the output's slow\
+        tail (Design review of the Mutrim plan, review of the revised fifo4 section, R4-2). You time\
+        a path through the select at transistor level."] ""
     return $lines
 }
 

@@ -87,6 +87,11 @@ compares the two.
 | mu_cplat_1 | capture-pass latch (Figure 12): transparent while C = P, holds while they differ, with two state bits | 8.74 x 5.44 (19 sites of unithddbl) | 30 |
 | mu_gdimux2_1 | two-transistor GDI select: Y = S ? B : A, with a stated swing and no restoring inverter | 1.38 x 2.72 (3 sites) | 2 |
 
+The cells are characterised and signed off at the five locked corners only: tt_025C_1v80,
+ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80. No supply or temperature between
+them is specified. Between them, at -40 C and 1.6 V, mu_gdimux2_1's high level falls below its
+low level, so the select fails there (see "Matched delays" under fifo4).
+
 mu_c2_1, mu_c2b_1 and mu_exor2_1 have the same pins, in the kit's order:
 
 | pin | direction | layer |
@@ -673,7 +678,7 @@ The merged Liberty reads in the tools that ORFS runs, not only in signoff:
 | state-holding cells | `dont_use : true` in the cell group: no tool may infer them, and ABC would stop at mu_cplat_1, whose Q has a state_function beside Cd's and Pd's functions |
 | mu_cplat_1's C | `clock : true`, a min_pulse_width group with high and low pulse tables over C's slew, and edge arcs to Q: rising_edge with `when : "P"` (C's rise opens L) and falling_edge with `when : "!P"` (C's fall opens U) |
 | mu_cplat_1's D | setup_rising, hold_rising, setup_falling and hold_falling against C, each a 3 x 3 table over C's and D's slews; D to Q and P to Q stay combinational |
-| mu_gdimux2_1's Y | internal energy that is never negative (see Characterisation) |
+| mu_gdimux2_1's Y | internal energy that is never negative (see Characterisation). The delay and slew tables hold for an edge that starts from the settled level. In use Y starts wherever the last events left it and a weak level keeps creeping while Y holds, so you time a path through the select at transistor level, as fifo4's matched delays are |
 | leakage | the cell's own, at gmin = 1e-15 S |
 
 When you synthesise with ORFS, add the dont-use list to your design's config.mk:
@@ -1335,14 +1340,24 @@ of the Mutrim plan", R1-1 and R2-2):
 | mu_c2_1 | request_gate_k = and2b(clr, request), ack_gate_k = nor2(Pd, clr) | A = B = 0 |
 
 Every capture net then falls to 0, so every Cd and Pd, every matched delay's output, rout and ain
-follow. The environment must hold rin and aout at 0 during clr. clr must stay high for its least
-width, because a request still inside a delay line when clr falls would fire the next stage on a
-phantom word (R4-5).
+follow. The environment must hold rin and aout at 0 during clr. clr must stay high until every
+delay line has emptied, because a request still inside a delay line when clr falls would fire
+the next stage on a phantom word (R4-5).
 
-**clr's least width is 4.13 ns at ss_100C_1v60**, from the master clear run of 2026-12-21
-07:31 UTC (`make fifo4-clear`, build/fifo4/clear.md). It is the longest matched delay at ss plus
-a C-element's and a latch's clear time. In the slowest state, stage 3's C-element and capture
-net take 661.4 ps, its latch 601.5 ps to Cd, and its seven-cell delay line 2838.3 ps, to 50 %.
+**With clr already high at the clear gates, the stages clear in 4.13 ns at ss_100C_1v60**,
+from the master clear run of 2026-12-21 07:31 UTC (`make fifo4-clear`, build/fifo4/clear.md). It
+is the longest matched delay at ss plus a C-element's and a latch's clear time. In the slowest
+state, stage 3's C-element and capture net take 661.4 ps, its latch 601.5 ps to Cd, and its
+seven-cell delay line 2838.3 ps, to 50 %.
+
+This clear time is not clr's least width. The run holds clr high from time 0 and starts each
+stage from an `.ic` state, so it leaves out clr's own delay from the pin through its driver to
+the clear gates, and it holds no margin for mismatch. A pulse at the clr pin must be longer than
+the clear time by clr's delay to the gates. A pulse of 4.13 ns at the clr pin at ss_100C_1v60,
+applied after one word has filled every stage, is too short on the routed block: request_4 is
+still high when clr falls. No least width at the clr pin is stated yet (pending row
+review:R4-5). The report of `make fifo4-clear` still prints the clear time as "clr's least
+width".
 
 The run simulates the whole routed block at ss_100C_1v60 with rin = aout = din = 0 and clr high
 from time 0, from four power-up states set by `.ic` on each C-element's storage node X and on
@@ -1352,8 +1367,8 @@ and none may leave that band in the 5 ns after.
 The checked stage nets are the C-elements' outputs, every Cd and Pd net in use, the output of
 every delay cell of the matched delays, rout and ain. A C-element's storage node X holds !Y, so
 state 1111 sets every X to 0, and each latch's U and L take the inverse of their stage's Y. A
-state's clear time runs from time 0 to the moment the last checked net enters the band, and clr's
-least width is the worst clear time over the states.
+state's clear time runs from time 0 to the moment the last checked net enters the band, and the
+stages' clear time is the worst over the states.
 
 | state (Y of control_1 to control_4) | clear time (ps) | last net | highest net after clr falls |
 |---|---|---|---|
@@ -1362,7 +1377,7 @@ least width is the worst clear time over the states.
 | 1010 | 4126.8 | request_4 | 6.0 mV |
 | 0101 | 3160.5 | request_3 | 6.1 mV |
 
-A negative case runs clr for a quarter of the least width from state 1111 and must fail: 22
+A negative case runs clr for a quarter of the clear time from state 1111 and must fail: 22
 nets are still high when clr falls, and capture_3 and capture_4 rise 2.85 and 3.63 ns after it,
 the phantom word of R4-5. The clear and negative states each run in 10 to 18 s.
 
@@ -1413,8 +1428,11 @@ its routed load, then runs it at all five corners. A corner that falls short mak
 longer chain the choice.
 
 The chains were chosen by the run of 2026-12-21 06:57 UTC (choice at ss_100C_1v60, then the worst
-corner), and the check run of 07:30 UTC on the final route confirms them. Each margin is that of
-the segment's transfer with the least slack at the corner.
+corner), and the check run of 07:30 UTC on the final route confirms them. Each margin is the
+least over the segment's four transfers at the corner. Those transfers move all four bits
+together (0000 and 1111), so a select's S never moves while its A and B differ. That is the
+select's slowest arc, and the margins do not exercise it. A stream in which it sets the data
+path, such as 0110 after 1101, leaves segment 3 less margin at ss_100C_1v60 than the table gives.
 
 | segment | data path | chain | data path at ss (ps) | chain at ss (ps) | margin at ss (ps), needed | least margin over tt, ff, fs (ps), needed |
 |---|---|---|---|---|---|---|
@@ -1428,9 +1446,25 @@ from ss to the faster corners: at tt its data path is still 2.2 ns. At sf_025C_1
 outright, whatever the chain: mu_gdimux2_1's low level stays at 0.81 to 0.87 V, inside its locked
 bound, while the inv_1 that restores it switches at 0.70 V (a DC sweep on the kit's sf section,
 a probe not kept in the project), so a falling bit never falls (pending row
-known:gdi_receiver_sf). The run judges ss_100C_1v60, the issue's corner, and prints and
-tables every other corner's shortfall as a miss. The margin bench is to judge every corner and
-mismatch sample.
+known:gdi_receiver_sf). The run judges ss_100C_1v60, the corner that sets the chains, and
+prints and tables every other corner's shortfall as a miss. The margin bench is to judge every
+corner and mismatch sample.
+
+sf_025C_1v80 is not the only condition where the swap path fails. fifo4 as built, run at
+transistor level with its extracted cells, the kit's cells and the inv_1 pairs as the receivers
+of the four selects, delivers wrong words, always in bits 0 and 1, at these conditions:
+
+| transistors | conditions where fifo4 delivers wrong words |
+|---|---|
+| tt | -40 C and 1.8 V, -40 C and 1.6 V |
+| ss | -40 C and 1.6 V, 25 C and 1.6 V |
+| mismatch samples | at fs_025C_1v80 and at ss_100C_1v60 |
+
+At these conditions the inv_1 reads as highs the lows that MPA passes while S = 0, and at
+-40 C and 1.6 V the select's highest 0 lies above its lowest 1 with tt and with ss transistors.
+The project's benches run the five locked corners only, and the matched-delay run has no
+mismatch, so none of them repeats these conditions yet. The pending rows known:gdi_receiver_sf
+and mutrim:spec:bundling_margin name them.
 
 `make fifo4-delays` writes the routed netlist and then runs
 

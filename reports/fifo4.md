@@ -38,9 +38,11 @@ passed, 55 cases. Icarus applied none of the SDF's 16 timing checks.
 
 ## Master clear
 
-Run: `make fifo4-clear`, 2026-12-21 07:31 UTC, ss_100C_1v60, 45 s. clr's least width is
-4126.8 ps, from the state 1010 of the four C-elements. All four states clear; a clr of a quarter
-of the least width fails as it must, with a phantom capture on stages 3 and 4.
+Run: `make fifo4-clear`, 2026-12-21 07:31 UTC, ss_100C_1v60, 45 s. With clr already high at
+the clear gates, the stages clear in 4126.8 ps, from the state 1010 of the four C-elements. This
+is not clr's least width at its pin, which must add clr's own delay to the gates (user guide,
+Master clear). All four states clear, and a clr of a quarter of the clear time fails as it
+must, with a phantom capture on stages 3 and 4.
 
 ## Matched delays
 
@@ -55,4 +57,7 @@ Choice: `make fifo4-delays`, 2026-12-21 06:57 UTC. Check on the route above:
 | 4, Gray decode to rout | 2 dlygate4sd1_1 | 179.3 at ff | meets |
 
 The sf failure is the GDI's low level against its inv_1 receiver (pending row
-known:gdi_receiver_sf). The margin bench over corners and mismatch samples is not built yet.
+known:gdi_receiver_sf). The same swap path also fails at conditions between the locked corners
+and in mismatch samples, which that row names. The margins cover the four transfers of 0000 and
+1111 only, which never move a select's S while its A and B differ (user guide, Matched delays).
+The margin bench over corners and mismatch samples is not built yet.
