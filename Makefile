@@ -44,18 +44,20 @@ ROW_CELLS := $(filter-out $(GDI_CELLS),$(CELLS))
 
 # Install missing Debian packages
 #
-# tcltest ships with Tcl itself (Debian's tcl), not with tcllib. Magic, ngspice,
+# tcltest ships with Tcl itself (Debian's tcl), not with tcllib. The tests apply
+# their planted faults to copies with patch. Magic, ngspice,
 # Netgen, KLayout, signoff and the kit come with the machine; make ci's tools
 # stage fails naming any that is missing.
 setup:
 	@missing=(); \
 	command -v tclsh >/dev/null || missing+=(tcl); \
+	command -v patch >/dev/null || missing+=(patch); \
 	if [ $${#missing[@]} -gt 0 ]; then \
 	    echo "setup: installing Debian packages: $${missing[*]}"; \
 	    apt-get update; \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y "$${missing[@]}"; \
 	else \
-	    echo "setup: Debian packages present: make, tcl"; \
+	    echo "setup: Debian packages present: make, tcl, patch"; \
 	fi; \
 	if ! echo 'package require tcltest' | tclsh >/dev/null 2>&1; then \
 	    echo "setup: tclsh cannot load tcltest, which the tests need" >&2; exit 1; \

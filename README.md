@@ -27,8 +27,9 @@ that imports KLayout's `klayout` module, which draws the layout pictures.
 | `make lib` | the main job: builds and extracts every cell in cells/, measures the held-input disturbance, writes each cell's views and datasheet with `mutrim views` and copies them to lib/ and doc/datasheets/ |
 | `make ci` | the tests: every stage below, each timed, ending with a whole signoff run |
 
-Both start with `make setup`, which installs the Debian package `tcl` when tclsh is missing and
-checks that `tcltest` loads. The handshake test's Python packages go into build/venv from PyPI,
+Both start with `make setup`, which installs the Debian packages `tcl` when tclsh is missing and
+`patch` when patch is missing, the tool that the tests plant their faults with, and checks that
+`tcltest` loads. The handshake test's Python packages go into build/venv from PyPI,
 pinned in fifo4/requirements.txt (cocotb 2.1.0 and pytest 9.2.0 with their dependencies), by
 `make fifo4-setup`, which `make fifo4-test` runs; pip keeps no cache, so an empty HOME serves.
 CI runs `bash .ci/run`, which installs `make` when it is missing and then runs `make ci`.
